@@ -1,0 +1,85 @@
+# cotter-check: DML cell library for IHP SG13G2
+#
+#   make          rules file, layout, LEF, extraction, Liberty and Verilog, all under build/
+#   make check    tests, then signoff run signoff/dml.toml
+#   make update   copies the views just built over the committed ones
+
+CELLS := dml_nor2a dml_nand2b
+CORNER_LIBS := dml_typ_1p20V_25C dml_slow_1p08V_125C
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNER_LIBS:%=build/lib/%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+
+STAGES := rules cells lef extract char verilog
+
+.PHONY: all check update clean venv $(STAGES) test signoff
+.DELETE_ON_ERROR:
+
+all: $(STAGES)
+
+# Each stage prints its wall time, so that CI logs show the budget.
+define timed
+	@start=$$(date +%s); $(MAKE) --no-print-directory $(1); status=$$?; \
+	echo "stage $(2): $$(( $$(date +%s) - start )) s on $(JOBS) cores"; exit $$status
+endef
+
+rules: ; $(call timed,build/rules/sg13g2_row.toml,rules)
+cells: ; $(call timed,$(GDS),cells)
+lef: ; $(call timed,$(LEF),lef)
+extract: ; $(call timed,$(EXTRACTED),extract)
+char: ; $(call timed,$(LIBS),char)
+verilog: ; $(call timed,$(VERILOG),verilog)
+
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+venv: $(PYTHON)
+
+# Row template from the kit
+build/rules/sg13g2_row.toml: rules/read_kit.py | $(PYTHON)
+	$(PYTHON) rules/read_kit.py -o $@
+
+# Layout: Magic draws the devices, klayout.db the rest
+build/gds/%.gds: layout/%.py layout/row.py layout/devices.py cdl/%.cdl rules/sg13g2_row.toml | $(PYTHON)
+	$(PYTHON) layout/$*.py -o $@ --work build/cells/$*
+
+build/lef/%.lef: build/gds/%.gds cotter/lef.py rules/sg13g2_row.toml rules/dml_cells.toml | $(PYTHON)
+	$(PYTHON) -m cotter.lef $< -o $@
+
+# Extraction by signoff; the characterisation and sign-off simulate the same netlist
+build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
+	signoff extract signoff/dml.toml $*
+
+$(LIBS) &: $(EXTRACTED) $(LEF) $(wildcard cotter/char/*.py) rules/char.toml rules/dml_cells.toml | $(PYTHON)
+	$(PYTHON) -m cotter.char --cells $(CELLS) --out build/lib --work build/char --jobs $(JOBS)
+
+build/verilog/%.v: build/lib/dml_typ_1p20V_25C.lib cotter/verilog.py rules/dml_cells.toml rules/char.toml | $(PYTHON)
+	$(PYTHON) -m cotter.verilog --lib $< --out build/verilog --cell $*
+
+update: all
+	cp build/rules/sg13g2_row.toml rules/sg13g2_row.toml
+	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
+
+check: test signoff
+
+test: | $(PYTHON)
+	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
+	echo "stage tests: $$(( $$(date +%s) - start )) s on $(JOBS) cores"; exit $$status
+
+signoff:
+	@start=$$(date +%s); signoff run signoff/dml.toml; status=$$?; \
+	echo "stage signoff: $$(( $$(date +%s) - start )) s on $(JOBS) cores"; exit $$status
+
+clean:
+	rm -rf build

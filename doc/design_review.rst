@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed twice before and while the first cells were drawn.
+Each finding below has the case that failed, its severity, what we changed,
+and the test, run or pending row that covers it.
+A pending row means the part is not built yet; the row stays in
+signoff/pending until it is.
+
+First review
+------------
+
+Three reviewers read the requirements and the plan, each looking for one kind
+of failure (normal operation; limits, errors and mode changes; budgets).
+Their cases were backed by the kit's files and by schematic ngspice runs at
+tt and ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - The row template was to stop the build if any two kit core cells
+       disagreed on a figure. They do: NWell bottom edges alone come in five
+       values over the 84 core cells, and pSD and the well ties have many
+       variants, mostly in flip-flops and fill cells.
+     - Height, site and rails must agree over every core cell. Wells, pSD and
+       ties come from sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1, which must
+       agree with each other. Other cells' variants are listed in the rules file
+       as comments.
+     - tests/test_read_kit.py (a disagreement inside the reference set fails, a
+       variant outside it passes); ``make`` in CI.
+   * - R2
+     - high
+     - The LEF writer made every Metal1 shape that is not a pin an OBS. Metal
+       of a pin's own net then covered the pin, and the router found no access.
+     - A pin's PORT is all Metal1 of its net. Only nets without a pin become OBS.
+     - tests/test_lef.py; signoff lef. The routed block (dml:routed) and the
+       ROW.5 cases (unbuilt:deck:row_qa) are not built yet.
+   * - R3
+     - high
+     - The dynamic evaluate delay held a footless or headless input at its
+       evaluating level through precharge. The clocked device then fights the
+       evaluation network (dml_nor2a settles at 0.19 to 0.36 V), so the measure
+       finds no crossing or a contention artefact. The dml_dly4 row compared the
+       evaluate path with the static edge that uses the same devices.
+     - Footless and headless inputs sit at the level an opposite-type stage
+       gives during precharge and switch once after evaluation starts. A run
+       whose settled precharge current is above leakage fails. The dml_dly4
+       row uses the slower static edge.
+     - Not built: unbuilt:view:datasheets, dml:spec:dly4_dynamic_speedup.
+   * - R4
+     - high
+     - Clock nets cannot be found from structure alone. A footed Type-A
+       inverter is the same circuit as sg13g2_nand2_1, so the deck would either
+       miss our footed cells or call kit NAND2s DML gates.
+     - The deck is given the mode ports (rules/dml_cells.toml) and carries them
+       through inverters and buffers. Each cell states its DML gate count by
+       topology, and the deck fails on another count.
+     - Not built: unbuilt:deck:dml_topology. rules/dml_cells.toml already holds
+       the gate counts of dml_nor2a and dml_nand2b.
+   * - R5
+     - high
+     - The energy goal of three wins in four cannot be met at the planned sizes,
+       and the bisection for the equal-delay supply had no bracket check, so it
+       could settle at 0.8 V and report a false result.
+     - The kit cell is simulated at 0.8 and 1.5 V first, and a delay outside
+       that bracket is a miss with its reason. The win count stays a goal.
+     - Not built: unbuilt:study:energy, dml:goals:energy_wins.
+   * - R6
+     - high
+     - CI would pass 60 minutes on two cores once the second ring lands.
+     - Time steps of at most 20 ps with both edges from one transient, fault
+       builds that remake only what the patch touches, one kit LVS run over a
+       wrapper. CI prints each stage's time.
+     - CI's stage times, read at each landing (see the closing note of the
+       landing).
+   * - R7
+     - medium
+     - A dml_dly4 passes a falling input through four evaluation networks and a
+       rising one through four self-restore networks. Over sixteen stages a
+       high pulse shrinks by about 10 ns.
+     - Stated, not removed: it is what the sizing rule buys. The line's
+       datasheet gives its minimum high pulse width.
+     - Not built: unbuilt:block:dml_line16.
+   * - R8
+     - medium
+     - The delay line's entry is a headless Type-B gate fed from a port. In
+       dynamic mode with the port low during predischarge it sits at mid-rail
+       and draws current, and DML.3 stays silent.
+     - In a block, an input of unknown precharge level into a footless or
+       headless gate fires DML.3. The entry becomes dml_invb_hd when it exists.
+     - Not built: unbuilt:block:dml_line16, unbuilt:deck:dml_topology.
+
+Second review
+-------------
+
+Three cases were found by reading the plan and the specification.
+We ran the shortest simulation that shows each one. The decks are in
+benches/review/ and were run with ngspice 45 at tt, 1.2 V, on the extracted
+dml_nor2a and dml_nand2b and on schematic netlists for the cells that are not
+drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - what the run showed
+     - what we did
+     - covered by
+   * - 1
+     - A footed gate fed by a footed gate of the same type evaluates falsely.
+       Two footed Type-A inverters in series (schematic, self-restore at the
+       sizing limit), first input high: when CLK rises, the second output dips
+       to 0.69 V with 20 fF on the first output, and to 0.13 V with 50 fF,
+       before it recovers through its self-restore device
+       (footed_after_footed.sp). The cascade rule and DML.3 allowed this.
+     - The cascade rule in doc/design.rst now allows a footed or headed gate
+       after a same-type gate only if its inputs settle before evaluation or
+       precharge to their non-evaluating level. DML.3 must fire on a footed
+       Type-A input that precharges high, and on the mirror case.
+     - Not built (dml_inva_ft, dml_pdly2, dml_topology): miss:review:footed_after_same_type.
+   * - 2
+     - Precharge ripples through footless and headless stages. Four stages
+       (nand2b, nor2a, nand2b, nor2a, extracted) evaluated with a low entry,
+       then precharged with the entry back high: the first output reaches its
+       precharge level 46 ps after the clock edge, the fourth 183 ps after it
+       (precharge_ripple.sp). A single-cell precharge time understates a line's.
+     - The dynamic-mode datasheet in doc/design.rst now defines when the input
+       returns during the precharge measurement, states that precharge times of
+       footless and headless cells in series add up, and asks for the precharge
+       time of the whole line from its fully evaluated state.
+     - Not built (datasheets, routed line): miss:review:precharge_ripple.
+   * - 3
+     - A mode pin at the wrong level went unnoticed by every view. dml_nand2b
+       with CLKB tied high and A low gives Y = 0.63 V and draws 189 uA from VDD
+       (mode_pin_wrong_level.sp), while its Verilog and LVS were clean.
+     - The Verilog models now drive X on the output unless the mode pin is at
+       its static level. dml_topology must track clock polarity and fire on a
+       Type-A or Type-B gate clocked with the wrong phase.
+     - tests/test_models.py (the built models go X with the mode pin at the
+       wrong level, X or Z) and the [[fault]] mode_gate_dropped in
+       signoff/dml.toml. The deck rule is not built:
+       miss:review:clock_phase.

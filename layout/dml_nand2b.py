@@ -1,0 +1,73 @@
+"""dml_nand2b: Type-B headless DML NAND2 on five sites."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from devices import Strip, draw_strips, read_cdl  # noqa: E402
+from row import ROOT, CellLayout, gate_input, read_row, stub_to_rail  # noqa: E402
+
+CELL = "dml_nand2b"
+SITES = 5
+
+# gate columns (A, B, CLKB) and Activ corners, nm
+COLUMNS = (600, 1110, 1620)
+NMOS_Y = 500
+PMOS_Y = 2160
+# Y jog below the PMOS, and the band that holds the input pins
+JOG = (1870, 2050)
+BAND = (1170, 1690)
+PAD_Y = 1440
+Y_STRIP = (1270, 1530)
+PIN_STRIPS = {"A": (350, 610), "B": (830, 1090), "CLKB": (1790, 2050)}
+PAD_X = {"A": 480, "B": 995, "CLKB": 1920}
+
+
+def build(out, work, row):
+    ports, devices = read_cdl(ROOT / f"cdl/{CELL}.cdl", CELL)
+    nmos = Strip(f"{CELL}_n", (devices["MN0"], devices["MN1"], devices["MN2"]))
+    pmos = Strip(f"{CELL}_p", (devices["MP0"], devices["MP1"]))
+    for strip, gates in ((nmos, "A B CLKB"), (pmos, "A B")):
+        if [device.gate for device in strip.devices] != gates.split():
+            raise ValueError(f"{CELL}: strip {strip.name} gates differ from the CDL")
+    gds = draw_strips([nmos, pmos], work)
+
+    cell = CellLayout(CELL, SITES, row)
+    lower = cell.place_strip(gds[nmos.name], COLUMNS[0] - 405, NMOS_Y)
+    upper = cell.place_strip(gds[pmos.name], COLUMNS[0] - 405, PMOS_Y)
+    height = cell.height
+
+    # supplies
+    stub_to_rail(cell, lower.diffusion(0), 0)
+    stub_to_rail(cell, lower.diffusion(3), 0)
+    stub_to_rail(cell, upper.diffusion(0), height)
+    stub_to_rail(cell, upper.diffusion(2), height)
+
+    # output: NMOS drain, strip up to the jog, PMOS drain down to it
+    drain = upper.diffusion(1)
+    cell.metal(Y_STRIP[0], lower.diffusion(2).bottom, Y_STRIP[1], JOG[1])
+    cell.metal(drain.left, JOG[0], Y_STRIP[1], JOG[1])
+    cell.metal(drain.left, JOG[0], drain.right, drain.top)
+    cell.pin("Y", Y_STRIP[0], lower.diffusion(2).top, Y_STRIP[1], JOG[1])
+
+    # inputs; A and B gates run through from NMOS to PMOS, CLKB only on the NMOS
+    for net, column in zip(("A", "B"), COLUMNS):
+        gate_input(cell, net, column, PAD_X[net], PAD_Y, PIN_STRIPS[net], BAND, (lower.top, upper.bottom))
+    gate_input(cell, "CLKB", COLUMNS[2], PAD_X["CLKB"], PAD_Y, PIN_STRIPS["CLKB"], BAND, (lower.top, PAD_Y))
+
+    cell.write(out)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("-o", "--out", default=str(ROOT / f"build/gds/{CELL}.gds"))
+    parser.add_argument("--work", default=str(ROOT / f"build/cells/{CELL}"))
+    parser.add_argument("--row", default=str(ROOT / "rules/sg13g2_row.toml"))
+    args = parser.parse_args()
+    build(args.out, args.work, read_row(args.row))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,352 @@
+"""Tests of cotter/verilog.py on a small Liberty of ours."""
+
+import importlib.util
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from decimal import Decimal
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "verilog"
+CELLS = CASES / "cells.toml"
+TESTBENCH = CASES / "testbench.v"
+CHAR = ROOT / "rules" / "char.toml"
+
+spec = importlib.util.spec_from_file_location("make_liberty", CASES / "make_liberty.py")
+make_liberty = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(make_liberty)
+
+with open(CHAR, "rb") as handle:
+    REFERENCE = tomllib.load(handle)["reference"]
+
+# cell -> mode pin, static level, non-controlling input level
+BENCH = {
+    "dml_nor2a": ("CLK", 1, 0),
+    "dml_nand2b": ("CLKB", 0, 1),
+}
+
+PATH = re.compile(r"^\s*\((\w+) => (\w+)\) = \($")
+DELAY = re.compile(r"^\s*([0-9.]+),?\s+// (cell_rise|cell_fall)\[(\d+)\]\[(\d+)\], (\S+) (ns|pF), (\S+) (ns|pF)$")
+
+
+def run_verilog(tmp_path, liberty, cdl=ROOT / "cdl", cells=CELLS, char=CHAR, only=()):
+    out = tmp_path / "verilog"
+    result = subprocess.run(
+        [sys.executable, "-m", "cotter.verilog", "--lib", str(liberty), "--out", str(out),
+         "--cells", str(cells), "--char", str(char), "--cdl", str(cdl)]
+        + [word for cell in only for word in ("--cell", cell)],
+        cwd=ROOT, capture_output=True, text=True)
+    return result, out
+
+
+def write_liberty(tmp_path, **options):
+    path = tmp_path / "dml_typ_1p20V_25C.lib"
+    path.write_text(make_liberty.liberty_text(**options))
+    return path
+
+
+def models(tmp_path, **options):
+    liberty = write_liberty(tmp_path, **options)
+    result, out = run_verilog(tmp_path, liberty)
+    assert result.returncode == 0, result.stderr
+    return liberty, out
+
+
+def specify_paths(model_text):
+    """(from, to, condition) -> {table: (delay, i, j, index 1 value, index 2 value)}"""
+    lines = model_text.splitlines()
+    paths = {}
+    for number, line in enumerate(lines):
+        match = PATH.match(line)
+        if not match:
+            continue
+        previous = lines[number - 1].strip()
+        state = previous[4:-1] if previous.startswith("if (") else None
+        entries = {}
+        # Verilog takes the rise delay first
+        for kind, delay_line in zip(("cell_rise", "cell_fall"), lines[number + 1:number + 3]):
+            delay = DELAY.match(delay_line)
+            assert delay and delay.group(2) == kind, delay_line
+            entries[delay.group(2)] = (delay.group(1), int(delay.group(3)), int(delay.group(4)),
+                                       delay.group(5), delay.group(7))
+        paths[(match.group(1), match.group(2), state)] = entries
+    return paths
+
+
+def liberty_tables(liberty):
+    """cell -> related pin -> table -> (index_1, index_2, values), all as floats."""
+    library = parse_liberty(Path(liberty).read_text())
+    tables = {}
+    for cell in library.get_groups("cell"):
+        arcs = tables.setdefault(cell.args[0], {})
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                related = str(timing["related_pin"].value)
+                for kind in ("cell_rise", "cell_fall"):
+                    table = timing.get_groups(kind)[0]
+                    arcs.setdefault(related, {})[kind] = (
+                        table.get_array("index_1")[0], table.get_array("index_2")[0],
+                        table.get_array("values"))
+    return tables
+
+
+def reference_delay(tables, cell, pin, kind):
+    """Delay at the reference point, read straight from the Liberty text."""
+    _, _, values = tables[cell][pin][kind]
+    return values[REFERENCE["slew_index"]][REFERENCE["load_index"]]
+
+
+# specify block
+
+def test_delays_equal_the_named_liberty_entries(tmp_path):
+    liberty, out = models(tmp_path)
+    tables = liberty_tables(liberty)
+
+    for cell in BENCH:
+        paths = specify_paths((out / f"{cell}.v").read_text())
+        assert sorted(paths) == [("A", "Y", None), ("B", "Y", None)]
+        for (pin, _, _), entries in paths.items():
+            assert sorted(entries) == ["cell_fall", "cell_rise"]
+            for kind, (delay, first, second, slew, load) in entries.items():
+                index_1, index_2, values = tables[cell][pin][kind]
+                assert (first, second) == (REFERENCE["slew_index"], REFERENCE["load_index"])
+                assert float(delay) == values[first][second]
+                assert float(slew) == index_1[first]
+                assert float(load) == index_2[second]
+
+
+def test_delays_keep_the_liberty_digits(tmp_path):
+    liberty, out = models(tmp_path)
+    text = liberty.read_text()
+    for cell in BENCH:
+        for entries in specify_paths((out / f"{cell}.v").read_text()).values():
+            for delay, *_ in entries.values():
+                assert re.search(rf"[ \"]{re.escape(delay)}[,\"]", text), delay
+                assert len(delay.split(".")[1]) == 6
+
+
+def test_table_order_does_not_matter(tmp_path):
+    # the same entries indexed load first must give the same delays
+    for name in ("usual", "swapped"):
+        (tmp_path / name).mkdir()
+    _, out = models(tmp_path / "usual")
+    _, swapped_out = models(tmp_path / "swapped", swapped=True)
+    for cell in BENCH:
+        usual = specify_paths((out / f"{cell}.v").read_text())
+        swapped = specify_paths((swapped_out / f"{cell}.v").read_text())
+        for key, entries in usual.items():
+            for kind, (delay, first, second, slew, load) in entries.items():
+                other = swapped[key][kind]
+                assert other[0] == delay
+                assert other[1:] == (second, first, load, slew)
+
+
+def test_state_dependent_arc(tmp_path):
+    _, out = models(tmp_path, when={("dml_nor2a", "A"): "!B"})
+    paths = specify_paths((out / "dml_nor2a.v").read_text())
+    assert sorted(paths) == [("A", "Y", "B == 1'b0"), ("B", "Y", None)]
+
+
+# model text
+
+def test_header_and_ports(tmp_path):
+    liberty, out = models(tmp_path)
+    for cell in BENCH:
+        lines = (out / f"{cell}.v").read_text().splitlines()
+        assert lines[0].startswith("// ")
+        assert "generated by cotter/verilog.py" in lines[0].lower()
+        assert str(liberty) in lines[0]
+        assert "`celldefine" in lines and "`endcelldefine" in lines
+        assert any(line.startswith("`timescale 1ns/") for line in lines)
+    text = (out / "dml_nor2a.v").read_text()
+    assert "module dml_nor2a (Y, A, B, CLK);" in text
+    assert "module dml_nand2b (Y, A, B, CLKB);" in (out / "dml_nand2b.v").read_text()
+
+
+def test_ports_follow_the_schematic(tmp_path):
+    cdl = tmp_path / "cdl"
+    cdl.mkdir()
+    for cell in BENCH:
+        shutil.copy(ROOT / "cdl" / f"{cell}.cdl", cdl)
+    source = (cdl / "dml_nor2a.cdl").read_text()
+    (cdl / "dml_nor2a.cdl").write_text(
+        source.replace(".SUBCKT dml_nor2a Y A B CLK VDD VSS", ".SUBCKT dml_nor2a CLK B\n+ VDD A Y VSS"))
+    result, out = run_verilog(tmp_path, write_liberty(tmp_path), cdl=cdl)
+    assert result.returncode == 0, result.stderr
+    assert "module dml_nor2a (CLK, B, A, Y);" in (out / "dml_nor2a.v").read_text()
+
+
+def test_one_cell_only(tmp_path):
+    # the other cell is missing from this Liberty, which only matters when it is asked for
+    liberty = write_liberty(tmp_path, cells=["dml_nand2b"])
+    result, out = run_verilog(tmp_path, liberty, only=["dml_nand2b"])
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in out.iterdir()) == ["dml_nand2b.v"]
+
+    result, _ = run_verilog(tmp_path, liberty, only=["dml_inv"])
+    assert result.returncode != 0
+    assert "dml_inv not described" in result.stderr
+
+
+def test_function_comes_from_liberty(tmp_path):
+    _, out = models(tmp_path, functions={"dml_nor2a": "A ^ B'"})
+    text = (out / "dml_nor2a.v").read_text()
+    assert "xor (" in text and "not (" in text
+    assert "or (" not in text.replace("xor (", "")
+
+
+# gate-level simulation
+
+def simulate(tmp_path, out, cell):
+    mode_pin, level, quiet = BENCH[cell]
+    binary = tmp_path / f"{cell}.vvp"
+    compile_run = subprocess.run(
+        ["iverilog", "-gspecify", f"-DCELL={cell}", f"-DMODE={mode_pin}", f"-DSTATIC={level}",
+         f"-DQUIET={quiet}", "-o", str(binary), str(TESTBENCH), str(out / f"{cell}.v")],
+        capture_output=True, text=True)
+    assert compile_run.returncode == 0, compile_run.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    events = []
+    for line in run.stdout.splitlines():
+        words = line.split()
+        if words and words[0] == "y":
+            events.append((Decimal(words[1]), words[2]))
+    return events
+
+
+def expected_events(tables, cell):
+    """Output changes from 5 ns on, for the stimulus of testbench.v."""
+    _, _, quiet = BENCH[cell]
+    idle = {"dml_nor2a": 1, "dml_nand2b": 0}[cell]
+    moved = 1 - idle
+
+    def delay(pin, value):
+        kind = "cell_rise" if value == 1 else "cell_fall"
+        return Decimal(f"{reference_delay(tables, cell, pin, kind):.6f}")
+
+    events = []
+    for start, pin in ((10, "A"), (30, "B")):
+        events.append((start + delay(pin, moved), str(moved)))
+        events.append((start + 10 + delay(pin, idle), str(idle)))
+    # wrong level, X and Z on the mode pin, each restored 10 ns later
+    for start in (50, 70, 90):
+        events += [(Decimal(start), "x"), (Decimal(start + 10), str(idle))]
+    events.append((Decimal(110), "x"))
+    return events
+
+
+@pytest.mark.parametrize("cell", sorted(BENCH))
+def test_gate_level_delays_and_mode_pin(tmp_path, cell):
+    liberty, out = models(tmp_path)
+    tables = liberty_tables(liberty)
+    events = simulate(tmp_path, out, cell)
+
+    idle = {"dml_nor2a": "1", "dml_nand2b": "0"}[cell]
+    assert [event for event in events if event[0] < 5][-1][1] == idle
+    assert [event for event in events if event[0] >= 5] == expected_events(tables, cell)
+
+
+def test_gate_level_state_dependent_arc(tmp_path):
+    # A -> Y holds only while B = 0, which is the non-controlling level of dml_nor2a
+    liberty, out = models(tmp_path, when={("dml_nor2a", "A"): "!B"})
+    events = simulate(tmp_path, out, "dml_nor2a")
+    assert [event for event in events if event[0] >= 5] == \
+        expected_events(liberty_tables(liberty), "dml_nor2a")
+
+
+# failures
+
+def assert_fails(tmp_path, message, **options):
+    liberty = write_liberty(tmp_path, **options)
+    result, out = run_verilog(tmp_path, liberty)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not out.exists() or not any(out.iterdir())
+
+
+@pytest.mark.parametrize("table", ["cell_fall", "cell_rise"])
+@pytest.mark.parametrize("cell", sorted(BENCH))
+def test_missing_table_fails(tmp_path, cell, table):
+    assert_fails(tmp_path, f"no {table} table", drop=(cell, "B", table))
+
+
+def test_missing_arc_fails(tmp_path):
+    assert_fails(tmp_path, "no arc from A to Y", drop=("dml_nor2a", "A", "timing"))
+
+
+def test_missing_liberty_fails(tmp_path):
+    result, out = run_verilog(tmp_path, tmp_path / "absent.lib")
+    assert result.returncode != 0
+    assert "not found" in result.stderr
+    assert not out.exists()
+
+
+def test_garbled_liberty_fails(tmp_path):
+    liberty = tmp_path / "garbled.lib"
+    liberty.write_text(make_liberty.liberty_text()[:-40])
+    result, _ = run_verilog(tmp_path, liberty)
+    assert result.returncode != 0
+    assert "cannot parse Liberty" in result.stderr
+
+
+@pytest.mark.parametrize("present", ["dml_nor2a", "dml_nand2b"])
+def test_missing_cell_fails(tmp_path, present):
+    missing = next(cell for cell in BENCH if cell != present)
+    assert_fails(tmp_path, f"cell {missing} missing", cells=[present])
+
+
+@pytest.mark.parametrize("number, key", [(1, "slew_index"), (2, "load_index")])
+def test_index_length_limit(tmp_path, number, key):
+    needed = REFERENCE[key] + 1
+    inside = tmp_path / "inside"
+    inside.mkdir()
+    liberty = write_liberty(inside, short=("dml_nand2b", "A", number, needed))
+    result, _ = run_verilog(inside, liberty)
+    assert result.returncode == 0, result.stderr
+
+    assert_fails(tmp_path, f"index_{number} has {needed - 1} entries",
+                 short=("dml_nand2b", "A", number, needed - 1))
+
+
+def test_garbled_function_fails(tmp_path):
+    assert_fails(tmp_path, "cannot parse", functions={"dml_nand2b": "!(A &"})
+
+
+def test_function_on_mode_pin_fails(tmp_path):
+    assert_fails(tmp_path, "not data inputs", functions={"dml_nor2a": "!(A | CLK)"})
+
+
+def test_wrong_time_unit_fails(tmp_path):
+    liberty = tmp_path / "ps.lib"
+    liberty.write_text(make_liberty.liberty_text().replace('"1ns"', '"1ps"'))
+    result, _ = run_verilog(tmp_path, liberty)
+    assert result.returncode != 0
+    assert "time_unit" in result.stderr
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[thresholds]\ndelay_pct = 50\n", "[reference] missing"),
+    ("[reference]\nslew_index = 1\nload_index = -2\n", "load_index must be a whole number"),
+    ("[reference\n", "cannot parse characterisation set-up"),
+])
+def test_garbled_reference_fails(tmp_path, text, message):
+    char = tmp_path / "char.toml"
+    char.write_text(text)
+    result, _ = run_verilog(tmp_path, write_liberty(tmp_path), char=char)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_garbled_cell_rules_fail(tmp_path):
+    cells = tmp_path / "cells.toml"
+    cells.write_text(CELLS.read_text().replace("level = 0", 'level = "low"'))
+    result, _ = run_verilog(tmp_path, write_liberty(tmp_path), cells=cells)
+    assert result.returncode != 0
+    assert "needs mode_pin and a level of 0 or 1" in result.stderr

@@ -1,0 +1,30 @@
+# cotter-check
+
+A small dual mode logic (DML) cell library for IHP SG13G2, with its characterisation and QA.
+The cells sit in the rows of sg13g2_stdcell and are drawn by our own Python generators.
+doc/design.rst describes the cells and the flow, doc/specification.rst the limits.
+
+## Building and checking
+
+    make          # rules file, layout, LEF, extraction, Liberty and Verilog, under build/
+    make check    # tests, then the sign-off
+
+`make update` copies the LEF, Liberty, Verilog and rules file just built over the committed ones.
+Sign-off compares the committed views with the ones just built, so run it after a change to a cell.
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/dml.toml` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints at the end.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | sign-off of the library (DRC, abutment, LVS, extraction, LEF, Liberty, arcs, faults), and the extracted netlists |
+| IHP SG13G2 kit in $PDK_ROOT | cells, LEF, GDS, device models, Magic and KLayout decks |
+| Magic 8.3 | the kit's transistor generators |
+| KLayout (Python module `klayout`) | layout assembly and LEF writing |
+| ngspice 45 with the PSP OSDI model | characterisation |
+| Icarus Verilog 13 | gate-level tests of the Verilog models |
+| Python 3.11, make | the rest; Python packages come from requirements.txt into .venv |
+
+CI runs `bash .ci/run`, which installs what it needs and runs the two commands above.
