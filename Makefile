@@ -21,6 +21,8 @@ STAGES := rules cells lef extract char verilog
 
 .PHONY: all check update clean venv $(STAGES) test signoff
 .DELETE_ON_ERROR:
+# keep the layout and netlists, which make would take for intermediate files
+.SECONDARY:
 
 all: $(STAGES)
 

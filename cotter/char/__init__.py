@@ -1,0 +1,1 @@
+"""Static-mode characterisation of the cells with ngspice, into Liberty."""

@@ -1,0 +1,2 @@
+class CharError(Exception):
+    """A characterisation step that cannot give a trustworthy figure."""

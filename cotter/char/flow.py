@@ -1,0 +1,201 @@
+"""Runs the tables, max_capacitance search, pin capacitances and leakage of a set of cells."""
+
+import dataclasses
+
+from . import measure
+from .errors import CharError
+from .logic import when
+from .runs import Leakage, Toggle, half_window, mode_state, run_all, toggle_folder
+from .setup import floor_load
+
+SEARCH_CEILING_PF = 1.0
+EDGES = ("rise", "fall")
+
+
+@dataclasses.dataclass(frozen=True)
+class Index:
+    slews: tuple
+    loads: tuple
+    max_capacitance: float
+
+
+@dataclasses.dataclass
+class Result:
+    """One cell at one corner. tables[related][edge][kind] is a list of rows (slew) of columns (load)."""
+
+    tables: dict
+    senses: dict
+    capacitance: dict
+    leakage: dict
+
+
+# max_capacitance
+
+def bisect_load(low, high, limit, steps):
+    """Yields loads to try and is sent the slowest transition at each; returns the last load found at or under limit."""
+    at_low, at_high = yield (low, high)
+    if not at_low <= limit < at_high:
+        raise CharError(f"the slowest transition is {at_low:.6g} ns at {low:g} pF and {at_high:.6g} ns at {high:g} pF, "
+                        f"so it does not reach {limit:g} ns inside that bracket")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        (found,) = yield (middle,)
+        if found <= limit:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def drive(search, evaluate):
+    """Runs a bisect_load search with evaluate(load) giving the transition."""
+    try:
+        loads = next(search)
+        while True:
+            loads = search.send([evaluate(load) for load in loads])
+    except StopIteration as stop:
+        return stop.value
+
+
+def held_levels(cell, state):
+    return tuple(state.items()) + tuple(cell.static_levels().items())
+
+
+def arc_toggles(cell, corner, setup, slews, loads, reference, work, kind):
+    """{(related, side state, slew at, load at): Toggle} for every arc and every side state that sensitises it."""
+    toggles = {}
+    for related in cell.inputs:
+        for state, _ in cell.function.side_states(related):
+            held = held_levels(cell, state)
+            for row, slew in enumerate(slews):
+                for column, load in enumerate(loads):
+                    folder = toggle_folder(work, cell, corner, kind, related, held, slew, load)
+                    half = half_window(setup, slew, load, reference)
+                    toggles[related, when(state) or "1", row, column] = Toggle(cell, corner, setup, related, 0, held, slew, load, half, folder)
+    return toggles
+
+
+def search_max_capacitance(cells, corner, setup, reference, work, workers):
+    """{cell: max_capacitance (pF)} at corner, with the largest slew of the index, all cells searched in step."""
+    slew = max(setup.slews)
+    for cell in cells:
+        if not any(cell.function.side_states(pin) for pin in cell.inputs):
+            raise CharError(f"{cell.name}: no input has an arc, so max_capacitance cannot be searched")
+    searches = {cell: bisect_load(reference, SEARCH_CEILING_PF, setup.max_transition, setup.search_steps) for cell in cells}
+    asked = {cell: next(search) for cell, search in searches.items()}
+    found = {}
+    while asked:
+        toggles = {(cell.name, load, key): toggle for cell, loads in asked.items() for load in loads
+                   for key, toggle in arc_toggles(cell, corner, setup, [slew], [load], reference, work, "search").items()}
+        slowest = {}
+        for (name, load, _), halves in zip(toggles, run_all(list(toggles.values()), workers)):
+            for half in halves:
+                slowest[name, load] = max(slowest.get((name, load), 0.0), half.slew)
+        for cell in list(asked):
+            try:
+                asked[cell] = searches[cell].send([slowest[cell.name, load] for load in asked[cell]])
+            except StopIteration as stop:
+                found[cell.name] = floor_load(stop.value)
+                del asked[cell]
+            except CharError as error:
+                raise CharError(f"{cell.name} at {corner.name}, max_capacitance search at slew {slew:g} ns: {error}") from None
+    return found
+
+
+# Tables, capacitance and leakage
+
+def characterise(cells, corners, setup, indices, reference, work, workers):
+    """{cell: {corner: Result}} from one pool over every run."""
+    jobs, keys = [], []
+    for cell in cells:
+        index = indices[cell.name]
+        for corner in corners:
+            toggles = arc_toggles(cell, corner, setup, index.slews, index.loads, reference, work, "table")
+            keys += [(cell.name, corner.name, "table", key) for key in toggles]
+            jobs += toggles.values()
+            for pin, toggle in pin_toggles(cell, corner, setup, index, reference, work).items():
+                keys.append((cell.name, corner.name, "pin", pin))
+                jobs.append(toggle)
+            for state in cell.function.states():
+                folder = work / cell.name / corner.name / "leakage" / (when(state) or "1").replace("!", "n").replace("&", "_")
+                keys.append((cell.name, corner.name, "leakage", when(state)))
+                jobs.append(Leakage(cell, corner, tuple(state.items()), folder))
+    results = dict(zip(keys, run_all(jobs, workers)))
+
+    found = {}
+    for cell in cells:
+        index = indices[cell.name]
+        for corner in corners:
+            mine = {key[2:]: value for key, value in results.items() if key[:2] == (cell.name, corner.name)}
+            found.setdefault(cell.name, {})[corner.name] = assemble(cell, corner, index, mine)
+    return found
+
+
+def pin_toggles(cell, corner, setup, index, reference, work):
+    """Toggles for the pins whose capacitance no table run gives: the mode pin and inputs with no arc."""
+    slew, load = index.slews[0], index.loads[0]
+    half = half_window(setup, slew, load, reference)
+    toggles = {}
+    for pin in cell.inputs:
+        if not cell.function.side_states(pin):
+            others = {other: 0 for other in cell.inputs if other != pin}
+            held = held_levels(cell, others)
+            toggles[pin] = Toggle(cell, corner, setup, pin, 0, held, slew, load, half,
+                                  toggle_folder(work, cell, corner, "pin", pin, held, slew, load))
+    if cell.mode_pin:
+        held = tuple(mode_state(cell).items())
+        toggles[cell.mode_pin] = Toggle(cell, corner, setup, cell.mode_pin, cell.level, held, slew, load, half,
+                                        toggle_folder(work, cell, corner, "pin", cell.mode_pin, held, slew, load))
+    return toggles
+
+
+def capacitance(halves, vdd, what):
+    """(rise, fall) in pF from the charge the toggled pin's source delivered in each half."""
+    rise = [half.charge / vdd for half in halves if half.input_rising]
+    fall = [-half.charge / vdd for half in halves if not half.input_rising]
+    if len(rise) != 1 or len(fall) != 1 or min(rise + fall) <= 0:
+        raise CharError(f"{what}: charge over swing gives rise {rise} and fall {fall} F, not one positive value each")
+    return rise[0] * 1e12, fall[0] * 1e12
+
+
+def mean(values):
+    return sum(values) / len(values)
+
+
+def assemble(cell, corner, index, results):
+    vdd = corner.vdd
+    tables, senses, capacitances = {}, {}, {}
+    for related in cell.inputs:
+        states = [when(state) or "1" for state, _ in cell.function.side_states(related)]
+        if not states:
+            continue
+        senses[related] = cell.function.sense(related)
+        tables[related] = {}
+        for edge in EDGES:
+            rows = {kind: [] for kind in ("delay", "slew", "power", "state")}
+            for row in range(len(index.slews)):
+                for kind in rows:
+                    rows[kind].append([])
+                for column, load in enumerate(index.loads):
+                    candidates = []
+                    for state in states:
+                        halves = results["table", (related, state, row, column)]
+                        half = next(half for half in halves if half.output_rising == (edge == "rise"))
+                        candidates.append((state, measure.Edge(half.delay, half.slew, half.energy)))
+                    state, chosen = measure.slowest(candidates)
+                    # The load's own C * VDD^2 is drawn on the rising edge and taken out there.
+                    power = chosen.energy * 1e12 - (load * vdd ** 2 if edge == "rise" else 0)
+                    for kind, value in zip(rows, (chosen.delay, chosen.slew, power, state)):
+                        rows[kind][-1].append(value)
+            tables[related][edge] = rows
+        pairs = [capacitance(results["table", (related, state, 0, 0)], vdd, f"{cell.name} at {corner.name}, pin {related}")
+                 for state in states]
+        capacitances[related] = (mean([rise for rise, _ in pairs]), mean([fall for _, fall in pairs]))
+    for pin in [*cell.inputs, cell.mode_pin]:
+        if ("pin", pin) in results:
+            capacitances[pin] = capacitance(results["pin", pin], vdd, f"{cell.name} at {corner.name}, pin {pin}")
+    leakage = {key[1]: value for key, value in results.items() if key[0] == "leakage"}
+    for state, watts in leakage.items():
+        if not watts > 0:
+            raise CharError(f"{cell.name} at {corner.name}: leakage {watts} W in state {state} is not positive")
+    return Result(tables, senses, capacitances, leakage)

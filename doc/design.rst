@@ -1,0 +1,265 @@
+Design
+======
+
+cotter-check is a small dual mode logic (DML) library for the IHP SG13G2 rows.
+A DML gate is a static CMOS gate with one extra clocked device on its output.
+With the clock held off (static mode) it is an ordinary CMOS gate whose
+self-restore network is smaller than usual, which saves energy. With the clock
+toggling (dynamic mode) every output precharges, or predischarges, and then
+evaluates through the full-size evaluation network only, which is fast.
+
+This release holds the two central gates. Both are drawn, extracted and
+characterised for static mode, and pass the sign-off's DRC, abutment, LVS,
+LEF, Liberty and arc checks.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - topology
+     - static function
+     - pins
+     - mode pin, static level
+     - size
+   * - dml_nor2a
+     - Type-A footless NOR2
+     - Y = !(A | B)
+     - A B CLK Y VDD VSS
+     - CLK, 1
+     - 5 sites, 2.40 x 3.78 um
+   * - dml_nand2b
+     - Type-B headless NAND2
+     - Y = !(A & B)
+     - A B CLKB Y VDD VSS
+     - CLKB, 0
+     - 5 sites, 2.40 x 3.78 um
+
+In dml_nor2a the clocked device is a PMOS from VDD to Y with its gate on CLK.
+While CLK is low it precharges Y, and when CLK rises Y evaluates through the
+NMOS pull-down. In dml_nand2b the clocked device is an NMOS from Y to VSS with
+its gate on CLKB. While CLKB is high it predischarges Y, and when CLKB falls Y
+evaluates through the PMOS pull-up.
+
+Device sizes
+~~~~~~~~~~~~
+
+The schematics in cdl/ are the only source of device sizes. The layout
+generators read W and L from them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - evaluation network
+     - self-restore network
+     - clocked device
+   * - dml_nor2a
+     - two parallel NMOS, 0.74 um each
+     - two series PMOS, 0.37 um each
+     - PMOS, 0.37 um
+   * - dml_nand2b
+     - two parallel PMOS, 1.12 um each
+     - two series NMOS, 0.56 um each
+     - NMOS, 0.56 um
+
+All lengths are 0.13 um. The evaluation network keeps the kit's sizes
+(sg13g2_nor2_1 and sg13g2_nand2_1). The self-restore network sums to exactly
+half of the evaluation width (0.74 of 1.48 um, 1.12 of 2.24 um), which is the
+limit of the sizing rule in rules/dml.toml.
+
+We made the clocked device as wide as one self-restore device. It sits in the
+same diffusion strip as the self-restore network, so the whole strip is one
+Magic device of equal fingers. In static mode the clocked device is off and
+only adds its drain to Y, so a small one costs little delay and energy there.
+In dynamic mode even this small device is fast enough, because during
+precharge it works in parallel with the self-restore network, whose inputs are
+low by then. With Y released from 0 V into the reference load, dml_nor2a's Y
+reached half the supply 43 ps after CLK fell, against 221 ps through the
+self-restore network alone (benches/design/precharge_nor2a.sp, extracted, tt).
+A wider clocked device would speed up precharge, which is not on the
+evaluation path, at the cost of static-mode delay and energy on every
+transition.
+
+Row template
+------------
+
+rules/read_kit.py reads the kit's sg13g2_stdcell.lef, sg13g2_tech.lef and
+sg13g2_stdcell.gds and writes rules/sg13g2_row.toml. Height, site and rails
+must agree over all 84 core cells. NWell, pSD and the well ties are taken from
+sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1, which must agree. The other
+cells' variants (nine in NWell, eighteen in pSD, and more in the ties, mostly
+in flip-flops) are listed in the file as comments.
+
+The track grid is the tech LEF's: Metal2 at a pitch of 0.48 um and Metal1 at
+0.42 um, both at offset 0, which is where the router puts its tracks. At that
+grid 281 of the kit's 283 signal pin shapes hold a track crossing. The two
+misses are SCD and SCE of sg13g2_sdfbbp_1. A grid fitted to the kit's pins
+alone would move the vertical tracks by 0.045 um to catch one more of them,
+so we do not fit it.
+
+Layout
+------
+
+Each cell has a generator, layout/CELL.py, which runs in three steps.
+
+1. layout/devices.py writes a Magic Tcl script that draws each transistor
+   strip with the kit's sg13_lv_nmos or sg13_lv_pmos generator, in batch, with
+   no Via1 or Metal2 stubs and no gate contacts (build/cells/CELL/).
+2. layout/row.py draws the template (rails, NWell, pSD, tie strips and their
+   contacts, prBoundary) and copies Activ, GatPoly, Cont and Metal1 of the
+   strips onto it. Magic's own wells and implants are dropped.
+3. The generator draws the gate columns, gate contacts, Metal1 wiring and
+   labelled pins, and writes build/gds/CELL.gds with one flat top cell.
+
+Both gates share one floor plan. The NMOS strip lies at the bottom and the PMOS
+strip at the top, with three gate columns at a pitch of 0.51 um (x = 0.60,
+1.11 and 1.62 um). A and B run through both strips. The clocked device's
+column, on the right, is only in the strip that holds it. The band between the
+strips holds four vertical Metal1 strips, one per signal pin, centred on the
+Metal2 tracks at x = 0.48 (A), 0.96 (B), 1.44 (Y) and 1.92 um (CLK or CLKB).
+Y joins the two drains with a short horizontal jog next to the two-finger
+strip. The isolated node between the series self-restore devices is grown to
+the Metal1 minimum area.
+
+cotter/lef.py writes lef/CELL.lef from the GDS. A pin's PORT is all Metal1 of
+its net, found through contacts, poly and diffusion. Only the series node,
+which has no pin, becomes OBS.
+
+Flow
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage of ``make``
+     - command
+     - output
+   * - rules
+     - rules/read_kit.py
+     - build/rules/sg13g2_row.toml
+   * - cells
+     - layout/CELL.py
+     - build/gds/CELL.gds
+   * - lef
+     - cotter/lef.py
+     - build/lef/CELL.lef
+   * - extract
+     - ``signoff extract signoff/dml.toml CELL``
+     - build/extracted/CELL.spice
+   * - char
+     - ``python3 -m cotter.char``
+     - build/lib/dml_typ_1p20V_25C.lib, build/lib/dml_slow_1p08V_125C.lib
+   * - verilog
+     - cotter/verilog.py
+     - build/verilog/CELL.v
+
+``make update`` copies the views just built over the committed ones, and
+``make check`` runs the tests and ``signoff run signoff/dml.toml``. Sign-off
+holds the committed views equal to the ones just built.
+
+Characterisation
+----------------
+
+cotter/char simulates the netlist that ``signoff extract`` writes, which is
+the netlist the sign-off simulates again. It uses ngspice 45 with the kit's
+cornerMOSlv.lib and the PSP model, one thread per run and one run folder per
+table point, in a pool of one worker per core.
+
+The mode pin is a DC source at its static level in every run, so every table
+is a static-mode table. Each table point is one transient in which the related
+input ramps one way and back, with the other input at its non-controlling
+level. A crossing that is not found, or an output that has not settled, in its
+half of the transient fails the run.
+
+The load index ends at the cell's max_capacitance, where the slowest output
+transition at ss with the slowest input reaches 2.5074 ns. The weak series
+PMOS of dml_nor2a sets its limit at 0.0643 pF. dml_nand2b reaches 0.1997 pF.
+
+Rise and fall internal energies are split so that their sum is the supply's
+energy for a rise and a fall less leakage and the load's CV2. The rise carries
+almost all of it, and a fall can come out slightly negative (a few aJ).
+
+Static delays
+~~~~~~~~~~~~~
+
+At the reference point (input slew 0.0966 ns, load 0.0115 pF, four sg13g2_inv_1
+inputs), from the char stage of ``make`` on this release (cotter/char, ngspice
+45; build/char/summary.json):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, arc
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+   * - dml_nor2a, A to Y
+     - 287 ps
+     - 77 ps
+     - 447 ps
+     - 101 ps
+   * - dml_nor2a, B to Y
+     - 288 ps
+     - 77 ps
+     - 446 ps
+     - 101 ps
+   * - dml_nand2b, A to Y
+     - 87 ps
+     - 128 ps
+     - 115 ps
+     - 192 ps
+   * - dml_nand2b, B to Y
+     - 86 ps
+     - 126 ps
+     - 113 ps
+     - 186 ps
+
+The evaluation edge (fall of dml_nor2a, rise of dml_nand2b) is the fast one.
+The self-restore edge of dml_nor2a is about four times slower, because its two
+0.37 um PMOS are in series. That of dml_nand2b is only about 1.5 times slower,
+because NMOS are stronger.
+
+Verilog models
+--------------
+
+cotter/verilog.py writes one model per cell from the typical Liberty. The
+output follows the static function only while the mode pin is at its static
+level. With the mode pin at the other level, X or Z, the output is X. We did
+this because a mode pin tied to the wrong rail makes the cell fight itself
+(dml_nand2b with CLKB high and A low sits at 0.63 V and draws 189 uA at tt,
+benches/review/mode_pin_wrong_level.sp), and a model that ignored the pin would
+pass a gate-level test of such a netlist. Each specify delay is the Liberty
+entry at the reference point, and its comment names that entry.
+
+Using the cells in dynamic mode
+-------------------------------
+
+The Liberty files of this release describe static mode only. In dynamic mode
+the cells need the following from their neighbours.
+
+Cascade rule. The specification's cascade rule says which gate may follow
+which. A footless Type-A gate (dml_nor2a) needs its inputs low while CLK is
+low, and a headless Type-B gate (dml_nand2b) needs its inputs high while CLKB
+is high. Otherwise the clocked device fights the evaluation network and the
+output starts the evaluation from a wrong level. So Type-A gates feed Type-B
+gates and the other way round, or a static inverter sits between two gates of
+one type. A footed gate after a footed gate of its own type is no way out
+unless its inputs settle before evaluation. Two footed Type-A inverters in
+series show why: the second one's footer turns on while its input still holds
+the precharge high, and its output dips to 0.69 V before the first output
+falls (benches/review/footed_after_footed.sp, 20 fF on the first output, tt).
+
+Precharge time of a chain. A footless or headless stage can reach its
+precharge level only once its input is at its non-evaluating level, and that
+input is the previous stage's output, itself precharging. So after a full
+evaluation the precharge ripples along a chain. In four alternating stages the
+first output reaches its precharge level 46 ps after the clock edge and the
+fourth 183 ps after it (benches/review/precharge_ripple.sp, tt). The
+dynamic-mode datasheet must therefore state that precharge times of footless
+and headless cells in series add up, measure a chain's precharge from its fully
+evaluated state with the input returning at the clock edge, and give the
+precharge time of a whole line. It is not written yet.

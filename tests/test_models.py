@@ -1,0 +1,100 @@
+"""The built Verilog models against the built typical Liberty and rules/dml_cells.toml."""
+
+import itertools
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from cotter.char.logic import Function
+
+ROOT = Path(__file__).resolve().parents[1]
+VERILOG = ROOT / "build" / "verilog"
+LIBERTY = ROOT / "build" / "lib" / "dml_typ_1p20V_25C.lib"
+
+with open(ROOT / "rules" / "dml_cells.toml", "rb") as handle:
+    CELLS = tomllib.load(handle)
+with open(ROOT / "rules" / "char.toml", "rb") as handle:
+    REFERENCE = tomllib.load(handle)["reference"]
+
+DELAY = re.compile(r"\((\w+) => (\w+)\) = \(\s*([0-9.]+),\s*// cell_rise\[(\d+)\]\[(\d+)\][^\n]*\n"
+                   r"\s*([0-9.]+)\s*// cell_fall\[(\d+)\]\[(\d+)\]")
+
+
+def model(cell):
+    path = VERILOG / f"{cell}.v"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make first")
+    return path
+
+
+def gate_level(tmp_path, cell, rows):
+    """Drive the model with rows of {pin: value} 1 ns apart; returns the output seen 0.9 ns after each."""
+    entry = CELLS[cell]
+    pins = [*entry["inputs"], entry["mode_pin"]]
+    lines = ["`timescale 1ns/1fs", "module bench;",
+             f"\treg {', '.join(pin.lower() for pin in pins)};", "\twire y;",
+             f"\t{cell} dut ({', '.join(f'.{pin}({pin.lower()})' for pin in pins)}, .{entry['output']}(y));",
+             "\tinitial begin"]
+    for row in rows:
+        lines += [f"\t\t{pin.lower()} = 1'b{value};" for pin, value in row.items()]
+        lines += ["\t\t#0.9 $display(\"y %b\", y);", "\t\t#0.1;"]
+    lines += ["\t\t$finish;", "\tend", "endmodule"]
+    bench = tmp_path / "bench.v"
+    bench.write_text("\n".join(lines) + "\n")
+    binary = tmp_path / "bench.vvp"
+    built = subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(bench), str(model(cell))],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    seen = [line.split()[1] for line in run.stdout.splitlines() if line.startswith("y ")]
+    assert len(seen) == len(rows), run.stdout
+    return seen
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_function_in_static_mode(tmp_path, cell):
+    entry = CELLS[cell]
+    function = Function(entry["function"], entry["inputs"])
+    rows, expected = [], []
+    for values in itertools.product((0, 1), repeat=len(entry["inputs"])):
+        levels = dict(zip(entry["inputs"], values))
+        rows.append({**levels, entry["mode_pin"]: entry["level"]})
+        expected.append(str(function.value(levels)))
+    assert gate_level(tmp_path, cell, rows) == expected
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+@pytest.mark.parametrize("mode", ["wrong", "x", "z"])
+def test_output_is_unknown_off_the_static_level(tmp_path, cell, mode):
+    entry = CELLS[cell]
+    value = {"wrong": str(1 - entry["level"]), "x": "x", "z": "z"}[mode]
+    rows = [{**dict(zip(entry["inputs"], values)), entry["mode_pin"]: value}
+            for values in itertools.product((0, 1), repeat=len(entry["inputs"]))]
+    assert gate_level(tmp_path, cell, rows) == ["x"] * len(rows)
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_specify_delays_are_the_named_liberty_entries(cell):
+    if not LIBERTY.is_file():
+        pytest.fail(f"{LIBERTY} is missing; run make first")
+    library = parse_liberty(LIBERTY.read_text())
+    group = next(group for group in library.get_groups("cell") if group.args[0] == cell)
+    tables = {}
+    for pin in group.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            for kind in ("cell_rise", "cell_fall"):
+                tables[str(timing["related_pin"].value), kind] = timing.get_groups(kind)[0].get_array("values")
+
+    paths = DELAY.findall(model(cell).read_text())
+    assert sorted(path[0] for path in paths) == sorted(CELLS[cell]["inputs"])
+    for related, output, rise, rise_i, rise_j, fall, fall_i, fall_j in paths:
+        assert output == CELLS[cell]["output"]
+        reference = (REFERENCE["slew_index"], REFERENCE["load_index"])
+        assert (int(rise_i), int(rise_j)) == reference and (int(fall_i), int(fall_j)) == reference
+        assert float(rise) == tables[related, "cell_rise"][reference[0]][reference[1]]
+        assert float(fall) == tables[related, "cell_fall"][reference[0]][reference[1]]
