@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before and while the first cells were drawn.
-Each finding below has the case that failed, its severity, what we changed,
-and the test, run or pending row that covers it.
-A pending row means the part is not built yet; the row stays in
+Two rounds of review found the faults below. Three reviewers read the plan
+before any design work, and a fourth read the plan and the specification
+while the first cells were drawn. Each finding has the case that failed, its
+severity, what we changed, and the test, run or pending row that covers it.
+A pending row means that the part is not built yet. The row stays in
 signoff/pending until it is.
 
 First review
