@@ -171,16 +171,77 @@ table point, in a pool of one worker per core.
 The mode pin is a DC source at its static level in every run, so every table
 is a static-mode table. Each table point is one transient in which the related
 input ramps one way and back, with the other input at its non-controlling
-level. A crossing that is not found, or an output that has not settled, in its
-half of the transient fails the run.
+level. Each half of the transient holds one output edge. The settings below
+live in rules/char.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+   * - time step
+     - 20 ps, with ``method=gear reltol=1e-4 chgtol=1e-16``
+   * - half window
+     - lead (one time step), input ramp, then 4 x 2.5074 ns, scaled up with the
+       load above the reference load
+   * - settled output
+     - within 1 % of VDD of its rail at both ends of each half
+   * - settled supply
+     - current at the end of a half within reach of its DC value, see below
+
+A crossing that is not found, or an output that has not settled, fails the
+run. Before the transients we run a DC operating point of every state that a
+half can end in, so that each half knows the current its supplies settle to.
 
 The load index ends at the cell's max_capacitance, where the slowest output
-transition at ss with the slowest input reaches 2.5074 ns. The weak series
-PMOS of dml_nor2a sets its limit at 0.0643 pF. dml_nand2b reaches 0.1997 pF.
+transition at ss with the slowest input reaches 2.5074 ns. The search is a
+bisection of 12 steps between the reference load and 1 pF, and its result is
+rounded down to 0.0001 pF. The weak series PMOS of dml_nor2a sets its limit
+at 0.0643 pF. dml_nand2b reaches 0.1997 pF.
 
-Rise and fall internal energies are split so that their sum is the supply's
-energy for a rise and a fall less leakage and the load's CV2. The rise carries
-almost all of it, and a fall can come out slightly negative (a few aJ).
+Internal energy
+~~~~~~~~~~~~~~~
+
+The energy of an output edge is VDD times the charge that the VDD source
+delivers over the edge's half window, less the current still flowing at the
+window's end times the window. That end current stands in for leakage. It may
+differ from the DC current of the end state only so far that the difference,
+over the whole window, moves the charge by at most 1 % of the charge itself
+plus the load's C x VDD. A larger difference means that the circuit has not
+settled, and the run fails. Without this check an output left at 90 % of its
+swing gives a rise energy near -0.1 C VDD^2.
+
+The Liberty tables split the energy between the edges as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - entry
+   * - rise_power
+     - energy of the rising output edge, less the load's C x VDD^2
+   * - fall_power
+     - energy of the falling output edge, with no load term
+
+Their sum is the supply's energy for one rise and one fall, less leakage and
+the load's C x VDD^2, which is the figure the sign-off compares. Nearly all of
+it lands on the rise, because VDD charges the output and the PMOS drains only
+then. On a falling output VDD supplies only the short-circuit current of the
+input ramp, while the PMOS drain junctions discharge towards the falling
+output and return a little charge to VDD. So a fall_power entry can be
+slightly negative (-85 aJ for dml_nand2b, B to Y, at the fastest point at tt, in lib/dml_typ_1p20V_25C.lib as built by ``make`` on this release).
+The kit splits its sum differently (sg13g2_nand2_1, A to Y, slew 0.0966 ns,
+load 0.0234 pF: 1.88 fJ rise and 2.53 fJ fall in its typical Liberty), by a
+method that its Liberty does not state. A power tool that adds both edges of a
+cycle sees about the same total from either library.
+
+Pin capacitance is the charge that the input's source delivers over the swing
+in each half, in the table run at the smallest slew and load. Where several
+side states sensitise an arc, the largest capacitance over them is listed,
+because a driver must be sized for it. Leakage is the power that every source
+delivers at the DC operating point of each input state, with the mode pin at
+its static level. Every input pin, the mode pin included, has max_transition
+2.5074 ns.
 
 Static delays
 ~~~~~~~~~~~~~

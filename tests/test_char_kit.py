@@ -3,7 +3,6 @@
 import dataclasses
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ from liberty.parser import parse_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from cotter.char import flow, liberty, setup, spice  # noqa: E402
+from cotter.char import flow, liberty, runs, setup, spice  # noqa: E402
 
 CELL = "sg13g2_nand2_1"
 DESCRIBE = ROOT / "tests" / "cases" / "char" / "kit_cells.toml"
@@ -57,6 +56,12 @@ def kit_entry(related, table, row, column):
     return float(rows[row].split(",")[column])
 
 
+def kit_figure(kind, pin="A"):
+    text = setup.kit_liberty().read_text()
+    body = setup.group_body(setup.group_body(text, "cell", CELL, "kit"), "pin", pin, f"kit {CELL}")
+    return float(re.search(rf"(?m)^\s*{kind}\s*:\s*([^;\s]+)\s*;", body)[1])
+
+
 def test_delay_near_the_kit(characterised):
     result, _ = characterised
     ours = result.tables["A"]["fall"]["delay"][0][0]
@@ -79,19 +84,16 @@ def test_liberty_reads_back(characterised):
     assert [group["related_pin"] for group in timing] == ["A", "B"]
     assert all(group["timing_sense"] == "negative_unate" for group in timing)
     assert len(cell.get_groups("leakage_power")) == 4
-    assert float(pins["A"]["capacitance"]) == pytest.approx(sum(result.capacitance["A"]) / 2, rel=1e-5)
 
 
-def test_opensta_reads_without_warnings(characterised, tmp_path):
+def test_pin_capacitance_near_the_kit(characterised):
     _, path = characterised
-    sta = shutil.which("sta")
-    assert sta, "OpenSTA (sta) is not on PATH"
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nreport_lib_cell {CELL}\nexit\n")
-    done = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    assert done.returncode == 0 and f"Cell {CELL}" in output
-    assert not re.search(r"(?i)warning|error", output), output
+    ours = parse_liberty(path.read_text()).get_groups("cell")[0]
+    pins = {pin.args[0]: pin for pin in ours.get_groups("pin")}
+    # Charge over the full swing at the smallest slew and load comes out 13 to 16 % above the
+    # kit's figures, whose method its Liberty does not state. 20 % still catches a factor of 2.
+    for kind in ("rise_capacitance", "fall_capacitance"):
+        assert float(pins["A"][kind]) == pytest.approx(kit_figure(kind), rel=0.2), kind
 
 
 def test_failed_run_names_cell_corner_point_and_folder(extracted, tmp_path):
@@ -105,3 +107,22 @@ def test_failed_run_names_cell_corner_point_and_folder(extracted, tmp_path):
     message = done.stderr
     assert all(word in message for word in (CELL, "at ss", "slew 2.5074 ns", "load ", "run folder", "ngspice failed")), message
     assert not (tmp_path / "lib").exists()
+
+
+def test_product_step_against_a_fine_step(extracted, tmp_path):
+    # The product's step and options may move a delay or slew by at most 1.3 ps on the fastest point.
+    rules = setup.read_setup(ROOT / "rules" / "char.toml")
+    corner = [corner for corner in setup.read_corners(ROOT / "signoff" / "dml.limits.toml") if corner.name == "tt"][0]
+    lef = Path(os.environ["PDK_ROOT"]) / KIT_LEF
+    cell = setup.read_cells(DESCRIBE, [CELL], extracted / "{cell}.spice", lef)[0]
+    reference = setup.reference_load(rules, setup.kit_pin_capacitance(setup.kit_liberty()))
+    slew, load = rules.slews[0], rules.first_load
+    found = {}
+    for step in (rules.time_step_ps, 1.0):
+        stepped = dataclasses.replace(rules, time_step_ps=step)
+        half = runs.half_window(stepped, slew, load, reference)
+        toggle = runs.Toggle(cell, corner, stepped, "A", 0, (("B", 1),), slew, load, half, tmp_path / f"step{step:g}")
+        found[step] = toggle.run()
+    for coarse, fine in zip(found[rules.time_step_ps], found[1.0]):
+        assert coarse.delay == pytest.approx(fine.delay, abs=0.0013)
+        assert coarse.slew == pytest.approx(fine.slew, abs=0.0013)

@@ -1,4 +1,6 @@
-"""cotter/char's measurements on ngspice runs of ideal elements, against hand calculations."""
+"""cotter/char's measurements on ngspice runs of ideal elements, against hand calculations.
+
+The runs use the product's time step and simulator options from rules/char.toml."""
 
 import math
 import sys
@@ -8,15 +10,20 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from cotter.char import measure, spice  # noqa: E402
+from cotter.char import measure, runs, setup, spice  # noqa: E402
 from cotter.char.errors import CharError  # noqa: E402
+from cotter.char.logic import Function  # noqa: E402
 
 VOLTS = 1.2
 PS = 1e-12
+# error budget of the product's time step on a delay or slew
+STEP_ERROR = 1.3 * PS
+RULES = setup.read_setup(ROOT / "rules" / "char.toml")
 
 
-def run_ideal(folder, lines, probes, stop, step=1 * PS):
-    deck = ["* ideal elements", *lines, f".tran {step:g} {stop:g} 0 {step:g}", ".control", "set wr_singlescale", "set wr_vecnames",
+def run_ideal(folder, lines, probes, stop):
+    step = RULES.time_step_ps * PS
+    deck = ["* ideal elements", spice.options(RULES), *lines, f".tran {step:g} {stop:g} 0 {step:g}", ".control", "set wr_singlescale", "set wr_vecnames",
             "run", f"wrdata wave.txt {' '.join(probes)}", "quit", ".endc", ".end", ""]
     spice.run(folder, "\n".join(deck), kit=False, stale=["wave.txt"])
     return measure.read_wrdata(folder / "wave.txt", probes, stop)
@@ -46,9 +53,9 @@ def test_rc_ramp_delay_against_the_analytic_response(tmp_path, rising):
     wave = run_ideal(tmp_path, lines, ["v(in)", "v(out)"], 2e-9)
     found = measure.edge(wave, "v(in)", "v(out)", 0, 2e-9, VOLTS, rising, rising, (20, 50, 80), "rc")
     by_hand = crossing_by_hand(VOLTS / 2, tau, ramp) - ramp / 2
-    assert found.delay == pytest.approx(by_hand, abs=0.3 * PS)
+    assert found.delay == pytest.approx(by_hand, abs=STEP_ERROR)
     slew = crossing_by_hand(0.8 * VOLTS, tau, ramp) - crossing_by_hand(0.2 * VOLTS, tau, ramp)
-    assert found.slew == pytest.approx(slew, abs=0.3 * PS)
+    assert found.slew == pytest.approx(slew, abs=STEP_ERROR)
 
 
 def test_energy_to_charge_a_capacitor_through_a_switch(tmp_path):
@@ -56,7 +63,7 @@ def test_energy_to_charge_a_capacitor_through_a_switch(tmp_path):
     lines = ["VVDD vdd 0 1.2", "VCTL ctl 0 PWL(0 0 1n 0 1.01n 1)", "S1 vdd out ctl 0 switch", ".model switch sw(vt=0.5 ron=1k roff=1e12)",
              f"C1 out 0 {farads:g}", ".ic v(out)=0"]
     wave = run_ideal(tmp_path, lines, ["v(out)", "i(VVDD)"], 3e-9)
-    energy = VOLTS * measure.delivered(wave, "i(VVDD)", 0, 3e-9)
+    energy = VOLTS * measure.delivered(wave, "i(VVDD)", 0, 3e-9, 0.0, RULES.standing_pct / 100, farads * VOLTS, "switch")
     assert energy == pytest.approx(farads * VOLTS ** 2, rel=0.02)
     assert measure.value_at(wave.time, wave["v(out)"], 3e-9) == pytest.approx(VOLTS, abs=1e-3)
 
@@ -73,3 +80,16 @@ def test_ngspice_missing_include_fails(tmp_path):
 
 def test_ngspice_version():
     assert spice.version().startswith("ngspice-")
+
+
+def test_failed_operating_point_names_cell_corner_and_folder(tmp_path):
+    netlist = tmp_path / "broken.spice"
+    netlist.write_text(".subckt broken Y A VDD VSS\nX1 Y A VDD VSS nosuchcell\n.ends\n")
+    cell = setup.Cell("broken", "Y", ("A",), Function("!A", ["A"]), None, None, ("Y", "A", "VDD", "VSS"), netlist, 1.0)
+    corner = setup.Corner("ss", "ss", 1.08, 125.0)
+    folder = tmp_path / "run"
+    point = runs.OperatingPoint(cell, corner, RULES, (("A", 1),), folder)
+    with pytest.raises(CharError) as caught:
+        point.run()
+    message = str(caught.value)
+    assert message.startswith(f"broken at ss, operating point A=1, run folder {folder}: ngspice failed"), message

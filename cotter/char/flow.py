@@ -5,10 +5,9 @@ import dataclasses
 from . import measure
 from .errors import CharError
 from .logic import when
-from .runs import Leakage, Toggle, half_window, mode_state, run_all, toggle_folder
+from .runs import OperatingPoint, Toggle, half_window, leakage_label, mode_state, point_folder, power, run_all, state_key, toggle_folder
 from .setup import floor_load
 
-SEARCH_CEILING_PF = 1.0
 EDGES = ("rise", "fall")
 
 
@@ -61,8 +60,20 @@ def held_levels(cell, state):
     return tuple(state.items()) + tuple(cell.static_levels().items())
 
 
-def arc_toggles(cell, corner, setup, slews, loads, reference, work, kind):
-    """{(related, side state, slew at, load at): Toggle} for every arc and every side state that sensitises it."""
+def settled_currents(toggle, points):
+    """The DC currents at the end of each half of toggle, from points {state key: currents}."""
+    found = []
+    for levels in toggle.end_levels():
+        key = state_key(levels)
+        if key not in points:
+            raise CharError(f"{toggle.describe()}: no DC operating point for {dict(key)}")
+        found.append(points[key])
+    return tuple(found)
+
+
+def arc_toggles(cell, corner, setup, slews, loads, reference, work, kind, points=None):
+    """{(related, side state, slew at, load at): Toggle} for every arc and every side state that sensitises it.
+    With points, each toggle also measures energy and charge."""
     toggles = {}
     for related in cell.inputs:
         for state, _ in cell.function.side_states(related):
@@ -71,8 +82,19 @@ def arc_toggles(cell, corner, setup, slews, loads, reference, work, kind):
                 for column, load in enumerate(loads):
                     folder = toggle_folder(work, cell, corner, kind, related, held, slew, load)
                     half = half_window(setup, slew, load, reference)
-                    toggles[related, when(state) or "1", row, column] = Toggle(cell, corner, setup, related, 0, held, slew, load, half, folder)
+                    toggle = Toggle(cell, corner, setup, related, 0, held, slew, load, half, folder)
+                    if points is not None:
+                        toggle = dataclasses.replace(toggle, settled=settled_currents(toggle, points))
+                    toggles[related, when(state) or "1", row, column] = toggle
     return toggles
+
+
+def slowest_transition(halves):
+    """The largest output slew over the halves that switch the output."""
+    slews = [half.slew for half in halves if half.output_rising is not None]
+    if not slews:
+        raise CharError("no run switched the output")
+    return max(slews)
 
 
 def search_max_capacitance(cells, corner, setup, reference, work, workers):
@@ -81,19 +103,18 @@ def search_max_capacitance(cells, corner, setup, reference, work, workers):
     for cell in cells:
         if not any(cell.function.side_states(pin) for pin in cell.inputs):
             raise CharError(f"{cell.name}: no input has an arc, so max_capacitance cannot be searched")
-    searches = {cell: bisect_load(reference, SEARCH_CEILING_PF, setup.max_transition, setup.search_steps) for cell in cells}
+    searches = {cell: bisect_load(reference, setup.search_ceiling, setup.max_transition, setup.search_steps) for cell in cells}
     asked = {cell: next(search) for cell, search in searches.items()}
     found = {}
     while asked:
         toggles = {(cell.name, load, key): toggle for cell, loads in asked.items() for load in loads
                    for key, toggle in arc_toggles(cell, corner, setup, [slew], [load], reference, work, "search").items()}
-        slowest = {}
+        runs = {}
         for (name, load, _), halves in zip(toggles, run_all(list(toggles.values()), workers)):
-            for half in halves:
-                slowest[name, load] = max(slowest.get((name, load), 0.0), half.slew)
+            runs.setdefault((name, load), []).extend(halves)
         for cell in list(asked):
             try:
-                asked[cell] = searches[cell].send([slowest[cell.name, load] for load in asked[cell]])
+                asked[cell] = searches[cell].send([slowest_transition(runs[cell.name, load]) for load in asked[cell]])
             except StopIteration as stop:
                 found[cell.name] = floor_load(stop.value)
                 del asked[cell]
@@ -104,23 +125,40 @@ def search_max_capacitance(cells, corner, setup, reference, work, workers):
 
 # Tables, capacitance and leakage
 
+def operating_states(cell):
+    """Every state a run of the cell ends in: each input state with the mode pin static, and the
+    mode pin's own toggle with the pin away from its static level."""
+    states = [state | cell.static_levels() for state in cell.function.states()]
+    if cell.mode_pin:
+        states.append(mode_state(cell) | {cell.mode_pin: 1 - cell.level})
+    return states
+
+
 def characterise(cells, corners, setup, indices, reference, work, workers):
-    """{cell: {corner: Result}} from one pool over every run."""
-    jobs, keys = [], []
+    """{cell: {corner: Result}}: the DC operating points first, then one pool over every toggle run."""
+    points = {}
+    for cell in cells:
+        for corner in corners:
+            for levels in operating_states(cell):
+                points[cell.name, corner.name, state_key(levels)] = OperatingPoint(
+                    cell, corner, setup, state_key(levels), point_folder(work, cell, corner, levels))
+    currents = dict(zip(points, run_all(list(points.values()), workers)))
+
+    jobs, keys, results = [], [], {}
     for cell in cells:
         index = indices[cell.name]
         for corner in corners:
-            toggles = arc_toggles(cell, corner, setup, index.slews, index.loads, reference, work, "table")
+            mine = {key[2]: value for key, value in currents.items() if key[:2] == (cell.name, corner.name)}
+            toggles = arc_toggles(cell, corner, setup, index.slews, index.loads, reference, work, "table", mine)
             keys += [(cell.name, corner.name, "table", key) for key in toggles]
             jobs += toggles.values()
-            for pin, toggle in pin_toggles(cell, corner, setup, index, reference, work).items():
+            for pin, toggle in pin_toggles(cell, corner, setup, index, reference, work, mine).items():
                 keys.append((cell.name, corner.name, "pin", pin))
                 jobs.append(toggle)
             for state in cell.function.states():
-                folder = work / cell.name / corner.name / "leakage" / (when(state) or "1").replace("!", "n").replace("&", "_")
-                keys.append((cell.name, corner.name, "leakage", when(state)))
-                jobs.append(Leakage(cell, corner, tuple(state.items()), folder))
-    results = dict(zip(keys, run_all(jobs, workers)))
+                key = cell.name, corner.name, state_key(state | cell.static_levels())
+                results[cell.name, corner.name, "leakage", leakage_label(state)] = power(points[key], currents[key])
+    results |= dict(zip(keys, run_all(jobs, workers)))
 
     found = {}
     for cell in cells:
@@ -131,7 +169,7 @@ def characterise(cells, corners, setup, indices, reference, work, workers):
     return found
 
 
-def pin_toggles(cell, corner, setup, index, reference, work):
+def pin_toggles(cell, corner, setup, index, reference, work, points):
     """Toggles for the pins whose capacitance no table run gives: the mode pin and inputs with no arc."""
     slew, load = index.slews[0], index.loads[0]
     half = half_window(setup, slew, load, reference)
@@ -146,20 +184,18 @@ def pin_toggles(cell, corner, setup, index, reference, work):
         held = tuple(mode_state(cell).items())
         toggles[cell.mode_pin] = Toggle(cell, corner, setup, cell.mode_pin, cell.level, held, slew, load, half,
                                         toggle_folder(work, cell, corner, "pin", cell.mode_pin, held, slew, load))
-    return toggles
+    return {pin: dataclasses.replace(toggle, settled=settled_currents(toggle, points)) for pin, toggle in toggles.items()}
 
 
 def capacitance(halves, vdd, what):
     """(rise, fall) in pF from the charge the toggled pin's source delivered in each half."""
+    if any(half.charge is None for half in halves):
+        raise CharError(f"{what}: a run measured no charge")
     rise = [half.charge / vdd for half in halves if half.input_rising]
     fall = [-half.charge / vdd for half in halves if not half.input_rising]
     if len(rise) != 1 or len(fall) != 1 or min(rise + fall) <= 0:
         raise CharError(f"{what}: charge over swing gives rise {rise} and fall {fall} F, not one positive value each")
     return rise[0] * 1e12, fall[0] * 1e12
-
-
-def mean(values):
-    return sum(values) / len(values)
 
 
 def assemble(cell, corner, index, results):
@@ -183,6 +219,8 @@ def assemble(cell, corner, index, results):
                         half = next(half for half in halves if half.output_rising == (edge == "rise"))
                         candidates.append((state, measure.Edge(half.delay, half.slew, half.energy)))
                     state, chosen = measure.slowest(candidates)
+                    if chosen.energy is None:
+                        raise CharError(f"{cell.name} at {corner.name}, {related} to {cell.output} {edge}: no energy measured")
                     # The load's own C * VDD^2 is drawn on the rising edge and taken out there.
                     power = chosen.energy * 1e12 - (load * vdd ** 2 if edge == "rise" else 0)
                     for kind, value in zip(rows, (chosen.delay, chosen.slew, power, state)):
@@ -190,7 +228,8 @@ def assemble(cell, corner, index, results):
             tables[related][edge] = rows
         pairs = [capacitance(results["table", (related, state, 0, 0)], vdd, f"{cell.name} at {corner.name}, pin {related}")
                  for state in states]
-        capacitances[related] = (mean([rise for rise, _ in pairs]), mean([fall for _, fall in pairs]))
+        # A driver must be sized for the side state that loads it most.
+        capacitances[related] = (max(rise for rise, _ in pairs), max(fall for _, fall in pairs))
     for pin in [*cell.inputs, cell.mode_pin]:
         if ("pin", pin) in results:
             capacitances[pin] = capacitance(results["pin", pin], vdd, f"{cell.name} at {corner.name}, pin {pin}")

@@ -2,6 +2,7 @@
 
 import json
 
+from .errors import CharError
 from .flow import EDGES
 
 
@@ -35,7 +36,8 @@ def header(setup, version, netlists):
         f" * slews from {setup.slew_lower_pct:g} % to {setup.slew_upper_pct:g} %. Where several side states sensitise an arc,",
         " * each table entry is that of the slowest one, and its slew and energy follow it.",
         " * internal_power: energy drawn from VDD over the half window of each output edge, less VDD's",
-        " * standing power times the window; rise_power also less C_load * VDD^2. Energies in pJ.",
+        " * standing power times the window; rise_power also less C_load * VDD^2. Energies in pJ. A",
+        " * fall_power entry can be slightly negative, where the falling output returns charge to VDD.",
         " */",
     ]
 
@@ -50,7 +52,6 @@ def library_text(name, corner, cells, indices, results, setup, version, netlists
         'pulling_resistance_unit : "1kohm";',
         'time_unit : "1ns";',
         'voltage_unit : "1V";',
-        "default_cell_leakage_power : 0;",
         "default_fanout_load : 1;",
         f"default_max_transition : {number(setup.max_transition)};",
         *(f"input_threshold_pct_{edge} : {number(setup.delay_pct)};" for edge in ("fall", "rise")),
@@ -82,6 +83,8 @@ def library_text(name, corner, cells, indices, results, setup, version, netlists
 
 def cell_text(cell, index, result, setup):
     leakage = result.leakage
+    if not leakage:
+        raise CharError(f"{cell.name}: no leakage state was run")
     lines = [f"cell ({cell.name}) {{", f"  area : {number(cell.area)};",
              f"  cell_leakage_power : {number(sum(leakage.values()) / len(leakage) * 1e12)};"]
     for state, watts in leakage.items():
@@ -105,10 +108,8 @@ def cell_text(cell, index, result, setup):
     for pin in [*cell.inputs] + ([cell.mode_pin] if cell.mode_pin else []):
         rise, fall = result.capacitance[pin]
         lines += [f"  pin ({pin}) {{", '    direction : "input";', f"    capacitance : {number((rise + fall) / 2)};",
-                  f"    rise_capacitance : {number(rise)};", f"    fall_capacitance : {number(fall)};"]
-        if pin != cell.mode_pin:
-            lines.append(f"    max_transition : {number(setup.max_transition)};")
-        lines.append("  }")
+                  f"    rise_capacitance : {number(rise)};", f"    fall_capacitance : {number(fall)};",
+                  f"    max_transition : {number(setup.max_transition)};", "  }"]
     return lines + ["}"]
 
 

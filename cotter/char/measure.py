@@ -7,8 +7,6 @@ from pathlib import Path
 
 from .errors import CharError
 
-SETTLED_SHARE = 0.1
-
 
 @dataclasses.dataclass(frozen=True)
 class Wave:
@@ -23,7 +21,7 @@ class Wave:
 class Edge:
     delay: float
     slew: float
-    energy: float = 0.0
+    energy: float
 
 
 def read_wrdata(path, names, until):
@@ -99,11 +97,11 @@ def last_crossing(wave, name, level, rising, start, end, what):
     return found[-1]
 
 
-def require_settled(wave, name, level, vdd, at, what):
-    """The pin at `at` lies within SETTLED_SHARE of vdd of its rail (level 0 or 1)."""
+def require_settled(wave, name, level, vdd, at, share, what):
+    """The pin at `at` lies within share of vdd of its rail (level 0 or 1)."""
     volts = value_at(wave.time, wave[name], at)
-    if abs(volts - level * vdd) > SETTLED_SHARE * vdd:
-        raise CharError(f"{what}: {name} is at {volts:.4g} V at {at:.6g} s, not within {SETTLED_SHARE:.0%} of {level * vdd:g} V")
+    if abs(volts - level * vdd) > share * vdd:
+        raise CharError(f"{what}: {name} is at {volts:.4g} V at {at:.6g} s, not within {share:.0%} of {level * vdd:g} V")
 
 
 def edge(wave, related, output, start, end, vdd, input_rising, output_rising, thresholds, what):
@@ -118,8 +116,7 @@ def edge(wave, related, output, start, end, vdd, input_rising, output_rising, th
     slew = last_crossing(wave, output, second, output_rising, start, end, what) - last_crossing(wave, output, first, output_rising, start, end, what)
     if slew <= 0:
         raise CharError(f"{what}: {output} passes {second:.4g} V before {first:.4g} V")
-    require_settled(wave, output, int(output_rising), vdd, end, what)
-    return Edge(effect - cause, slew)
+    return Edge(effect - cause, slew, None)
 
 
 def integral(time, values, start, end):
@@ -132,14 +129,23 @@ def integral(time, values, start, end):
     return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
 
 
-def delivered(wave, source, start, end):
+def delivered(wave, source, start, end, settled, share, scale, what):
     """Charge that a voltage source delivers into the circuit over [start, end], less its standing current at end.
 
+    settled is the source's current at the DC operating point of the state that ends the window. The
+    current at end may exceed it by so much that the excess, over the whole window, stays within share
+    of the delivered charge plus scale (C). A larger excess means the circuit has not settled.
     ngspice gives a source's current as flowing into its positive terminal, hence the sign.
     """
     current = wave[source]
-    standing = value_at(wave.time, current, end)
-    return -(integral(wave.time, current, start, end) - standing * (end - start))
+    total = -integral(wave.time, current, start, end)
+    standing = -value_at(wave.time, current, end)
+    excess = abs(standing + settled) * (end - start)
+    allowed = share * (abs(total) + scale)
+    if not excess <= allowed:
+        raise CharError(f"{what}: {source} is {-standing:.4g} A at {end:.6g} s, not settled to its DC {settled:.4g} A "
+                        f"(the excess moves the charge by {excess:.4g} C, more than {allowed:.4g} C)")
+    return total - standing * (end - start)
 
 
 def slowest(candidates):

@@ -9,16 +9,13 @@ from .errors import CharError
 from .logic import when
 
 NS = 1e-9
-# Room after the ramp, in units of the transition bound. An RC-like output reaches 90 % of its
-# swing about 1.7 slews (20 % to 80 %) after its input has settled, so 4 leaves a wide margin.
-SETTLE_FACTOR = 4
 
 
 def half_window(setup, slew, load, reference):
     """Length of each half of a toggle run (ns): lead, ramp, then room for a transition of up to
     max_transition_ns at the reference load, growing in proportion to the load above it."""
     lead = setup.time_step_ps / 1000
-    settle = SETTLE_FACTOR * setup.max_transition * max(1.0, load / reference)
+    settle = setup.window_factor * setup.max_transition * max(1.0, load / reference)
     return lead + ramp(setup, slew) + settle
 
 
@@ -27,20 +24,25 @@ def ramp(setup, slew):
     return slew * 100 / (setup.slew_upper_pct - setup.slew_lower_pct)
 
 
+def state_key(levels):
+    return tuple(sorted(levels.items()))
+
+
 @dataclasses.dataclass(frozen=True)
 class Half:
     input_rising: bool
     output_rising: bool | None
     delay: float | None
     slew: float | None
-    energy: float
-    charge: float
+    energy: float | None
+    charge: float | None
 
 
 @dataclasses.dataclass(frozen=True)
 class Toggle:
     """pin starts at level start, ramps over at the start of the first half and back at the start of the second.
-    held gives every other input and the mode pin."""
+    held gives every other input and the mode pin. settled holds the DC currents of the state that ends
+    each half, by source; without it the run measures delay and slew only."""
 
     cell: object
     corner: object
@@ -52,9 +54,14 @@ class Toggle:
     load: float
     half: float
     folder: Path
+    settled: tuple | None = None
 
     def levels(self, level):
         return dict(self.held) | {self.pin: level}
+
+    def end_levels(self):
+        """Levels of every pin at the end of each half."""
+        return self.levels(1 - self.start), self.levels(self.start)
 
     def output_level(self, level):
         levels = self.levels(level)
@@ -71,7 +78,7 @@ class Toggle:
         other = 1 - self.start
         points = [(0, self.start), (lead, self.start), (lead + edge, other),
                   (self.half + lead, other), (self.half + lead + edge, self.start)]
-        lines = [f"* {cell.name}: {self.pin} toggled at {corner.name}", *spice.kit_lines(corner), spice.OPTIONS,
+        lines = [f"* {cell.name}: {self.pin} toggled at {corner.name}", *spice.kit_lines(corner), spice.options(self.setup),
                  f".include {cell.netlist}", f"VVDD VDD 0 {vdd:g}", "VVSS VSS 0 0",
                  f"V{self.pin} {self.pin} 0 " + spice.pwl([(time * NS, level * vdd) for time, level in points])]
         lines += [f"V{pin} {pin} 0 {level * vdd:g}" for pin, level in self.held]
@@ -89,23 +96,32 @@ class Toggle:
         try:
             spice.run(self.folder, self.deck(), stale=["wave.txt"])
             wave = measure.read_wrdata(self.folder / "wave.txt", self.probes(), 2 * self.half * NS)
-            halves = [self._half(wave, at, what) for at in (0, 1)]
+            halves = [self.measure_half(wave, at, what) for at in (0, 1)]
         except CharError as error:
             raise CharError(f"{what}: {error}") from None
         (self.folder / "wave.txt").unlink()
         return halves
 
-    def _half(self, wave, at, what):
-        vdd = self.corner.vdd
+    def measure_half(self, wave, at, what):
+        vdd, share = self.corner.vdd, self.setup.settled_pct / 100
         start, end = at * self.half * NS, (at + 1) * self.half * NS
         before, after = (self.start, 1 - self.start) if at == 0 else (1 - self.start, self.start)
         output, related = f"v({self.cell.output})", f"v({self.pin})"
-        energy = vdd * measure.delivered(wave, "i(VVDD)", start, end)
-        charge = measure.delivered(wave, f"i(V{self.pin})", start, end)
         low, high = self.output_level(before), self.output_level(after)
-        measure.require_settled(wave, output, low, vdd, start, what)
+        measure.require_settled(wave, output, low, vdd, start, share, what)
+        measure.require_settled(wave, output, high, vdd, end, share, what)
+
+        energy = charge = None
+        if self.settled is not None:
+            currents, allowed = self.settled[at], self.setup.standing_pct / 100
+            for source in ("VDD", self.pin):
+                if source not in currents:
+                    raise CharError(f"{what}: no DC current of V{source} for the end of half {at}")
+            scale = self.load * 1e-12 * vdd
+            energy = vdd * measure.delivered(wave, "i(VVDD)", start, end, currents["VDD"], allowed, scale, what)
+            charge = measure.delivered(wave, f"i(V{self.pin})", start, end, currents[self.pin], allowed, 0.0, what)
+
         if low == high:
-            measure.require_settled(wave, output, high, vdd, end, what)
             return Half(bool(after), None, None, None, energy, charge)
         thresholds = (self.setup.slew_lower_pct, self.setup.delay_pct, self.setup.slew_upper_pct)
         found = measure.edge(wave, related, output, start, end, vdd, bool(after), bool(high), thresholds, what)
@@ -113,27 +129,35 @@ class Toggle:
 
 
 @dataclasses.dataclass(frozen=True)
-class Leakage:
+class OperatingPoint:
+    """Every pin held at a level; gives the current of each source in ngspice's sense (into its + terminal)."""
+
     cell: object
     corner: object
-    state: tuple
+    setup: object
+    levels: tuple
     folder: Path
 
+    def sources(self):
+        return {"VDD": self.corner.vdd, "VSS": 0.0} | {pin: level * self.corner.vdd for pin, level in self.levels}
+
     def run(self):
-        cell, corner = self.cell, self.corner
-        levels = dict(self.state) | cell.static_levels()
-        sources = {"VDD": corner.vdd, "VSS": 0.0} | {pin: level * corner.vdd for pin, level in levels.items()}
-        lines = [f"* {cell.name}: leakage at {corner.name}, {when(dict(self.state))}", *spice.kit_lines(corner), spice.OPTIONS,
+        cell, corner, sources = self.cell, self.corner, self.sources()
+        state = " ".join(f"{pin}={level}" for pin, level in self.levels)
+        what = f"{cell.name} at {corner.name}, operating point {state}, run folder {self.folder}"
+        lines = [f"* {cell.name}: operating point at {corner.name}, {state}", *spice.kit_lines(corner), spice.options(self.setup),
                  f".include {cell.netlist}", *(f"V{pin} {pin} 0 {volts:g}" for pin, volts in sources.items()),
                  f"XDUT {' '.join(cell.ports)} {cell.name}"]
-        what = f"{cell.name} at {corner.name}, leakage in state {when(dict(self.state))}, run folder {self.folder}"
         try:
             log = spice.run(self.folder, "\n".join(spice.operating_point(lines, sources)))
-            currents = spice.read_currents(log, sources, what)
+            return spice.read_currents(log, sources, what)
         except CharError as error:
             raise CharError(f"{what}: {error}") from None
-        # Power delivered by every source, supplies and inputs alike.
-        return -sum(volts * currents[pin] for pin, volts in sources.items())
+
+
+def power(point, currents):
+    """Power delivered by every source of an operating point, supplies and inputs alike (W)."""
+    return -sum(volts * currents[pin] for pin, volts in point.sources().items())
 
 
 def execute(job):
@@ -155,10 +179,21 @@ def toggle_folder(work, cell, corner, kind, pin, held, slew, load):
     return Path(work) / cell.name / corner.name / kind / f"{pin}_{state}_s{slew:g}_l{load:.6g}"
 
 
+def point_folder(work, cell, corner, levels):
+    state = "_".join(f"{name}{level}" for name, level in state_key(levels))
+    return Path(work) / cell.name / corner.name / "dc" / state
+
+
 def mode_state(cell):
-    """The first input state whose output already sits where the clocked device pulls it."""
+    """The first input state whose output already sits where the clocked device pulls it.
+
+    In all four DML topologies the clocked device, once on, pulls the output to the level that
+    the mode pin has in static mode (Type-A: CLK = 1 and the output precharged high)."""
     for state in cell.function.states():
         if cell.function.value(state) == cell.level:
             return state
     raise CharError(f"{cell.name}: no input state gives output {cell.level}, so {cell.mode_pin} cannot be toggled without a fight")
 
+
+def leakage_label(state):
+    return when(state) or "1"

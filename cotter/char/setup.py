@@ -28,8 +28,13 @@ class Setup:
     load_inverters: float
     max_transition: float
     max_capacitance_corner: str
-    time_step_ps: float
     search_steps: int
+    search_ceiling: float
+    time_step_ps: float
+    options: str
+    window_factor: float
+    settled_pct: float
+    standing_pct: float
 
 
 @dataclasses.dataclass(frozen=True)
@@ -89,9 +94,9 @@ def _get(table, path, key, kind):
 def read_setup(path):
     rules = _table(path)
     sections = {}
-    for name in ("thresholds", "index", "reference", "limits"):
+    for name in ("thresholds", "index", "reference", "limits", "simulator", "settling"):
         sections[name] = _get(rules, path, name, dict)
-    thresholds, index, reference, limits = sections.values()
+    thresholds, index, reference, limits, simulator, settling = sections.values()
     slews = _get(index, path, "slew_ns", list)
     if len(slews) < 2 or not all(isinstance(slew, (int, float)) and slew > 0 for slew in slews) or slews != sorted(set(slews)):
         raise CharError(f"{path}: slew_ns must be rising positive numbers, not {slews}")
@@ -106,15 +111,24 @@ def read_setup(path):
         load_inverters=_get(reference, path, "load_inverters", float),
         max_transition=_get(limits, path, "max_transition_ns", float),
         max_capacitance_corner=_get(limits, path, "max_capacitance_corner", str),
-        time_step_ps=_get(limits, path, "time_step_ps", float),
         search_steps=_get(limits, path, "search_steps", int),
+        search_ceiling=_get(limits, path, "search_ceiling_pf", float),
+        time_step_ps=_get(simulator, path, "time_step_ps", float),
+        options=_get(simulator, path, "options", str),
+        window_factor=_get(settling, path, "window_factor", float),
+        settled_pct=_get(settling, path, "output_pct", float),
+        standing_pct=_get(settling, path, "standing_pct", float),
     )
     if not 0 < setup.slew_lower_pct < setup.delay_pct < setup.slew_upper_pct < 100:
         raise CharError(f"{path}: thresholds must rise from slew_lower_pct over delay_pct to slew_upper_pct")
     if not 0 <= setup.reference_slew < len(setup.slews):
         raise CharError(f"{path}: slew_index {setup.reference_slew} lies outside the slew index")
-    if min(setup.first_load, setup.load_inverters, setup.max_transition, setup.time_step_ps) <= 0 or setup.search_steps < 1:
-        raise CharError(f"{path}: first_load_pf, load_inverters, max_transition_ns, time_step_ps and search_steps must be positive")
+    if min(setup.first_load, setup.load_inverters, setup.max_transition, setup.time_step_ps, setup.window_factor) <= 0 or setup.search_steps < 1:
+        raise CharError(f"{path}: first_load_pf, load_inverters, max_transition_ns, time_step_ps, window_factor and search_steps must be positive")
+    if not 0 < setup.settled_pct < 50 or not 0 < setup.standing_pct < 100:
+        raise CharError(f"{path}: output_pct must lie between 0 and 50 and standing_pct between 0 and 100")
+    if not setup.options.strip() or "\n" in setup.options:
+        raise CharError(f"{path}: options must be one line of ngspice options")
     return setup
 
 
@@ -136,7 +150,11 @@ def describe(name, entry, where):
     inputs = _get(entry, where, "inputs", list)
     if not inputs or not all(isinstance(pin, str) for pin in inputs) or len(set(inputs)) != len(inputs):
         raise CharError(f"{where}: inputs must be distinct pin names, not {inputs!r}")
-    function = Function(_get(entry, where, "function", str), inputs)
+    text = _get(entry, where, "function", str)
+    try:
+        function = Function(text, inputs)
+    except CharError as error:
+        raise CharError(f"{where}: {error}") from None
     mode_pin = entry.get("mode_pin")
     level = None
     if mode_pin is not None:

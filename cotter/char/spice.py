@@ -10,9 +10,6 @@ from .errors import CharError
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss"}
-# Below the default charge tolerance, femtofarad nodes take part in setting the time step. Gear
-# integration avoids the ringing of the trapezoidal rule on stiff nodes.
-OPTIONS = ".option method=gear reltol=1e-4 chgtol=1e-16"
 FAILED = re.compile(r"(?im)^.*\b(error|aborted|timestep too small|singular matrix|cannot|could not)\b.*$")
 LIMIT_SECONDS = 1800
 
@@ -32,6 +29,10 @@ def kit_lines(corner):
     if corner.process not in SECTIONS:
         raise CharError(f"corner {corner.name}: no model section for process {corner.process!r}")
     return [f".lib {kit_file(MODELS)} {SECTIONS[corner.process]}", f".temp {corner.temp:g}"]
+
+
+def options(setup):
+    return f".option {setup.options}"
 
 
 def run(folder, deck, kit=True, stale=()):

@@ -1,0 +1,310 @@
+"""Second checks of figures that sign-off does not simulate, by plain ngspice decks under tests/cases/char/second."""
+
+import itertools
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+from string import Template
+
+import pytest
+from liberty.parser import parse_liberty
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from cotter.char import flow, liberty, setup, spice  # noqa: E402
+
+DECKS = ROOT / "tests" / "cases" / "char" / "second"
+RULES = ROOT / "rules" / "char.toml"
+LIMITS = ROOT / "signoff" / "dml.limits.toml"
+DESCRIBE = ROOT / "rules" / "dml_cells.toml"
+NETLIST = ROOT / "build" / "extracted" / "{cell}.spice"
+LEF = ROOT / "build" / "lef" / "{cell}.lef"
+BUILT = ROOT / "build" / "lib"
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
+SECTIONS = {"tt": "mos_tt", "ss": "mos_ss"}
+WORKERS = 2
+FAILED = re.compile(r"(?im)^.*(\berror\b|\bfailed\b|timestep too small|singular matrix|aborted).*$")
+
+# Internal energy, pJ. At the reference point the deck gives 5.769 fJ rise and 0.031 fJ fall,
+# and cotter/char 5.661 and 0.032 (its 20 ps time step costs the rise about 0.11 fJ). Swapped
+# edges would be off by 5.7 fJ, a doubled rise by 5.8 fJ, and the load's C VDD^2 on the wrong
+# edge by 16.6 fJ on both. 0.25 fJ passes the time step's error and stops all three.
+ENERGY_TOLERANCE = 2.5e-4
+# The deck's own result may move this much between its two window ends (0.015 fJ seen, from
+# the slow tail of the node between the series NMOS once A has turned off)
+WINDOW_TOLERANCE = 5e-5
+# The built library should follow the deck within 1 % of the rise energy on both edges, since
+# the fall is close to zero. It does not yet, see miss:char:energy_time_step in signoff/pending.
+BUILT_SHARE = 0.01
+
+# Leakage, relative. The DC runs agree to six digits, and the closest two states of
+# dml_nand2b (53.3 and 61.4 pW) lie 13 % apart.
+LEAKAGE_TOLERANCE = 0.01
+
+# max_capacitance: the bisection runs search_steps steps from the reference load to 1 pF,
+# and the result is rounded down to 0.0001 pF, so the limit lies less than one bisection
+# step plus one rounding step above the found load.
+SEARCH_CEILING = 1.0
+ROUNDING = 0.0001
+TRANSITION_SHARE = 0.01
+
+
+def table(path):
+    with open(path, "rb") as file:
+        return tomllib.load(file)
+
+
+def corner(name):
+    found = [entry for entry in table(LIMITS)["corner"] if entry["name"] == name]
+    assert len(found) == 1, f"{LIMITS}: {len(found)} corners named {name}"
+    return found[0]
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the kit's models cannot be found")
+    return Path(root)
+
+
+def check_cell(cell, ports, mode_pin, level):
+    """The decks hold the mode pin at a fixed level and connect the cell by position, so the
+    description and the extracted port order must be the ones they assume."""
+    entry = table(DESCRIBE)[cell]
+    assert (entry.get("mode_pin"), entry.get("level")) == (mode_pin, level), f"{DESCRIBE}: {cell} no longer has {mode_pin} at {level}"
+    netlist = Path(str(NETLIST).format(cell=cell))
+    lines = [line.split() for line in netlist.read_text().splitlines() if line.lower().startswith(".subckt")]
+    found = [words[2:] for words in lines if words[1] == cell]
+    assert found == [ports], f"{netlist}: ports of {cell} are {found}, the decks assume {ports}"
+    return netlist
+
+
+def simulate(folder, name, values, measures):
+    """Fills in the deck template name, runs it in its own folder and gives the named results."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    root = kit()
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi '{root / OSDI}'\n")
+    deck = Template((DECKS / name).read_text()).substitute(values, models=root / MODELS)
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    failed = FAILED.search(log)
+    assert done.returncode == 0 and not failed, f"{name} in {folder}: {failed[0] if failed else done.returncode}"
+    results = {}
+    for measure in measures:
+        found = re.findall(rf"(?im)^{measure}\s*=\s*(\S+)", log)
+        assert len(found) == 1, f"{name} in {folder}: {measure} printed {len(found)} times"
+        results[measure] = float(found[0])
+    return results
+
+
+def kit_values(name):
+    entry = corner(name)
+    return {"corner": name, "section": SECTIONS[entry["process"]], "temp": f"{entry['temp']:g}", "vdd": f"{entry['vdd']:g}"}
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return table(RULES)
+
+
+@pytest.fixture(scope="module")
+def reference():
+    return setup.reference_load(setup.read_setup(RULES), setup.kit_pin_capacitance(setup.kit_liberty()))
+
+
+@pytest.fixture(scope="module")
+def point(rules, reference):
+    """The reference point: slew (ns) and load (pF)."""
+    return rules["index"]["slew_ns"][rules["reference"]["slew_index"]], reference
+
+
+def characterised(work, cell, corner_name, slew, load, max_capacitance, reference):
+    """cotter/char on one cell at one corner and one table point, through to its Liberty."""
+    kit()
+    rules = setup.read_setup(RULES)
+    corners = [entry for entry in setup.read_corners(LIMITS) if entry.name == corner_name]
+    assert len(corners) == 1, f"{LIMITS}: {len(corners)} corners named {corner_name}"
+    cells = setup.read_cells(DESCRIBE, [cell], NETLIST, LEF)
+    indices = {cell: flow.Index((slew,), (load,), max_capacitance)}
+    results = flow.characterise(cells, corners, rules, indices, reference, work, WORKERS)
+    text = liberty.library_text(f"second_{corner_name}", corners[0], cells, indices, results, rules, spice.version(), "extracted/*.spice")
+    return parse_liberty(text)
+
+
+def cell_group(library, name):
+    found = [cell for cell in library.get_groups("cell") if cell.args == [name]]
+    assert len(found) == 1, f"{len(found)} cells named {name}"
+    return found[0]
+
+
+def output_pin(cell):
+    found = [pin for pin in cell.get_groups("pin") if pin.args == ["Y"]]
+    assert len(found) == 1
+    return found[0]
+
+
+def arc_power(cell, related, slew, load):
+    """(rise_power, fall_power) of arc related to Y at the table point (slew, load), pJ."""
+    groups = [group for group in output_pin(cell).get_groups("internal_power") if group["related_pin"].value == related]
+    assert len(groups) == 1, f"{len(groups)} internal_power groups for {related}"
+    found = []
+    for edge in ("rise_power", "fall_power"):
+        tables = groups[0].get_groups(edge)
+        assert len(tables) == 1, f"{len(tables)} {edge} tables for {related}"
+        slews = [value for row in tables[0].get_array("index_1") for value in row]
+        loads = [value for row in tables[0].get_array("index_2") for value in row]
+        rows = [at for at, value in enumerate(slews) if value == pytest.approx(slew, abs=1e-9)]
+        columns = [at for at, value in enumerate(loads) if value == pytest.approx(load, abs=1e-9)]
+        assert len(rows) == 1 and len(columns) == 1, f"{edge} of {related}: no single entry at {slew} ns, {load} pF"
+        found.append(tables[0].get_array("values")[rows[0]][columns[0]])
+    return tuple(found)
+
+
+def leakage_groups(cell):
+    """{(A, B): value in pW} from the leakage_power groups."""
+    found = {}
+    for group in cell.get_groups("leakage_power"):
+        levels = {}
+        for term in group["when"].value.split("&"):
+            term = term.strip()
+            levels[term.lstrip("!")] = 0 if term.startswith("!") else 1
+        assert sorted(levels) == ["A", "B"], f"when {group['when'].value!r} does not name A and B once each"
+        state = levels["A"], levels["B"]
+        assert state not in found, f"state {group['when'].value} has two leakage_power groups"
+        found[state] = float(group["value"])
+    return found
+
+
+# Energy and leakage of dml_nand2b at tt
+
+@pytest.fixture(scope="module")
+def nand2b(tmp_path_factory, point, reference):
+    slew, load = point
+    library = characterised(tmp_path_factory.mktemp("char_nand2b"), "dml_nand2b", "tt", slew, load, load, reference)
+    return cell_group(library, "dml_nand2b")
+
+
+@pytest.fixture(scope="module")
+def energy_deck(tmp_path_factory, point):
+    slew, load = point
+    netlist = check_cell("dml_nand2b", ["Y", "A", "B", "CLKB", "VDD", "VSS"], "CLKB", 0)
+    values = kit_values("tt") | {"netlist": netlist, "slew": f"{slew:g}", "load": f"{load:g}"}
+    names = ["energy_rise", "energy_rise_short", "energy_fall", "energy_fall_short", "y_high", "y_low"]
+    found = simulate(tmp_path_factory.mktemp("energy") / "run", "energy_nand2b.sp", values, names)
+    return {name: value * 1e12 if name.startswith("energy") else value for name, value in found.items()}
+
+
+def test_deck_energy_does_not_depend_on_its_window(energy_deck):
+    vdd = corner("tt")["vdd"]
+    assert energy_deck["y_high"] == pytest.approx(vdd, abs=0.001 * vdd)
+    assert energy_deck["y_low"] == pytest.approx(0, abs=0.001 * vdd)
+    for edge in ("rise", "fall"):
+        assert energy_deck[f"energy_{edge}_short"] == pytest.approx(energy_deck[f"energy_{edge}"], abs=WINDOW_TOLERANCE)
+
+
+def test_energy_split_matches_the_deck(nand2b, energy_deck, point):
+    rise, fall = arc_power(nand2b, "A", *point)
+    assert rise == pytest.approx(energy_deck["energy_rise"], abs=ENERGY_TOLERANCE), f"rise_power {rise} pJ"
+    assert fall == pytest.approx(energy_deck["energy_fall"], abs=ENERGY_TOLERANCE), f"fall_power {fall} pJ"
+
+
+@pytest.mark.xfail(strict=True, reason="miss:char:energy_time_step, the 20 ps step puts rise_power 1.9 % low")
+def test_built_library_energy_near_the_deck(energy_deck, point):
+    path = BUILT / "dml_typ_1p20V_25C.lib"
+    assert path.exists(), f"{path} is missing; run make first"
+    rise, fall = arc_power(cell_group(parse_liberty(path.read_text()), "dml_nand2b"), "A", *point)
+    allowed = BUILT_SHARE * abs(energy_deck["energy_rise"])
+    assert rise == pytest.approx(energy_deck["energy_rise"], abs=allowed), f"{path}: rise_power {rise} pJ"
+    assert fall == pytest.approx(energy_deck["energy_fall"], abs=allowed), f"{path}: fall_power {fall} pJ"
+
+
+@pytest.fixture(scope="module")
+def leakage_deck(tmp_path_factory):
+    netlist = check_cell("dml_nand2b", ["Y", "A", "B", "CLKB", "VDD", "VSS"], "CLKB", 0)
+    states = list(itertools.product((0, 1), repeat=2))
+    names = [f"power{a}{b}" for a, b in states]
+    found = simulate(tmp_path_factory.mktemp("leakage") / "run", "leakage_nand2b.sp", kit_values("tt") | {"netlist": netlist}, names)
+    return {state: found[name] * 1e12 for state, name in zip(states, names)}
+
+
+def test_leakage_by_state_matches_a_dc_run(nand2b, leakage_deck):
+    found = leakage_groups(nand2b)
+    assert sorted(found) == sorted(leakage_deck)
+    for state, value in found.items():
+        assert value == pytest.approx(leakage_deck[state], rel=LEAKAGE_TOLERANCE), f"A={state[0]} B={state[1]}: {value} pW"
+
+
+def test_leakage_states_lie_apart(leakage_deck):
+    for (first, one), (second, other) in itertools.combinations(leakage_deck.items(), 2):
+        assert abs(one - other) > LEAKAGE_TOLERANCE * max(one, other), f"states {first} and {second} differ too little to tell a swap"
+
+
+# max_capacitance of dml_nor2a at ss
+
+@pytest.fixture(scope="module")
+def nor2a(tmp_path_factory, rules, reference):
+    """(searched max_capacitance, the value in its Liberty)"""
+    kit()
+    name = rules["limits"]["max_capacitance_corner"]
+    corners = [entry for entry in setup.read_corners(LIMITS) if entry.name == name]
+    assert len(corners) == 1
+    cells = setup.read_cells(DESCRIBE, ["dml_nor2a"], NETLIST, LEF)
+    searched = flow.search_max_capacitance(cells, corners[0], setup.read_setup(RULES), reference, tmp_path_factory.mktemp("search"), WORKERS)
+    found = searched["dml_nor2a"]
+    library = characterised(tmp_path_factory.mktemp("char_nor2a"), "dml_nor2a", name, max(rules["index"]["slew_ns"]), found, found, reference)
+    return found, float(output_pin(cell_group(library, "dml_nor2a"))["max_capacitance"])
+
+
+@pytest.fixture(scope="module")
+def step(rules, reference):
+    """0.000341 pF with the rules of this release: (1 - 0.0115) / 2^12 + 0.0001."""
+    return (SEARCH_CEILING - reference) / 2 ** rules["limits"]["search_steps"] + ROUNDING
+
+
+@pytest.fixture(scope="module")
+def transition_deck(tmp_path_factory, rules, nor2a, step):
+    _, found = nor2a
+    netlist = check_cell("dml_nor2a", ["Y", "A", "B", "CLK", "VDD", "VSS"], "CLK", 1)
+    name = rules["limits"]["max_capacitance_corner"]
+    values = kit_values(name) | {"netlist": netlist, "slew": f"{max(rules['index']['slew_ns']):g}",
+                                 "found": f"{found:.6g}", "past": f"{found + step:.6g}"}
+    edges = [f"{arc}_{edge}" for arc in ("a", "b") for edge in ("fall", "rise")]
+    names = [f"{load}_{kind}{edge}" for load in ("found", "past") for kind in ("", "end_") for edge in edges]
+    results = simulate(tmp_path_factory.mktemp("transition") / "run", "transition_nor2a.sp", values, names)
+    vdd = corner(name)["vdd"]
+    for load in ("found", "past"):
+        for edge in edges:
+            level = vdd if edge.endswith("rise") else 0
+            assert results[f"{load}_end_{edge}"] == pytest.approx(level, abs=0.01 * vdd), f"{load} {edge} has not settled"
+    return {load: max(results[f"{load}_{edge}"] for edge in edges) * 1e9 for load in ("found", "past")}
+
+
+def test_liberty_holds_the_searched_max_capacitance(nor2a):
+    searched, written = nor2a
+    assert written == pytest.approx(searched, abs=1e-9)
+
+
+def test_max_capacitance_reaches_max_transition(rules, transition_deck):
+    limit = rules["limits"]["max_transition_ns"]
+    assert transition_deck["found"] == pytest.approx(limit, rel=TRANSITION_SHARE), f"slowest transition {transition_deck['found']:.5g} ns"
+
+
+def test_a_step_past_max_capacitance_exceeds_max_transition(rules, transition_deck, step):
+    limit = rules["limits"]["max_transition_ns"]
+    assert transition_deck["past"] > limit, f"slowest transition {transition_deck['past']:.5g} ns a step of {step:.6g} pF past"
+
+
+def test_built_library_max_capacitance_near_the_search(nor2a, step):
+    path = BUILT / "dml_slow_1p08V_125C.lib"
+    assert path.exists(), f"{path} is missing; run make first"
+    built = float(output_pin(cell_group(parse_liberty(path.read_text()), "dml_nor2a"))["max_capacitance"])
+    _, written = nor2a
+    assert abs(built - written) < step, f"{path}: max_capacitance {built} pF, the search gives {written} pF"
