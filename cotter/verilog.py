@@ -59,6 +59,10 @@ def read_cells(path):
             raise VerilogError(f"{path}: [{name}] needs output and a list of inputs")
         if not isinstance(mode_pin, str) or level not in (0, 1) or isinstance(level, bool):
             raise VerilogError(f"{path}: [{name}] needs mode_pin and a level of 0 or 1")
+        pins = [output, *inputs, mode_pin]
+        repeated = sorted({pin for pin in pins if pins.count(pin) > 1})
+        if repeated:
+            raise VerilogError(f"{path}: [{name}] names {', '.join(repeated)} more than once")
         described[name] = {"output": output, "inputs": inputs, "mode_pin": mode_pin, "level": level}
     return described
 
@@ -92,15 +96,19 @@ def read_subckt_ports(path, cell):
         else:
             joined.append(line)
 
-    for line in joined:
-        words = line.split()
-        if len(words) >= 2 and words[0].upper() == ".SUBCKT" and words[1] == cell:
-            ports = [word for word in words[2:] if "=" not in word]
-            missing = [supply for supply in SUPPLIES if supply not in ports]
-            if missing:
-                raise VerilogError(f"{path}: .SUBCKT {cell} has no {', '.join(missing)}")
-            return [port for port in ports if port not in SUPPLIES]
-    raise VerilogError(f"{path}: no .SUBCKT {cell}")
+    headers = [line.split() for line in joined]
+    headers = [words for words in headers
+               if len(words) >= 2 and words[0].upper() == ".SUBCKT" and words[1] == cell]
+    if not headers:
+        raise VerilogError(f"{path}: no .SUBCKT {cell}")
+    if len(headers) > 1:
+        raise VerilogError(f"{path}: .SUBCKT {cell} appears {len(headers)} times")
+
+    ports = [word for word in headers[0][2:] if "=" not in word]
+    missing = [supply for supply in SUPPLIES if supply not in ports]
+    if missing:
+        raise VerilogError(f"{path}: .SUBCKT {cell} has no {', '.join(missing)}")
+    return [port for port in ports if port not in SUPPLIES]
 
 
 # Liberty
@@ -127,8 +135,8 @@ def read_liberty(path):
             or text(load_unit[1]).lower() not in CAPACITANCE_UNITS:
         raise VerilogError(f"{path}: capacitive_load_unit {load_unit!r} is not (1,pf) or (1,ff)")
 
-    templates = {text(group.args[0]): group for group in library.get_groups("lu_table_template")
-                 if group.args}
+    names = [text(group.args[0]) for group in library.get_groups("lu_table_template") if group.args]
+    templates = {name: find_group(library, "lu_table_template", name, path) for name in names}
     return {
         "path": str(path),
         "library": library,
@@ -241,19 +249,20 @@ class Netlist:
         return wire
 
 
-def condition(expression):
+def condition(expression, where):
     """Verilog condition of a Liberty `when`, in the kit's style."""
     if isinstance(expression, sympy.Symbol):
         return f"{expression.name} == 1'b1"
     if isinstance(expression, boolalg.Not) and isinstance(expression.args[0], sympy.Symbol):
         return f"{expression.args[0].name} == 1'b0"
     if isinstance(expression, boolalg.Not):
-        return f"!({condition(expression.args[0])})"
+        return f"!({condition(expression.args[0], where)})"
     joins = {boolalg.And: " && ", boolalg.Or: " || ", boolalg.Xor: " ^ "}
     join = joins.get(type(expression))
     if join is None:
-        raise VerilogError(f"cannot write condition {expression}")
-    return join.join(f"({condition(argument)})" if len(argument.args) > 1 else condition(argument)
+        raise VerilogError(f"{where}: cannot write condition {expression}")
+    return join.join(f"({condition(argument, where)})" if len(argument.args) > 1
+                     else condition(argument, where)
                      for argument in expression.args)
 
 
@@ -283,7 +292,10 @@ def cell_model(liberty, name, rules, reference, ports):
     for pin in cell.get_groups("pin"):
         if not pin.args:
             raise VerilogError(f"{where}: pin without a name")
-        pins[text(pin.args[0])] = pin
+        pin_name = text(pin.args[0])
+        if pin_name in pins:
+            raise VerilogError(f"{where}: pin {pin_name} appears twice")
+        pins[pin_name] = pin
     if set(pins) != expected:
         raise VerilogError(f"{where}: pins {sorted(pins)} differ from the ports {sorted(expected)}")
     for port in ports:
@@ -315,7 +327,7 @@ def cell_model(liberty, name, rules, reference, ports):
         when = timing.get("when")
         state = None
         if when is not None:
-            state = condition(parse_function(text(when), f"{where} when"))
+            state = condition(parse_function(text(when), f"{where} when"), f"{where} when")
 
         for pin in related:
             arc = f"{where} arc {pin} -> {output}" + (f" when {text(when)}" if when is not None else "")
@@ -445,9 +457,13 @@ def main(argv=None):
 
     # every model is built before any file is written, so a failure leaves no partial set
     out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for model in models:
-        (out / f"{model['name']}.v").write_text(format_model(model, args.lib))
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        for model in models:
+            (out / f"{model['name']}.v").write_text(format_model(model, args.lib))
+    except OSError as error:
+        print(f"cotter.verilog: error: cannot write {error.filename}: {error.strerror}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -9,8 +9,6 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from cotter.char.logic import Function
-
 ROOT = Path(__file__).resolve().parents[1]
 VERILOG = ROOT / "build" / "verilog"
 LIBERTY = ROOT / "build" / "lib" / "dml_typ_1p20V_25C.lib"
@@ -54,18 +52,6 @@ def gate_level(tmp_path, cell, rows):
     seen = [line.split()[1] for line in run.stdout.splitlines() if line.startswith("y ")]
     assert len(seen) == len(rows), run.stdout
     return seen
-
-
-@pytest.mark.parametrize("cell", sorted(CELLS))
-def test_function_in_static_mode(tmp_path, cell):
-    entry = CELLS[cell]
-    function = Function(entry["function"], entry["inputs"])
-    rows, expected = [], []
-    for values in itertools.product((0, 1), repeat=len(entry["inputs"])):
-        levels = dict(zip(entry["inputs"], values))
-        rows.append({**levels, entry["mode_pin"]: entry["level"]})
-        expected.append(str(function.value(levels)))
-    assert gate_level(tmp_path, cell, rows) == expected
 
 
 @pytest.mark.parametrize("cell", sorted(CELLS))

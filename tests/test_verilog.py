@@ -263,12 +263,19 @@ def test_gate_level_state_dependent_arc(tmp_path):
 
 # failures
 
+def assert_error(result, out, message):
+    """The run stopped with our own error line, not a traceback, and wrote no model."""
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr, result.stderr
+    assert "cotter.verilog: error: " in result.stderr, result.stderr
+    assert message in result.stderr, result.stderr
+    assert not out.exists()
+
+
 def assert_fails(tmp_path, message, **options):
     liberty = write_liberty(tmp_path, **options)
     result, out = run_verilog(tmp_path, liberty)
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert not out.exists() or not any(out.iterdir())
+    assert_error(result, out, message)
 
 
 @pytest.mark.parametrize("table", ["cell_fall", "cell_rise"])
@@ -282,18 +289,24 @@ def test_missing_arc_fails(tmp_path):
 
 
 def test_missing_liberty_fails(tmp_path):
-    result, out = run_verilog(tmp_path, tmp_path / "absent.lib")
-    assert result.returncode != 0
-    assert "not found" in result.stderr
-    assert not out.exists()
+    liberty = tmp_path / "absent.lib"
+    result, out = run_verilog(tmp_path, liberty)
+    assert_error(result, out, f"Liberty {liberty} not found")
+
+
+def test_unreadable_liberty_fails(tmp_path):
+    # a folder in place of the file, because root reads a file without read permission
+    liberty = tmp_path / "dml_typ_1p20V_25C.lib"
+    liberty.mkdir()
+    result, out = run_verilog(tmp_path, liberty)
+    assert_error(result, out, f"cannot read Liberty {liberty}: Is a directory")
 
 
 def test_garbled_liberty_fails(tmp_path):
     liberty = tmp_path / "garbled.lib"
     liberty.write_text(make_liberty.liberty_text()[:-40])
-    result, _ = run_verilog(tmp_path, liberty)
-    assert result.returncode != 0
-    assert "cannot parse Liberty" in result.stderr
+    result, out = run_verilog(tmp_path, liberty)
+    assert_error(result, out, f"cannot parse Liberty {liberty}: ")
 
 
 @pytest.mark.parametrize("present", ["dml_nor2a", "dml_nand2b"])
@@ -350,3 +363,241 @@ def test_garbled_cell_rules_fail(tmp_path):
     result, _ = run_verilog(tmp_path, write_liberty(tmp_path), cells=cells)
     assert result.returncode != 0
     assert "needs mode_pin and a level of 0 or 1" in result.stderr
+
+
+def reference_file(folder, reference):
+    folder.mkdir()
+    char = folder / "char.toml"
+    char.write_text(f"[reference]\nslew_index = {reference['slew_index']}\n"
+                    f"load_index = {reference['load_index']}\n")
+    return char
+
+
+@pytest.mark.parametrize("key", ["slew_index", "load_index"])
+def test_reference_index_limit(tmp_path, key):
+    # -1 must not slip through as Python's last entry
+    first = {**REFERENCE, key: 0}
+    char = reference_file(tmp_path / "first", first)
+    result, out = run_verilog(char.parent, write_liberty(char.parent), char=char)
+    assert result.returncode == 0, result.stderr
+    for entries in specify_paths((out / "dml_nor2a.v").read_text()).values():
+        for _, row, column, _, _ in entries.values():
+            assert (row, column) == (first["slew_index"], first["load_index"])
+
+    char = reference_file(tmp_path / "negative", {**REFERENCE, key: -1})
+    result, out = run_verilog(char.parent, write_liberty(char.parent), char=char)
+    assert_error(result, out, f"{char}: [reference] {key} must be a whole number, found -1")
+
+
+# rules files
+
+@pytest.mark.parametrize("option, what", [("cells", "cell rules"), ("char", "characterisation set-up")],
+                         ids=["cells", "char"])
+def test_missing_rules_file_fails(tmp_path, option, what):
+    absent = tmp_path / "absent.toml"
+    result, out = run_verilog(tmp_path, write_liberty(tmp_path), **{option: absent})
+    assert_error(result, out, f"cannot read {what} {absent}: No such file or directory")
+
+
+def test_empty_cell_rules_fail(tmp_path):
+    cells = tmp_path / "cells.toml"
+    cells.write_text("# no cell yet\n")
+    result, out = run_verilog(tmp_path, write_liberty(tmp_path), cells=cells)
+    assert_error(result, out, f"{cells} describes no cell")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('[dml_nor2a]\noutput = "Y"\ninputs = ["A", "B"]\nmode_pin = "CLK"\nlevel = 1\n',
+     'dml_nor2a = "Y"\n', "dml_nor2a is not a table"),
+    ('inputs = ["A", "B"]\nmode_pin = "CLK"', 'inputs = "A B"\nmode_pin = "CLK"',
+     "[dml_nor2a] needs output and a list of inputs"),
+    ('[dml_nor2a]\noutput = "Y"\n', "[dml_nor2a]\n", "[dml_nor2a] needs output and a list of inputs"),
+    ('inputs = ["A", "B"]\nmode_pin = "CLK"', 'inputs = ["A", "CLK"]\nmode_pin = "CLK"',
+     "[dml_nor2a] names CLK more than once"),
+    ('inputs = ["A", "B"]\nmode_pin = "CLKB"', 'inputs = ["Y", "B"]\nmode_pin = "CLKB"',
+     "[dml_nand2b] names Y more than once"),
+], ids=["not_a_table", "inputs_not_a_list", "output_missing", "mode_pin_as_input", "output_as_input"])
+def test_broken_cell_rules_fail(tmp_path, old, new, message):
+    source = CELLS.read_text()
+    assert source.count(old) == 1, old
+    cells = tmp_path / "cells.toml"
+    cells.write_text(source.replace(old, new))
+    result, out = run_verilog(tmp_path, write_liberty(tmp_path), cells=cells)
+    assert_error(result, out, f"{cells}: {message}")
+
+
+# schematics
+
+def schematics(tmp_path):
+    cdl = tmp_path / "cdl"
+    cdl.mkdir()
+    for name in BENCH:
+        shutil.copy(ROOT / "cdl" / f"{name}.cdl", cdl)
+    return cdl
+
+
+def edited_schematics(tmp_path, cell, old, new):
+    cdl = schematics(tmp_path)
+    source = (cdl / f"{cell}.cdl").read_text()
+    assert source.count(old) == 1, old
+    (cdl / f"{cell}.cdl").write_text(source.replace(old, new))
+    return cdl
+
+
+@pytest.mark.parametrize("header", [
+    ".SUBCKT dml_nand2b Y A B B CLKB VDD VSS",
+    ".SUBCKT dml_nand2b Y A BN CLKB VDD VSS",
+    ".SUBCKT dml_nand2b Y A B C CLKB VDD VSS",
+    ".SUBCKT dml_nand2b Y A B VDD VSS",
+], ids=["port_twice", "port_renamed", "port_added", "port_missing"])
+def test_schematic_ports_must_match_the_rules(tmp_path, header):
+    cdl = edited_schematics(tmp_path, "dml_nand2b", ".SUBCKT dml_nand2b Y A B CLKB VDD VSS", header)
+    result, out = run_verilog(tmp_path, write_liberty(tmp_path), cdl=cdl)
+    ports = [port for port in header.split()[2:] if port not in ("VDD", "VSS")]
+    assert_error(result, out, f"dml_nand2b: schematic ports {ports} differ from the rules'")
+
+
+def test_missing_schematic_fails(tmp_path):
+    cdl = schematics(tmp_path)
+    (cdl / "dml_nor2a.cdl").unlink()
+    result, out = run_verilog(tmp_path, write_liberty(tmp_path), cdl=cdl)
+    assert_error(result, out, f"cannot read schematic {cdl / 'dml_nor2a.cdl'}: No such file or directory")
+
+
+@pytest.mark.parametrize("new, message", [
+    (".SUBCKT dml_nor2 Y A B CLK VDD VSS", "no .SUBCKT dml_nor2a"),
+    (".SUBCKT dml_nor2a Y A B CLK VDD VSS\n.ENDS\n.SUBCKT dml_nor2a Y A B CLK VDD VSS",
+     ".SUBCKT dml_nor2a appears 2 times"),
+    (".SUBCKT dml_nor2a Y A B CLK VDD", ".SUBCKT dml_nor2a has no VSS"),
+    (".SUBCKT dml_nor2a Y A B CLK", ".SUBCKT dml_nor2a has no VDD, VSS"),
+], ids=["subckt_missing", "subckt_twice", "ground_missing", "supplies_missing"])
+def test_broken_schematic_fails(tmp_path, new, message):
+    cdl = edited_schematics(tmp_path, "dml_nor2a", ".SUBCKT dml_nor2a Y A B CLK VDD VSS", new)
+    result, out = run_verilog(tmp_path, write_liberty(tmp_path), cdl=cdl)
+    assert_error(result, out, f"{cdl / 'dml_nor2a.cdl'}: {message}")
+
+
+# Liberty contents
+
+# dml_nor2a A -> Y cell_rise is the first table of the file
+FIRST_ROW = ", ".join(make_liberty.value(1, 0, load) for load in range(len(make_liberty.LOAD)))
+FIRST_ENTRY = make_liberty.value(1, 0, 0)
+REFERENCE_ENTRY = make_liberty.value(1, REFERENCE["slew_index"], REFERENCE["load_index"])
+SLEW_INDEX = f'index_1 ("{", ".join(make_liberty.SLEW)}");'
+OTHER_TEMPLATE = """  lu_table_template (delay_7x7) {
+    variable_1 : total_output_net_capacitance;
+    variable_2 : input_net_transition;
+  }
+"""
+ARC = "cell dml_nor2a arc A -> Y"
+SOURCE = make_liberty.liberty_text()
+ARC_FROM_B = '      timing () {\n        related_pin : "B";'
+ARC_FROM_A = SOURCE[SOURCE.index('      timing () {\n        related_pin : "A";'):SOURCE.index(ARC_FROM_B)]
+
+
+def edited_liberty(tmp_path, old, new, count=1):
+    assert old in SOURCE, old
+    liberty = tmp_path / "dml_typ_1p20V_25C.lib"
+    liberty.write_text(SOURCE.replace(old, new, count))
+    return liberty
+
+
+@pytest.mark.parametrize("old, new, count, message", [
+    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,nf);", 1,
+     "capacitive_load_unit [1, 'nf'] is not (1,pf) or (1,ff)"),
+    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (10,ff);", 1,
+     "capacitive_load_unit [10, 'ff'] is not (1,pf) or (1,ff)"),
+    ("  capacitive_load_unit (1,pf);\n", "", 1, "capacitive_load_unit None is not"),
+    ("  cell (dml_nor2a) {", OTHER_TEMPLATE + "  cell (dml_nor2a) {", 1,
+     "lu_table_template delay_7x7 appears 2 times"),
+    ("cell_rise (delay_7x7)", "cell_rise (delay_5x5)", 1,
+     f"{ARC} cell_rise: table template 'delay_5x5' is not in the library"),
+    ("variable_1 : input_net_transition;", "variable_1 : input_transition_time;", 1,
+     f"{ARC} cell_rise: template delay_7x7 variable_1 'input_transition_time' is neither"),
+    ("variable_2 : total_output_net_capacitance;", "variable_2 : input_net_transition;", 1,
+     f"{ARC} cell_rise: template delay_7x7 does not index slew by load"),
+    (SLEW_INDEX, "", -1, f"{ARC} cell_rise: index_1 missing"),
+    ('          index_1 ("0.0186,', '          index_1 ("slow,', 1,
+     f"{ARC} cell_rise index_1: 'slow' is not a number"),
+    ("values ( \\", "numbers ( \\", 1, f"{ARC} cell_rise: values missing"),
+    (f'            "{FIRST_ROW}", \\\n', "", 1, f"{ARC} cell_rise: values are not 7 x 7"),
+    (f'"{FIRST_ENTRY}, ', '"', 1, f"{ARC} cell_rise: values are not 7 x 7"),
+    (f'"{FIRST_ENTRY}, ', '"fast, ', 1, f"{ARC} cell_rise values: 'fast' is not a number"),
+    (REFERENCE_ENTRY, "-0.000001", 1,
+     f"{ARC} cell_rise: negative delay -0.000001 at [{REFERENCE['slew_index']}][{REFERENCE['load_index']}]"),
+    ("rise_transition (delay_7x7)", "cell_rise (delay_7x7)", 1, f"{ARC}: 2 cell_rise tables"),
+    ("pin (A) {", "pin () {", 1, "cell dml_nor2a: pin without a name"),
+    ("    pin (B) {", '    pin (A) {\n      direction : "input";\n    }\n    pin (B) {', 1,
+     "cell dml_nor2a: pin A appears twice"),
+    ("pin (CLK) {", "pin (CK) {", 1,
+     "cell dml_nor2a: pins ['A', 'B', 'CK', 'Y'] differ from the ports ['A', 'B', 'CLK', 'Y']"),
+    ('direction : "input";', 'direction : "output";', 1, "cell dml_nor2a: pin A is output, expected input"),
+    ('      direction : "input";\n', "", 1, "cell dml_nor2a: pin A is without direction, expected input"),
+    ('      function : "!(A | B)";\n', "", 1, "cell dml_nor2a: output Y has no function"),
+    ('        related_pin : "A";\n', "", 1, "cell dml_nor2a: timing group of Y without related_pin"),
+    ("timing_type : combinational;", "timing_type : rising_edge;", 1,
+     "cell dml_nor2a: timing_type rising_edge is not modelled"),
+    ('related_pin : "A";', 'related_pin : "C";', 1, "cell dml_nor2a arc C -> Y: C is not an input of the cell"),
+    ('related_pin : "A";', 'related_pin : "Y";', 1, "cell dml_nor2a arc Y -> Y: Y is not an input of the cell"),
+    (ARC_FROM_B, ARC_FROM_A + ARC_FROM_B, 1, f"{ARC}: arc appears twice"),
+    ('related_pin : "A";', 'related_pin : "A";\n        when : "1";', 1,
+     "cell dml_nor2a when: cannot write condition True"),
+    ('related_pin : "A";', 'related_pin : "A";\n        when : "!(B";', 1,
+     "cell dml_nor2a when: cannot parse '!(B'"),
+], ids=["load_unit_unknown", "load_unit_scaled", "load_unit_missing", "template_twice", "template_unknown",
+        "template_variable_unknown", "template_variables_equal", "index_missing", "index_not_a_number",
+        "values_missing", "values_row_missing", "values_entry_missing", "values_not_a_number",
+        "negative_delay", "table_twice", "pin_without_name", "pin_twice", "pin_missing",
+        "pin_direction_wrong", "pin_direction_missing", "function_missing", "related_pin_missing",
+        "timing_type_sequential", "related_pin_unknown", "related_pin_output", "arc_twice",
+        "when_constant", "when_garbled"])
+def test_broken_liberty_fails(tmp_path, old, new, count, message):
+    liberty = edited_liberty(tmp_path, old, new, count)
+    result, out = run_verilog(tmp_path, liberty)
+    assert_error(result, out, f"{liberty}: {message}")
+
+
+def test_femtofarad_load_unit(tmp_path):
+    liberty = edited_liberty(tmp_path, "capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);")
+    result, out = run_verilog(tmp_path, liberty)
+    assert result.returncode == 0, result.stderr
+    text = (out / "dml_nor2a.v").read_text()
+    assert f", {make_liberty.LOAD[REFERENCE['load_index']]} fF" in text
+    assert " pF" not in text
+
+
+def test_zero_delay_is_kept(tmp_path):
+    liberty = edited_liberty(tmp_path, REFERENCE_ENTRY, "0.000000")
+    result, out = run_verilog(tmp_path, liberty)
+    assert result.returncode == 0, result.stderr
+    assert specify_paths((out / "dml_nor2a.v").read_text())[("A", "Y", None)]["cell_rise"][0] == "0.000000"
+
+
+def test_cell_twice_fails(tmp_path):
+    # the copies disagree on the function, so neither may be taken
+    start = SOURCE.index("  cell (dml_nor2a) {")
+    end = SOURCE.index("  cell (dml_nand2b) {")
+    copy = make_liberty.liberty_text(cells=["dml_nor2a"], functions={"dml_nor2a": "!(B | A)"})
+    copy = copy[copy.index("  cell (dml_nor2a) {"):copy.rindex("}")]
+    assert copy != SOURCE[start:end]
+    liberty = tmp_path / "twice.lib"
+    liberty.write_text(SOURCE[:end] + copy + SOURCE[end:])
+    result, out = run_verilog(tmp_path, liberty)
+    assert_error(result, out, f"{liberty}: cell dml_nor2a appears 2 times")
+
+
+def test_library_group_is_required(tmp_path):
+    liberty = tmp_path / "cell.lib"
+    liberty.write_text(SOURCE.replace("library (dml_typ_1p20V_25C) {", "cell (dml_typ_1p20V_25C) {", 1))
+    result, out = run_verilog(tmp_path, liberty)
+    assert_error(result, out, f"{liberty} holds no library group")
+
+
+# output folder
+
+def test_unwritable_output_fails(tmp_path):
+    (tmp_path / "verilog").write_text("a file where the folder should be\n")
+    result, _ = run_verilog(tmp_path, write_liberty(tmp_path))
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr, result.stderr
+    assert f"cotter.verilog: error: cannot write {tmp_path / 'verilog'}: File exists" in result.stderr
