@@ -100,30 +100,30 @@ def read_layout(path):
 
 
 class Extraction:
-    """Metal1 nets of a flat cell, joined through contacts, poly and diffusion."""
+    """Nets of a flat cell, on Metal1 alone or joined through contacts, poly and diffusion."""
 
-    def __init__(self, layout, top, pin_layer):
+    def __init__(self, layout, top, pin_layer, through_devices):
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
         def layer(pair, name):
             return self.l2n.make_polygon_layer(layout.layer(*pair), name)
 
-        metal1 = layer(METAL1, "metal1_drawing")
-        self.activ = layer(ACTIV, "activ")
-        self.poly = layer(GATPOLY, "gatpoly")
-        self.cont = layer(CONT, "cont")
-
         # pin purpose counts as drawn Metal1, so a pin shape alone still carries its net
-        self.metal1 = metal1 + layer(pin_layer, "metal1_pin")
+        self.metal1 = layer(METAL1, "metal1_drawing") + layer(pin_layer, "metal1_pin")
         self.l2n.register(self.metal1, "metal1")
-        self.diffusion = self.activ - self.poly
-        self.l2n.register(self.diffusion, "diffusion")
+        self.l2n.connect(self.metal1)
 
-        for conductor in (self.metal1, self.cont, self.poly, self.diffusion):
-            self.l2n.connect(conductor)
-        self.l2n.connect(self.metal1, self.cont)
-        self.l2n.connect(self.cont, self.poly)
-        self.l2n.connect(self.cont, self.diffusion)
+        if through_devices:
+            self.activ = layer(ACTIV, "activ")
+            self.poly = layer(GATPOLY, "gatpoly")
+            self.cont = layer(CONT, "cont")
+            self.diffusion = self.activ - self.poly
+            self.l2n.register(self.diffusion, "diffusion")
+            for conductor in (self.cont, self.poly, self.diffusion):
+                self.l2n.connect(conductor)
+            self.l2n.connect(self.metal1, self.cont)
+            self.l2n.connect(self.cont, self.poly)
+            self.l2n.connect(self.cont, self.diffusion)
         self.l2n.extract_netlist()
 
         circuits = list(self.l2n.netlist().each_circuit_top_down())
@@ -156,8 +156,8 @@ def boundary_box(layout, top, layer, path):
     return box
 
 
-def pin_nets(extraction, layout, top, label_layer, ports, path):
-    """Net of every port, from the text labels."""
+def pin_labels(extraction, layout, top, label_layer, ports, path):
+    """Net and label point of every port."""
     port_names = {name for name, _, _ in ports}
     by_name = {}
     by_net = {}
@@ -179,7 +179,7 @@ def pin_nets(extraction, layout, top, label_layer, ports, path):
             if name in by_name:
                 raise LefError(f"{path}: {where} names a second net")
             by_net[net.cluster_id] = where
-            by_name[name] = net
+            by_name[name] = (net, db.Point(text.x, text.y))
         iterator.next()
 
     missing = [name for name, _, _ in ports if name not in by_name]
@@ -235,20 +235,27 @@ def build_macro(layout, top, gds_path, row, ports):
     grid = int(grid)
 
     box = boundary_box(layout, top, row["boundary"], gds_path)
-    extraction = Extraction(layout, top, row["pin"])
-    nets = pin_nets(extraction, layout, top, row["label"], ports, gds_path)
+    wired = Extraction(layout, top, row["pin"], through_devices=True)
+    drawn = Extraction(layout, top, row["pin"], through_devices=False)
+    labels = pin_labels(wired, layout, top, row["label"], ports, gds_path)
 
+    # A port holds only the Metal1 joined to its label through Metal1, as in the kit's
+    # own LEF. Metal of the same net reached through poly or diffusion is left to OBS,
+    # while the antenna areas still cover the whole net.
     pins = []
     pin_metal = db.Region()
+    port_ids = set()
     for name, direction, use in ports:
-        net = nets[name]
-        metal = extraction.metal(net)
+        net, point = labels[name]
+        port_net = drawn.net_at(point)
+        port_ids.add(port_net.cluster_id)
+        metal = drawn.metal(port_net)
         pin_metal += metal
         antenna = None
         if direction == "INPUT":
-            antenna = ("ANTENNAGATEAREA", extraction.gate_area(net))
+            antenna = ("ANTENNAGATEAREA", wired.gate_area(net))
         elif direction == "OUTPUT":
-            antenna = ("ANTENNADIFFAREA", extraction.diffusion_area(net))
+            antenna = ("ANTENNADIFFAREA", wired.diffusion_area(net))
         pins.append({
             "name": name,
             "direction": direction,
@@ -257,11 +264,10 @@ def build_macro(layout, top, gds_path, row, ports):
             "rects": rectangles(metal, grid, f"{gds_path} pin {name}"),
         })
 
-    pin_ids = {net.cluster_id for net in nets.values()}
     obstruction = db.Region()
-    for net in extraction.circuit.each_net():
-        if net.cluster_id not in pin_ids:
-            obstruction += extraction.metal(net)
+    for net in drawn.circuit.each_net():
+        if net.cluster_id not in port_ids:
+            obstruction += drawn.metal(net)
     obstruction.merge()
     if not (obstruction & pin_metal).is_empty():
         raise LefError(f"{gds_path}: obstruction metal overlaps pin metal")

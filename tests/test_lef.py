@@ -79,7 +79,11 @@ def parse_lef(text):
 # reference nets, built from plain region operations
 
 def reference(gds):
-    """Metal1, gate area and diffusion area of every labelled net, and the unlabelled Metal1."""
+    """Port metal, gate area and diffusion area of every labelled net, and the Metal1 outside ports.
+
+    A port is the Metal1 piece under the label. Other pieces of the net, joined only
+    through poly or diffusion, are counted in "pieces" and belong to the obstruction.
+    """
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
@@ -110,25 +114,29 @@ def reference(gds):
             parent[find(index)] = find(touched[0])
 
     labels = {}
+    labelled = set()
     for shape in top.shapes(layout.layer(8, 25)).each():
         point = db.Point(shape.text.x, shape.text.y)
         for index, (kind, polygon) in enumerate(pieces):
             if kind == "metal" and polygon.inside(point):
                 labels[find(index)] = shape.text.string
+                labelled.add(index)
 
     nets = {}
     obstruction = db.Region()
     for index, (kind, polygon) in enumerate(pieces):
+        if kind == "metal" and index not in labelled:
+            obstruction.insert(polygon)
         name = labels.get(find(index))
         if name is None:
-            if kind == "metal":
-                obstruction.insert(polygon)
             continue
-        net = nets.setdefault(name, {"metal": db.Region(), "poly": db.Region(),
+        net = nets.setdefault(name, {"port": db.Region(), "metal": db.Region(), "poly": db.Region(),
                                      "diffusion": db.Region(), "pieces": 0})
         net[kind].insert(polygon)
         if kind == "metal":
             net["pieces"] += 1
+        if index in labelled:
+            net["port"].insert(polygon)
     for net in nets.values():
         net["gate_area"] = (net["poly"] & activ).area()
         net["diffusion_area"] = net["diffusion"].area()
@@ -140,17 +148,17 @@ def same(first, second):
     return (first ^ second).is_empty() and first.merged().area() == second.merged().area()
 
 
-# ports equal nets
+# ports and obstruction
 
 @pytest.mark.parametrize("case", ["nand2", "dfrbpq", "joined", "pinless"])
-def test_every_port_is_its_whole_net(build, tmp_path, case):
+def test_every_port_is_the_metal_under_its_label(build, tmp_path, case):
     gds, text = made_lef(build, tmp_path, case)
     macro = parse_lef(text)
     nets, obstruction, metal, _ = reference(gds)
 
     assert sorted(macro["pins"]) == sorted(nets)
     for name, pin in macro["pins"].items():
-        assert same(pin["region"], nets[name]["metal"]), name
+        assert same(pin["region"], nets[name]["port"]), name
         # rectangles of one pin never overlap
         assert pin["region"].area() == pin["region"].merged().area(), name
 
@@ -161,7 +169,7 @@ def test_every_port_is_its_whole_net(build, tmp_path, case):
     assert same(everything, metal)
 
 
-@pytest.mark.parametrize("case", ["dfrbpq", "pinless"])
+@pytest.mark.parametrize("case", ["dfrbpq", "pinless", "joined"])
 def test_no_obstruction_over_a_pin(build, tmp_path, case):
     _, text = made_lef(build, tmp_path, case)
     macro = parse_lef(text)
@@ -178,17 +186,21 @@ def test_pinless_net_becomes_obstruction(build, tmp_path):
     assert same(macro["obs"], added)
 
 
-def test_piece_joined_through_diffusion_or_poly_is_in_port(build, tmp_path):
+def test_piece_joined_through_diffusion_or_poly_is_obstruction(build, tmp_path):
     gds, text = made_lef(build, tmp_path, "joined")
     macro = parse_lef(text)
     nets, _, metal, _ = reference(gds)
+    kit_port = parse_lef(kit_copy.kit_macro("sg13g2_nand2_1"))["pins"]
 
     for name, box in (("Y", (1360, 300, 1580, 540)), ("A", (1130, 3240, 1300, 3480))):
         piece = db.Region(db.Box(*box))
+        port = macro["pins"][name]["region"]
         # the piece touches no other Metal1, so only the contact joins it to the pin
         assert same(metal.interacting(piece), piece), name
         assert nets[name]["pieces"] == 2, name
-        assert (piece - macro["pins"][name]["region"]).is_empty(), name
+        assert (piece & port).is_empty(), name
+        assert (piece - macro["obs"]).is_empty(), name
+        assert same(port, kit_port[name]["region"]), name
 
 
 def test_kit_multi_piece_net(build, tmp_path):
@@ -199,8 +211,21 @@ def test_kit_multi_piece_net(build, tmp_path):
     # RESET_B of sg13g2_dfrbpq_1 has a second Metal1 piece joined through poly
     assert nets["RESET_B"]["pieces"] == 2
     port = macro["pins"]["RESET_B"]["region"]
-    assert port.merged().count() == 2
-    assert same(port, nets["RESET_B"]["metal"])
+    assert port.merged().count() == 1
+    assert same(port, nets["RESET_B"]["port"])
+    assert (nets["RESET_B"]["metal"] - port - macro["obs"]).is_empty()
+
+
+@pytest.mark.parametrize("case", ["nand2", "dfrbpq"])
+def test_ports_and_obstruction_match_kit_lef(build, tmp_path, case):
+    _, text = made_lef(build, tmp_path, case)
+    macro = parse_lef(text)
+    kit = parse_lef(kit_copy.kit_macro(kit_copy.CASES[case][0]))
+
+    assert sorted(macro["pins"]) == sorted(kit["pins"])
+    for name, pin in macro["pins"].items():
+        assert same(pin["region"], kit["pins"][name]["region"]), name
+    assert same(macro["obs"], kit["obs"])
 
 
 # macro header and pins

@@ -1,12 +1,14 @@
-"""Copy a kit cell into a GDS of its own for the LEF tests, whole or with one edit."""
+"""Kit cells copied into GDS files of their own for the LEF tests, whole or with one edit."""
 
 import argparse
 import os
+import re
 import sys
 
 import klayout.db as db
 
 KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -114,14 +116,28 @@ CASES = {
 }
 
 
-def kit_gds():
+def kit_file(relative, what):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise RuntimeError("PDK_ROOT is not set")
-    path = os.path.join(root, KIT_GDS)
+    path = os.path.join(root, relative)
     if not os.path.isfile(path):
-        raise RuntimeError(f"kit GDS {path} not found")
+        raise RuntimeError(f"kit {what} {path} not found")
     return path
+
+
+def kit_gds():
+    return kit_file(KIT_GDS, "GDS")
+
+
+def kit_macro(cell):
+    """The MACRO block of cell in the kit's own LEF."""
+    with open(kit_file(KIT_LEF, "LEF")) as handle:
+        text = handle.read()
+    match = re.search(rf"^MACRO {re.escape(cell)}\n.*?^END {re.escape(cell)}\n", text, re.S | re.M)
+    if not match:
+        raise RuntimeError(f"no MACRO {cell} in the kit LEF")
+    return match.group()
 
 
 def write_case(case, path):

@@ -190,6 +190,50 @@ def move_boundary_right(cell, delta):
     return edit_layer(cell, BOUNDARY, change)
 
 
+def copy_wells(source, keep=()):
+    """Give every other cell with a boundary the NWell and pSD boxes of source.
+
+    Each box keeps its overhang past the left and right cell edges, so it fits any width.
+    """
+    def edit(layout):
+        model = layout.cell(source)
+        if model is None:
+            raise ValueError(f"no cell {source} in the kit GDS")
+        model_width, _ = cell_size(layout, model)
+        boxes = {}
+        for layer in (NWELL, PSD):
+            region = db.Region(model.shapes(layout.layer(*layer))).merged()
+            boxes[layer] = [single_box(db.Region(polygon), f"{layer} of {source}")
+                            for polygon in region.each()]
+
+        for cell in layout.each_cell():
+            if cell.name == source or cell.name in keep:
+                continue
+            if cell.shapes(layout.layer(*BOUNDARY)).is_empty():
+                continue
+            width, _ = cell_size(layout, cell)
+            for layer, model_boxes in boxes.items():
+                shapes = cell.shapes(layout.layer(*layer))
+                shapes.clear()
+                for box in model_boxes:
+                    shapes.insert(db.Box(box.left, box.bottom, box.right - model_width + width, box.top))
+    return edit
+
+
+def drop_top_tie_contacts(cell):
+    """Remove the contacts centred on the top edge, which is the VDD tie row."""
+    def change(region, width, height):
+        kept = db.Region()
+        for polygon in region.each():
+            box = polygon.bbox()
+            if box.bottom + box.top != 2 * height:
+                kept.insert(polygon)
+        if kept.count() == region.count():
+            raise ValueError(f"no contact on the top edge of {cell}")
+        return kept
+    return edit_layer(cell, CONT, change)
+
+
 # LEF edits
 
 def macro_span(text, cell):
