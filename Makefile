@@ -1,7 +1,8 @@
 # cotter-check: DML cell library for IHP SG13G2
 #
 #   make          rules file, layout, LEF, extraction, Liberty and Verilog, all under build/
-#   make check    tests, then signoff run signoff/dml.toml
+#   make check    tests, benches, then signoff run signoff/dml.toml
+#   make benches  runs the ngspice testbenches in benches/, each in its own folder under build/benches
 #   make update   copies the views just built over the committed ones
 
 CELLS := dml_nor2a dml_nand2b
@@ -9,6 +10,8 @@ CORNER_LIBS := dml_typ_1p20V_25C dml_slow_1p08V_125C
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+# bin/python is a link to the system interpreter, so the install has its own stamp
+INSTALLED := $(VENV)/installed
 JOBS ?= $(shell nproc)
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -16,10 +19,11 @@ LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNER_LIBS:%=build/lib/%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
+BENCHES := $(wildcard benches/*/*.sp)
 
 STAGES := rules cells lef extract char verilog
 
-.PHONY: all check update clean venv $(STAGES) test signoff
+.PHONY: all check update clean venv $(STAGES) test benches signoff
 .DELETE_ON_ERROR:
 # keep the layout and netlists, which make would take for intermediate files
 .SECONDARY:
@@ -39,32 +43,32 @@ extract: ; $(call timed,$(EXTRACTED),extract)
 char: ; $(call timed,$(LIBS),char)
 verilog: ; $(call timed,$(VERILOG),verilog)
 
-$(PYTHON): requirements.txt
+$(INSTALLED): requirements.txt
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-venv: $(PYTHON)
+venv: $(INSTALLED)
 
 # Row template from the kit
-build/rules/sg13g2_row.toml: rules/read_kit.py | $(PYTHON)
+build/rules/sg13g2_row.toml: rules/read_kit.py | $(INSTALLED)
 	$(PYTHON) rules/read_kit.py -o $@
 
 # Layout: Magic draws the devices, klayout.db the rest
-build/gds/%.gds: layout/%.py layout/row.py layout/devices.py cdl/%.cdl rules/sg13g2_row.toml | $(PYTHON)
+build/gds/%.gds: layout/%.py layout/row.py layout/devices.py cdl/%.cdl rules/sg13g2_row.toml | $(INSTALLED)
 	$(PYTHON) layout/$*.py -o $@ --work build/cells/$*
 
-build/lef/%.lef: build/gds/%.gds cotter/lef.py rules/sg13g2_row.toml rules/dml_cells.toml | $(PYTHON)
+build/lef/%.lef: build/gds/%.gds cotter/lef.py rules/sg13g2_row.toml rules/dml_cells.toml | $(INSTALLED)
 	$(PYTHON) -m cotter.lef $< -o $@
 
 # Extraction by signoff; the characterisation and sign-off simulate the same netlist
 build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
 	signoff extract signoff/dml.toml $*
 
-$(LIBS) &: $(EXTRACTED) $(LEF) $(wildcard cotter/char/*.py) rules/char.toml rules/dml_cells.toml | $(PYTHON)
+$(LIBS) &: $(EXTRACTED) $(LEF) $(wildcard cotter/char/*.py) rules/char.toml rules/dml_cells.toml | $(INSTALLED)
 	$(PYTHON) -m cotter.char --cells $(CELLS) --out build/lib --work build/char --jobs $(JOBS)
 
-build/verilog/%.v: build/lib/dml_typ_1p20V_25C.lib cotter/verilog.py rules/dml_cells.toml rules/char.toml | $(PYTHON)
+build/verilog/%.v: build/lib/dml_typ_1p20V_25C.lib cotter/verilog.py rules/dml_cells.toml rules/char.toml | $(INSTALLED)
 	$(PYTHON) -m cotter.verilog --lib $< --out build/verilog --cell $*
 
 update: all
@@ -73,11 +77,17 @@ update: all
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 
-check: test signoff
+check: test benches signoff
 
-test: | $(PYTHON)
+test: | $(INSTALLED)
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
 	echo "stage tests: $$(( $$(date +%s) - start )) s on $(JOBS) cores"; exit $$status
+
+benches: $(EXTRACTED)
+	@test -n "$(BENCHES)" || { echo "benches: no decks in benches/*/" >&2; exit 1; }
+	@start=$$(date +%s); status=0; \
+	for deck in $(BENCHES); do bash benches/run.sh $$deck build/$${deck%.sp} || status=1; done; \
+	echo "stage benches: $$(( $$(date +%s) - start )) s on $(JOBS) cores"; exit $$status
 
 signoff:
 	@start=$$(date +%s); signoff run signoff/dml.toml; status=$$?; \

@@ -1,20 +1,20 @@
 Design review
 =============
 
-Two rounds of review found the faults below. Three reviewers read the plan
-before any design work, and a fourth read the plan and the specification
-while the first cells were drawn. Each finding has the case that failed, its
-severity, what we changed, and the test, run or pending row that covers it.
+The plan was read against the requirements before any design work, and read
+again with the specification while the first cells were drawn. Each finding
+has the case that failed, its severity, what we changed, and the test, run or
+pending row that covers it.
 A pending row means that the part is not built yet. The row stays in
 signoff/pending until it is.
 
 First review
 ------------
 
-Three reviewers read the requirements and the plan, each looking for one kind
-of failure (normal operation; limits, errors and mode changes; budgets).
-Their cases were backed by the kit's files and by schematic ngspice runs at
-tt and ss.
+The plan was read against the requirements in three passes, each hunting one
+kind of failure: normal operation, then limits, errors and mode changes, then
+budgets. The cases were backed by the kit's files and by schematic ngspice
+runs at tt and ss.
 
 .. list-table::
    :header-rows: 1

@@ -12,10 +12,23 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MAGICRC = PDK_ROOT / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+MAGICRC = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+MAGIC_SECONDS = 300
 
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+# Magic lines that a good run prints today
+HARMLESS = (
+    # `load` of a strip that has no .mag yet, which Magic then starts empty
+    r"Cell (?P<strip>\S+) couldn't be read\nNo such file or directory",
+    # first box command of a generator when Magic runs without a display; the strips are drawn all the same
+    r"Box tool must be present",
+    # start-up note of Tcl 8 builds when the open-file limit is above 1024, whose value varies by machine
+    r"WARNING: RLIMIT_NOFILE is above 1024 and Tcl_Version<9 this may cause runtime issues \[rlim_cur=\d+\]",
+)
+# Magic writes its errors to stderr, so every stderr line left over counts as one. On stdout
+# only lines with these words do.
+TROUBLE = re.compile(r"(?i)\b(error|warning|fail\w*|invalid|unknown|can't|cannot|couldn't|could not|isn't|not found|abort\w*)\b")
 
 
 @dataclass(frozen=True)
@@ -108,19 +121,61 @@ def magic_script(strips):
     return "\n".join(lines) + "\n"
 
 
+def magicrc():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set, so Magic cannot find the kit's ihp-sg13g2.magicrc")
+    path = Path(root) / MAGICRC
+    if not path.is_file():
+        raise RuntimeError(f"{path} not found, check PDK_ROOT")
+    return path
+
+
+def magic_faults(stdout, stderr, strips):
+    """Lines of Magic's output that show a fault, once the harmless ones are taken out."""
+    names = {strip.name for strip in strips}
+
+    def known(match):
+        strip = match.groupdict().get("strip")
+        return "" if strip is None or strip in names else match[0]
+
+    for pattern in HARMLESS:
+        stdout = re.sub(f"(?m)^{pattern}$", known, stdout)
+        stderr = re.sub(f"(?m)^{pattern}$", known, stderr)
+    faults = [line.strip() for line in stderr.splitlines() if line.strip()]
+    return faults + [line.strip() for line in stdout.splitlines() if TROUBLE.search(line)]
+
+
 def draw_strips(strips, folder):
     """Run Magic in batch in folder; returns {strip name: GDS path}."""
+    rcfile = magicrc()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.gds"):
+
+    # a .mag left from an earlier run would be loaded and drawn over
+    for old in (*folder.glob("*.gds"), *folder.glob("*.mag")):
         old.unlink()
+
     script = folder / "strips.tcl"
     script.write_text(magic_script(strips))
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), script.name],
-                         cwd=folder, capture_output=True, text=True, timeout=300)
+
+    # A Tcl error stops the script before its quit, and Magic then waits for commands on stdin,
+    # so it is given none.
+    try:
+        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
+                             cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                             timeout=MAGIC_SECONDS)
+    except FileNotFoundError:
+        raise RuntimeError("magic is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"Magic ran past {MAGIC_SECONDS} s in {folder}") from None
     (folder / "magic.out").write_text(run.stdout + run.stderr)
+
     written = {strip.name: folder / f"{strip.name}.gds" for strip in strips}
     missing = [name for name, path in written.items() if not path.exists()]
-    if run.returncode or missing:
-        raise RuntimeError(f"Magic failed in {folder} (exit {run.returncode}, missing {missing}); see magic.out")
+    faults = magic_faults(run.stdout, run.stderr, strips)
+    if run.returncode or missing or faults:
+        shown = "".join(f"\n  {line}" for line in faults[:10])
+        raise RuntimeError(f"Magic failed in {folder} (exit {run.returncode}, missing {missing}), "
+                           f"see magic.out{shown}")
     return written

@@ -1,6 +1,7 @@
 * dml_nor2a: Y released from 0 V with A = B = 0, with and without the precharge device
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include ../../build/extracted/dml_nor2a.spice
+* paths are relative to build/benches/design/precharge_nor2a/, where make benches copies this deck and writes kit.spice
+.include kit.spice
+.include ../../../extracted/dml_nor2a.spice
 vvdd vdd 0 1.2
 * CLK falls at 0.1 ns, 50 % at 0.108 ns
 vclk clk 0 pwl(0 1.2 0.1n 1.2 0.1161n 0)

@@ -1,5 +1,6 @@
 * Two footed Type-A DML inverters in series, first input held high
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+* paths are relative to build/benches/review/footed_after_footed/, where make benches copies this deck and writes kit.spice
+.include kit.spice
 .param vdd = 1.2
 .subckt inva_ft y a clk vdd vss
 * evaluation and footer

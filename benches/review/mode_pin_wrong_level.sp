@@ -1,6 +1,7 @@
 * dml_nand2b with its mode pin tied to the wrong rail (CLKB = 1 in static use)
-.include ../../build/extracted/dml_nand2b.spice
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+* paths are relative to build/benches/review/mode_pin_wrong_level/, where make benches copies this deck and writes kit.spice
+.include ../../../extracted/dml_nand2b.spice
+.include kit.spice
 .param vdd = 1.2
 vvdd vdd 0 {vdd}
 vclkb clkb 0 {vdd}

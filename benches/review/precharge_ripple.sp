@@ -1,7 +1,8 @@
 * Precharge of four alternating footless and headless stages after a full evaluation
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include ../../build/extracted/dml_nand2b.spice
-.include ../../build/extracted/dml_nor2a.spice
+* paths are relative to build/benches/review/precharge_ripple/, where make benches copies this deck and writes kit.spice
+.include kit.spice
+.include ../../../extracted/dml_nand2b.spice
+.include ../../../extracted/dml_nor2a.spice
 .param vdd = 1.2
 vvdd vdd 0 {vdd}
 * evaluate from 0 to 3 ns with the entry low, then precharge from 3 ns with the entry back high

@@ -1,0 +1,141 @@
+"""Tests of layout/devices.py: the kit location and the reading of Magic's output."""
+
+import importlib.util
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DEVICES = ROOT / "layout/devices.py"
+CELL = "dml_nor2a"
+RUN_SECONDS = 300
+
+STRIPS = ("dml_nor2a_n", "dml_nor2a_p")
+LINES = tomllib.loads((ROOT / "tests/cases/devices/magic_lines.toml").read_text())
+
+
+@pytest.fixture(scope="module")
+def devices():
+    if not DEVICES.is_file():
+        pytest.fail(f"{DEVICES} is missing")
+    spec = importlib.util.spec_from_file_location("devices", DEVICES)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def strips(devices):
+    _, parts = devices.read_cdl(ROOT / f"cdl/{CELL}.cdl", CELL)
+    return [devices.Strip(STRIPS[0], (parts["MN0"], parts["MN1"])),
+            devices.Strip(STRIPS[1], (parts["MP0"], parts["MP1"], parts["MP2"]))]
+
+
+@pytest.fixture
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    return root
+
+
+def without_pdk_root():
+    return {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+
+
+def draw_cell(tmp_path, environment):
+    output = tmp_path / f"{CELL}.gds"
+    done = subprocess.run([sys.executable, str(ROOT / f"layout/{CELL}.py"), "-o", str(output),
+                           "--work", str(tmp_path / "work")],
+                          env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                          timeout=RUN_SECONDS)
+    return done, output
+
+
+# Kit location
+
+def test_import_without_pdk_root():
+    command = [sys.executable, "-c", f"import sys; sys.path.insert(0, {str(DEVICES.parent)!r}); import devices"]
+    done = subprocess.run(command, env=without_pdk_root(), capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+
+
+def test_pdk_root_unset_is_an_error(tmp_path):
+    done, output = draw_cell(tmp_path, without_pdk_root())
+    assert done.returncode != 0, "the cell was drawn without PDK_ROOT"
+    assert "PDK_ROOT is not set" in done.stderr, done.stderr
+    assert not output.exists()
+
+
+def test_pdk_root_without_kit_is_an_error(tmp_path):
+    environment = without_pdk_root()
+    environment["PDK_ROOT"] = str(tmp_path / "empty")
+    done, output = draw_cell(tmp_path, environment)
+    assert done.returncode != 0
+    assert f"{tmp_path / 'empty'}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc not found" in done.stderr, done.stderr
+    assert not output.exists()
+
+
+# Magic runs
+
+def test_clean_magic_run_passes(devices, strips, kit, tmp_path):
+    written = devices.draw_strips(strips, tmp_path)
+    assert sorted(written) == sorted(STRIPS)
+    assert all(path.is_file() for path in written.values())
+
+
+def test_second_run_starts_afresh(devices, strips, kit, tmp_path):
+    devices.draw_strips(strips, tmp_path)
+    devices.draw_strips(strips, tmp_path)
+    log = (tmp_path / "magic.out").read_text()
+    for name in STRIPS:
+        assert f"Cell {name} couldn't be read" in log, f"Magic loaded {name}.mag of the earlier run"
+
+
+def test_magic_missing_is_an_error(devices, strips, kit, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(RuntimeError, match="magic is not on PATH"):
+        devices.draw_strips(strips, tmp_path / "work")
+
+
+def with_line(devices, monkeypatch, line):
+    script = devices.magic_script
+
+    def edited(strips):
+        first, rest = script(strips).split("\n", 1)
+        return f"{first}\n{line}\n{rest}"
+
+    monkeypatch.setattr(devices, "magic_script", edited)
+
+
+def test_magic_error_fails_the_build(devices, strips, kit, tmp_path, monkeypatch):
+    with_line(devices, monkeypatch, "drc offf")
+    with pytest.raises(RuntimeError) as failure:
+        devices.draw_strips(strips, tmp_path)
+
+    # Magic exited 0 and wrote every GDS, so only its log shows the fault
+    assert "(exit 0, missing [])" in str(failure.value)
+    assert "offf isn't a valid drc option" in str(failure.value)
+    assert all((tmp_path / f"{name}.gds").is_file() for name in STRIPS)
+
+
+def test_magic_tcl_error_fails_the_build(devices, strips, kit, tmp_path, monkeypatch):
+    with_line(devices, monkeypatch, "no_such_command")
+    with pytest.raises(RuntimeError, match='invalid command name "no_such_command"'):
+        devices.draw_strips(strips, tmp_path)
+
+
+# Harmless lines
+
+@pytest.mark.parametrize("case", LINES["clean"])
+def test_harmless_lines_pass(devices, strips, case):
+    assert devices.magic_faults(case.get("stdout", ""), case.get("stderr", ""), strips) == []
+
+
+@pytest.mark.parametrize("case", LINES["fault"], ids=[case["line"][:40] for case in LINES["fault"]])
+def test_fault_lines_fail(devices, strips, case):
+    assert case["line"] in devices.magic_faults(case.get("stdout", ""), case.get("stderr", ""), strips)

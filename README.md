@@ -7,9 +7,11 @@ doc/design.rst describes the cells and the flow, doc/specification.rst the limit
 ## Building and checking
 
     make          # rules file, layout, LEF, extraction, Liberty and Verilog, under build/
-    make check    # tests, then the sign-off
+    make check    # tests, testbenches, then the sign-off
 
 `make update` copies the LEF, Liberty, Verilog and rules file just built over the committed ones.
+`make benches` runs the ngspice testbenches in benches/ on the extracted cells, each in its own folder
+under build/benches/, with the model and OSDI lines taken from $PDK_ROOT.
 Sign-off compares the committed views with the ones just built, so run it after a change to a cell.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/dml.toml` is signed off.
