@@ -4,8 +4,7 @@ import dataclasses
 
 from . import measure
 from .errors import CharError
-from .logic import when
-from .runs import OperatingPoint, Toggle, half_window, leakage_label, mode_state, point_folder, power, run_all, state_key, toggle_folder
+from .runs import OperatingPoint, Toggle, half_window, mode_state, point_folder, power, run_all, state_key, state_label, toggle_folder
 from .setup import floor_load
 
 EDGES = ("rise", "fall")
@@ -85,7 +84,7 @@ def arc_toggles(cell, corner, setup, slews, loads, reference, work, kind, points
                     toggle = Toggle(cell, corner, setup, related, 0, held, slew, load, half, folder)
                     if points is not None:
                         toggle = dataclasses.replace(toggle, settled=settled_currents(toggle, points))
-                    toggles[related, when(state) or "1", row, column] = toggle
+                    toggles[related, state_label(state), row, column] = toggle
     return toggles
 
 
@@ -157,7 +156,7 @@ def characterise(cells, corners, setup, indices, reference, work, workers):
                 jobs.append(toggle)
             for state in cell.function.states():
                 key = cell.name, corner.name, state_key(state | cell.static_levels())
-                results[cell.name, corner.name, "leakage", leakage_label(state)] = power(points[key], currents[key])
+                results[cell.name, corner.name, "leakage", state_label(state)] = power(points[key], currents[key])
     results |= dict(zip(keys, run_all(jobs, workers)))
 
     found = {}
@@ -202,7 +201,7 @@ def assemble(cell, corner, index, results):
     vdd = corner.vdd
     tables, senses, capacitances = {}, {}, {}
     for related in cell.inputs:
-        states = [when(state) or "1" for state, _ in cell.function.side_states(related)]
+        states = [state_label(state) for state, _ in cell.function.side_states(related)]
         if not states:
             continue
         senses[related] = cell.function.sense(related)

@@ -195,5 +195,6 @@ def mode_state(cell):
     raise CharError(f"{cell.name}: no input state gives output {cell.level}, so {cell.mode_pin} cannot be toggled without a fight")
 
 
-def leakage_label(state):
+def state_label(state):
+    """Liberty's condition for a side or input state, 1 where it holds no pin."""
     return when(state) or "1"
