@@ -5,7 +5,7 @@
 #   make benches  runs the ngspice testbenches in benches/, each in its own folder under build/benches
 #   make update   copies the views just built over the committed ones
 
-CELLS := dml_nor2a dml_nand2b
+CELLS := dml_nor2a dml_nand2b dml_dly4
 CORNER_LIBS := dml_typ_1p20V_25C dml_slow_1p08V_125C
 
 VENV := .venv

@@ -8,9 +8,9 @@ self-restore network is smaller than usual, which saves energy. With the clock
 toggling (dynamic mode) every output precharges, or predischarges, and then
 evaluates through the full-size evaluation network only, which is fast.
 
-This release holds the two central gates. Both are drawn, extracted and
-characterised for static mode, and pass the sign-off's DRC, abutment, LVS,
-LEF, Liberty and arc checks.
+This release holds the three central cells, the two gates and a delay cell
+built from them. All three are drawn, extracted and characterised for static
+mode, and pass the sign-off's DRC, abutment, LVS, LEF, Liberty and arc checks.
 
 Cells
 -----
@@ -36,12 +36,25 @@ Cells
      - A B CLKB Y VDD VSS
      - CLKB, 0
      - 5 sites, 2.40 x 3.78 um
+   * - dml_dly4
+     - four stages, Type-B, Type-A, Type-B, Type-A
+     - X = A
+     - A CLK X VDD VSS
+     - CLK, 1
+     - 22 sites, 10.56 x 3.78 um
 
 In dml_nor2a the clocked device is a PMOS from VDD to Y with its gate on CLK.
 While CLK is low it precharges Y, and when CLK rises Y evaluates through the
 NMOS pull-down. In dml_nand2b the clocked device is an NMOS from Y to VSS with
 its gate on CLKB. While CLKB is high it predischarges Y, and when CLKB falls Y
 evaluates through the PMOS pull-up.
+
+dml_dly4 chains the two gates with their inputs tied: a Type-B NAND2 (A to n1),
+a Type-A NOR2 (n1 to n2), a Type-B NAND2 (n2 to n3) and a Type-A NOR2 (n3 to
+X). A static inverter inside the cell makes CLKB from CLK for the two Type-B
+stages, so the cell has a single mode pin. Type-B and Type-A stages alternate,
+as the cascade rule asks, and the output is a Type-A output, so one dml_dly4
+can drive the next.
 
 Device sizes
 ~~~~~~~~~~~~
@@ -64,6 +77,14 @@ generators read W and L from them.
      - two parallel PMOS, 1.12 um each
      - two series NMOS, 0.56 um each
      - NMOS, 0.56 um
+   * - dml_dly4, stages 1 and 3
+     - as dml_nand2b, each PMOS as two fingers of 0.56 um
+     - as dml_nand2b
+     - as dml_nand2b
+   * - dml_dly4, stages 2 and 4
+     - as dml_nor2a
+     - as dml_nor2a
+     - as dml_nor2a
 
 All lengths are 0.13 um. The evaluation network keeps the kit's sizes
 (sg13g2_nor2_1 and sg13g2_nand2_1). The self-restore network sums to exactly
@@ -82,6 +103,13 @@ self-restore network alone (benches/design/precharge_nor2a.sp, extracted, tt).
 A wider clocked device would speed up precharge, which is not on the
 evaluation path, at the cost of static-mode delay and energy on every
 transition.
+
+The inverter of dml_dly4 (NMOS 0.42 um, PMOS 0.64 um) only drives the two
+predischarge gates, and in static mode it holds CLKB low and draws leakage
+only. The folded PMOS of the Type-B stages keep the channel between the rows
+tall enough for the two clock lines (see Layout). The CDL gives them as the kit
+does, w=1.12u with ng=2, and the extracted netlist holds the two fingers as
+parallel devices of 0.56 um.
 
 Row template
 ------------
@@ -123,6 +151,37 @@ Metal2 tracks at x = 0.48 (A), 0.96 (B), 1.44 (Y) and 1.92 um (CLK or CLKB).
 Y joins the two drains with a short horizontal jog next to the two-finger
 strip. The isolated node between the series self-restore devices is grown to
 the Metal1 minimum area.
+
+dml_dly4 places the inverter and its four stages from left to right, each
+stage with its own NMOS and PMOS strips, and has no layer above Metal1. The
+channel between the rows holds, from bottom to top:
+
+.. list-table::
+   :header-rows: 1
+
+   * - y (um)
+     - shape
+   * - 1.29 to 1.42
+     - poly bridge over each stage's NMOS input gates, contacted at y = 1.26
+   * - 1.33 to 1.49
+     - Metal1 jog from each NMOS drain
+   * - 1.60 to 1.76
+     - CLKB line in GatPoly, from the inverter to the clocked gates of stages 1 and 3
+   * - 1.94 to 2.10
+     - CLK line in GatPoly, from the CLK pin to the inverter and the clocked gates of stages 2 and 4
+   * - 2.42 to 2.58
+     - Metal1 bar from each stage's PMOS drains
+   * - 2.52 to 2.65
+     - poly bridge under each stage's PMOS input gates, contacted at y = 2.50
+
+Each stage output is Metal1 only: the jog and the bar meet in a vertical that
+crosses both clock lines and holds the next stage's two input contacts. The
+clock lines are static in static mode, so their poly resistance costs nothing
+there. With every PMOS ending at y = 3.28 um (pSD.i) and every NMOS starting at
+0.48 um (pSD.j), 1.12 um PMOS fingers would leave no room for both lines, and
+so the Type-B pull-ups are folded. A contact pad never sits over a Type-A
+NMOS, whose Activ reaches highest. The A and X pins are the verticals at
+x = 1.475 and 9.565 um, and CLK is a vertical at x = 0.40 um.
 
 cotter/lef.py writes lef/CELL.lef from the GDS. A pin's PORT is all Metal1 of
 its net, found through contacts, poly and diffusion. Only the series node,
@@ -197,7 +256,8 @@ The load index ends at the cell's max_capacitance, where the slowest output
 transition at ss with the slowest input reaches 2.5074 ns. The search is a
 bisection of 12 steps between the reference load and 1 pF, and its result is
 rounded down to 0.0001 pF. The weak series PMOS of dml_nor2a sets its limit
-at 0.0643 pF. dml_nand2b reaches 0.1997 pF.
+at 0.0643 pF, and the same devices in the last stage of dml_dly4 set its limit
+at 0.0653 pF. dml_nand2b reaches 0.1997 pF.
 
 Internal energy
 ~~~~~~~~~~~~~~~
@@ -278,11 +338,88 @@ inputs), from the char stage of ``make`` on this release (cotter/char, ngspice
      - 126 ps
      - 113 ps
      - 186 ps
+   * - dml_dly4, A to X
+     - 687 ps
+     - 108 ps
+     - 1088 ps
+     - 159 ps
 
 The evaluation edge (fall of dml_nor2a, rise of dml_nand2b) is the fast one.
 The self-restore edge of dml_nor2a is about four times slower, because its two
 0.37 um PMOS are in series. That of dml_nand2b is only about 1.5 times slower,
-because NMOS are stronger.
+because NMOS are stronger. In dml_dly4 a falling A passes through the four
+evaluation networks and a rising A through the four self-restore networks, so
+its rise is more than six times slower than its fall.
+
+dml_dly4 datasheet
+------------------
+
+dml_dly4 delays A by four DML stages. In static mode (CLK = 1) X = A. The
+cell is 22 sites wide (10.56 x 3.78 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - capacitance, tt
+     - note
+   * - A
+     - input
+     - 5.6 fF
+     - drives the gates of stage 1, a headless Type-B NAND2
+   * - CLK
+     - input
+     - 5.3 fF
+     - mode pin, 1 in static mode; drives the CLKB inverter and the precharge gates of stages 2 and 4
+   * - X
+     - output
+     - max_capacitance 0.0653 pF
+     - Type-A output, from a footless NOR2
+   * - VDD, VSS
+     - supply
+     -
+     - rails of the kit's rows
+
+Static delays and transitions at the reference point (input slew 0.0966 ns,
+load 0.0115 pF), from lib/dml_typ_1p20V_25C.lib and lib/dml_slow_1p08V_125C.lib
+as built by ``make`` on this release:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - A rise to X rise
+     - A fall to X fall
+     - X rise transition
+     - X fall transition
+     - leakage, A low / A high
+   * - tt, 1.20 V, 25 C
+     - 687 ps
+     - 108 ps
+     - 322 ps
+     - 23 ps
+     - 293 / 456 pW
+   * - ss, 1.08 V, 125 C
+     - 1088 ps
+     - 159 ps
+     - 512 ps
+     - 37 ps
+     - 954 / 2644 pW
+
+The two edges differ by about 580 ps at tt, so every dml_dly4 shortens a high
+pulse on A by that much and widens a low pulse by as much. A high pulse
+shorter than the difference does not reach X. A chain of cells must be
+given pulses that outlast the sum over its stages.
+
+In dynamic mode A must be high while CLK is low. Stage 1 is a headless Type-B
+gate, and with CLK low its predischarge device is on. An A that is low then
+turns on its pull-up as well, so the stage fights its own predischarge, draws
+current from VDD to VSS and starts the evaluation from a wrong level. A Type-A
+output that precharges high (dml_nor2a, or another dml_dly4) meets this
+requirement. A signal from static logic does not, unless it is held high
+through the precharge phase. Inside the cell the stages alternate, so the
+requirement holds there by construction.
 
 Verilog models
 --------------

@@ -3,7 +3,8 @@
 A strip is a row of transistors that share diffusion, drawn by Magic as one
 sg13_lv_nmos or sg13_lv_pmos with nf fingers and separate gates.  Widths and
 lengths come from the cell's CDL, so the schematic stays the only source of
-device sizes.
+device sizes.  As in the kit's CDL, w is a device's whole width and ng its
+count of fingers, so a device with ng=2 takes two fingers of w/2.
 """
 
 import os
@@ -41,6 +42,7 @@ class Device:
     model: str
     w_um: float
     l_um: float
+    fingers: int = 1
 
 
 def _metres(text):
@@ -78,18 +80,26 @@ def read_cdl(path, cell):
         if words[0][0].upper() != "M" or len(words) < 6:
             raise ValueError(f"{path}: unexpected line in {cell}: {line}")
         params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
-        if params.get("m", "1") != "1" or params.get("ng", "1") != "1":
-            raise ValueError(f"{path}: {words[0]} has m or ng other than 1")
+        if params.get("m", "1") != "1":
+            raise ValueError(f"{path}: {words[0]} has m other than 1")
+        fingers = params.get("ng", "1")
+        if not fingers.isdigit() or int(fingers) < 1:
+            raise ValueError(f"{path}: {words[0]} has ng={fingers}, not a whole count of fingers")
         devices[words[0]] = Device(words[0], *words[1:5], words[5],
-                                   round(_metres(params["w"]) * 1e6, 4), round(_metres(params["l"]) * 1e6, 4))
+                                   round(_metres(params["w"]) * 1e6, 4), round(_metres(params["l"]) * 1e6, 4),
+                                   int(fingers))
     return ports, devices
 
 
 @dataclass(frozen=True)
 class Strip:
-    """Devices in the order their gates lie from left to right."""
+    """Devices in the order their gates lie from left to right; a device of n fingers takes n gates in a row."""
     name: str
     devices: tuple
+
+    def gates(self):
+        """The gate net of each finger, from left to right."""
+        return [device.gate for device in self.devices for _ in range(device.fingers)]
 
     def model(self):
         models = {device.model for device in self.devices}
@@ -98,9 +108,10 @@ class Strip:
         return models.pop()
 
     def size(self):
-        sizes = {(device.w_um, device.l_um) for device in self.devices}
+        """(finger width, length) in um, which every finger of the strip shares."""
+        sizes = {(round(device.w_um / device.fingers, 4), device.l_um) for device in self.devices}
         if len(sizes) != 1:
-            raise ValueError(f"strip {self.name} has unequal devices {sorted(sizes)}")
+            raise ValueError(f"strip {self.name} has unequal fingers {sorted(sizes)}")
         return sizes.pop()
 
 
@@ -108,7 +119,7 @@ def magic_script(strips):
     lines = ["drc off"]
     for strip in strips:
         w, l = strip.size()
-        params = (f"w {w} l {l} nf {len(strip.devices)} viasrc 0 viadrn 0 viagate 0 "
+        params = (f"w {w} l {l} nf {len(strip.gates())} viasrc 0 viadrn 0 viagate 0 "
                   "topc 0 botc 0 guard 0 conn_gates 0")
         lines += [
             f"load {strip.name} -quiet",

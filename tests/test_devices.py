@@ -139,3 +139,45 @@ def test_harmless_lines_pass(devices, strips, case):
 @pytest.mark.parametrize("case", LINES["fault"], ids=[case["line"][:40] for case in LINES["fault"]])
 def test_fault_lines_fail(devices, strips, case):
     assert case["line"] in devices.magic_faults(case.get("stdout", ""), case.get("stderr", ""), strips)
+
+
+# Folded devices
+
+FOLDED = """* folded pull-ups
+.SUBCKT folded Y A VDD VSS
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=2
+MP1 Y A VDD VDD sg13_lv_pmos m=1 w=560.00n l=130.00n ng=1
+.ENDS
+"""
+
+
+def read_folded(devices, tmp_path, text=FOLDED):
+    path = tmp_path / "folded.cdl"
+    path.write_text(text)
+    return devices.read_cdl(path, "folded")[1]
+
+
+def test_fingers_share_the_width(devices, tmp_path):
+    parts = read_folded(devices, tmp_path)
+    assert (parts["MP0"].w_um, parts["MP0"].fingers) == (1.12, 2)
+    strip = devices.Strip("folded_p", (parts["MP0"], parts["MP1"]))
+    assert strip.gates() == ["A", "A", "A"]
+    assert strip.size() == (0.56, 0.13)
+    assert "w 0.56 l 0.13 nf 3 " in devices.magic_script([strip])
+
+
+def test_unequal_fingers_fail(devices, tmp_path):
+    parts = read_folded(devices, tmp_path, FOLDED.replace("w=560.00n", "w=1.12u"))
+    with pytest.raises(ValueError, match="unequal fingers"):
+        devices.Strip("folded_p", (parts["MP0"], parts["MP1"])).size()
+
+
+@pytest.mark.parametrize("count", ["0", "1.5", "two"])
+def test_garbled_finger_count_fails(devices, tmp_path, count):
+    with pytest.raises(ValueError, match=f"ng={count}, not a whole count"):
+        read_folded(devices, tmp_path, FOLDED.replace("ng=2", f"ng={count}"))
+
+
+def test_multiplier_fails(devices, tmp_path):
+    with pytest.raises(ValueError, match="MP0 has m other than 1"):
+        read_folded(devices, tmp_path, FOLDED.replace("m=1 w=1.12u", "m=2 w=1.12u"))

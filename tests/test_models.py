@@ -3,13 +3,18 @@
 import itertools
 import re
 import subprocess
+import sys
 import tomllib
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from cotter.char.logic import Function  # noqa: E402
+
 VERILOG = ROOT / "build" / "verilog"
 LIBERTY = ROOT / "build" / "lib" / "dml_typ_1p20V_25C.lib"
 
@@ -64,8 +69,8 @@ def test_output_is_unknown_off_the_static_level(tmp_path, cell, mode):
     assert gate_level(tmp_path, cell, rows) == ["x"] * len(rows)
 
 
-@pytest.mark.parametrize("cell", sorted(CELLS))
-def test_specify_delays_are_the_named_liberty_entries(cell):
+def delay_tables(cell):
+    """{(related pin, cell_rise or cell_fall): values} of cell in the built typical Liberty."""
     if not LIBERTY.is_file():
         pytest.fail(f"{LIBERTY} is missing; run make first")
     library = parse_liberty(LIBERTY.read_text())
@@ -75,6 +80,12 @@ def test_specify_delays_are_the_named_liberty_entries(cell):
         for timing in pin.get_groups("timing"):
             for kind in ("cell_rise", "cell_fall"):
                 tables[str(timing["related_pin"].value), kind] = timing.get_groups(kind)[0].get_array("values")
+    return tables
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_specify_delays_are_the_named_liberty_entries(cell):
+    tables = delay_tables(cell)
 
     paths = DELAY.findall(model(cell).read_text())
     assert sorted(path[0] for path in paths) == sorted(CELLS[cell]["inputs"])
@@ -84,3 +95,56 @@ def test_specify_delays_are_the_named_liberty_entries(cell):
         assert (int(rise_i), int(rise_j)) == reference and (int(fall_i), int(fall_j)) == reference
         assert float(rise) == tables[related, "cell_rise"][reference[0]][reference[1]]
         assert float(fall) == tables[related, "cell_fall"][reference[0]][reference[1]]
+
+
+def output_events(tmp_path, cell, held, pin):
+    """Output changes, (time in ns, value), with held on the other pins and pin raised at 10 ns and
+    lowered at 20 ns."""
+    entry = CELLS[cell]
+    pins = [*entry["inputs"], entry["mode_pin"]]
+    levels = held | {entry["mode_pin"]: entry["level"], pin: 0}
+    lines = ["`timescale 1ns/1fs", "module bench;",
+             f"\treg {', '.join(name.lower() for name in pins)};", "\twire y;",
+             f"\t{cell} dut ({', '.join(f'.{name}({name.lower()})' for name in pins)}, .{entry['output']}(y));",
+             '\talways @(y) $display("y %0.6f %b", $realtime, y);',
+             "\tinitial begin"]
+    lines += [f"\t\t{name.lower()} = 1'b{level};" for name, level in levels.items()]
+    lines += [f"\t\t#10 {pin.lower()} = 1'b1;", f"\t\t#10 {pin.lower()} = 1'b0;", "\t\t#10 $finish;", "\tend", "endmodule"]
+    bench = tmp_path / "bench.v"
+    bench.write_text("\n".join(lines) + "\n")
+    binary = tmp_path / "bench.vvp"
+    built = subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(bench), str(model(cell))],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    events = []
+    for line in run.stdout.splitlines():
+        words = line.split()
+        if words and words[0] == "y":
+            events.append((Decimal(words[1]), words[2]))
+    return [event for event in events if event[0] >= 5]
+
+
+@pytest.mark.parametrize("cell, pin", [(cell, pin) for cell in sorted(CELLS) for pin in CELLS[cell]["inputs"]])
+def test_output_follows_each_input_after_the_liberty_delay(tmp_path, cell, pin):
+    entry = CELLS[cell]
+    function = Function(entry["function"], entry["inputs"])
+    states = function.side_states(pin)
+    assert states, f"{cell}: {pin} has no arc"
+    held, sense = states[0]
+    tables = delay_tables(cell)
+    row, column = REFERENCE["slew_index"], REFERENCE["load_index"]
+
+    def delay(kind):
+        return Decimal(str(float(tables[pin, kind][row][column])))
+
+    if sense > 0:
+        expected = [(10 + delay("cell_rise"), "1"), (20 + delay("cell_fall"), "0")]
+    else:
+        expected = [(10 + delay("cell_fall"), "0"), (20 + delay("cell_rise"), "1")]
+    seen = output_events(tmp_path, cell, held, pin)
+    assert [value for _, value in seen] == [value for _, value in expected]
+    # the simulator rounds each delay to its 1 fs resolution
+    for (time, _), (want, _) in zip(seen, expected):
+        assert abs(time - want) <= Decimal("0.000001"), f"{cell}: {pin} gives {time} ns, the Liberty {want} ns"
