@@ -174,14 +174,19 @@ channel between the rows holds, from bottom to top:
    * - 2.52 to 2.65
      - poly bridge under each stage's PMOS input gates, contacted at y = 2.50
 
-Each stage output is Metal1 only: the jog and the bar meet in a vertical that
-crosses both clock lines and holds the next stage's two input contacts. The
-clock lines are static in static mode, so their poly resistance costs nothing
-there. With every PMOS ending at y = 3.28 um (pSD.i) and every NMOS starting at
-0.48 um (pSD.j), 1.12 um PMOS fingers would leave no room for both lines, and
-so the Type-B pull-ups are folded. A contact pad never sits over a Type-A
-NMOS, whose Activ reaches highest. The A and X pins are the verticals at
-x = 1.475 and 9.565 um, and CLK is a vertical at x = 0.40 um.
+Each stage output is Metal1 only. Its jog and bar meet in a vertical that
+crosses both clock lines and carries the next stage's two input contacts. The
+clock lines hold still in static mode, so their poly resistance costs nothing
+there. The extraction is C only, so that resistance is missing from the
+characterised netlist, and the dynamic-mode bench must take dml_dly4 from an RC
+extraction to see it on the clock edges.
+
+pSD.i keeps every PMOS at or below y = 3.30 um (we end them at 3.28) and pSD.j
+keeps every NMOS at or above 0.48 um. Between those, 1.12 um PMOS fingers would
+leave no room for both lines, which is why the Type-B pull-ups are folded. A
+contact pad never sits over a Type-A NMOS, whose Activ reaches highest. The A
+and X pins are the verticals at x = 1.475 and 9.565 um, and CLK is a vertical
+at x = 0.40 um, each over a Metal2 track.
 
 cotter/lef.py writes lef/CELL.lef from the GDS. A pin's PORT is all Metal1 of
 its net, found through contacts, poly and diffusion. Only the series node,
