@@ -412,6 +412,45 @@ as built by ``make`` on this release:
      - 37 ps
      - 954 / 2644 pW
 
+The tables come from straight input ramps. Driven instead by sg13g2_buf_1,
+with 18 fF beside A to bring the buffer's edge near the reference slew, the
+extracted cell is slower than the table read at the slew measured on A:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, edge
+     - slew on A
+     - table
+     - buffer-driven
+     - difference
+   * - tt, rise
+     - 99.8 ps
+     - 688.8 ps
+     - 706.5 ps
+     - +2.6 %
+   * - tt, fall
+     - 80.1 ps
+     - 102.4 ps
+     - 105.6 ps
+     - +3.1 %
+   * - ss, rise
+     - 152.9 ps
+     - 1115.1 ps
+     - 1145.1 ps
+     - +2.7 %
+   * - ss, fall
+     - 130.4 ps
+     - 169.8 ps
+     - 174.5 ps
+     - +2.8 %
+
+These are the figures of tests/test_char_second.py (deck
+tests/cases/char/second/driven_dly4.sp, 1 ps step) against the library that
+``make`` built on this release. A ramp in the same deck lands within 0.1 % of
+the tables, so the 3 % is the shape of a real gate's edge, whose tail is
+slower than a ramp's. The test allows 10 %.
+
 The two edges differ by about 580 ps at tt, so every dml_dly4 shortens a high
 pulse on A by that much and widens a low pulse by as much. A high pulse
 shorter than the difference does not reach X. A chain of cells must be

@@ -1,6 +1,9 @@
 """Second checks of figures that sign-off does not simulate, by plain ngspice decks under tests/cases/char/second."""
 
+import bisect
+import copy
 import itertools
+import math
 import os
 import re
 import shutil
@@ -26,6 +29,7 @@ LEF = ROOT / "build" / "lef" / "{cell}.lef"
 BUILT = ROOT / "build" / "lib"
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss"}
 WORKERS = 2
 FAILED = re.compile(r"(?im)^.*(\berror\b|\bfailed\b|timestep too small|singular matrix|aborted).*$")
@@ -52,6 +56,21 @@ LEAKAGE_TOLERANCE = 0.01
 SEARCH_CEILING = 1.0
 ROUNDING = 0.0001
 TRANSITION_SHARE = 0.01
+
+# dml_dly4 with A driven by sg13g2_buf_1 at the reference load, against cell_rise and cell_fall
+# read along slew at the slew measured at A. The deck's delays come out slower than the tables:
+#   tt rise 706.5 ps against 688.8 ps at 99.8 ps, +17.6 ps (+2.6 %)
+#   tt fall 105.6 ps against 102.4 ps at 80.1 ps, +3.2 ps (+3.1 %)
+#   ss rise 1145.1 ps against 1115.1 ps at 152.9 ps, +30.0 ps (+2.7 %)
+#   ss fall 174.5 ps against 169.8 ps at 130.4 ps, +4.7 ps (+2.8 %)
+# A straight ramp at the reference slew in the same deck lands within 0.1 % of the tables, so
+# the 3 % comes from the shape of the buffer's edge, not from the simulator settings. We allow
+# 10 %, about three times the largest difference seen. A doubled or halved delay is 50 % or
+# more off, and swapped edges are off by a factor of six or more.
+DRIVEN_TOLERANCE = 0.10
+# Side load on A, pF. buf_1 alone moves A in under 30 ps. At tt, 12 fF gives 75 ps rise and
+# 62 ps fall, 22 fF gives 116 and 92 ps, and 18 fF brackets the reference slew.
+SIDE_LOAD = 0.018
 
 
 def table(path):
@@ -308,3 +327,186 @@ def test_built_library_max_capacitance_near_the_search(nor2a, step):
     built = float(output_pin(cell_group(parse_liberty(path.read_text()), "dml_nor2a"))["max_capacitance"])
     _, written = nor2a
     assert abs(built - written) < step, f"{path}: max_capacitance {built} pF, the search gives {written} pF"
+
+
+# Arc A to X of dml_dly4, A driven by a kit buffer
+
+def thresholds(library):
+    """(slew lower, delay, slew upper) in percent of VDD from the library header, which must use
+    the same value on both edges, and the delay threshold at input and output alike."""
+    found = {}
+    for name in ("slew_lower_threshold_pct", "input_threshold_pct", "output_threshold_pct", "slew_upper_threshold_pct"):
+        values = [library[f"{name}_{edge}"] for edge in ("rise", "fall")]
+        assert None not in values, f"the library header lacks {name}_rise or {name}_fall"
+        assert values[0] == values[1], f"{name} is {values[0]} on rise and {values[1]} on fall"
+        found[name] = float(values[0])
+    assert found["input_threshold_pct"] == found["output_threshold_pct"], "input and output delay thresholds differ"
+    assert library["slew_derate_from_library"] is not None and float(library["slew_derate_from_library"]) == 1, \
+        "slew_derate_from_library is not 1, so the tables' slews are not the times measured between the thresholds"
+    return found["slew_lower_threshold_pct"], found["input_threshold_pct"], found["slew_upper_threshold_pct"]
+
+
+def arc_timing(cell, output, related):
+    pins = [pin for pin in cell.get_groups("pin") if pin.args == [output]]
+    assert len(pins) == 1, f"{len(pins)} pins named {output}"
+    groups = [group for group in pins[0].get_groups("timing") if group["related_pin"].value == related]
+    assert len(groups) == 1, f"{len(groups)} timing groups of {output} related to {related}"
+    return groups[0]
+
+
+def table_delay(timing, kind, slew, load):
+    """Table kind (cell_rise or cell_fall) in the column of load, which must be an index_2
+    entry, interpolated linearly along slew inside index_1, in ns."""
+    tables = timing.get_groups(kind)
+    assert len(tables) == 1, f"{len(tables)} {kind} tables"
+    lacking = [name for name in ("index_1", "index_2", "values") if tables[0][name] is None]
+    assert not lacking, f"{kind} lacks {lacking}"
+    slews = [value for row in tables[0].get_array("index_1") for value in row]
+    loads = [value for row in tables[0].get_array("index_2") for value in row]
+    values = tables[0].get_array("values")
+    assert len(values) == len(slews) and all(len(row) == len(loads) for row in values), f"{kind} is not {len(slews)} by {len(loads)}"
+    assert all(first < second for first, second in zip(slews, slews[1:])), f"{kind}: index_1 does not rise"
+    columns = [at for at, value in enumerate(loads) if value == pytest.approx(load, abs=1e-9)]
+    assert len(columns) == 1, f"{kind}: {load} pF is not one column of index_2 {loads}"
+    assert slews[0] <= slew <= slews[-1], f"{kind}: slew {slew} ns lies outside index_1 {slews}"
+    above = min(max(bisect.bisect_left(slews, slew), 1), len(slews) - 1)
+    below = above - 1
+    share = (slew - slews[below]) / (slews[above] - slews[below])
+    column = columns[0]
+    return values[below][column] + share * (values[above][column] - values[below][column])
+
+
+def driven_comparison(results, timing, load):
+    """{edge: (table delay, deck delay, slew at A)} in ns, from the deck's results in seconds."""
+    found = {}
+    for edge in ("rise", "fall"):
+        for name in (f"slew_{edge}", f"delay_{edge}"):
+            assert name in results, f"the deck gave no {name}"
+            assert math.isfinite(results[name]) and results[name] > 0, f"the deck gave {name} = {results[name]}"
+        slew = results[f"slew_{edge}"] * 1e9
+        found[edge] = table_delay(timing, f"cell_{edge}", slew, load), results[f"delay_{edge}"] * 1e9, slew
+    return found
+
+
+def built_library(name):
+    corners = [entry for entry in setup.read_corners(LIMITS) if entry.name == name]
+    assert len(corners) == 1, f"{LIMITS}: {len(corners)} corners named {name}"
+    path = BUILT / f"{corners[0].library('dml')}.lib"
+    assert path.exists(), f"{path} is missing; run make first"
+    return parse_liberty(path.read_text())
+
+
+@pytest.fixture(scope="module", params=["tt", "ss"])
+def driven(request, tmp_path_factory, point):
+    """(corner, {edge: (table delay, deck delay, slew at A)}) for dml_dly4 in the built library."""
+    name = request.param
+    slew, load = point
+    library = built_library(name)
+    lower, delay, upper = thresholds(library)
+    netlist = check_cell("dml_dly4", ["X", "A", "CLK", "VDD", "VSS"], "CLK", 1)
+    values = kit_values(name) | {"netlist": netlist, "stdcells": kit() / STDCELLS, "slew": f"{slew:g}", "load": f"{load:g}",
+                                 "side": f"{SIDE_LOAD:g}", "lower": f"{lower:g}", "delay": f"{delay:g}", "upper": f"{upper:g}"}
+    names = ["slew_rise", "delay_rise", "slew_fall", "delay_fall", "a_high", "x_high", "a_low", "x_low"]
+    results = simulate(tmp_path_factory.mktemp(f"driven_{name}") / "run", "driven_dly4.sp", values, names)
+    vdd = corner(name)["vdd"]
+    for node in ("a", "x"):
+        assert results[f"{node}_high"] == pytest.approx(vdd, abs=0.01 * vdd), f"{node.upper()} has not settled high"
+        assert results[f"{node}_low"] == pytest.approx(0, abs=0.01 * vdd), f"{node.upper()} has not settled low"
+    return name, driven_comparison(results, arc_timing(cell_group(library, "dml_dly4"), "X", "A"), load)
+
+
+def test_buffer_drives_a_near_the_reference_slew(driven, rules):
+    name, found = driven
+    slews = rules["index"]["slew_ns"]
+    at = rules["reference"]["slew_index"]
+    for edge, (_, _, slew) in found.items():
+        assert slews[at - 1] < slew < slews[at + 1], f"{name} {edge}: A moves in {slew * 1000:.1f} ps"
+
+
+def test_buffer_driven_delay_follows_the_table(driven):
+    name, found = driven
+    for edge, (table, deck, slew) in found.items():
+        assert deck == pytest.approx(table, rel=DRIVEN_TOLERANCE), \
+            f"{name} {edge}: deck {deck * 1000:.1f} ps, cell_{edge} {table * 1000:.1f} ps at {slew * 1000:.1f} ps"
+
+
+def test_tolerance_stops_doubled_and_swapped_delays(driven):
+    name, found = driven
+    rise, fall = found["rise"][0], found["fall"][0]
+    for edge, (table, deck, _) in found.items():
+        other = fall if edge == "rise" else rise
+        for wrong in (2 * table, table / 2, other):
+            assert deck != pytest.approx(wrong, rel=DRIVEN_TOLERANCE), f"{name} {edge}: {wrong * 1000:.1f} ps would pass"
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return built_library("tt")
+
+
+@pytest.fixture(scope="module")
+def dly4_timing(typical):
+    return arc_timing(cell_group(typical, "dml_dly4"), "X", "A")
+
+
+def test_thresholds_fail_on_a_missing_or_uneven_header(typical):
+    assert thresholds(typical) == (20, 50, 80)
+
+    def changed(name, value):
+        library = copy.deepcopy(typical)
+        if value is None:
+            library.attributes = [attribute for attribute in library.attributes if attribute.name != name]
+        else:
+            library[name] = value
+        return library
+
+    cases = [("slew_upper_threshold_pct_fall", None, "lacks slew_upper_threshold_pct"),
+             ("slew_lower_threshold_pct_rise", 30, "slew_lower_threshold_pct is 30 on rise and 20 on fall"),
+             ("input_threshold_pct_rise", 40, "input_threshold_pct is 40 on rise"),
+             ("output_threshold_pct_fall", 45, "output_threshold_pct is 50 on rise and 45 on fall"),
+             ("slew_derate_from_library", 0.5, "slew_derate_from_library"),
+             ("slew_derate_from_library", None, "slew_derate_from_library")]
+    for name, value, says in cases:
+        with pytest.raises(AssertionError, match=says):
+            thresholds(changed(name, value))
+    both = changed("input_threshold_pct_rise", 45)
+    both["input_threshold_pct_fall"] = 45
+    with pytest.raises(AssertionError, match="input and output delay thresholds differ"):
+        thresholds(both)
+
+
+def test_comparison_fails_on_a_missing_or_garbled_result(dly4_timing, point):
+    _, load = point
+    good = {"slew_rise": 1e-10, "delay_rise": 7e-10, "slew_fall": 8e-11, "delay_fall": 1e-10}
+    assert set(driven_comparison(good, dly4_timing, load)) == {"rise", "fall"}
+    for name in good:
+        missing = {key: value for key, value in good.items() if key != name}
+        with pytest.raises(AssertionError, match=f"no {name}"):
+            driven_comparison(missing, dly4_timing, load)
+        for garbled in (math.nan, math.inf, 0.0, -good[name]):
+            with pytest.raises(AssertionError, match=f"{name} = "):
+                driven_comparison(good | {name: garbled}, dly4_timing, load)
+
+
+def test_table_lookup_fails_off_the_table(dly4_timing, point, rules):
+    slew, load = point
+    slews = rules["index"]["slew_ns"]
+    assert table_delay(dly4_timing, "cell_rise", slew, load) > 0
+    with pytest.raises(AssertionError, match="not one column"):
+        table_delay(dly4_timing, "cell_rise", slew, load + 0.0001)
+    for outside in (slews[0] * 0.99, slews[-1] * 1.01):
+        with pytest.raises(AssertionError, match="outside index_1"):
+            table_delay(dly4_timing, "cell_fall", outside, load)
+    with pytest.raises(AssertionError, match="0 rise_constraint tables"):
+        table_delay(dly4_timing, "rise_constraint", slew, load)
+
+
+def test_table_lookup_interpolates_between_index_points(dly4_timing, point, rules):
+    _, load = point
+    slews = rules["index"]["slew_ns"]
+    at = rules["reference"]["slew_index"]
+    for kind in ("cell_rise", "cell_fall"):
+        first, second = (table_delay(dly4_timing, kind, slew, load) for slew in slews[at:at + 2])
+        middle = table_delay(dly4_timing, kind, (slews[at] + slews[at + 1]) / 2, load)
+        assert middle == pytest.approx((first + second) / 2, rel=1e-12)
+        assert first != pytest.approx(second, rel=1e-3)
