@@ -448,8 +448,8 @@ extracted cell is slower than the table read at the slew measured on A:
 These are the figures of tests/test_char_second.py (deck
 tests/cases/char/second/driven_dly4.sp, 1 ps step) against the library that
 ``make`` built on this release. A ramp in the same deck lands within 0.1 % of
-the tables, so the 3 % is the shape of a real gate's edge, whose tail is
-slower than a ramp's. The test allows 10 %.
+the tables, so the 3 % comes from the shape of the buffer's edge and not
+from the simulator settings. The test allows 10 %.
 
 The two edges differ by about 580 ps at tt, so every dml_dly4 shortens a high
 pulse on A by that much and widens a low pulse by as much. A high pulse
