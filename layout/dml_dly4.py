@@ -1,20 +1,4 @@
-"""dml_dly4: four-stage DML delay cell (X = A in static mode) on 22 sites.
-
-From left to right: the inverter that makes CLKB, then stages 1 to 4 (Type-B NAND2,
-Type-A NOR2, Type-B NAND2, Type-A NOR2), each with its two inputs tied.
-
-The channel between the NMOS and PMOS rows holds, from bottom to top:
-
-  lower band   the poly bridge joining a stage's NMOS input gates, and its contact
-  CLKB line    GatPoly from the inverter to the predischarge gates of stages 1 and 3
-  CLK line     GatPoly from the CLK pin to the precharge gates of stages 2 and 4
-  upper band   the poly bridge joining a stage's PMOS input gates, and its contact
-
-Every signal net is Metal1: a jog from the NMOS drain just above the NMOS row, a bar from
-the PMOS drains just below the upper band, and a vertical between them that crosses the two
-clock lines and carries the next stage's input contacts. No layer above Metal1 is used.
-Coordinates are in nm.
-"""
+"""dml_dly4: four-stage DML delay cell on 22 sites, floor plan in doc/design.rst."""
 
 import argparse
 import sys
@@ -33,8 +17,8 @@ SITES = 22
 NMOS_Y = 480
 PMOS_TOP = 3280
 
-# channel, bottom to top. A contact's pad sits over a Type-B NMOS or over field, never over a
-# Type-A NMOS, whose 0.74 um Activ reaches higher; the bridges pass 70 nm over every Activ.
+# channel between the rows, bottom to top, in nm. A contact's pad sits over a Type-B NMOS or
+# over field, never over a Type-A NMOS, whose 0.74 um Activ reaches higher.
 LOWER_CONTACT = 1260
 LOWER_BRIDGE = (1290, 1420)
 JOG = (1330, 1490)
@@ -64,7 +48,7 @@ CLK_CONTACT_X = 400
 
 
 def strips(devices):
-    """Each strip with the gate nets it must hold, left to right, and its Activ position."""
+    """The cell's strips, each checked against the gate nets it must hold from left to right."""
     def pick(*names):
         return tuple(devices[name] for name in names)
 
@@ -218,7 +202,6 @@ def build(out, work, row):
 
     # X: jog from the NMOS drain to a vertical that rises into the PMOS drain
     drain, pull = n[4].diffusion(1), p[4].diffusion(2)
-    x = (pull.left + pull.right) // 2
     cell.metal(drain.left, drain.bottom, drain.right, JOG[1])
     cell.metal(drain.left, JOG[0], pull.right, JOG[1])
     cell.metal(pull.left, JOG[0], pull.right, pull.top)
@@ -228,7 +211,7 @@ def build(out, work, row):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-o", "--out", default=str(ROOT / f"build/gds/{CELL}.gds"))
     parser.add_argument("--work", default=str(ROOT / f"build/cells/{CELL}"))
     parser.add_argument("--row", default=str(ROOT / "rules/sg13g2_row.toml"))
