@@ -1,13 +1,12 @@
 """dml_nand2b: Type-B headless DML NAND2 on five sites."""
 
-import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from devices import Strip, draw_strips, read_cdl  # noqa: E402
-from row import ROOT, CellLayout, gate_input, read_row, stub_to_rail  # noqa: E402
+from row import ROOT, CellLayout, gate_input, run_generator, stub_to_rail  # noqa: E402
 
 CELL = "dml_nand2b"
 SITES = 5
@@ -60,14 +59,5 @@ def build(out, work, row):
     cell.write(out)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-o", "--out", default=str(ROOT / f"build/gds/{CELL}.gds"))
-    parser.add_argument("--work", default=str(ROOT / f"build/cells/{CELL}"))
-    parser.add_argument("--row", default=str(ROOT / "rules/sg13g2_row.toml"))
-    args = parser.parse_args()
-    build(args.out, args.work, read_row(args.row))
-
-
 if __name__ == "__main__":
-    main()
+    run_generator(CELL, build, __doc__)

@@ -4,6 +4,7 @@ Coordinates are in nm (the GDS database unit is 1 nm).  Every row figure
 comes from rules/sg13g2_row.toml.
 """
 
+import argparse
 import tomllib
 from pathlib import Path
 
@@ -34,6 +35,16 @@ def nm(um):
 def read_row(path=ROW_RULES):
     with open(path, "rb") as handle:
         return tomllib.load(handle)
+
+
+def run_generator(cell, build, description):
+    """Command line of a cell generator: build(out, work, row)."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("-o", "--out", default=str(ROOT / f"build/gds/{cell}.gds"))
+    parser.add_argument("--work", default=str(ROOT / f"build/cells/{cell}"))
+    parser.add_argument("--row", default=str(ROW_RULES))
+    args = parser.parse_args()
+    build(args.out, args.work, read_row(args.row))
 
 
 class CellLayout:

@@ -34,18 +34,15 @@ def model(cell):
     return path
 
 
-def gate_level(tmp_path, cell, rows):
-    """Drive the model with rows of {pin: value} 1 ns apart; returns the output seen 0.9 ns after each."""
+def simulate(tmp_path, cell, body, prints=()):
+    """Runs the model of cell under body, the lines of a testbench's initial block; returns the
+    words of each line it prints that starts with y."""
     entry = CELLS[cell]
     pins = [*entry["inputs"], entry["mode_pin"]]
     lines = ["`timescale 1ns/1fs", "module bench;",
              f"\treg {', '.join(pin.lower() for pin in pins)};", "\twire y;",
              f"\t{cell} dut ({', '.join(f'.{pin}({pin.lower()})' for pin in pins)}, .{entry['output']}(y));",
-             "\tinitial begin"]
-    for row in rows:
-        lines += [f"\t\t{pin.lower()} = 1'b{value};" for pin, value in row.items()]
-        lines += ["\t\t#0.9 $display(\"y %b\", y);", "\t\t#0.1;"]
-    lines += ["\t\t$finish;", "\tend", "endmodule"]
+             *prints, "\tinitial begin", *body, "\t\t$finish;", "\tend", "endmodule"]
     bench = tmp_path / "bench.v"
     bench.write_text("\n".join(lines) + "\n")
     binary = tmp_path / "bench.vvp"
@@ -54,8 +51,17 @@ def gate_level(tmp_path, cell, rows):
     assert built.returncode == 0, built.stderr
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    seen = [line.split()[1] for line in run.stdout.splitlines() if line.startswith("y ")]
-    assert len(seen) == len(rows), run.stdout
+    return [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("y ")]
+
+
+def gate_level(tmp_path, cell, rows):
+    """Drive the model with rows of {pin: value} 1 ns apart; returns the output seen 0.9 ns after each."""
+    body = []
+    for row in rows:
+        body += [f"\t\t{pin.lower()} = 1'b{value};" for pin, value in row.items()]
+        body += ["\t\t#0.9 $display(\"y %b\", y);", "\t\t#0.1;"]
+    seen = [words[0] for words in simulate(tmp_path, cell, body)]
+    assert len(seen) == len(rows), seen
     return seen
 
 
@@ -101,28 +107,11 @@ def output_events(tmp_path, cell, held, pin):
     """Output changes, (time in ns, value), with held on the other pins and pin raised at 10 ns and
     lowered at 20 ns."""
     entry = CELLS[cell]
-    pins = [*entry["inputs"], entry["mode_pin"]]
     levels = held | {entry["mode_pin"]: entry["level"], pin: 0}
-    lines = ["`timescale 1ns/1fs", "module bench;",
-             f"\treg {', '.join(name.lower() for name in pins)};", "\twire y;",
-             f"\t{cell} dut ({', '.join(f'.{name}({name.lower()})' for name in pins)}, .{entry['output']}(y));",
-             '\talways @(y) $display("y %0.6f %b", $realtime, y);',
-             "\tinitial begin"]
-    lines += [f"\t\t{name.lower()} = 1'b{level};" for name, level in levels.items()]
-    lines += [f"\t\t#10 {pin.lower()} = 1'b1;", f"\t\t#10 {pin.lower()} = 1'b0;", "\t\t#10 $finish;", "\tend", "endmodule"]
-    bench = tmp_path / "bench.v"
-    bench.write_text("\n".join(lines) + "\n")
-    binary = tmp_path / "bench.vvp"
-    built = subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(bench), str(model(cell))],
-                           capture_output=True, text=True)
-    assert built.returncode == 0, built.stderr
-    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    events = []
-    for line in run.stdout.splitlines():
-        words = line.split()
-        if words and words[0] == "y":
-            events.append((Decimal(words[1]), words[2]))
+    body = [f"\t\t{name.lower()} = 1'b{level};" for name, level in levels.items()]
+    body += [f"\t\t#10 {pin.lower()} = 1'b1;", f"\t\t#10 {pin.lower()} = 1'b0;", "\t\t#10;"]
+    prints = ['\talways @(y) $display("y %0.6f %b", $realtime, y);']
+    events = [(Decimal(time), value) for time, value in simulate(tmp_path, cell, body, prints)]
     return [event for event in events if event[0] >= 5]
 
 
