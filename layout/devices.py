@@ -101,6 +101,11 @@ class Strip:
         """The gate net of each finger, from left to right."""
         return [device.gate for device in self.devices for _ in range(device.fingers)]
 
+    def require_gates(self, nets):
+        """Stops unless the fingers' gates are nets (space separated), from left to right."""
+        if self.gates() != nets.split():
+            raise ValueError(f"strip {self.name}: gates {self.gates()} differ from {nets.split()}")
+
     def model(self):
         models = {device.model for device in self.devices}
         if len(models) != 1:

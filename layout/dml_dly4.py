@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from devices import Strip, draw_strips, read_cdl  # noqa: E402
-from row import CONT_SIZE, ROOT, CellLayout, run_generator, stub_to_rail  # noqa: E402
+from row import CONT_SIZE, METAL1_SPACE, ROOT, CellLayout, run_generator, stub_to_rail  # noqa: E402
 
 CELL = "dml_dly4"
 SITES = 22
@@ -31,7 +31,6 @@ GATE_HALF = 65          # half the gate length
 PAD_HALF = 150          # half a contacted poly pad
 WIRE_HALF = 130         # half a Metal1 vertical; 50 nm past the contact on each side
 POLY_SPACE = 180
-METAL1_SPACE = 180
 # a contact pad beside a poly column of another net: pad half, space, gate half
 BESIDE = PAD_HALF + POLY_SPACE + GATE_HALF
 
@@ -65,16 +64,14 @@ def strips(devices):
     }
     found = {}
     for name, (chosen, gates) in table.items():
-        strip = Strip(f"{CELL}_{name}", chosen)
-        if strip.gates() != gates.split():
-            raise ValueError(f"{CELL}: strip {strip.name} gates {strip.gates()} differ from {gates}")
-        found[name] = strip
+        found[name] = Strip(f"{CELL}_{name}", chosen)
+        found[name].require_gates(gates)
     return found
 
 
-def pmos_y(strip, top=PMOS_TOP):
-    """Activ bottom of a PMOS strip whose Activ ends at top."""
-    return top - round(strip.size()[0] * 1000)
+def pmos_y(strip):
+    """Activ bottom of a PMOS strip, which ends at PMOS_TOP."""
+    return PMOS_TOP - round(strip.size()[0] * 1000)
 
 
 def column(cell, x, bottom, top):

@@ -29,8 +29,7 @@ def build(out, work, row):
     nmos = Strip(f"{CELL}_n", (devices["MN0"], devices["MN1"], devices["MN2"]))
     pmos = Strip(f"{CELL}_p", (devices["MP0"], devices["MP1"]))
     for strip, gates in ((nmos, "A B CLKB"), (pmos, "A B")):
-        if strip.gates() != gates.split():
-            raise ValueError(f"{CELL}: strip {strip.name} gates differ from the CDL")
+        strip.require_gates(gates)
     gds = draw_strips([nmos, pmos], work)
 
     cell = CellLayout(CELL, SITES, row)

@@ -164,9 +164,9 @@ def cell_group(library, name):
     return found[0]
 
 
-def output_pin(cell):
-    found = [pin for pin in cell.get_groups("pin") if pin.args == ["Y"]]
-    assert len(found) == 1
+def output_pin(cell, name="Y"):
+    found = [pin for pin in cell.get_groups("pin") if pin.args == [name]]
+    assert len(found) == 1, f"{len(found)} pins named {name}"
     return found[0]
 
 
@@ -347,9 +347,7 @@ def thresholds(library):
 
 
 def arc_timing(cell, output, related):
-    pins = [pin for pin in cell.get_groups("pin") if pin.args == [output]]
-    assert len(pins) == 1, f"{len(pins)} pins named {output}"
-    groups = [group for group in pins[0].get_groups("timing") if group["related_pin"].value == related]
+    groups = [group for group in output_pin(cell, output).get_groups("timing") if group["related_pin"].value == related]
     assert len(groups) == 1, f"{len(groups)} timing groups of {output} related to {related}"
     return groups[0]
 

@@ -181,3 +181,11 @@ def test_garbled_finger_count_fails(devices, tmp_path, count):
 def test_multiplier_fails(devices, tmp_path):
     with pytest.raises(ValueError, match="MP0 has m other than 1"):
         read_folded(devices, tmp_path, FOLDED.replace("m=1 w=1.12u", "m=2 w=1.12u"))
+
+
+def test_gates_out_of_order_fail(devices, tmp_path):
+    parts = read_folded(devices, tmp_path, FOLDED.replace("MP1 Y A VDD", "MP1 Y B VDD"))
+    strip = devices.Strip("folded_p", (parts["MP0"], parts["MP1"]))
+    strip.require_gates("A A B")
+    with pytest.raises(ValueError, match=r"differ from \['B', 'A', 'A'\]"):
+        strip.require_gates("B A A")
