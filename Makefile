@@ -1,6 +1,6 @@
 # cotter-check: DML cell library for IHP SG13G2
 #
-#   make          rules file, layout, LEF, extraction, Liberty and Verilog, all under build/
+#   make          rules file, layout, LEF, extraction, Liberty, Verilog and the routed block, all under build/
 #   make check    tests, benches, then signoff run signoff/dml.toml
 #   make benches  runs the ngspice testbenches in benches/, each in its own folder under build/benches
 #   make update   copies the views just built over the committed ones
@@ -21,7 +21,12 @@ LIBS := $(CORNER_LIBS:%=build/lib/%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 BENCHES := $(wildcard benches/*/*.sp)
 
-STAGES := rules cells lef extract char verilog
+# The routed block, placed and routed by OpenROAD-flow-scripts into build/block
+BLOCK := build/block
+BLOCK_FINAL := $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds $(BLOCK)/6_final.v
+BLOCK_SOURCES := $(wildcard blocks/dml_line16/*)
+
+STAGES := rules cells lef extract char verilog block
 
 .PHONY: all check update clean venv $(STAGES) test benches signoff
 .DELETE_ON_ERROR:
@@ -42,6 +47,7 @@ lef: ; $(call timed,$(LEF),lef)
 extract: ; $(call timed,$(EXTRACTED),extract)
 char: ; $(call timed,$(LIBS),char)
 verilog: ; $(call timed,$(VERILOG),verilog)
+block: ; $(call timed,$(BLOCK_FINAL),block place and route)
 
 $(INSTALLED): requirements.txt
 	python3 -m venv $(VENV)
@@ -70,6 +76,18 @@ $(LIBS) &: $(EXTRACTED) $(LEF) $(wildcard cotter/char/*.py) rules/char.toml rule
 
 build/verilog/%.v: build/lib/dml_typ_1p20V_25C.lib cotter/verilog.py rules/dml_cells.toml rules/char.toml | $(INSTALLED)
 	$(PYTHON) -m cotter.verilog --lib $< --out build/verilog --cell $*
+
+# The flow runs in its own folder, and only its final database, GDS and netlist are kept beside it.
+# Its log is build/block/flow.log; its own `make lvs` is not used.
+$(BLOCK_FINAL) &: $(GDS) $(LEF) $(LIBS) $(BLOCK_SOURCES)
+	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME is not set, it must name OpenROAD-flow-scripts' flow folder" >&2; exit 1; }
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/dml_line16/config.mk \
+		DML_BUILD=$(CURDIR)/build DML_CELLS="$(CELLS)" WORK_HOME=$(CURDIR)/$(BLOCK)/work NUM_CORES=$(JOBS) \
+		> $(BLOCK)/flow.log 2>&1 || { tail -n 40 $(BLOCK)/flow.log >&2; exit 1; }
+	sed -n '/^Log  *Elapsed/,$$p' $(BLOCK)/flow.log
+	cp $(addprefix $(BLOCK)/work/results/ihp-sg13g2/dml_line16/base/,$(notdir $(BLOCK_FINAL))) $(BLOCK)/
 
 update: all
 	cp build/rules/sg13g2_row.toml rules/sg13g2_row.toml

@@ -11,6 +11,8 @@ evaluates through the full-size evaluation network only, which is fast.
 This release holds the three central cells, the two gates and a delay cell
 built from them. All three are drawn, extracted and characterised for static
 mode, and pass the sign-off's DRC, abutment, LVS, LEF, Liberty and arc checks.
+dml_line16, a 16-stage delay line of these cells, is placed and routed with
+OpenROAD-flow-scripts and passes the sign-off's routed check.
 
 Cells
 -----
@@ -219,6 +221,10 @@ Flow
    * - verilog
      - cotter/verilog.py
      - build/verilog/CELL.v
+   * - block
+     - OpenROAD-flow-scripts with blocks/dml_line16/config.mk
+     - build/block/6_final.odb, 6_final.gds and 6_final.v; the flow's log
+       in build/block/flow.log
 
 ``make update`` copies the views just built over the committed ones, and
 ``make check`` runs the tests and ``signoff run signoff/dml.toml``. Sign-off
@@ -464,6 +470,137 @@ output that precharges high (dml_nor2a, or another dml_dly4) meets this
 requirement. A signal from static logic does not, unless it is held high
 through the precharge phase. Inside the cell the stages alternate, so the
 requirement holds there by construction.
+
+Routed block: dml_line16
+------------------------
+
+dml_line16 (blocks/dml_line16/dml_line16.v) is a delay line that uses every
+cell of the library. The entry pair, dml_nand2b and then dml_nor2a, is
+followed by sixteen dml_dly4 in series. Each gate of the entry pair has its
+two inputs tied, so the pair passes A unchanged, and so does each dml_dly4.
+Type-B and Type-A outputs alternate along the whole line. The block has three
+ports: the input A, the output X and the mode port CLK, which drives every
+cell's CLK. A kit inverter (sg13g2_inv_1) makes CLKB for dml_nand2b. Static
+mode is CLK = 1. blocks/dml_line16/line.toml lists the stages in order, and
+tests/test_block.py holds the netlist to that list.
+
+The entry is a headless Type-B gate fed from a port, which is legal in static
+mode only. In dynamic mode A would have to be high while CLKB is high, and a
+port gives no such promise (design review R8). The row
+miss:block:dynamic_entry in signoff/pending stays until a headed Type-B entry
+stage exists.
+
+Floor plan and flow
+~~~~~~~~~~~~~~~~~~~
+
+``make block`` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform with
+blocks/dml_line16/config.mk. The library's LEF, typical and slow Liberty and
+GDS, as ``make`` has just built them, go in as the platform's additional views
+(ADDITIONAL_LEFS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS, ADDITIONAL_GDS).
+The platform ignores ADDITIONAL_LIBS. The flow times the typical corner only,
+because the library has no fast one. Three settings depart from the platform:
+
+- The routing tracks of Metal1 to Metal5 follow the cells' grid, with a pitch
+  of 0.48 um across and 0.42 um up, both from 0
+  (blocks/dml_line16/make_tracks.tcl). The platform's own tracks miss the
+  cells' pins.
+- Global routing keeps back 30 % of each layer's capacity
+  (blocks/dml_line16/fastroute.tcl).
+- Only fill cells fill the rows. The kit's decap cells break M1.b beside
+  other cells.
+
+The core is 60.48 x 60.48 um, which is 126 sites by 16 rows, and the die is
+96.00 x 98.28 um. The platform's TopMetal1 straps need a core wider than
+53.6 um (PDN-0185). Its power ring takes the margin around the core. The core
+starts five rows up, on the row grid. The constraints
+(blocks/dml_line16/constraint.sdc) hold CLK at 1 and time A to X against a
+virtual clock of 40 ns, so the flow has nothing to repair. The flow inserts a
+sg13g2_buf_1 on A and one on X, and resizes nothing. The flow's own ``make
+lvs`` is not used, because it fails as installed. signoff's routed check runs
+the kit's KLayout DRC and an LVS of the final GDS instead.
+
+``make block`` on this release gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - cells
+     - 18 DML cells, 1 sg13g2_inv_1, 2 sg13g2_buf_1, and fill
+   * - cell area
+     - 677 um2, 19 % of the core
+   * - wire length
+     - 321 um: 142 um on Metal2, 178 um on Metal3
+   * - vias
+     - 95
+   * - detailed routing
+     - 0 violations
+   * - signoff's routed check
+     - every row cell as now drawn, KLayout DRC clean, LVS 372 devices match
+
+dml_line16 datasheet
+~~~~~~~~~~~~~~~~~~~~
+
+In static mode a falling A passes through the two entry gates' and sixteen
+dml_dly4's evaluation networks, and a rising A through their self-restore
+networks. The line's delays and its minimum high pulse width come from the
+Liberty delays at the reference point (input slew 0.0966 ns, load 0.0115 pF).
+``python -m cotter.line --line blocks/dml_line16/line.toml --lib
+lib/dml_typ_1p20V_25C.lib --lib lib/dml_slow_1p08V_125C.lib`` prints them from
+the committed Liberty of this release:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - A rise to X rise
+     - A fall to X fall
+     - minimum high pulse width
+   * - tt
+     - 11.411 ns
+     - 1.893 ns
+     - 9.518 ns
+   * - ss
+     - 18.035 ns
+     - 2.761 ns
+     - 15.275 ns
+
+A high pulse on A leaves X narrower by the rising delay less the falling
+delay, so that difference is the minimum high pulse width. A low pulse widens
+by as much. The tt row, worked by hand from the Liberty entries:
+
+- A rises: dml_nand2b falls in 0.12555 ns, dml_nor2a rises in 0.287363 ns,
+  and each dml_dly4 rises in 0.687359 ns. The sum is
+  0.12555 + 0.287363 + 16 x 0.687359 = 11.410657 ns.
+- A falls: dml_nand2b rises in 0.0857525 ns, dml_nor2a falls in
+  0.0769207 ns, and each dml_dly4 falls in 0.108118 ns. The sum is
+  0.0857525 + 0.0769207 + 16 x 0.108118 = 1.892561 ns.
+- The minimum high pulse width is 11.410657 - 1.892561 = 9.518096 ns.
+
+In each entry gate both tied inputs switch at once, and the sum takes the
+shorter of the two arcs, as the Verilog simulator does. The two arcs differ
+by 2.3 ps at most.
+
+tests/test_block.py runs the line at gate level in Icarus with -gspecify
+(blocks/dml_line16/tb_dml_line16.v, the committed verilog/ models and the
+kit's models of the kit cells used), once on the source netlist and once on
+the flow's final netlist, whose port buffers the kit's models give no delay.
+In both, X follows A, the edges reach X at the tt sums above
+within 20 fs, a high pulse 1.2 times the minimum width (11.422 ns) comes out
+1.904 ns wide, and a pulse 0.8 times that width does not reach X. With CLK at
+0, X is unknown. In the models a pulse just over the minimum width still
+vanishes, because each cell's specify path rejects an output pulse shorter
+than its delay. The bench run on its own with +pulse set to 9.50 and 9.60 ns
+gave no pulse at X, and with 10.00 ns a pulse of 0.48 ns.
+
+The figures above hold at the reference load of 11.5 fF on every stage. In
+the routed block each dml_dly4 drives the next one's A, 5.6 fF of pin
+capacitance and its wire. OpenSTA in the flow's final report (6_finish.rpt of ``make block``, tt,
+with the flow's parasitics) gives 10.79 ns for a rising A and 1.41 ns for a
+falling A, from port to port and with the two port buffers. The line is
+therefore faster in the block than at the reference point, and the minimum
+high pulse width is 9.38 ns there.
 
 Verilog models
 --------------

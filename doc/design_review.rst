@@ -42,8 +42,9 @@ runs at tt and ss.
      - The LEF writer made every Metal1 shape that is not a pin an OBS. Metal
        of a pin's own net then covered the pin, and the router found no access.
      - A pin's PORT is all Metal1 of its net. Only nets without a pin become OBS.
-     - tests/test_lef.py; signoff lef. The routed block (dml:routed) and the
-       ROW.5 cases (unbuilt:deck:row_qa) are not built yet.
+     - tests/test_lef.py; signoff lef; signoff routed on dml_line16, whose
+       detailed route found every pin with no violation. The ROW.5 cases
+       (unbuilt:deck:row_qa) are not built yet.
    * - R3
      - high
      - The dynamic evaluate delay held a footless or headless input at its
@@ -89,7 +90,9 @@ runs at tt and ss.
        high pulse shrinks by about 10 ns.
      - Stated, not removed: it is what the sizing rule buys. The line's
        datasheet gives its minimum high pulse width.
-     - Not built: unbuilt:block:dml_line16.
+     - doc/design.rst, dml_line16 datasheet (9.518 ns at tt, from the
+       Liberty); tests/test_block.py, test_static_function_delays_and_pulses
+       (a pulse 1.2 times that width passes, one 0.8 times it vanishes).
    * - R8
      - medium
      - The delay line's entry is a headless Type-B gate fed from a port. In
@@ -97,7 +100,9 @@ runs at tt and ss.
        and draws current, and DML.3 stays silent.
      - In a block, an input of unknown precharge level into a footless or
        headless gate fires DML.3. The entry becomes dml_invb_hd when it exists.
-     - Not built: unbuilt:block:dml_line16, unbuilt:deck:dml_topology.
+     - miss:block:dynamic_entry in signoff/pending until a headed entry
+       exists. The DML.3 case and the deck run on the block: not built
+       (unbuilt:deck:dml_topology).
 
 Second review
 -------------

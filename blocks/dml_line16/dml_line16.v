@@ -1,0 +1,44 @@
+// dml_line16: a 16-stage DML delay line in static mode
+//
+// An entry pair (dml_nand2b, then dml_nor2a) is followed by sixteen dml_dly4 in series.
+// Type-B and Type-A outputs alternate along the whole line. CLK is the mode port: it
+// drives the cells' CLK pins, and the kit inverter clkb_inv makes CLKB for dml_nand2b.
+// Static mode is CLK = 1. X follows A, and a rising edge takes the slow path through
+// every self-restore network (doc/design.rst, the dml_line16 datasheet).
+//
+// The entry is a headless Type-B gate fed from a port, legal in static mode only
+// (miss:block:dynamic_entry in signoff/pending).
+
+module dml_line16 (X, A, CLK);
+
+	output X;
+	input A, CLK;
+
+	wire clkb;
+	wire entry_b, entry_a;
+	wire n01, n02, n03, n04, n05, n06, n07, n08;
+	wire n09, n10, n11, n12, n13, n14, n15;
+
+	sg13g2_inv_1 clkb_inv (.Y(clkb), .A(CLK));
+
+	dml_nand2b entry_nand (.Y(entry_b), .A(A), .B(A), .CLKB(clkb));
+	dml_nor2a entry_nor (.Y(entry_a), .A(entry_b), .B(entry_b), .CLK(CLK));
+
+	dml_dly4 stage01 (.X(n01), .A(entry_a), .CLK(CLK));
+	dml_dly4 stage02 (.X(n02), .A(n01), .CLK(CLK));
+	dml_dly4 stage03 (.X(n03), .A(n02), .CLK(CLK));
+	dml_dly4 stage04 (.X(n04), .A(n03), .CLK(CLK));
+	dml_dly4 stage05 (.X(n05), .A(n04), .CLK(CLK));
+	dml_dly4 stage06 (.X(n06), .A(n05), .CLK(CLK));
+	dml_dly4 stage07 (.X(n07), .A(n06), .CLK(CLK));
+	dml_dly4 stage08 (.X(n08), .A(n07), .CLK(CLK));
+	dml_dly4 stage09 (.X(n09), .A(n08), .CLK(CLK));
+	dml_dly4 stage10 (.X(n10), .A(n09), .CLK(CLK));
+	dml_dly4 stage11 (.X(n11), .A(n10), .CLK(CLK));
+	dml_dly4 stage12 (.X(n12), .A(n11), .CLK(CLK));
+	dml_dly4 stage13 (.X(n13), .A(n12), .CLK(CLK));
+	dml_dly4 stage14 (.X(n14), .A(n13), .CLK(CLK));
+	dml_dly4 stage15 (.X(n15), .A(n14), .CLK(CLK));
+	dml_dly4 stage16 (.X(X), .A(n15), .CLK(CLK));
+
+endmodule

@@ -1,0 +1,195 @@
+"""dml_line16: its netlist's cells, its gate-level function and delays in Icarus, and cotter/line.py."""
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from cotter.line import (LineError, line_figures, main, netlist_instances, read_liberty,  # noqa: E402
+                         read_line, reference_point)
+
+BLOCK = ROOT / "blocks" / "dml_line16"
+NETLIST = BLOCK / "dml_line16.v"
+# the flow's final netlist, with its port buffers; the kit's models give them no delay
+NETLISTS = {"source": NETLIST, "routed": ROOT / "build" / "block" / "6_final.v"}
+BENCH = BLOCK / "tb_dml_line16.v"
+LINE = BLOCK / "line.toml"
+# the committed views: verilog/*.v holds the typical Liberty's delays at the reference point
+TYPICAL = ROOT / "lib" / "dml_typ_1p20V_25C.lib"
+SLOW = ROOT / "lib" / "dml_slow_1p08V_125C.lib"
+CASES = ROOT / "tests" / "cases" / "block"
+KIT_VERILOG = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog", "sg13g2_stdcell.v")
+
+# each delay is rounded to the simulator's 1 fs, and the line has 18 stages
+SUM_TOLERANCE_NS = 2e-5
+PULSE = 1.2
+SHORT = 0.8
+
+
+def kit_modules(cells):
+    """The kit's own Verilog modules of cells, for a run-time file: Icarus with -gspecify refuses
+    other modules of sg13g2_stdcell.v (ifnone with edge-sensitive paths)."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    text = (Path(root) / KIT_VERILOG).read_text()
+    timescale = re.search(r"^`timescale[^\n]*", text, re.M)
+    modules = []
+    for cell in sorted(cells):
+        found = re.search(rf"^module {cell} \(.*?^endmodule", text, re.M | re.S)
+        if not found or not timescale:
+            pytest.fail(f"{KIT_VERILOG} has no module {cell}")
+        modules.append(found.group(0))
+    return "\n".join([timescale.group(0), "`celldefine", *modules, "`endcelldefine", ""])
+
+
+def simulate(tmp_path, netlist, pulse, short):
+    """Events of X, [(time in ns, value)], from the bench on netlist."""
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make first")
+    kit = {cell for cell, _ in netlist_instances(netlist, "dml_line16").values() if cell.startswith("sg13g2_")}
+    kit_file = tmp_path / "kit_cells.v"
+    kit_file.write_text(kit_modules(kit))
+    binary = tmp_path / "line.vvp"
+    models = sorted((ROOT / "verilog").glob("*.v"))
+    built = subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(BENCH), str(netlist),
+                            *map(str, models), str(kit_file)], capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    run = subprocess.run(["vvp", "-n", str(binary), f"+pulse={pulse:.6f}", f"+short={short:.6f}"],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    events, end = [], None
+    for line in run.stdout.splitlines():
+        words = line.split()
+        if words[:1] == ["x"]:
+            events.append((float(words[1]), words[2]))
+        elif words[:1] == ["end"]:
+            end = float(words[1])
+    assert end == 600.0, run.stdout
+    return events
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return line_figures(read_liberty(TYPICAL), read_line(LINE), reference_point())
+
+
+def test_netlist_uses_every_library_cell():
+    with open(ROOT / "signoff" / "dml.toml", "rb") as handle:
+        library = tomllib.load(handle)["library"]["cells"]
+    used = {cell for cell, _ in netlist_instances(NETLIST, "dml_line16").values()}
+    assert set(library) <= used, f"dml_line16 leaves out {sorted(set(library) - used)}"
+
+
+def test_netlist_holds_the_line_in_order():
+    """The stages of line.toml, each driving the next, from A to X, with every input tied."""
+    with open(ROOT / "rules" / "dml_cells.toml", "rb") as handle:
+        outputs = {cell: entry["output"] for cell, entry in tomllib.load(handle).items()}
+    instances = netlist_instances(NETLIST, "dml_line16")
+    net = "A"
+    for cell, inputs in read_line(LINE):
+        driven = [pins for kind, pins in instances.values()
+                  if kind == cell and all(pins.get(pin) == net for pin in inputs)]
+        assert len(driven) == 1, f"{net} drives {len(driven)} {cell} on all of {', '.join(inputs)}"
+        net = driven[0][outputs[cell]]
+    assert net == "X"
+
+
+@pytest.mark.parametrize("netlist", sorted(NETLISTS))
+def test_static_function_delays_and_pulses(tmp_path, typical, netlist):
+    rise, fall, width = typical["rise"], typical["fall"], typical["min_high_pulse"]
+    events = simulate(tmp_path, NETLISTS[netlist], PULSE * width, SHORT * width)
+    settled = [value for time, value in events if time < 100]
+    assert settled[-1:] == ["0"], f"X before A rises: {events}"
+    expected = [(100 + rise, "1"), (200 + fall, "0"),
+                (300 + rise, "1"), (300 + PULSE * width + fall, "0"),  # the short pulse at 400 vanishes
+                (500, "x")]
+    seen = [event for event in events if 100 <= event[0] < 550]
+    assert [value for _, value in seen] == [value for _, value in expected], seen
+    for (time, _), (want, _) in zip(seen, expected):
+        assert abs(time - want) <= SUM_TOLERANCE_NS, f"X at {time} ns, the Liberty sum gives {want} ns"
+    assert [value for time, value in events if time >= 550] == ["0"]
+
+
+def test_datasheet_states_the_minimum_width(typical):
+    """doc/design.rst gives the same figures as cotter/line.py for the typical and slow Liberty."""
+    slow = line_figures(read_liberty(SLOW), read_line(LINE), reference_point())
+    text = (ROOT / "doc" / "design.rst").read_text()
+    section = text[text.index("dml_line16 datasheet"):]
+    for figures in (typical, slow):
+        for key in ("rise", "fall", "min_high_pulse"):
+            assert f"{figures[key]:.3f} ns" in section, f"{key} {figures[key]:.3f} ns is not in the datasheet"
+
+
+# cotter/line.py on hand-made cases: tied_ab's A arc is the shorter, tied_ba's B arc
+
+def figures(cells, inputs=("A", "B")):
+    """Figures of a line of cells, whose tied inputs are inputs, but A alone for buf_p."""
+    line = [(cell, ("A",) if cell == "buf_p" else inputs) for cell in cells]
+    return line_figures(read_liberty(CASES / "tied.lib"), line, (1, 2))
+
+
+@pytest.mark.parametrize("cell", ["tied_ab", "tied_ba"])
+def test_tied_inputs_take_the_shorter_arc_in_both_orders(cell):
+    # two inverting stages: a rising input comes out rising after fall + rise
+    assert figures([cell, cell]) == pytest.approx({"rise": 1.1, "fall": 1.1, "min_high_pulse": 0.0})
+
+
+def test_sense_turns_the_edge_over():
+    result = figures(["tied_ab", "buf_p", "tied_ab"])
+    # rise: A rise -> Y fall 0.1, buffer fall 0.05, -> Y rise 1.0; fall: 1.0 + 0.5 + 0.1
+    assert result == pytest.approx({"rise": 1.15, "fall": 1.6, "min_high_pulse": -0.45})
+
+
+def test_an_inverting_line_is_refused():
+    with pytest.raises(LineError, match="inverts"):
+        figures(["tied_ab"])
+
+
+@pytest.mark.parametrize("cells, inputs, says", [
+    (["tied_ab", "odd_x"], ("A",), "not unate"),
+    (["tied_ab"], ("C",), "0 timing groups"),
+    (["nokit_cell"], ("A",), "no cell nokit_cell"),
+    (["mixed"], ("A", "B"), "do not share a sense"),
+])
+def test_a_missing_or_odd_arc_fails(cells, inputs, says):
+    with pytest.raises(LineError, match=says):
+        figures(cells, inputs)
+
+
+def test_a_reference_point_off_the_table_fails():
+    with pytest.raises(LineError, match=r"no entry \[1\]\[3\]"):
+        line_figures(read_liberty(CASES / "tied.lib"), [("buf_p", ("A",))], (1, 3))
+
+
+@pytest.mark.parametrize("name, says", [("garbled.lib", "cannot parse"), ("absent.lib", "cannot read")])
+def test_a_garbled_or_missing_liberty_fails(name, says):
+    with pytest.raises(LineError, match=says):
+        read_liberty(CASES / name)
+
+
+@pytest.mark.parametrize("name, says", [("no_stage.toml", "no \\[\\[stage\\]\\]"), ("absent.toml", "cannot read"),
+                                        ("tied.lib", "cannot parse")])
+def test_a_bad_line_file_fails(name, says):
+    with pytest.raises(LineError, match=says):
+        read_line(CASES / name)
+
+
+@pytest.mark.parametrize("name, says", [("no_module.v", "0 modules"), ("odd_statement.v", "cannot read the statement"),
+                                        ("twice.v", "appears twice"), ("absent.v", "cannot read netlist")])
+def test_a_bad_netlist_fails(name, says):
+    with pytest.raises(LineError, match=says):
+        netlist_instances(CASES / name, "dml_line16")
+
+
+def test_the_command_prints_each_library_and_fails_on_a_bad_one(capsys):
+    assert main(["--line", str(LINE), "--lib", str(TYPICAL)]) == 0
+    assert "dml_typ_1p20V_25C" in capsys.readouterr().out
+    assert main(["--line", str(LINE), "--lib", str(TYPICAL), "--lib", str(CASES / "garbled.lib")]) == 1
+    assert "cannot parse Liberty" in capsys.readouterr().err

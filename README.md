@@ -6,9 +6,11 @@ doc/design.rst describes the cells and the flow, doc/specification.rst the limit
 
 ## Building and checking
 
-    make          # rules file, layout, LEF, extraction, Liberty and Verilog, under build/
+    make          # rules file, layout, LEF, extraction, Liberty, Verilog and the routed block, under build/
     make check    # tests, testbenches, then the sign-off
 
+`make block` places and routes blocks/dml_line16, a 16-stage delay line of the library's cells, with
+OpenROAD-flow-scripts from $FLOW_HOME into build/block/.
 `make update` copies the LEF, Liberty, Verilog and rules file just built over the committed ones.
 `make benches` runs the ngspice testbenches in benches/ on the extracted cells, each in its own folder
 under build/benches/, with the model and OSDI lines taken from $PDK_ROOT.
@@ -26,7 +28,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/dml.toml` is signed
 | Magic 8.3 | the kit's transistor generators |
 | KLayout (Python module `klayout`) | layout assembly and LEF writing |
 | ngspice 45 with the PSP OSDI model | characterisation |
-| Icarus Verilog 13 | gate-level tests of the Verilog models |
+| Icarus Verilog 13 | gate-level tests of the Verilog models and of dml_line16 |
+| OpenROAD-flow-scripts in $FLOW_HOME (OpenROAD, Yosys, KLayout), ihp-sg13g2 platform | place and route of dml_line16 |
 | Python 3.11, make | the rest; Python packages come from requirements.txt into .venv |
 
 CI runs `bash .ci/run`, which installs what it needs and runs the two commands above.
