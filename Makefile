@@ -64,7 +64,7 @@ build/rules/sg13g2_row.toml: rules/read_kit.py | $(INSTALLED)
 build/gds/%.gds: layout/%.py layout/row.py layout/devices.py cdl/%.cdl rules/sg13g2_row.toml | $(INSTALLED)
 	$(PYTHON) layout/$*.py -o $@ --work build/cells/$*
 
-build/lef/%.lef: build/gds/%.gds cotter/lef.py rules/sg13g2_row.toml rules/dml_cells.toml | $(INSTALLED)
+build/lef/%.lef: build/gds/%.gds cotter/lef.py cotter/files.py rules/sg13g2_row.toml rules/dml_cells.toml | $(INSTALLED)
 	$(PYTHON) -m cotter.lef $< -o $@
 
 # Extraction by signoff; the characterisation and sign-off simulate the same netlist
@@ -74,7 +74,7 @@ build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
 $(LIBS) &: $(EXTRACTED) $(LEF) $(wildcard cotter/char/*.py) rules/char.toml rules/dml_cells.toml | $(INSTALLED)
 	$(PYTHON) -m cotter.char --cells $(CELLS) --out build/lib --work build/char --jobs $(JOBS)
 
-build/verilog/%.v: build/lib/dml_typ_1p20V_25C.lib cotter/verilog.py rules/dml_cells.toml rules/char.toml | $(INSTALLED)
+build/verilog/%.v: build/lib/dml_typ_1p20V_25C.lib cotter/verilog.py cotter/files.py rules/dml_cells.toml rules/char.toml | $(INSTALLED)
 	$(PYTHON) -m cotter.verilog --lib $< --out build/verilog --cell $*
 
 # The flow runs in its own folder, and only its final database, GDS and netlist are kept beside it.
@@ -86,7 +86,8 @@ $(BLOCK_FINAL) &: $(GDS) $(LEF) $(LIBS) $(BLOCK_SOURCES)
 	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/dml_line16/config.mk \
 		DML_BUILD=$(CURDIR)/build DML_CELLS="$(CELLS)" WORK_HOME=$(CURDIR)/$(BLOCK)/work NUM_CORES=$(JOBS) \
 		> $(BLOCK)/flow.log 2>&1 || { tail -n 40 $(BLOCK)/flow.log >&2; exit 1; }
-	sed -n '/^Log  *Elapsed/,$$p' $(BLOCK)/flow.log
+	@# the flow prints its table of step times after every step; the last one is the whole run
+	tac $(BLOCK)/flow.log | sed '/^Log  *Elapsed/q' | tac
 	cp $(addprefix $(BLOCK)/work/results/ihp-sg13g2/dml_line16/base/,$(notdir $(BLOCK_FINAL))) $(BLOCK)/
 
 update: all

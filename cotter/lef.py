@@ -2,11 +2,12 @@
 
 import argparse
 import sys
-import tomllib
 from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as db
+
+from cotter import files
 
 # kit drawing layers
 ACTIV = (1, 0)
@@ -23,13 +24,7 @@ class LefError(Exception):
 
 
 def load_toml(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except OSError as error:
-        raise LefError(f"cannot read {what} {path}: {error.strerror}")
-    except tomllib.TOMLDecodeError as error:
-        raise LefError(f"cannot parse {what} {path}: {error}")
+    return files.load_toml(path, what, LefError)
 
 
 def layer_pair(table, key, path):

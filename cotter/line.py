@@ -15,10 +15,10 @@ difference is the line's minimum high pulse width.
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from cotter import files
+from cotter.files import text
 
 ROOT = Path(__file__).resolve().parents[1]
 SENSES = {"positive_unate": 1, "negative_unate": -1}
@@ -30,13 +30,7 @@ class LineError(Exception):
 
 
 def load_toml(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except OSError as error:
-        raise LineError(f"cannot read {what} {path}: {error.strerror}")
-    except tomllib.TOMLDecodeError as error:
-        raise LineError(f"cannot parse {what} {path}: {error}")
+    return files.load_toml(path, what, LineError)
 
 
 def read_line(path):
@@ -56,18 +50,8 @@ def read_line(path):
     return line
 
 
-def text(value):
-    """Attribute or group argument as a bare string."""
-    return str(getattr(value, "value", value))
-
-
 def read_liberty(path):
-    try:
-        return parse_liberty(Path(path).read_text())
-    except OSError as error:
-        raise LineError(f"cannot read Liberty {path}: {error.strerror}")
-    except Exception as error:  # the parser raises plain exceptions on bad syntax
-        raise LineError(f"cannot parse Liberty {path}: {error}")
+    return files.read_liberty(path, LineError)
 
 
 def reference_point(path=ROOT / "rules" / "char.toml"):

@@ -2,13 +2,14 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import sympy
 from liberty.boolean_functions import parse_boolean_function
-from liberty.parser import parse_liberty
 from sympy.logic import boolalg
+
+from cotter import files
+from cotter.files import text
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -24,19 +25,8 @@ class VerilogError(Exception):
     pass
 
 
-def text(value):
-    """Attribute or group argument as a bare string."""
-    return str(getattr(value, "value", value))
-
-
 def load_toml(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except OSError as error:
-        raise VerilogError(f"cannot read {what} {path}: {error.strerror}")
-    except tomllib.TOMLDecodeError as error:
-        raise VerilogError(f"cannot parse {what} {path}: {error}")
+    return files.load_toml(path, what, VerilogError)
 
 
 # rules
@@ -114,18 +104,7 @@ def read_subckt_ports(path, cell):
 # Liberty
 
 def read_liberty(path):
-    try:
-        source = Path(path).read_text()
-    except FileNotFoundError:
-        raise VerilogError(f"Liberty {path} not found")
-    except OSError as error:
-        raise VerilogError(f"cannot read Liberty {path}: {error.strerror}")
-    try:
-        library = parse_liberty(source)
-    except Exception as error:
-        raise VerilogError(f"cannot parse Liberty {path}: {error}")
-    if library.group_name != "library":
-        raise VerilogError(f"{path} holds no library group")
+    library = files.read_liberty(path, VerilogError)
 
     time_unit = text(library.get("time_unit", ""))
     if time_unit != "1ns":

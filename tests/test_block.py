@@ -168,7 +168,7 @@ def test_a_reference_point_off_the_table_fails():
         line_figures(read_liberty(CASES / "tied.lib"), [("buf_p", ("A",))], (1, 3))
 
 
-@pytest.mark.parametrize("name, says", [("garbled.lib", "cannot parse"), ("absent.lib", "cannot read")])
+@pytest.mark.parametrize("name, says", [("garbled.lib", "cannot parse"), ("absent.lib", "not found")])
 def test_a_garbled_or_missing_liberty_fails(name, says):
     with pytest.raises(LineError, match=says):
         read_liberty(CASES / name)

@@ -1,0 +1,41 @@
+"""The project's TOML and Liberty inputs, read with errors that name the file.
+
+Each caller passes its own exception class, so that its command line reports the error as its own.
+"""
+
+import tomllib
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+
+def text(value):
+    """Liberty attribute or group argument as a bare string."""
+    return str(getattr(value, "value", value))
+
+
+def load_toml(path, what, error):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as cause:
+        raise error(f"cannot read {what} {path}: {cause.strerror}")
+    except tomllib.TOMLDecodeError as cause:
+        raise error(f"cannot parse {what} {path}: {cause}")
+
+
+def read_liberty(path, error):
+    """The parsed library group of the Liberty file path."""
+    try:
+        source = Path(path).read_text()
+    except FileNotFoundError:
+        raise error(f"Liberty {path} not found")
+    except OSError as cause:
+        raise error(f"cannot read Liberty {path}: {cause.strerror}")
+    try:
+        library = parse_liberty(source)
+    except Exception as cause:  # the parser raises plain exceptions on bad syntax
+        raise error(f"cannot parse Liberty {path}: {cause}")
+    if library.group_name != "library":
+        raise error(f"{path} holds no library group")
+    return library
