@@ -39,3 +39,17 @@ def read_liberty(path, error):
     if library.group_name != "library":
         raise error(f"{path} holds no library group")
     return library
+
+
+def read_reference(path, error):
+    """{"slew": index, "load": index} of the reference point in the characterisation set-up path."""
+    reference = load_toml(path, "characterisation set-up", error).get("reference")
+    if not isinstance(reference, dict):
+        raise error(f"{path}: [reference] missing")
+    indices = []
+    for key in ("slew_index", "load_index"):
+        value = reference.get(key)
+        if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+            raise error(f"{path}: [reference] {key} must be a whole number, found {value!r}")
+        indices.append(value)
+    return {"slew": indices[0], "load": indices[1]}

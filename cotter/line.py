@@ -55,8 +55,9 @@ def read_liberty(path):
 
 
 def reference_point(path=ROOT / "rules" / "char.toml"):
-    reference = load_toml(path, "characterisation set-up")["reference"]
-    return reference["slew_index"], reference["load_index"]
+    """(slew index, load index) of the reference point."""
+    reference = files.read_reference(path, LineError)
+    return reference["slew"], reference["load"]
 
 
 def arc(library, cell, pin, edge, point):
@@ -115,10 +116,10 @@ def netlist_instances(path, module):
     """{instance: (cell, {pin: net})} of module in the structural Verilog file path, whose instances
     connect by name."""
     try:
-        text = COMMENTS.sub("", Path(path).read_text())
+        source = COMMENTS.sub("", Path(path).read_text())
     except OSError as error:
         raise LineError(f"cannot read netlist {path}: {error.strerror}")
-    bodies = [body for name, _, body in MODULE.findall(text) if name == module]
+    bodies = [body for name, _, body in MODULE.findall(source) if name == module]
     if len(bodies) != 1:
         raise LineError(f"{path}: {len(bodies)} modules named {module}, one expected")
     instances = {}

@@ -58,17 +58,7 @@ def read_cells(path):
 
 
 def read_reference(path):
-    char = load_toml(path, "characterisation set-up")
-    reference = char.get("reference")
-    if not isinstance(reference, dict):
-        raise VerilogError(f"{path}: [reference] missing")
-    indices = []
-    for key in ("slew_index", "load_index"):
-        value = reference.get(key)
-        if not isinstance(value, int) or isinstance(value, bool) or value < 0:
-            raise VerilogError(f"{path}: [reference] {key} must be a whole number, found {value!r}")
-        indices.append(value)
-    return {"slew": indices[0], "load": indices[1]}
+    return files.read_reference(path, VerilogError)
 
 
 def read_subckt_ports(path, cell):

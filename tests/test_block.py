@@ -193,3 +193,10 @@ def test_the_command_prints_each_library_and_fails_on_a_bad_one(capsys):
     assert "dml_typ_1p20V_25C" in capsys.readouterr().out
     assert main(["--line", str(LINE), "--lib", str(TYPICAL), "--lib", str(CASES / "garbled.lib")]) == 1
     assert "cannot parse Liberty" in capsys.readouterr().err
+
+
+def test_a_reference_point_missing_from_the_set_up_fails(tmp_path):
+    char = tmp_path / "char.toml"
+    char.write_text("[thresholds]\ndelay_pct = 50\n")
+    with pytest.raises(LineError, match=r"\[reference\] missing"):
+        reference_point(char)
