@@ -1,6 +1,7 @@
 # cotter-check: DML cell library for IHP SG13G2
 #
 #   make          rules file, layout, LEF, extraction, Liberty, Verilog and the routed block, all under build/
+#   make decks    the kit's LVS netlist of every cell, of the block and of the kit's core cells, and dml_topology on each
 #   make check    tests, benches, then signoff run signoff/dml.toml
 #   make benches  runs the ngspice testbenches in benches/, each in its own folder under build/benches
 #   make update   copies the views just built over the committed ones
@@ -26,7 +27,12 @@ BLOCK := build/block
 BLOCK_FINAL := $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds $(BLOCK)/6_final.v
 BLOCK_SOURCES := $(wildcard blocks/dml_line16/*)
 
-STAGES := rules cells lef extract char verilog block
+# dml_topology: the kit's LVS netlists and one run of the deck on each, under build/decks
+DECKS := build/decks
+DECK_RUNS := $(CELLS:%=$(DECKS)/%.txt) $(DECKS)/dml_line16.txt
+KIT_TOPOLOGY := $(DECKS)/kit_topology.rst
+
+STAGES := rules cells lef extract char verilog block decks
 
 .PHONY: all check update clean venv $(STAGES) test benches signoff
 .DELETE_ON_ERROR:
@@ -48,6 +54,7 @@ extract: ; $(call timed,$(EXTRACTED),extract)
 char: ; $(call timed,$(LIBS),char)
 verilog: ; $(call timed,$(VERILOG),verilog)
 block: ; $(call timed,$(BLOCK_FINAL),block place and route)
+decks: ; $(call timed,-j$(JOBS) $(DECK_RUNS) $(KIT_TOPOLOGY),decks)
 
 $(INSTALLED): requirements.txt
 	python3 -m venv $(VENV)
@@ -90,11 +97,36 @@ $(BLOCK_FINAL) &: $(GDS) $(LEF) $(LIBS) $(BLOCK_SOURCES)
 	tac $(BLOCK)/flow.log | sed '/^Log  *Elapsed/q' | tac
 	cp $(addprefix $(BLOCK)/work/results/ihp-sg13g2/dml_line16/base/,$(notdir $(BLOCK_FINAL))) $(BLOCK)/
 
+# The kit's LVS in netlist-only mode, one run folder for each netlist
+$(DECKS)/netlists/%.cir: build/gds/%.gds decks/kit_netlist.sh | $(INSTALLED)
+	bash decks/kit_netlist.sh $< $* $(DECKS)/run/$* $@
+
+$(DECKS)/netlists/dml_line16.cir: $(BLOCK)/6_final.gds decks/kit_netlist.sh | $(INSTALLED)
+	bash decks/kit_netlist.sh $< dml_line16 $(DECKS)/run/dml_line16 $@
+
+$(DECKS)/kit/kit_wrapper.gds: decks/kit_topology.py rules/read_kit.py | $(INSTALLED)
+	$(PYTHON) decks/kit_topology.py wrapper --out $@
+
+$(DECKS)/netlists/kit_wrapper.cir: $(DECKS)/kit/kit_wrapper.gds decks/kit_netlist.sh | $(INSTALLED)
+	bash decks/kit_netlist.sh $< kit_wrapper $(DECKS)/run/kit_wrapper $@
+
+$(KIT_TOPOLOGY): $(DECKS)/netlists/kit_wrapper.cir decks/kit_topology.py decks/dml_topology.py rules/dml_cells.toml rules/dml.toml | $(INSTALLED)
+	$(PYTHON) decks/kit_topology.py study --netlist $< --out $@
+
+# A run keeps its report and printout. A run that cannot read its input fails here; the
+# verdicts are judged by tests/test_decks.py, against the miss rows of signoff/pending.
+DECK_OPTIONS := -rd scope=cell
+$(DECKS)/dml_line16.txt: DECK_OPTIONS := -rd mode=CLK:1 -rd scope=block
+$(DECKS)/%.txt: $(DECKS)/netlists/%.cir decks/dml_topology.py rules/dml_cells.toml rules/dml.toml
+	@klayout -b -r decks/dml_topology.py -rd netlist=$< -rd report=$(DECKS)/$*.lyrdb $(DECK_OPTIONS) > $@.part; \
+	status=$$?; cat $@.part; test $$status -le 1 && mv $@.part $@
+
 update: all
 	cp build/rules/sg13g2_row.toml rules/sg13g2_row.toml
 	cp $(LEF) lef/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
+	cp $(KIT_TOPOLOGY) doc/kit_topology.rst
 
 check: test benches signoff
 

@@ -631,6 +631,8 @@ unless its inputs settle before evaluation. Two footed Type-A inverters in
 series show why: the second one's footer turns on while its input still holds
 the precharge high, and its output dips to 0.69 V before the first output
 falls (benches/review/footed_after_footed.sp, 20 fF on the first output, tt).
+dml_topology's DML.3 checks this rule on the kit's LVS netlist of a cell or a
+block (doc/decks.rst).
 
 Precharge time of a chain. A footless or headless stage can reach its
 precharge level only once its input is at its non-evaluating level, and that

@@ -65,8 +65,14 @@ runs at tt and ss.
      - The deck is given the mode ports (rules/dml_cells.toml) and carries them
        through inverters and buffers. Each cell states its DML gate count by
        topology, and the deck fails on another count.
-     - Not built: unbuilt:deck:dml_topology. rules/dml_cells.toml already holds
-       the gate counts of dml_nor2a and dml_nand2b.
+     - dml_topology's DML.5 with the gate counts in rules/dml_cells.toml.
+       tests/test_decks.py: the cases kit_nand2_off_clock (a kit NAND2 is not
+       a DML gate while the clock does not reach it), kit_nand2_on_clock
+       (DML.5 fires when it does), count_one_over and count_one_under; every
+       built cell silent. The kit run in doc/kit_topology.rst finds no DML gate
+       in any kit core cell without a mode port. The footed cells that would
+       show a missed gate are not drawn yet (unbuilt:cell:dml_inva_ft,
+       unbuilt:cell:dml_invb_hd).
    * - R5
      - high
      - The energy goal of three wins in four cannot be met at the planned sizes,
@@ -100,9 +106,10 @@ runs at tt and ss.
        and draws current, and DML.3 stays silent.
      - In a block, an input of unknown precharge level into a footless or
        headless gate fires DML.3. The entry becomes dml_invb_hd when it exists.
-     - miss:block:dynamic_entry in signoff/pending until a headed entry
-       exists. The DML.3 case and the deck run on the block: not built
-       (unbuilt:deck:dml_topology).
+     - tests/test_decks.py: the case headless_from_port fires DML.3, and the
+       deck run on the routed block fires DML.3 on the entry dml_nand2b.
+       The entry itself stays a listed miss, miss:block:dynamic_entry, until a
+       headed entry exists (test_block_is_silent fails until then).
 
 Second review
 -------------
@@ -132,7 +139,10 @@ drawn yet.
        after a same-type gate only if its inputs settle before evaluation or
        precharge to their non-evaluating level. DML.3 must fire on a footed
        Type-A input that precharges high, and on the mirror case.
-     - Not built (dml_inva_ft, dml_pdly2, dml_topology): miss:review:footed_after_same_type.
+     - tests/test_decks.py: the cases footed_after_type_a and
+       headed_after_type_b fire DML.3 as an evaluation glitch, and
+       footed_after_type_b stays silent. The cells themselves (dml_inva_ft,
+       dml_pdly2) are not drawn yet.
    * - 2
      - Precharge ripples through footless and headless stages. Four stages
        (nand2b, nor2a, nand2b, nor2a, extracted) evaluated with a low entry,
@@ -153,5 +163,5 @@ drawn yet.
        Type-A or Type-B gate clocked with the wrong phase.
      - tests/test_models.py (the built models go X with the mode pin at the
        wrong level, X or Z) and the [[fault]] mode_gate_dropped in
-       signoff/dml.toml. The deck rule is not built:
-       miss:review:clock_phase.
+       signoff/dml.toml. tests/test_decks.py: the case wrong_clock_phase (a
+       Type-B gate predischarged by CLK instead of CLKB) fires DML.4.

@@ -43,9 +43,37 @@ Cascade rule
 
 A footless Type-A gate must not see a high input while it precharges, and a
 headless Type-B gate must not see a low input while it predischarges.
-A footed or headed gate may follow a gate of its own type only if its inputs
-settle before evaluation, or precharge to their non-evaluating level (low into
-Type-A, high into Type-B).
+A footed Type-A gate must not take an input that is high during precharge,
+nor a headed Type-B gate one that is low, such as the output of a gate of its
+own type: it evaluates falsely when evaluation starts.
+In a block, an input of unknown level during precharge (a port) may drive a
+footed or headed gate only.
+
+Topology rules
+--------------
+
+dml_topology (doc/decks.rst) holds every DML gate in the kit's LVS netlist of
+a cell or block to these rules.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - limit
+   * - DML.1
+     - the precharge device is a PMOS from VDD to the gate's output, the
+       predischarge device an NMOS from VSS to it
+   * - DML.2
+     - the sizing rule above, with fingers and multipliers counted
+   * - DML.3
+     - the cascade rule above, with each net's level during precharge carried
+       from the DML outputs through static gates
+   * - DML.4
+     - at the mode pin's static level every precharge and predischarge device
+       is off, and every footer and header on
+   * - DML.5
+     - each cell holds the DML gates by topology stated in
+       rules/dml_cells.toml, and a kit cell none
 
 Row
 ---

@@ -1,0 +1,646 @@
+"""dml_topology: every DML gate in a netlist from the kit's KLayout LVS, and the rules DML.1 to DML.5.
+
+    klayout -b -r decks/dml_topology.py -rd netlist=CELL_extracted.cir -rd report=CELL.lyrdb
+        [-rd top=NAME] [-rd mode=CLK:1,CLKB:0 | -rd mode=none] [-rd scope=cell | -rd scope=block]
+        [-rd cells=rules/dml_cells.toml] [-rd rules=rules/dml.toml] [-rd supplies=VDD:1,VSS:0]
+
+The same keys work as KEY=VALUE arguments to a Python that has the klayout module.
+Exit status: 0 silent, 1 findings, 2 an input that cannot be read or a gate that cannot be decided.
+"""
+
+import sys
+import tomllib
+import traceback
+from collections import Counter, defaultdict
+from fractions import Fraction
+from itertools import product
+from pathlib import Path
+
+import klayout.db as kdb
+import klayout.rdb as krdb
+
+KEYS = ("netlist", "report", "top", "mode", "scope", "cells", "rules", "supplies")
+ROOT = Path(__file__).resolve().parent.parent
+TOPOLOGIES = ("type_a_footless", "type_a_footed", "type_b_headless", "type_b_headed")
+TOPOLOGY_NAMES = {"type_a_footless": "footless Type-A", "type_a_footed": "footed Type-A",
+                  "type_b_headless": "headless Type-B", "type_b_headed": "headed Type-B"}
+RULES = {
+    "DML.1": "precharge on output: a precharge device is a PMOS from VDD to the gate's output, "
+             "a predischarge device an NMOS from VSS to it",
+    "DML.2": "self-restore fraction: summed self-restore width at most F times the summed evaluation width",
+    "DML.3": "cascade: no DML gate takes an input that sits at its evaluating level during precharge",
+    "DML.4": "clock phase: the precharge device is off, and a footer or header on, at the mode ports' static levels",
+    "DML.5": "gate count: each cell holds the DML gates by topology that rules/dml_cells.toml states, a kit cell none",
+}
+INFO = {
+    "gates": "each DML gate found, with its topology, devices and self-restore fraction",
+    "requirements": "cell inputs into footless or headless gates, and the level they must hold during precharge",
+    "not_classified": "channel-connected groups with a clocked device, or not complementary, that are not DML gates",
+}
+# gates of one group that are tried exhaustively in the complementarity check
+MAX_INPUTS = 12
+
+
+class DeckError(Exception):
+    pass
+
+
+# options
+
+def read_options(given):
+    options = {key: given[key] for key in KEYS if given.get(key) not in (None, "")}
+    for key in ("netlist", "report"):
+        if key not in options:
+            raise DeckError(f"-rd {key}=... is required")
+    options.setdefault("cells", str(ROOT / "rules/dml_cells.toml"))
+    options.setdefault("rules", str(ROOT / "rules/dml.toml"))
+    options.setdefault("supplies", "VDD:1,VSS:0")
+    options.setdefault("scope", "block")
+    if options["scope"] not in ("cell", "block"):
+        raise DeckError(f"scope must be cell or block, found {options['scope']!r}")
+    return options
+
+
+def parse_levels(text, what):
+    levels = {}
+    for part in text.split(","):
+        name, colon, level = part.strip().partition(":")
+        if not name or not colon or level not in ("0", "1"):
+            raise DeckError(f"{what} must read NAME:0 or NAME:1, comma-separated, found {text!r}")
+        if name.upper() in levels:
+            raise DeckError(f"{what} names {name} twice")
+        levels[name.upper()] = int(level)
+    return levels
+
+
+def load_toml(path, what):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as cause:
+        raise DeckError(f"cannot read {what} {path}: {cause.strerror}")
+    except tomllib.TOMLDecodeError as cause:
+        raise DeckError(f"cannot parse {what} {path}: {cause}")
+
+
+def read_fraction(path):
+    sizing = load_toml(path, "sizing rules").get("sizing", {})
+    value = sizing.get("self_restore_max_fraction")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value <= 1:
+        raise DeckError(f"{path}: [sizing] self_restore_max_fraction must be a number in (0, 1], found {value!r}")
+    return Fraction(str(value))
+
+
+def read_cells(path):
+    table = {}
+    for name, row in load_toml(path, "cell table").items():
+        gates = row.get("gates") if isinstance(row, dict) else None
+        if not isinstance(gates, dict) or any(key not in TOPOLOGIES for key in gates):
+            raise DeckError(f"{path}: [{name}] gates must be a table of {', '.join(TOPOLOGIES)}")
+        if any(isinstance(count, bool) or not isinstance(count, int) or count < 0 for count in gates.values()):
+            raise DeckError(f"{path}: [{name}] gate counts must be whole numbers")
+        pin, level = row.get("mode_pin"), row.get("level")
+        if not isinstance(pin, str) or level not in (0, 1) or isinstance(level, bool):
+            raise DeckError(f"{path}: [{name}] needs mode_pin and a level of 0 or 1")
+        table[name.lower()] = {"gates": {key: gates.get(key, 0) for key in TOPOLOGIES}, "mode": {pin.upper(): level}}
+    return table
+
+
+# netlist
+
+class Mos:
+    def __init__(self, name, kind, gate, ends, width, owner, cell):
+        self.name, self.kind, self.gate, self.ends = name, kind, gate, ends
+        self.width, self.owner, self.cell = width, owner, cell
+
+    def other(self, net):
+        return self.ends[1] if self.ends[0] == net else self.ends[0]
+
+    def __repr__(self):
+        return f"{self.name} ({'p' if self.kind == 'p' else 'n'}mos {self.ends[0]} {self.gate} {self.ends[1]})"
+
+
+def read_netlist(path):
+    if not Path(path).is_file():
+        raise DeckError(f"netlist {path} not found")
+    netlist = kdb.Netlist()
+    try:
+        netlist.read(str(path), kdb.NetlistSpiceReader())
+    except Exception as cause:
+        raise DeckError(f"cannot parse netlist {path}: {str(cause).splitlines()[0]}")
+    if not list(netlist.each_circuit()):
+        raise DeckError(f"netlist {path} holds no circuit")
+    return netlist
+
+
+def top_circuit(netlist, name):
+    if name:
+        circuit = netlist.circuit_by_name(name.upper())
+        if circuit is None:
+            raise DeckError(f"the netlist has no circuit {name}")
+        return circuit
+    tops = list(netlist.each_circuit_top_down())[: netlist.top_circuit_count()]
+    if len(tops) != 1:
+        raise DeckError(f"the netlist has {len(tops)} top circuits ({', '.join(c.name for c in tops)}); give -rd top=NAME")
+    return tops[0]
+
+
+def device_kind(device):
+    name = device.device_class().name.lower()
+    if not isinstance(device.device_class(), (kdb.DeviceClassMOS3Transistor, kdb.DeviceClassMOS4Transistor)):
+        return None
+    if "pmos" in name:
+        return "p"
+    if "nmos" in name:
+        return "n"
+    raise DeckError(f"cannot tell whether device model {device.device_class().name} is an NMOS or a PMOS")
+
+
+def flatten(top):
+    """MOS devices of top and everything below it, on flat net names, and a count of other devices."""
+    devices, others, cells = [], Counter(), {}
+
+    def walk(circuit, path, outer):
+        def flat(net):
+            if net is None:
+                return None
+            if net.expanded_name() in outer:
+                return outer[net.expanded_name()]
+            return f"{path}/{net.expanded_name()}" if path else net.expanded_name()
+
+        cells[path] = circuit.name.lower()
+        for device in circuit.each_device():
+            kind = device_kind(device)
+            if kind is None:
+                others[device.device_class().name] += 1
+                continue
+            terminal = {t.name: device.net_for_terminal(t.id()) for t in device.device_class().terminal_definitions()}
+            ends = (flat(terminal["S"]), flat(terminal["D"]))
+            if None in ends or terminal["G"] is None:
+                raise DeckError(f"device {device.expanded_name()} in {circuit.name} has an open terminal")
+            width = Fraction(round(device.parameter("W") * 10000), 10000)
+            name = f"{path}/{device.expanded_name()}" if path else device.expanded_name()
+            devices.append(Mos(name, kind, flat(terminal["G"]), ends, width, path, circuit.name.lower()))
+        for sub in circuit.each_subcircuit():
+            child = sub.circuit_ref()
+            inner_path = f"{path}/{sub.expanded_name()}" if path else sub.expanded_name()
+            mapping = {}
+            for pin in child.each_pin():
+                inner = child.net_for_pin(pin.id())
+                here = sub.net_for_pin(pin.id())
+                if inner is not None and here is not None:
+                    mapping[inner.expanded_name()] = flat(here)
+            walk(child, inner_path, mapping)
+
+    walk(top, "", {})
+    return devices, others, cells
+
+
+def top_nets(top):
+    return {net.expanded_name().upper(): net.expanded_name() for net in top.each_net()}
+
+
+# switch-level evaluation
+
+def conducts(device, levels, forced):
+    if device.name in forced:
+        return forced[device.name]
+    gate = levels.get(device.gate)
+    if gate is None:
+        return None
+    return gate == (1 if device.kind == "n" else 0)
+
+
+def resolve(group, levels, forced, rails):
+    """Level of each net of the group: 1, 0, or None where it floats, fights or depends on an unknown."""
+    adjacent = defaultdict(list)
+    for device in group.devices:
+        for end in device.ends:
+            adjacent[end].append(device)
+
+    def reach(level, sure):
+        start = [net for net, value in rails.items() if value == level]
+        seen, stack = set(start), list(start)
+        while stack:
+            net = stack.pop()
+            for device in adjacent[net]:
+                on = conducts(device, levels, forced)
+                if on is False or (sure and on is None):
+                    continue
+                other = device.other(net)
+                if other not in seen and other not in rails:
+                    seen.add(other)
+                    stack.append(other)
+        return seen
+
+    high, maybe_high = reach(1, True), reach(1, False)
+    low, maybe_low = reach(0, True), reach(0, False)
+    result = {}
+    for net in group.nets:
+        if net in high and net not in maybe_low:
+            result[net] = 1
+        elif net in low and net not in maybe_high:
+            result[net] = 0
+        else:
+            result[net] = None
+    return result
+
+
+class Group:
+    """A channel-connected group: devices joined through source and drain, never through a rail."""
+
+    def __init__(self, devices, rails):
+        self.devices = sorted(devices, key=lambda device: device.name)
+        self.nets = sorted({end for device in devices for end in device.ends if end not in rails})
+        self.gates = sorted({device.gate for device in devices if device.gate not in rails})
+
+
+def group_devices(devices, rails):
+    parent = {}
+
+    def find(net):
+        while parent.setdefault(net, net) != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for device in devices:
+        inner = [end for end in device.ends if end not in rails]
+        for end in inner:
+            find(end)
+        if len(inner) == 2:
+            parent[find(inner[0])] = find(inner[1])
+    members = defaultdict(list)
+    for device in devices:
+        inner = [end for end in device.ends if end not in rails]
+        key = find(inner[0]) if inner else f"rails:{device.name}"
+        members[key].append(device)
+    groups = [Group(found, rails) for found in members.values()]
+    return sorted(groups, key=lambda group: group.devices[0].name)
+
+
+# clock nets
+
+def clock_nets(groups, mode, rails):
+    """Static level of every clock net: the mode ports, carried through static gates that only clocks drive."""
+    clocks = dict(mode)
+    changed = True
+    while changed:
+        changed = False
+        for group in groups:
+            if not group.gates or any(net not in clocks for net in group.gates):
+                continue
+            static = resolve(group, {**rails, **clocks}, {}, rails)
+            active = resolve(group, {**rails, **{net: 1 - level for net, level in clocks.items()}}, {}, rails)
+            for net in group.nets:
+                if net in clocks or static[net] is None or active[net] is None or static[net] == active[net]:
+                    continue
+                clocks[net] = static[net]
+                changed = True
+    return clocks
+
+
+# gate finding
+
+class Gate:
+    def __init__(self, group, kind, footed, output, precharge, feet, misplaced, wrong_kind):
+        self.group, self.kind, self.footed, self.output = group, kind, footed, output
+        self.place = ""
+        self.precharge, self.feet, self.misplaced, self.wrong_kind = precharge, feet, misplaced, wrong_kind
+        clocked = {device.name for device in precharge + feet + misplaced}
+        rest = [device for device in group.devices if device.name not in clocked]
+        evaluate = "n" if kind == "A" else "p"
+        self.evaluation = [device for device in rest if device.kind == evaluate]
+        self.restore = [device for device in rest if device.kind != evaluate]
+        self.inputs = sorted({device.gate for device in rest})
+
+    @property
+    def topology(self):
+        if self.kind == "A":
+            return "type_a_footed" if self.footed else "type_a_footless"
+        return "type_b_headed" if self.footed else "type_b_headless"
+
+    @property
+    def fraction(self):
+        evaluation = sum(device.width for device in self.evaluation)
+        restore = sum(device.width for device in self.restore)
+        return restore / evaluation if evaluation else None
+
+    @property
+    def owner(self):
+        paths = [device.owner.split("/") if device.owner else [] for device in self.group.devices]
+        common = []
+        for parts in zip(*paths):
+            if len(set(parts)) != 1:
+                break
+            common.append(parts[0])
+        return "/".join(common)
+
+    def label(self):
+        return f"{TOPOLOGY_NAMES[self.topology]} gate at {self.output}{self.place}"
+
+
+def classify(group, clocks, rails):
+    """(Gate, None), (None, reason) for a group that is not a DML gate, or (None, None) for static CMOS."""
+    clocked = [device for device in group.devices if device.gate in clocks]
+    static = [device for device in group.devices if device.gate not in clocks]
+    if not static:
+        return None, None
+    touched = defaultdict(set)
+    for device in static:
+        for end in device.ends:
+            touched[end].add(device.kind)
+    outputs = {net for net, kinds in touched.items() if kinds == {"n", "p"} and net not in rails}
+
+    precharge, footers, headers, misplaced, inside = [], [], [], [], []
+    for device in clocked:
+        ends = [end for end in device.ends if end in rails]
+        if len(ends) != 1:
+            inside.append(device)
+            continue
+        rail_high = rails[ends[0]] == 1
+        node = device.other(ends[0])
+        if node in outputs:
+            precharge.append(device)
+        elif touched.get(node) == {"n"} and not rail_high and device.kind == "n":
+            footers.append(device)
+        elif touched.get(node) == {"p"} and rail_high and device.kind == "p":
+            headers.append(device)
+        else:
+            misplaced.append(device)
+
+    if not clocked:
+        decided = complementary(group.devices, outputs, {}, clocks, rails)
+        return None, (None if decided else "not complementary (a tri-state, transmission gate or latch)"
+                      if decided is not None else f"more than {MAX_INPUTS} inputs, not checked")
+    if inside:
+        return None, "a clocked device inside a network, away from the rails: " + ", ".join(map(repr, inside))
+    if not precharge and not misplaced:
+        return None, "clocked devices in series only, no precharge device"
+
+    def rail_of(device):
+        return rails[next(end for end in device.ends if end in rails)]
+
+    rails_used = {rail_of(device) for device in (precharge or misplaced)}
+    if len(rails_used) != 1:
+        return None, "clocked devices from the output to both rails"
+    kind = "A" if rails_used == {1} else "B"
+    feet, wrong_side = (footers, headers) if kind == "A" else (headers, footers)
+    misplaced = misplaced + wrong_side
+    wrong_kind = [device for device in precharge if device.kind != ("p" if rail_of(device) == 1 else "n")]
+    nodes = {device.other(next(end for end in device.ends if end in rails)) for device in precharge}
+    if len(nodes) > 1:
+        return None, "precharge devices on more than one output: " + ", ".join(sorted(nodes))
+    if nodes:
+        output = nodes.pop()
+    elif len(outputs) == 1:
+        output = next(iter(outputs))
+    else:
+        return None, "a clocked device on an internal node, and no single output"
+    forced = {device.name: False for device in precharge + misplaced}
+    forced.update({device.name: True for device in feet})
+    decided = complementary(group.devices, {output}, forced, clocks, rails)
+    if decided is None:
+        raise DeckError(f"the gate at {output} has more than {MAX_INPUTS} inputs; the deck cannot decide it")
+    if not decided:
+        return None, f"not complementary at {output} in static mode"
+    return Gate(group, kind, bool(feet), output, precharge, feet, misplaced, wrong_kind), None
+
+
+def complementary(devices, outputs, forced, clocks, rails):
+    """Whether every output is driven to exactly one rail for every combination of the non-clock inputs.
+
+    None when there are too many inputs to try them all.
+    """
+    inputs = sorted({device.gate for device in devices} - set(rails) - set(clocks))
+    if len(inputs) > MAX_INPUTS:
+        return None
+    if not outputs:
+        return False
+    group = Group(devices, rails)
+    for values in product((0, 1), repeat=len(inputs)):
+        levels = {**rails, **clocks, **dict(zip(inputs, values))}
+        result = resolve(group, levels, forced, rails)
+        if any(result.get(net) is None for net in outputs):
+            return False
+    return True
+
+
+# precharge levels
+
+def precharge_levels(groups, gates, clocks, rails):
+    """Level of each net while every mode port is away from its static level, or None if unknown."""
+    levels = {**rails, **{net: 1 - level for net, level in clocks.items()}}
+    fixed = set(levels)
+    for gate in gates:
+        levels[gate.output] = 1 if gate.kind == "A" else 0
+        fixed.add(gate.output)
+    gated = {id(gate.group) for gate in gates}
+    static = [group for group in groups if id(group) not in gated]
+    readers = defaultdict(list)
+    for group in static:
+        for net in group.gates:
+            readers[net].append(group)
+
+    # a worklist in which a group is evaluated again whenever one of its inputs changes
+    queue, waiting = list(static), {id(group) for group in static}
+    budget = 50 * len(static) + 10
+    while queue:
+        group = queue.pop(0)
+        waiting.discard(id(group))
+        budget -= 1
+        if budget < 0:
+            raise DeckError("the precharge levels do not settle; the netlist holds a loop that the deck cannot decide")
+        for net, level in resolve(group, levels, {}, rails).items():
+            if net in fixed or levels.get(net) == level:
+                continue
+            levels[net] = level
+            for reader in readers[net]:
+                if id(reader) not in waiting:
+                    waiting.add(id(reader))
+                    queue.append(reader)
+    return levels
+
+
+# rules
+
+def check(devices, cells_of, options, table, fraction, mode_given):
+    rails = {}
+    nets = {}
+    for device in devices:
+        for net in (*device.ends, device.gate):
+            nets.setdefault(net.upper(), net)
+    for name, level in parse_levels(options["supplies"], "supplies").items():
+        if name not in nets:
+            raise DeckError(f"supply {name} is not a net of the top circuit")
+        rails[nets[name]] = level
+
+    top_cell = cells_of[""]
+    if mode_given is None:
+        if top_cell not in table:
+            raise DeckError(f"{top_cell} is not in the cell table; give its mode ports as -rd mode=PORT:LEVEL or -rd mode=none")
+        mode_given = ",".join(f"{pin}:{level}" for pin, level in table[top_cell]["mode"].items())
+    mode = {}
+    if mode_given != "none":
+        for name, level in parse_levels(mode_given, "mode").items():
+            if name not in nets or "/" in nets[name]:
+                raise DeckError(f"mode port {name} is not a net of the top circuit")
+            mode[nets[name]] = level
+
+    groups = group_devices(devices, rails)
+    clocks = clock_nets(groups, mode, rails)
+    gates, unclassified = [], []
+    for group in groups:
+        gate, reason = classify(group, clocks, rails)
+        if gate:
+            if gate.owner:
+                gate.place = f" in {gate.owner} ({cells_of[gate.owner]})"
+            gates.append(gate)
+        elif reason:
+            unclassified.append((group, reason))
+
+    findings = defaultdict(list)
+    info = defaultdict(list)
+
+    # DML.1
+    for gate in gates:
+        for device in gate.wrong_kind:
+            rail = "VDD" if gate.kind == "A" else "VSS"
+            findings["DML.1"].append(f"{gate.label()}: clocked device {device!r} joins {rail} to the output, "
+                                     f"but it is an {device.kind.upper()}MOS")
+        for device in gate.misplaced:
+            findings["DML.1"].append(f"{gate.label()}: clocked device {device!r} sits on an internal node, "
+                                     f"not on the output {gate.output}")
+
+    # DML.2
+    for gate in gates:
+        share = gate.fraction
+        evaluation = sum(device.width for device in gate.evaluation)
+        restore = sum(device.width for device in gate.restore)
+        text = (f"{gate.label()}: self-restore {float(restore):g} um over evaluation {float(evaluation):g} um"
+                + (f" = {float(share):.4f}" if share is not None else ""))
+        info["gates"].append(f"{text}; devices {', '.join(device.name for device in gate.group.devices)}")
+        if share is None or share > fraction:
+            findings["DML.2"].append(f"{text}, above the limit {float(fraction):g}")
+
+    # DML.3
+    levels = precharge_levels(groups, gates, clocks, rails)
+    outputs = {gate.output: gate for gate in gates}
+    driven = {net for group in groups for net in group.nets}
+    for gate in gates:
+        evaluating = 1 if gate.kind == "A" else 0
+        for net in gate.inputs:
+            level = levels.get(net)
+            word = "high" if evaluating else "low"
+            if net in outputs:
+                source = f"{net} is the output of the {outputs[net].label()}"
+            elif net not in driven:
+                source = f"{net} has no driver in the netlist"
+            else:
+                source = f"{net} is driven by static logic"
+            if level == evaluating:
+                fault = "evaluation glitch" if gate.footed else "precharge contention"
+                findings["DML.3"].append(f"{fault}: {gate.label()} takes {net}, which is {word} during precharge "
+                                         f"({source})")
+            elif level is None and not gate.footed:
+                requirement = f"{gate.label()} takes {net}, which must be {'low' if evaluating else 'high'} during precharge"
+                if options["scope"] == "cell" and net not in driven:
+                    info["requirements"].append(requirement)
+                else:
+                    findings["DML.3"].append(f"precharge contention: {gate.label()} takes {net}, whose level during "
+                                             f"precharge is unknown ({source})")
+
+    # DML.4
+    for gate in gates:
+        for device in gate.precharge + gate.misplaced:
+            if clocks[device.gate] == (1 if device.kind == "n" else 0):
+                findings["DML.4"].append(f"{gate.label()}: clocked device {device!r} is on at the static level "
+                                         f"({device.gate} = {clocks[device.gate]}), so it fights the gate in static mode")
+        for device in gate.feet:
+            if clocks[device.gate] != (1 if device.kind == "n" else 0):
+                findings["DML.4"].append(f"{gate.label()}: {'footer' if gate.kind == 'A' else 'header'} {device!r} "
+                                         f"is off at the static level ({device.gate} = {clocks[device.gate]})")
+
+    # DML.5
+    counted = {path: cell for path, cell in cells_of.items() if cell in table or cell.startswith("sg13g2_")}
+    for path, cell in sorted(counted.items()):
+        inside = [gate for gate in gates if gate.owner == path or (path == "" or gate.owner.startswith(path + "/"))]
+        found = Counter(gate.topology for gate in inside)
+        expected = table[cell]["gates"] if cell in table else {key: 0 for key in TOPOLOGIES}
+        for key in TOPOLOGIES:
+            if found[key] != expected[key]:
+                where = f"{path} ({cell})" if path else cell
+                findings["DML.5"].append(f"{where}: {found[key]} {key} gates, the cell table states {expected[key]}")
+
+    for group, reason in unclassified:
+        info["not_classified"].append(f"group of {', '.join(device.name for device in group.devices)}: {reason}")
+    return gates, findings, info, clocks
+
+
+# report
+
+def write_report(path, top, netlist_path, findings, info):
+    report = krdb.ReportDatabase("dml_topology")
+    report.description = "DML topology deck"
+    report.original_file = str(netlist_path)
+    report.top_cell_name = top
+    cell = report.create_cell(top)
+    for name, description in {**RULES, **INFO}.items():
+        category = report.create_category(name)
+        category.description = description
+        for text in (findings if name in RULES else info).get(name, []):
+            item = report.create_item(cell.rdb_id(), category.rdb_id())
+            item.add_value(text)
+    try:
+        report.save(str(path))
+    except Exception as cause:
+        raise DeckError(f"cannot write report {path}: {cause}")
+
+
+def run(given, out=sys.stdout):
+    options = read_options(given)
+    table = read_cells(options["cells"])
+    fraction = read_fraction(options["rules"])
+    netlist = read_netlist(options["netlist"])
+    top = top_circuit(netlist, options.get("top"))
+    devices, others, cells_of = flatten(top)
+    if not devices:
+        raise DeckError(f"circuit {top.name} holds no MOS device")
+    gates, findings, info, clocks = check(devices, cells_of, options, table, fraction, options.get("mode"))
+    write_report(options["report"], top.name.lower(), options["netlist"], findings, info)
+
+    for rule in RULES:
+        for text in findings.get(rule, []):
+            print(f"{rule}: {text}", file=out)
+    for text in info.get("requirements", []):
+        print(f"requirement: {text}", file=out)
+    counts = Counter(gate.topology for gate in gates)
+    shares = [gate.fraction for gate in gates if gate.fraction is not None]
+    total = sum(len(items) for items in findings.values())
+    print(f"dml_topology {top.name.lower()}: {len(gates)} DML gates"
+          + "".join(f", {counts[key]} {key}" for key in TOPOLOGIES if counts[key])
+          + (f", largest self-restore fraction {float(max(shares)):.4f}" if shares else "")
+          + f", {len(clocks)} clock nets, {len(info.get('not_classified', []))} groups not classified"
+          + (f", {sum(others.values())} other devices left out" if others else "")
+          + "; " + ", ".join(f"{rule} {len(findings.get(rule, []))}" for rule in RULES)
+          + (": silent" if total == 0 else f": {total} findings"), file=out)
+    return 0 if total == 0 else 1
+
+
+def main(given):
+    try:
+        status = run(given)
+    except DeckError as error:
+        print(f"dml_topology: {error}", file=sys.stderr)
+        status = 2
+    except Exception:
+        traceback.print_exc()
+        print("dml_topology: the deck crashed", file=sys.stderr)
+        status = 2
+    sys.stdout.flush()
+    sys.exit(status)
+
+
+if __name__ == "__main__":
+    arguments = dict(argument.split("=", 1) for argument in sys.argv[1:] if "=" in argument)
+    main({**arguments, **{key: globals()[key] for key in KEYS if key in globals()}})

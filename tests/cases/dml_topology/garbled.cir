@@ -1,0 +1,3 @@
+this is no netlist
+.SUBCKT garbled A Y
+Q1 A Y

@@ -1,0 +1,8 @@
+* Footless Type-A NOR2 with one self-restore PMOS 5 nm wider: 0.745 um over 1.48 um
+.SUBCKT restore_past_limit Y A B CLK VDD VSS
+M$1 Y A VSS VSS sg13_lv_nmos L=0.13u W=0.74u
+M$2 Y B VSS VSS sg13_lv_nmos L=0.13u W=0.74u
+M$3 VDD A net1 VDD sg13_lv_pmos L=0.13u W=0.375u
+M$4 net1 B Y VDD sg13_lv_pmos L=0.13u W=0.37u
+M$5 Y CLK VDD VDD sg13_lv_pmos L=0.13u W=0.37u
+.ENDS restore_past_limit

@@ -1,0 +1,9 @@
+* Two headless Type-B inverters in series: n1 is low during predischarge
+.SUBCKT same_type_cascade_b A Y CLKB VDD VSS
+M$1 n1 A VDD VDD sg13_lv_pmos L=0.13u W=1.12u
+M$2 n1 A VSS VSS sg13_lv_nmos L=0.13u W=0.56u
+M$3 n1 CLKB VSS VSS sg13_lv_nmos L=0.13u W=0.56u
+M$4 Y n1 VDD VDD sg13_lv_pmos L=0.13u W=1.12u
+M$5 Y n1 VSS VSS sg13_lv_nmos L=0.13u W=0.56u
+M$6 Y CLKB VSS VSS sg13_lv_nmos L=0.13u W=0.56u
+.ENDS same_type_cascade_b

@@ -1,0 +1,237 @@
+"""dml_topology: the hand-written cases, the deck's own limits, and its runs on the built cells and block."""
+
+import importlib.util
+import io
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import klayout.rdb as rdb
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/dml_topology"
+DECKS = ROOT / "build/decks"
+TABLE = tomllib.loads((CASES / "cases.toml").read_text())
+BLOCK_OPTIONS = {"mode": "CLK:1", "scope": "block"}
+CELLS = list(tomllib.loads((ROOT / "rules/dml_cells.toml").read_text()))
+
+
+def load_deck():
+    spec = importlib.util.spec_from_file_location("dml_topology", ROOT / "decks/dml_topology.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+deck = load_deck()
+
+
+def run_deck(options, tmp_path):
+    given = {"report": str(tmp_path / "report.lyrdb"), **options}
+    out = io.StringIO()
+    try:
+        status = deck.run(given, out)
+    except deck.DeckError as error:
+        return 2, str(error)
+    return status, out.getvalue()
+
+
+def case_options(name, tmp_path, netlist=None):
+    case = TABLE[name]
+    options = {key: case[key] for key in ("mode", "scope") if key in case}
+    options["netlist"] = str(netlist or CASES / case.get("netlist", f"{name}.cir"))
+    if "cells" in case:
+        options["cells"] = str(CASES / case["cells"])
+    return options
+
+
+def fired(text):
+    counts = {}
+    for line in text.splitlines():
+        rule = re.match(r"(DML\.\d): ", line)
+        if rule:
+            counts[rule.group(1)] = counts.get(rule.group(1), 0) + 1
+    return counts
+
+
+def report_items(path):
+    database = rdb.ReportDatabase("")
+    database.load(str(path))
+    counts = {}
+    for category in database.each_category():
+        counts[category.name()] = category.num_items()
+    return counts
+
+
+# cases
+
+@pytest.mark.parametrize("name", sorted(TABLE))
+def test_case_verdict(name, tmp_path):
+    case = TABLE[name]
+    status, text = run_deck(case_options(name, tmp_path), tmp_path)
+    assert status == case["status"], text
+    if status != 2:
+        assert fired(text) == case.get("fires", {}), text
+        items = report_items(tmp_path / "report.lyrdb")
+        assert {rule: items[rule] for rule in deck.RULES if items[rule]} == case.get("fires", {})
+    assert case.get("says", "").lower() in text.lower(), text
+
+
+@pytest.mark.parametrize("name", sorted(name for name in TABLE if TABLE[name]["status"] != 2))
+def test_verdict_does_not_follow_device_order(name, tmp_path):
+    """The same case with the devices of every circuit in reverse order gives the same findings."""
+    options = case_options(name, tmp_path)
+    lines = Path(options["netlist"]).read_text().splitlines()
+    swapped, block = [], []
+    for line in lines:
+        if line.startswith("M"):
+            block.append(line)
+            continue
+        swapped.extend(reversed(block))
+        block = []
+        swapped.append(line)
+    swapped.extend(reversed(block))
+    assert swapped != lines
+    netlist = tmp_path / "swapped.cir"
+    netlist.write_text("\n".join(swapped) + "\n")
+    status, text = run_deck(case_options(name, tmp_path, netlist), tmp_path)
+    assert status == TABLE[name]["status"]
+    first = run_deck(options, tmp_path)[1]
+    findings = sorted(line for line in text.splitlines() if re.match(r"DML\.\d: |requirement: ", line))
+    assert findings == sorted(line for line in first.splitlines() if re.match(r"DML\.\d: |requirement: ", line))
+
+
+# limits of the deck itself
+
+def test_fraction_comes_from_the_rules_file(tmp_path):
+    """The widened case is 0.745 / 1.48 = 0.503378: a limit just below fires, one just above is silent."""
+    rules = tmp_path / "dml.toml"
+    options = {**case_options("restore_past_limit", tmp_path), "rules": str(rules)}
+    for limit, status in (("0.50337", 1), ("0.50338", 0)):
+        rules.write_text(f"[sizing]\nself_restore_max_fraction = {limit}\n")
+        assert run_deck(options, tmp_path)[0] == status, limit
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", "self_restore_max_fraction must be a number"),
+    ("[sizing]\nself_restore_max_fraction = 'half'\n", "self_restore_max_fraction must be a number"),
+    ("[sizing\n", "cannot parse sizing rules"),
+])
+def test_unreadable_rules_fail(text, says, tmp_path):
+    rules = tmp_path / "dml.toml"
+    rules.write_text(text)
+    status, message = run_deck({**case_options("restore_at_limit", tmp_path), "rules": str(rules)}, tmp_path)
+    assert status == 2 and says in message
+
+
+@pytest.mark.parametrize("text, says", [
+    ("[count_exact]\nmode_pin = 'CLK'\nlevel = 1\ngates = { type_a_footless = 1.5 }\n", "whole numbers"),
+    ("[count_exact]\nmode_pin = 'CLK'\nlevel = 1\ngates = { type_c = 1 }\n", "gates must be a table"),
+    ("[count_exact]\nmode_pin = 'CLK'\nlevel = 2\ngates = { type_a_footless = 1 }\n", "a level of 0 or 1"),
+])
+def test_unreadable_cell_table_fails(text, says, tmp_path):
+    cells = tmp_path / "cells.toml"
+    cells.write_text(text)
+    options = {**case_options("count_exact", tmp_path), "cells": str(cells)}
+    status, message = run_deck(options, tmp_path)
+    assert status == 2 and says in message
+
+
+def test_report_and_netlist_are_required(tmp_path):
+    with pytest.raises(deck.DeckError, match="netlist"):
+        deck.run({"report": str(tmp_path / "r.lyrdb")}, io.StringIO())
+    with pytest.raises(deck.DeckError, match="report"):
+        deck.run({"netlist": str(CASES / "restore_at_limit.cir")}, io.StringIO())
+
+
+# the command line under KLayout
+
+def klayout(options, tmp_path):
+    command = ["klayout", "-b", "-r", str(ROOT / "decks/dml_topology.py")]
+    for key, value in {"report": str(tmp_path / "cli.lyrdb"), **options}.items():
+        command += ["-rd", f"{key}={value}"]
+    return subprocess.run(command, capture_output=True, text=True, timeout=120)
+
+
+@pytest.mark.parametrize("name", ["restore_at_limit", "footed_after_type_a", "garbled"])
+def test_klayout_command_line(name, tmp_path):
+    result = klayout(case_options(name, tmp_path), tmp_path)
+    assert result.returncode == TABLE[name]["status"], result.stdout + result.stderr
+    assert TABLE[name]["says"].lower() in (result.stdout + result.stderr).lower()
+    if TABLE[name]["status"] < 2:
+        assert result.stdout.splitlines()[-1].startswith("dml_topology ")
+
+
+def test_klayout_command_line_fails_on_a_missing_netlist(tmp_path):
+    result = klayout(case_options("missing", tmp_path), tmp_path)
+    assert result.returncode == 2 and "not found" in result.stderr
+    assert not (tmp_path / "cli.lyrdb").exists()
+
+
+# the built cells and block
+
+def built(name):
+    netlist = DECKS / f"netlists/{name}.cir"
+    assert netlist.is_file(), f"{netlist} is missing; run make decks"
+    return netlist
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_cell_is_silent(cell, tmp_path):
+    status, text = run_deck({"netlist": str(built(cell)), "scope": "cell"}, tmp_path)
+    assert status == 0, text
+
+
+def block_findings(tmp_path):
+    status, text = run_deck({"netlist": str(built("dml_line16")), **BLOCK_OPTIONS}, tmp_path)
+    assert status in (0, 1), text
+    return [line for line in text.splitlines() if re.match(r"DML\.\d: ", line)], text
+
+
+def pending_rows():
+    return [line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines() if line.strip()]
+
+
+@pytest.mark.xfail("miss:block:dynamic_entry" in pending_rows(), strict=True,
+                   reason="miss:block:dynamic_entry, the line's entry is a headless gate fed from the port A")
+def test_block_is_silent(tmp_path):
+    findings, text = block_findings(tmp_path)
+    assert not findings, text
+
+
+def test_block_verdict(tmp_path):
+    """Silent, or while the entry's miss is listed, exactly one DML.3 on the dml_nand2b fed from A."""
+    findings = block_findings(tmp_path)[0]
+    if "miss:block:dynamic_entry" not in pending_rows():
+        assert not findings, "\n".join(findings)
+        return
+    entry = [line for line in findings if line.startswith("DML.3: precharge contention: headless Type-B gate")
+             and "(dml_nand2b)" in line and "whose level during precharge is unknown" in line]
+    assert len(entry) == 1 and len(findings) == 1, "\n".join(findings)
+
+
+def test_block_gate_count(tmp_path):
+    """Two entry gates and four in each of the sixteen dml_dly4."""
+    text = block_findings(tmp_path)[1]
+    assert "66 DML gates, 33 type_a_footless, 33 type_b_headless" in text
+
+
+def test_hand_check_of_the_fraction(tmp_path):
+    """doc/decks.rst works out the fraction of dml_nor2a and dml_nand2b from the schematic."""
+    doc = (ROOT / "doc/decks.rst").read_text()
+    for cell in ("dml_nor2a", "dml_nand2b"):
+        text = run_deck({"netlist": str(built(cell)), "scope": "cell"}, tmp_path)[1]
+        printed = re.search(r"largest self-restore fraction (\d\.\d{4})", text).group(1)
+        stated = re.search(rf"{cell}: .*?fraction [\d.]+ / [\d.]+ = (\d\.\d{{4}})", doc, re.S)
+        assert stated and stated.group(1) == printed, (cell, printed)
+
+
+def test_kit_netlist_needs_pdk_root(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = subprocess.run(["bash", str(ROOT / "decks/kit_netlist.sh"), str(CASES / "garbled.cir"), "x",
+                             str(tmp_path / "run"), str(tmp_path / "x.cir")],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode == 2 and "PDK_ROOT is not set" in result.stderr
