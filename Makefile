@@ -110,14 +110,15 @@ $(DECKS)/kit/kit_wrapper.gds: decks/kit_topology.py rules/read_kit.py | $(INSTAL
 $(DECKS)/netlists/kit_wrapper.cir: $(DECKS)/kit/kit_wrapper.gds decks/kit_netlist.sh | $(INSTALLED)
 	bash decks/kit_netlist.sh $< kit_wrapper $(DECKS)/run/kit_wrapper $@
 
-$(KIT_TOPOLOGY): $(DECKS)/netlists/kit_wrapper.cir decks/kit_topology.py decks/dml_topology.py rules/dml_cells.toml rules/dml.toml | $(INSTALLED)
+$(KIT_TOPOLOGY): $(DECKS)/netlists/kit_wrapper.cir decks/kit_topology.py decks/dml_topology.py cotter/files.py \
+		rules/dml_cells.toml rules/dml.toml | $(INSTALLED)
 	$(PYTHON) decks/kit_topology.py study --netlist $< --out $@
 
 # A run keeps its report and printout. A run that cannot read its input fails here; the
 # verdicts are judged by tests/test_decks.py, against the miss rows of signoff/pending.
 DECK_OPTIONS := -rd scope=cell
 $(DECKS)/dml_line16.txt: DECK_OPTIONS := -rd mode=CLK:1 -rd scope=block
-$(DECKS)/%.txt: $(DECKS)/netlists/%.cir decks/dml_topology.py rules/dml_cells.toml rules/dml.toml
+$(DECKS)/%.txt: $(DECKS)/netlists/%.cir decks/dml_topology.py cotter/files.py rules/dml_cells.toml rules/dml.toml
 	@klayout -b -r decks/dml_topology.py -rd netlist=$< -rd report=$(DECKS)/$*.lyrdb $(DECK_OPTIONS) > $@.part; \
 	status=$$?; cat $@.part; test $$status -le 1 && mv $@.part $@
 

@@ -6,8 +6,6 @@ Each caller passes its own exception class, so that its command line reports the
 import tomllib
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 
 def text(value):
     """Liberty attribute or group argument as a bare string."""
@@ -26,6 +24,9 @@ def load_toml(path, what, error):
 
 def read_liberty(path, error):
     """The parsed library group of the Liberty file path."""
+    # imported here, so that the decks can read TOML through this module under KLayout's Python
+    from liberty.parser import parse_liberty
+
     try:
         source = Path(path).read_text()
     except FileNotFoundError:

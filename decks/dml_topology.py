@@ -9,7 +9,6 @@ Exit status: 0 silent, 1 findings, 2 an input that cannot be read or a gate that
 """
 
 import sys
-import tomllib
 import traceback
 from collections import Counter, defaultdict
 from fractions import Fraction
@@ -21,6 +20,10 @@ import klayout.rdb as krdb
 
 KEYS = ("netlist", "report", "top", "mode", "scope", "cells", "rules", "supplies")
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cotter.files import load_toml  # noqa: E402
+
 TOPOLOGIES = ("type_a_footless", "type_a_footed", "type_b_headless", "type_b_headed")
 TOPOLOGY_NAMES = {"type_a_footless": "footless Type-A", "type_a_footed": "footed Type-A",
                   "type_b_headless": "headless Type-B", "type_b_headed": "headed Type-B"}
@@ -73,18 +76,8 @@ def parse_levels(text, what):
     return levels
 
 
-def load_toml(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except OSError as cause:
-        raise DeckError(f"cannot read {what} {path}: {cause.strerror}")
-    except tomllib.TOMLDecodeError as cause:
-        raise DeckError(f"cannot parse {what} {path}: {cause}")
-
-
 def read_fraction(path):
-    sizing = load_toml(path, "sizing rules").get("sizing", {})
+    sizing = load_toml(path, "sizing rules", DeckError).get("sizing", {})
     value = sizing.get("self_restore_max_fraction")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value <= 1:
         raise DeckError(f"{path}: [sizing] self_restore_max_fraction must be a number in (0, 1], found {value!r}")
@@ -93,7 +86,7 @@ def read_fraction(path):
 
 def read_cells(path):
     table = {}
-    for name, row in load_toml(path, "cell table").items():
+    for name, row in load_toml(path, "cell table", DeckError).items():
         gates = row.get("gates") if isinstance(row, dict) else None
         if not isinstance(gates, dict) or any(key not in TOPOLOGIES for key in gates):
             raise DeckError(f"{path}: [{name}] gates must be a table of {', '.join(TOPOLOGIES)}")
@@ -353,11 +346,13 @@ def classify(group, clocks, rails):
     outputs = {net for net, kinds in touched.items() if kinds == {"n", "p"} and net not in rails}
 
     precharge, footers, headers, misplaced, inside = [], [], [], [], []
+    rail_of = {}
     for device in clocked:
         ends = [end for end in device.ends if end in rails]
         if len(ends) != 1:
             inside.append(device)
             continue
+        rail_of[device.name] = ends[0]
         rail_high = rails[ends[0]] == 1
         node = device.other(ends[0])
         if node in outputs:
@@ -371,24 +366,22 @@ def classify(group, clocks, rails):
 
     if not clocked:
         decided = complementary(group.devices, outputs, {}, clocks, rails)
-        return None, (None if decided else "not complementary (a tri-state, transmission gate or latch)"
-                      if decided is not None else f"more than {MAX_INPUTS} inputs, not checked")
+        if decided is None:
+            return None, f"more than {MAX_INPUTS} inputs, not checked"
+        return None, None if decided else "not complementary (a tri-state, transmission gate or latch)"
     if inside:
         return None, "a clocked device inside a network, away from the rails: " + ", ".join(map(repr, inside))
     if not precharge and not misplaced:
         return None, "clocked devices in series only, no precharge device"
 
-    def rail_of(device):
-        return rails[next(end for end in device.ends if end in rails)]
-
-    rails_used = {rail_of(device) for device in (precharge or misplaced)}
+    rails_used = {rails[rail_of[device.name]] for device in (precharge or misplaced)}
     if len(rails_used) != 1:
         return None, "clocked devices from the output to both rails"
     kind = "A" if rails_used == {1} else "B"
     feet, wrong_side = (footers, headers) if kind == "A" else (headers, footers)
     misplaced = misplaced + wrong_side
-    wrong_kind = [device for device in precharge if device.kind != ("p" if rail_of(device) == 1 else "n")]
-    nodes = {device.other(next(end for end in device.ends if end in rails)) for device in precharge}
+    wrong_kind = [device for device in precharge if device.kind != ("p" if kind == "A" else "n")]
+    nodes = {device.other(rail_of[device.name]) for device in precharge}
     if len(nodes) > 1:
         return None, "precharge devices on more than one output: " + ", ".join(sorted(nodes))
     if nodes:

@@ -9,7 +9,6 @@ mode port at either static level, and writes the table of doc/kit_topology.rst.
 """
 
 import argparse
-import importlib.util
 import os
 import sys
 from collections import Counter
@@ -18,19 +17,10 @@ from pathlib import Path
 import klayout.db as kdb
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "rules"))
+sys.path[:0] = [str(ROOT), str(ROOT / "rules")]
 
 import read_kit  # noqa: E402
-
-
-def load_deck():
-    spec = importlib.util.spec_from_file_location("dml_topology", ROOT / "decks/dml_topology.py")
-    deck = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(deck)
-    return deck
-
-
-deck = load_deck()
+from decks import dml_topology as deck  # noqa: E402
 
 
 class StudyError(Exception):

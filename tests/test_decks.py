@@ -1,10 +1,10 @@
 """dml_topology: the hand-written cases, the deck's own limits, and its runs on the built cells and block."""
 
-import importlib.util
 import io
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -12,21 +12,15 @@ import klayout.rdb as rdb
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from decks import dml_topology as deck  # noqa: E402
+
 CASES = ROOT / "tests/cases/dml_topology"
 DECKS = ROOT / "build/decks"
 TABLE = tomllib.loads((CASES / "cases.toml").read_text())
 BLOCK_OPTIONS = {"mode": "CLK:1", "scope": "block"}
 CELLS = list(tomllib.loads((ROOT / "rules/dml_cells.toml").read_text()))
-
-
-def load_deck():
-    spec = importlib.util.spec_from_file_location("dml_topology", ROOT / "decks/dml_topology.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-deck = load_deck()
 
 
 def run_deck(options, tmp_path):
@@ -115,28 +109,22 @@ def test_fraction_comes_from_the_rules_file(tmp_path):
         assert run_deck(options, tmp_path)[0] == status, limit
 
 
-@pytest.mark.parametrize("text, says", [
-    ("", "self_restore_max_fraction must be a number"),
-    ("[sizing]\nself_restore_max_fraction = 'half'\n", "self_restore_max_fraction must be a number"),
-    ("[sizing\n", "cannot parse sizing rules"),
+@pytest.mark.parametrize("option, case, text, says", [
+    ("rules", "restore_at_limit", "", "self_restore_max_fraction must be a number"),
+    ("rules", "restore_at_limit", "[sizing]\nself_restore_max_fraction = 'half'\n",
+     "self_restore_max_fraction must be a number"),
+    ("rules", "restore_at_limit", "[sizing\n", "cannot parse sizing rules"),
+    ("cells", "count_exact", "[count_exact]\nmode_pin = 'CLK'\nlevel = 1\ngates = { type_a_footless = 1.5 }\n",
+     "whole numbers"),
+    ("cells", "count_exact", "[count_exact]\nmode_pin = 'CLK'\nlevel = 1\ngates = { type_c = 1 }\n",
+     "gates must be a table"),
+    ("cells", "count_exact", "[count_exact]\nmode_pin = 'CLK'\nlevel = 2\ngates = { type_a_footless = 1 }\n",
+     "a level of 0 or 1"),
 ])
-def test_unreadable_rules_fail(text, says, tmp_path):
-    rules = tmp_path / "dml.toml"
-    rules.write_text(text)
-    status, message = run_deck({**case_options("restore_at_limit", tmp_path), "rules": str(rules)}, tmp_path)
-    assert status == 2 and says in message
-
-
-@pytest.mark.parametrize("text, says", [
-    ("[count_exact]\nmode_pin = 'CLK'\nlevel = 1\ngates = { type_a_footless = 1.5 }\n", "whole numbers"),
-    ("[count_exact]\nmode_pin = 'CLK'\nlevel = 1\ngates = { type_c = 1 }\n", "gates must be a table"),
-    ("[count_exact]\nmode_pin = 'CLK'\nlevel = 2\ngates = { type_a_footless = 1 }\n", "a level of 0 or 1"),
-])
-def test_unreadable_cell_table_fails(text, says, tmp_path):
-    cells = tmp_path / "cells.toml"
-    cells.write_text(text)
-    options = {**case_options("count_exact", tmp_path), "cells": str(cells)}
-    status, message = run_deck(options, tmp_path)
+def test_unreadable_rules_or_cell_table_fail(option, case, text, says, tmp_path):
+    path = tmp_path / f"{option}.toml"
+    path.write_text(text)
+    status, message = run_deck({**case_options(case, tmp_path), option: str(path)}, tmp_path)
     assert status == 2 and says in message
 
 
