@@ -85,12 +85,13 @@ build/verilog/%.v: build/lib/dml_typ_1p20V_25C.lib cotter/verilog.py cotter/file
 	$(PYTHON) -m cotter.verilog --lib $< --out build/verilog --cell $*
 
 # The flow runs in its own folder, and only its final database, GDS and netlist are kept beside it.
-# Its log is build/block/flow.log; its own `make lvs` is not used.
+# Its log is build/block/flow.log; its own `make lvs` is not used. Its Makefile breaks under -j,
+# which the decks stage passes on, so it runs with -j1 and takes its threads from NUM_CORES.
 $(BLOCK_FINAL) &: $(GDS) $(LEF) $(LIBS) $(BLOCK_SOURCES)
 	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME is not set, it must name OpenROAD-flow-scripts' flow folder" >&2; exit 1; }
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
-	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/dml_line16/config.mk \
+	$(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/dml_line16/config.mk \
 		DML_BUILD=$(CURDIR)/build DML_CELLS="$(CELLS)" WORK_HOME=$(CURDIR)/$(BLOCK)/work NUM_CORES=$(JOBS) \
 		> $(BLOCK)/flow.log 2>&1 || { tail -n 40 $(BLOCK)/flow.log >&2; exit 1; }
 	@# the flow prints its table of step times after every step; the last one is the whole run

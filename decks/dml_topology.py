@@ -149,9 +149,15 @@ def device_kind(device):
     raise DeckError(f"cannot tell whether device model {device.device_class().name} is an NMOS or a PMOS")
 
 
-def flatten(top):
-    """MOS devices of top and everything below it, on flat net names, and a count of other devices."""
-    devices, others, cells = [], Counter(), {}
+def flatten(top, table=None, supplies=None):
+    """MOS devices of top and everything below it, on flat net names, a count of other devices, the
+    cell of each instance path, and the static level of each mode pin that is tied to a supply.
+
+    A tied mode pin keeps a net of its own inside the instance, so that it can act as a clock
+    net that never leaves its level.
+    """
+    devices, others, cells, ties = [], Counter(), {}, {}
+    table, supplies = table or {}, supplies or {}
 
     def walk(circuit, path, outer):
         def flat(net):
@@ -177,20 +183,33 @@ def flatten(top):
         for sub in circuit.each_subcircuit():
             child = sub.circuit_ref()
             inner_path = f"{path}/{sub.expanded_name()}" if path else sub.expanded_name()
+            modes = table.get(child.name.lower(), {}).get("mode", {})
             mapping = {}
             for pin in child.each_pin():
                 inner = child.net_for_pin(pin.id())
                 here = sub.net_for_pin(pin.id())
-                if inner is not None and here is not None:
-                    mapping[inner.expanded_name()] = flat(here)
+                if inner is None or here is None:
+                    continue
+                joined = flat(here)
+                if inner.expanded_name().upper() in modes and joined.upper() in supplies and gates_only(child, inner):
+                    tied = f"{inner_path}/{inner.expanded_name()}"
+                    ties[tied] = supplies[joined.upper()]
+                    joined = tied
+                mapping[inner.expanded_name()] = joined
             walk(child, inner_path, mapping)
 
     walk(top, "", {})
-    return devices, others, cells
+    return devices, others, cells, ties
 
 
-def top_nets(top):
-    return {net.expanded_name().upper(): net.expanded_name() for net in top.each_net()}
+def gates_only(circuit, net):
+    """Whether net reaches nothing but transistor gates in circuit."""
+    for device in circuit.each_device():
+        for terminal in device.device_class().terminal_definitions():
+            found = device.net_for_terminal(terminal.id())
+            if terminal.name != "G" and found is not None and found.expanded_name() == net.expanded_name():
+                return False
+    return True
 
 
 # switch-level evaluation
@@ -299,6 +318,7 @@ class Gate:
     def __init__(self, group, kind, footed, output, precharge, feet, misplaced, wrong_kind):
         self.group, self.kind, self.footed, self.output = group, kind, footed, output
         self.place = ""
+        self.tied = False
         self.precharge, self.feet, self.misplaced, self.wrong_kind = precharge, feet, misplaced, wrong_kind
         clocked = {device.name for device in precharge + feet + misplaced}
         rest = [device for device in group.devices if device.name not in clocked]
@@ -421,14 +441,19 @@ def complementary(devices, outputs, forced, clocks, rails):
 
 # precharge levels
 
-def precharge_levels(groups, gates, clocks, rails):
-    """Level of each net while every mode port is away from its static level, or None if unknown."""
-    levels = {**rails, **{net: 1 - level for net, level in clocks.items()}}
+def precharge_levels(groups, gates, clocks, static_use, rails):
+    """Level of each net while every mode port is away from its static level, or None if unknown.
+
+    Clock nets that come from a tied mode pin keep their static level, and so their gates
+    work as static gates.
+    """
+    levels = {**rails, **{net: level if net in static_use else 1 - level for net, level in clocks.items()}}
     fixed = set(levels)
-    for gate in gates:
+    precharging = [gate for gate in gates if not gate.tied]
+    for gate in precharging:
         levels[gate.output] = 1 if gate.kind == "A" else 0
         fixed.add(gate.output)
-    gated = {id(gate.group) for gate in gates}
+    gated = {id(gate.group) for gate in precharging}
     static = [group for group in groups if id(group) not in gated]
     readers = defaultdict(list)
     for group in static:
@@ -457,7 +482,7 @@ def precharge_levels(groups, gates, clocks, rails):
 
 # rules
 
-def check(devices, cells_of, options, table, fraction, mode_given):
+def check(devices, cells_of, options, table, fraction, mode_given, ties=None):
     rails = {}
     nets = {}
     for device in devices:
@@ -482,12 +507,16 @@ def check(devices, cells_of, options, table, fraction, mode_given):
 
     groups = group_devices(devices, rails)
     clocks = clock_nets(groups, mode, rails)
+    tied_clocks = clock_nets(groups, ties or {}, rails)
+    static_use = set(tied_clocks)
+    clocks = {**tied_clocks, **clocks}
     gates, unclassified = [], []
     for group in groups:
         gate, reason = classify(group, clocks, rails)
         if gate:
             if gate.owner:
                 gate.place = f" in {gate.owner} ({cells_of[gate.owner]})"
+            gate.tied = all(device.gate in static_use for device in gate.precharge + gate.feet + gate.misplaced)
             gates.append(gate)
         elif reason:
             unclassified.append((group, reason))
@@ -517,10 +546,11 @@ def check(devices, cells_of, options, table, fraction, mode_given):
             findings["DML.2"].append(f"{text}, above the limit {float(fraction):g}")
 
     # DML.3
-    levels = precharge_levels(groups, gates, clocks, rails)
+    levels = precharge_levels(groups, gates, clocks, static_use, rails)
     outputs = {gate.output: gate for gate in gates}
     driven = {net for group in groups for net in group.nets}
-    for gate in gates:
+    # a gate whose mode pin is tied never precharges
+    for gate in (gate for gate in gates if not gate.tied):
         evaluating = 1 if gate.kind == "A" else 0
         for net in gate.inputs:
             level = levels.get(net)
@@ -596,10 +626,10 @@ def run(given, out=sys.stdout):
     fraction = read_fraction(options["rules"])
     netlist = read_netlist(options["netlist"])
     top = top_circuit(netlist, options.get("top"))
-    devices, others, cells_of = flatten(top)
+    devices, others, cells_of, ties = flatten(top, table, parse_levels(options["supplies"], "supplies"))
     if not devices:
         raise DeckError(f"circuit {top.name} holds no MOS device")
-    gates, findings, info, clocks = check(devices, cells_of, options, table, fraction, options.get("mode"))
+    gates, findings, info, clocks = check(devices, cells_of, options, table, fraction, options.get("mode"), ties)
     write_report(options["report"], top.name.lower(), options["netlist"], findings, info)
 
     for rule in RULES:
@@ -613,7 +643,9 @@ def run(given, out=sys.stdout):
     print(f"dml_topology {top.name.lower()}: {len(gates)} DML gates"
           + "".join(f", {counts[key]} {key}" for key in TOPOLOGIES if counts[key])
           + (f", largest self-restore fraction {float(max(shares)):.4f}" if shares else "")
-          + f", {len(clocks)} clock nets, {len(info.get('not_classified', []))} groups not classified"
+          + f", {len(clocks)} clock nets"
+          + (f", {len(ties)} mode pins tied to a supply" if ties else "")
+          + f", {len(info.get('not_classified', []))} groups not classified"
           + (f", {sum(others.values())} other devices left out" if others else "")
           + "; " + ", ".join(f"{rule} {len(findings.get(rule, []))}" for rule in RULES)
           + (": silent" if total == 0 else f": {total} findings"), file=out)

@@ -31,6 +31,11 @@ clock nets are the mode ports and every net that a static group driven only by
 clock nets makes from them, so an inverter carries the clock with the
 opposite polarity and a buffer with the same one.
 
+A block may use one of our cells in static mode only, with its mode pin tied
+to VDD or VSS. The deck then gives that pin a net of its own inside the
+instance, a clock net that never leaves the tie's level, so the cell's gates
+are still found and counted.
+
 A group is a DML gate when it holds a complementary CMOS gate on an output net
 (a net that both an NMOS and a PMOS of the group, neither on a clock, reach)
 and a clock-gated transistor from that output to a rail:
@@ -106,6 +111,9 @@ Then:
   to recover, while our cascade rule does not. A footed or headed gate may
   take a port.
 
+A gate whose mode pin is tied never precharges, so DML.3 leaves it out and
+carries its static output level on to the gates it drives.
+
 Two footless Type-A inverters in series fire with "precharge contention";
 the same with a static inverter between them is silent, and with a buffer
 between them fires. A footless Type-A inverter into a footed one fires with
@@ -119,7 +127,8 @@ dml_nor2a's A and B must be low during precharge. In a block
 **DML.4, clock phase.** At the mode ports' static levels every precharge or
 predischarge device must be off, and every footer or header on. A Type-B gate
 whose predischarge NMOS takes CLK straight from the port, instead of CLKB
-through an inverter, is on in static mode and fires.
+through an inverter, is on in static mode and fires. So does a dml_nand2b in a
+block with CLKB tied to VDD instead of VSS.
 
 **DML.5, gate count.** Every instance of a cell listed in rules/dml_cells.toml
 must hold the DML gates by topology that its row states, and every instance

@@ -163,5 +163,6 @@ drawn yet.
        Type-A or Type-B gate clocked with the wrong phase.
      - tests/test_models.py (the built models go X with the mode pin at the
        wrong level, X or Z) and the [[fault]] mode_gate_dropped in
-       signoff/dml.toml. tests/test_decks.py: the case wrong_clock_phase (a
-       Type-B gate predischarged by CLK instead of CLKB) fires DML.4.
+       signoff/dml.toml. tests/test_decks.py: DML.4 fires on the cases
+       wrong_clock_phase (a Type-B gate predischarged by CLK instead of CLKB)
+       and mode_pin_tied_wrong (dml_nand2b in a block with CLKB tied to VDD).

@@ -60,11 +60,17 @@ def report_items(path):
     return counts
 
 
+def pending_rows():
+    return [line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines() if line.strip()]
+
+
 # cases
 
 @pytest.mark.parametrize("name", sorted(TABLE))
-def test_case_verdict(name, tmp_path):
+def test_case_verdict(name, tmp_path, request):
     case = TABLE[name]
+    if case.get("miss") in pending_rows():
+        request.applymarker(pytest.mark.xfail(strict=True, reason=case["miss"]))
     status, text = run_deck(case_options(name, tmp_path), tmp_path)
     assert status == case["status"], text
     if status != 2:
@@ -92,8 +98,8 @@ def test_verdict_does_not_follow_device_order(name, tmp_path):
     netlist = tmp_path / "swapped.cir"
     netlist.write_text("\n".join(swapped) + "\n")
     status, text = run_deck(case_options(name, tmp_path, netlist), tmp_path)
-    assert status == TABLE[name]["status"]
-    first = run_deck(options, tmp_path)[1]
+    first_status, first = run_deck(options, tmp_path)
+    assert status == first_status
     findings = sorted(line for line in text.splitlines() if re.match(r"DML\.\d: |requirement: ", line))
     assert findings == sorted(line for line in first.splitlines() if re.match(r"DML\.\d: |requirement: ", line))
 
@@ -177,10 +183,6 @@ def block_findings(tmp_path):
     status, text = run_deck({"netlist": str(built("dml_line16")), **BLOCK_OPTIONS}, tmp_path)
     assert status in (0, 1), text
     return [line for line in text.splitlines() if re.match(r"DML\.\d: ", line)], text
-
-
-def pending_rows():
-    return [line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines() if line.strip()]
 
 
 @pytest.mark.xfail("miss:block:dynamic_entry" in pending_rows(), strict=True,

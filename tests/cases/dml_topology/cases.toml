@@ -195,3 +195,18 @@ says = "mode must read NAME:0 or NAME:1"
 netlist = "restore_at_limit.cir"
 status = 2
 says = "restore_at_limit is not in the cell table"
+
+# Cells used in static mode only, their mode pins tied to their static levels: each tied pin is
+# a clock net that never leaves its level, so the gates are found and never precharge.
+[mode_pin_tied]
+mode = "none"
+scope = "block"
+status = 0
+says = "2 DML gates, 1 type_a_footless, 1 type_b_headless, largest self-restore fraction 0.5000, 2 clock nets, 2 mode pins tied to a supply"
+
+[mode_pin_tied_wrong]
+mode = "none"
+scope = "block"
+status = 1
+fires = { "DML.4" = 1 }
+says = "is on at the static level ($2/CLKB = 1), so it fights the gate in static mode"
