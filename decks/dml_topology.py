@@ -8,6 +8,7 @@ The same keys work as KEY=VALUE arguments to a Python that has the klayout modul
 Exit status: 0 silent, 1 findings, 2 an input that cannot be read or a gate that cannot be decided.
 """
 
+import re
 import sys
 import traceback
 from collections import Counter, defaultdict
@@ -102,9 +103,9 @@ def read_cells(path):
 # netlist
 
 class Mos:
-    def __init__(self, name, kind, gate, ends, width, owner, cell):
-        self.name, self.kind, self.gate, self.ends = name, kind, gate, ends
-        self.width, self.owner, self.cell = width, owner, cell
+    def __init__(self, key, name, kind, gate, ends, width, owner):
+        self.key, self.name, self.kind, self.gate, self.ends = key, name, kind, gate, ends
+        self.width, self.owner = width, owner
 
     def other(self, net):
         return self.ends[1] if self.ends[0] == net else self.ends[0]
@@ -116,6 +117,10 @@ class Mos:
 def read_netlist(path):
     if not Path(path).is_file():
         raise DeckError(f"netlist {path} not found")
+    # KLayout's reader drops M= on a subcircuit instance with a warning
+    for number, line in enumerate(Path(path).read_text(errors="replace").splitlines(), 1):
+        if re.match(r"\s*X", line, re.I) and re.search(r"\bM\s*=", line, re.I):
+            raise DeckError(f"{path}:{number}: a multiplier on a subcircuit instance is not read; flatten it first")
     netlist = kdb.Netlist()
     try:
         netlist.read(str(path), kdb.NetlistSpiceReader())
@@ -153,19 +158,21 @@ def flatten(top, table=None, supplies=None):
     """MOS devices of top and everything below it, on flat net names, a count of other devices, the
     cell of each instance path, and the static level of each mode pin that is tied to a supply.
 
-    A tied mode pin keeps a net of its own inside the instance, so that it can act as a clock
-    net that never leaves its level.
+    An instance path is a tuple of instance names. A tied mode pin keeps a net of its own inside
+    the instance, so that it can act as a clock net that never leaves its level.
     """
     devices, others, cells, ties = [], Counter(), {}, {}
     table, supplies = table or {}, supplies or {}
+
+    def joined(path, name):
+        # a slash inside a name is escaped, so that no flat name can stand for two things
+        return "/".join(part.replace("/", "\\/") for part in (*path, name))
 
     def walk(circuit, path, outer):
         def flat(net):
             if net is None:
                 return None
-            if net.expanded_name() in outer:
-                return outer[net.expanded_name()]
-            return f"{path}/{net.expanded_name()}" if path else net.expanded_name()
+            return outer.get(net.expanded_name()) or joined(path, net.expanded_name())
 
         cells[path] = circuit.name.lower()
         for device in circuit.each_device():
@@ -177,12 +184,15 @@ def flatten(top, table=None, supplies=None):
             ends = (flat(terminal["S"]), flat(terminal["D"]))
             if None in ends or terminal["G"] is None:
                 raise DeckError(f"device {device.expanded_name()} in {circuit.name} has an open terminal")
-            width = Fraction(round(device.parameter("W") * 10000), 10000)
-            name = f"{path}/{device.expanded_name()}" if path else device.expanded_name()
-            devices.append(Mos(name, kind, flat(terminal["G"]), ends, width, path, circuit.name.lower()))
+            width = Fraction(repr(device.parameter("W")))
+            devices.append(Mos(len(devices), joined(path, device.expanded_name()), kind, flat(terminal["G"]), ends,
+                               width, path))
         for sub in circuit.each_subcircuit():
             child = sub.circuit_ref()
-            inner_path = f"{path}/{sub.expanded_name()}" if path else sub.expanded_name()
+            if not list(child.each_device()) and not list(child.each_subcircuit()):
+                raise DeckError(f"subcircuit {child.name} of instance {sub.expanded_name()} holds nothing; "
+                                f"is it defined in the netlist?")
+            inner_path = (*path, sub.expanded_name())
             modes = table.get(child.name.lower(), {}).get("mode", {})
             mapping = {}
             for pin in child.each_pin():
@@ -190,15 +200,14 @@ def flatten(top, table=None, supplies=None):
                 here = sub.net_for_pin(pin.id())
                 if inner is None or here is None:
                     continue
-                joined = flat(here)
-                if inner.expanded_name().upper() in modes and joined.upper() in supplies and gates_only(child, inner):
-                    tied = f"{inner_path}/{inner.expanded_name()}"
-                    ties[tied] = supplies[joined.upper()]
-                    joined = tied
-                mapping[inner.expanded_name()] = joined
+                name = flat(here)
+                if inner.expanded_name().upper() in modes and name.upper() in supplies and gates_only(child, inner):
+                    name = joined(inner_path, inner.expanded_name())
+                    ties[name] = supplies[flat(here).upper()]
+                mapping[inner.expanded_name()] = name
             walk(child, inner_path, mapping)
 
-    walk(top, "", {})
+    walk(top, (), {})
     return devices, others, cells, ties
 
 
@@ -215,8 +224,8 @@ def gates_only(circuit, net):
 # switch-level evaluation
 
 def conducts(device, levels, forced):
-    if device.name in forced:
-        return forced[device.name]
+    if device.key in forced:
+        return forced[device.key]
     gate = levels.get(device.gate)
     if gate is None:
         return None
@@ -262,7 +271,7 @@ class Group:
     """A channel-connected group: devices joined through source and drain, never through a rail."""
 
     def __init__(self, devices, rails):
-        self.devices = sorted(devices, key=lambda device: device.name)
+        self.devices = sorted(devices, key=lambda device: (device.name, device.key))
         self.nets = sorted({end for device in devices for end in device.ends if end not in rails})
         self.gates = sorted({device.gate for device in devices if device.gate not in rails})
 
@@ -285,7 +294,7 @@ def group_devices(devices, rails):
     members = defaultdict(list)
     for device in devices:
         inner = [end for end in device.ends if end not in rails]
-        key = find(inner[0]) if inner else f"rails:{device.name}"
+        key = find(inner[0]) if inner else ("rails", device.key)
         members[key].append(device)
     groups = [Group(found, rails) for found in members.values()]
     return sorted(groups, key=lambda group: group.devices[0].name)
@@ -315,13 +324,14 @@ def clock_nets(groups, mode, rails):
 # gate finding
 
 class Gate:
-    def __init__(self, group, kind, footed, output, precharge, feet, misplaced, wrong_kind):
-        self.group, self.kind, self.footed, self.output = group, kind, footed, output
+    def __init__(self, devices, kind, output, precharge, feet, misplaced):
+        self.devices, self.kind, self.output = devices, kind, output
+        self.precharge, self.feet, self.misplaced = precharge, feet, misplaced
+        self.footed = bool(feet)
         self.place = ""
         self.tied = False
-        self.precharge, self.feet, self.misplaced, self.wrong_kind = precharge, feet, misplaced, wrong_kind
-        clocked = {device.name for device in precharge + feet + misplaced}
-        rest = [device for device in group.devices if device.name not in clocked]
+        clocked = {device.key for device in precharge + feet + misplaced}
+        rest = [device for device in devices if device.key not in clocked]
         evaluate = "n" if kind == "A" else "p"
         self.evaluation = [device for device in rest if device.kind == evaluate]
         self.restore = [device for device in rest if device.kind != evaluate]
@@ -341,83 +351,143 @@ class Gate:
 
     @property
     def owner(self):
-        paths = [device.owner.split("/") if device.owner else [] for device in self.group.devices]
         common = []
-        for parts in zip(*paths):
+        for parts in zip(*(device.owner for device in self.devices)):
             if len(set(parts)) != 1:
                 break
             common.append(parts[0])
-        return "/".join(common)
+        return tuple(common)
 
     def label(self):
         return f"{TOPOLOGY_NAMES[self.topology]} gate at {self.output}{self.place}"
 
 
+def supply_end(device, rails):
+    """The device's one end on a rail, or None."""
+    ends = [end for end in device.ends if end in rails]
+    return ends[0] if len(ends) == 1 else None
+
+
 def classify(group, clocks, rails):
-    """(Gate, None), (None, reason) for a group that is not a DML gate, or (None, None) for static CMOS."""
+    """The DML gates of a group, and why the rest of it is not one."""
     clocked = [device for device in group.devices if device.gate in clocks]
     static = [device for device in group.devices if device.gate not in clocks]
     if not static:
-        return None, None
+        return [], []
     touched = defaultdict(set)
     for device in static:
         for end in device.ends:
             touched[end].add(device.kind)
     outputs = {net for net, kinds in touched.items() if kinds == {"n", "p"} and net not in rails}
 
-    precharge, footers, headers, misplaced, inside = [], [], [], [], []
-    rail_of = {}
-    for device in clocked:
-        ends = [end for end in device.ends if end in rails]
-        if len(ends) != 1:
-            inside.append(device)
-            continue
-        rail_of[device.name] = ends[0]
-        rail_high = rails[ends[0]] == 1
-        node = device.other(ends[0])
-        if node in outputs:
-            precharge.append(device)
-        elif touched.get(node) == {"n"} and not rail_high and device.kind == "n":
-            footers.append(device)
-        elif touched.get(node) == {"p"} and rail_high and device.kind == "p":
-            headers.append(device)
-        else:
-            misplaced.append(device)
-
     if not clocked:
         decided = complementary(group.devices, outputs, {}, clocks, rails)
         if decided is None:
-            return None, f"more than {MAX_INPUTS} inputs, not checked"
-        return None, None if decided else "not complementary (a tri-state, transmission gate or latch)"
-    if inside:
-        return None, "a clocked device inside a network, away from the rails: " + ", ".join(map(repr, inside))
-    if not precharge and not misplaced:
-        return None, "clocked devices in series only, no precharge device"
+            return [], [f"more than {MAX_INPUTS} inputs, not checked"]
+        return [], [] if decided else ["not complementary (a tri-state, transmission gate or latch)"]
 
-    rails_used = {rails[rail_of[device.name]] for device in (precharge or misplaced)}
-    if len(rails_used) != 1:
-        return None, "clocked devices from the output to both rails"
-    kind = "A" if rails_used == {1} else "B"
-    feet, wrong_side = (footers, headers) if kind == "A" else (headers, footers)
-    misplaced = misplaced + wrong_side
-    wrong_kind = [device for device in precharge if device.kind != ("p" if kind == "A" else "n")]
-    nodes = {device.other(rail_of[device.name]) for device in precharge}
-    if len(nodes) > 1:
-        return None, "precharge devices on more than one output: " + ", ".join(sorted(nodes))
-    if nodes:
-        output = nodes.pop()
-    elif len(outputs) == 1:
-        output = next(iter(outputs))
+    candidates = set()
+    for device in clocked:
+        end = supply_end(device, rails)
+        if end is not None and device.other(end) in outputs:
+            candidates.add(device.other(end))
+    if not candidates:
+        if len(outputs) != 1:
+            return [], ["clocked devices, none of them between a rail and an output"]
+        candidates = set(outputs)
+
+    gates, reasons = [], []
+    for output in sorted(candidates):
+        gate, reason = gate_at(output, network(output, group.devices, outputs - {output}, rails), clocks, rails)
+        if gate:
+            gates.append(gate)
+        else:
+            reasons.append(reason)
+    return gates, reasons
+
+
+def network(output, devices, stops, rails):
+    """The devices on paths from output to a rail that cross no other output.
+
+    A transmission gate or pass device from the output to another net is left out, so that it
+    counts neither as evaluation nor as self-restore width.
+    """
+    members = [device for device in devices if not any(end in stops for end in device.ends)]
+    adjacent = defaultdict(list)
+    for device in members:
+        for end in device.ends:
+            adjacent[end].append(device)
+    reached, nets, stack = set(), {output}, [output]
+    while stack:
+        net = stack.pop()
+        for device in adjacent[net]:
+            reached.add(device.key)
+            other = device.other(net)
+            if other not in nets and other not in rails:
+                nets.add(other)
+                stack.append(other)
+    members = [device for device in members if device.key in reached]
+
+    # dead ends: a net other than the output and the rails that one device alone reaches
+    while True:
+        count = Counter(end for device in members for end in device.ends)
+        dead = {net for net, number in count.items() if number == 1 and net != output and net not in rails}
+        if not dead:
+            return members
+        members = [device for device in members if not any(end in dead for end in device.ends)]
+
+
+def gate_at(output, members, clocks, rails):
+    """(Gate, None) for the DML gate on output, or (None, reason)."""
+    static = [device for device in members if device.gate not in clocks]
+    touched = defaultdict(set)
+    for device in static:
+        for end in device.ends:
+            touched[end].add(device.kind)
+
+    precharge, series, misplaced, inside = [], [], [], []
+    for device in members:
+        if device.gate not in clocks:
+            continue
+        rail = supply_end(device, rails)
+        if rail is None:
+            inside.append(device)
+            continue
+        node = device.other(rail)
+        parallel = any(other is not device and rail in other.ends and node in other.ends for other in static)
+        low = rails[rail] == 0
+        if node == output:
+            precharge.append(device)
+        elif not parallel and touched.get(node) == {device.kind} and low == (device.kind == "n"):
+            series.append(device)
+        else:
+            misplaced.append(device)
+    if inside:
+        return None, f"at {output}: a clocked device inside a network, away from the rails: " + ", ".join(map(repr, inside))
+
+    if precharge:
+        high = [device for device in precharge if rails[supply_end(device, rails)] == 1]
+        kind = "A" if high and (len(high) == len(precharge) or any(device.kind == "p" for device in high)) else "B"
+        misplaced += [device for device in precharge if (device in high) != (kind == "A")]
+        precharge = [device for device in precharge if (device in high) == (kind == "A")]
+    elif misplaced:
+        sides = {rails[supply_end(device, rails)] for device in misplaced}
+        if len(sides) != 1:
+            return None, f"at {output}: clocked devices on internal nodes at both rails"
+        kind = "A" if sides == {1} else "B"
     else:
-        return None, "a clocked device on an internal node, and no single output"
-    forced = {device.name: False for device in precharge + misplaced}
-    forced.update({device.name: True for device in feet})
-    decided = complementary(group.devices, {output}, forced, clocks, rails)
+        return None, f"at {output}: clocked devices in series only, no precharge device"
+    feet = [device for device in series if (device.kind == "n") == (kind == "A")]
+    misplaced += [device for device in series if device not in feet]
+
+    forced = {device.key: False for device in precharge + misplaced}
+    forced.update({device.key: True for device in feet})
+    decided = complementary(members, {output}, forced, clocks, rails)
     if decided is None:
         raise DeckError(f"the gate at {output} has more than {MAX_INPUTS} inputs; the deck cannot decide it")
     if not decided:
         return None, f"not complementary at {output} in static mode"
-    return Gate(group, kind, bool(feet), output, precharge, feet, misplaced, wrong_kind), None
+    return Gate(members, kind, output, precharge, feet, misplaced), None
 
 
 def complementary(devices, outputs, forced, clocks, rails):
@@ -449,27 +519,27 @@ def precharge_levels(groups, gates, clocks, static_use, rails):
     """
     levels = {**rails, **{net: level if net in static_use else 1 - level for net, level in clocks.items()}}
     fixed = set(levels)
-    precharging = [gate for gate in gates if not gate.tied]
-    for gate in precharging:
-        levels[gate.output] = 1 if gate.kind == "A" else 0
-        fixed.add(gate.output)
-    gated = {id(gate.group) for gate in precharging}
-    static = [group for group in groups if id(group) not in gated]
+    # each precharging gate's output holds its level, and its group passes it on like a rail
+    pinned = defaultdict(dict)
+    for gate in gates:
+        if not gate.tied:
+            levels[gate.output] = pinned[id(gate.group)][gate.output] = 1 if gate.kind == "A" else 0
+            fixed.add(gate.output)
     readers = defaultdict(list)
-    for group in static:
+    for group in groups:
         for net in group.gates:
             readers[net].append(group)
 
     # a worklist in which a group is evaluated again whenever one of its inputs changes
-    queue, waiting = list(static), {id(group) for group in static}
-    budget = 50 * len(static) + 10
+    queue, waiting = list(groups), {id(group) for group in groups}
+    budget = 50 * len(groups) + 10
     while queue:
         group = queue.pop(0)
         waiting.discard(id(group))
         budget -= 1
         if budget < 0:
             raise DeckError("the precharge levels do not settle; the netlist holds a loop that the deck cannot decide")
-        for net, level in resolve(group, levels, {}, rails).items():
+        for net, level in resolve(group, levels, {}, {**rails, **pinned[id(group)]}).items():
             if net in fixed or levels.get(net) == level:
                 continue
             levels[net] = level
@@ -482,18 +552,19 @@ def precharge_levels(groups, gates, clocks, static_use, rails):
 
 # rules
 
-def check(devices, cells_of, options, table, fraction, mode_given, ties=None):
+def check(devices, cells_of, options, table, fraction, mode_given, ties=None, ports=None):
     rails = {}
     nets = {}
     for device in devices:
         for net in (*device.ends, device.gate):
             nets.setdefault(net.upper(), net)
-    for name, level in parse_levels(options["supplies"], "supplies").items():
+    supplies = parse_levels(options["supplies"], "supplies")
+    for name, level in supplies.items():
         if name not in nets:
             raise DeckError(f"supply {name} is not a net of the top circuit")
         rails[nets[name]] = level
 
-    top_cell = cells_of[""]
+    top_cell = cells_of[()]
     if mode_given is None:
         if top_cell not in table:
             raise DeckError(f"{top_cell} is not in the cell table; give its mode ports as -rd mode=PORT:LEVEL or -rd mode=none")
@@ -501,6 +572,8 @@ def check(devices, cells_of, options, table, fraction, mode_given, ties=None):
     mode = {}
     if mode_given != "none":
         for name, level in parse_levels(mode_given, "mode").items():
+            if name in supplies:
+                raise DeckError(f"mode port {name} is a supply")
             if name not in nets or "/" in nets[name]:
                 raise DeckError(f"mode port {name} is not a net of the top circuit")
             mode[nets[name]] = level
@@ -512,27 +585,30 @@ def check(devices, cells_of, options, table, fraction, mode_given, ties=None):
     clocks = {**tied_clocks, **clocks}
     gates, unclassified = [], []
     for group in groups:
-        gate, reason = classify(group, clocks, rails)
-        if gate:
+        found, reasons = classify(group, clocks, rails)
+        for gate in found:
+            gate.group = group
             if gate.owner:
-                gate.place = f" in {gate.owner} ({cells_of[gate.owner]})"
+                gate.place = f" in {'/'.join(gate.owner)} ({cells_of[gate.owner]})"
             gate.tied = all(device.gate in static_use for device in gate.precharge + gate.feet + gate.misplaced)
             gates.append(gate)
-        elif reason:
-            unclassified.append((group, reason))
+        unclassified += [(group, reason) for reason in reasons]
 
     findings = defaultdict(list)
     info = defaultdict(list)
 
     # DML.1
     for gate in gates:
-        for device in gate.wrong_kind:
-            rail = "VDD" if gate.kind == "A" else "VSS"
-            findings["DML.1"].append(f"{gate.label()}: clocked device {device!r} joins {rail} to the output, "
-                                     f"but it is an {device.kind.upper()}MOS")
+        rail = "VDD" if gate.kind == "A" else "VSS"
+        for device in gate.precharge:
+            if device.kind != ("p" if gate.kind == "A" else "n"):
+                findings["DML.1"].append(f"{gate.label()}: clocked device {device!r} joins {rail} to the output, "
+                                         f"but it is an {device.kind.upper()}MOS")
+        other = "VSS" if gate.kind == "A" else "VDD"
         for device in gate.misplaced:
-            findings["DML.1"].append(f"{gate.label()}: clocked device {device!r} sits on an internal node, "
-                                     f"not on the output {gate.output}")
+            where = (f"joins the output to {other}" if gate.output in device.ends else
+                     f"sits on an internal node, not on the output {gate.output}")
+            findings["DML.1"].append(f"{gate.label()}: clocked device {device!r} {where}")
 
     # DML.2
     for gate in gates:
@@ -541,22 +617,26 @@ def check(devices, cells_of, options, table, fraction, mode_given, ties=None):
         restore = sum(device.width for device in gate.restore)
         text = (f"{gate.label()}: self-restore {float(restore):g} um over evaluation {float(evaluation):g} um"
                 + (f" = {float(share):.4f}" if share is not None else ""))
-        info["gates"].append(f"{text}; devices {', '.join(device.name for device in gate.group.devices)}")
+        info["gates"].append(f"{text}; devices {', '.join(device.name for device in gate.devices)}")
         if share is None or share > fraction:
             findings["DML.2"].append(f"{text}, above the limit {float(fraction):g}")
 
-    # DML.3
+    # DML.3; a gate whose mode pin is tied never precharges
     levels = precharge_levels(groups, gates, clocks, static_use, rails)
     outputs = {gate.output: gate for gate in gates}
     driven = {net for group in groups for net in group.nets}
-    # a gate whose mode pin is tied never precharges
+    ports = ports or set()
     for gate in (gate for gate in gates if not gate.tied):
         evaluating = 1 if gate.kind == "A" else 0
         for net in gate.inputs:
+            if net in rails:
+                continue
             level = levels.get(net)
             word = "high" if evaluating else "low"
             if net in outputs:
                 source = f"{net} is the output of the {outputs[net].label()}"
+            elif net in ports:
+                source = f"{net} is a port"
             elif net not in driven:
                 source = f"{net} has no driver in the netlist"
             else:
@@ -566,9 +646,9 @@ def check(devices, cells_of, options, table, fraction, mode_given, ties=None):
                 findings["DML.3"].append(f"{fault}: {gate.label()} takes {net}, which is {word} during precharge "
                                          f"({source})")
             elif level is None and not gate.footed:
-                requirement = f"{gate.label()} takes {net}, which must be {'low' if evaluating else 'high'} during precharge"
-                if options["scope"] == "cell" and net not in driven:
-                    info["requirements"].append(requirement)
+                if options["scope"] == "cell" and net in ports:
+                    info["requirements"].append(f"{gate.label()} takes {net}, which must be "
+                                                f"{'low' if evaluating else 'high'} during precharge")
                 else:
                     findings["DML.3"].append(f"precharge contention: {gate.label()} takes {net}, whose level during "
                                              f"precharge is unknown ({source})")
@@ -587,12 +667,11 @@ def check(devices, cells_of, options, table, fraction, mode_given, ties=None):
     # DML.5
     counted = {path: cell for path, cell in cells_of.items() if cell in table or cell.startswith("sg13g2_")}
     for path, cell in sorted(counted.items()):
-        inside = [gate for gate in gates if gate.owner == path or (path == "" or gate.owner.startswith(path + "/"))]
-        found = Counter(gate.topology for gate in inside)
+        found = Counter(gate.topology for gate in gates if gate.owner[:len(path)] == path)
         expected = table[cell]["gates"] if cell in table else {key: 0 for key in TOPOLOGIES}
         for key in TOPOLOGIES:
             if found[key] != expected[key]:
-                where = f"{path} ({cell})" if path else cell
+                where = f"{'/'.join(path)} ({cell})" if path else cell
                 findings["DML.5"].append(f"{where}: {found[key]} {key} gates, the cell table states {expected[key]}")
 
     for group, reason in unclassified:
@@ -629,7 +708,8 @@ def run(given, out=sys.stdout):
     devices, others, cells_of, ties = flatten(top, table, parse_levels(options["supplies"], "supplies"))
     if not devices:
         raise DeckError(f"circuit {top.name} holds no MOS device")
-    gates, findings, info, clocks = check(devices, cells_of, options, table, fraction, options.get("mode"), ties)
+    ports = {top.net_for_pin(pin.id()).expanded_name() for pin in top.each_pin() if top.net_for_pin(pin.id())}
+    gates, findings, info, clocks = check(devices, cells_of, options, table, fraction, options.get("mode"), ties, ports)
     write_report(options["report"], top.name.lower(), options["netlist"], findings, info)
 
     for rule in RULES:

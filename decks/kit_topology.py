@@ -82,7 +82,7 @@ def study(netlist_path, out):
         if not devices:
             without_devices.append(name)
             continue
-        cells_of = {"": name}
+        cells_of = {(): name}
         gates, findings, _, _ = deck.check(devices, cells_of, options, table, fraction, "none")
         if gates or findings:
             raise StudyError(f"{name}: with no mode port the deck found {len(gates)} DML gates and "

@@ -36,9 +36,13 @@ to VDD or VSS. The deck then gives that pin a net of its own inside the
 instance, a clock net that never leaves the tie's level, so the cell's gates
 are still found and counted.
 
-A group is a DML gate when it holds a complementary CMOS gate on an output net
-(a net that both an NMOS and a PMOS of the group, neither on a clock, reach)
-and a clock-gated transistor from that output to a rail:
+A group holds a DML gate on each output net (a net that both an NMOS and a
+PMOS of the group, neither on a clock, reach) that a clock-gated transistor
+joins to a rail. The gate is made of the transistors on paths from that
+output to the rails that cross no other output, so a transmission gate or a
+pass device hanging on the output is not part of it, and two gates that share
+a footer are both found. It must be a complementary CMOS gate plus the
+clocked transistors:
 
 .. list-table::
    :header-rows: 1
@@ -69,8 +73,13 @@ The five transistors are one group, CLK is a clock net, and M$5 is a PMOS
 from VDD to Y, so this is a footless Type-A gate with output Y. The NMOS are
 its evaluation network and the series PMOS its self-restore network.
 
-A group with a clocked transistor that fits none of the rows above, such as a
-tri-state inverter whose enable is the mode port, or a group that is not
+A footer or header is in series: no other transistor of the gate joins its
+node to the same rail. A clocked transistor from a rail to an internal node
+that is not in series, or from the output to the other rail, belongs to the
+gate but sits in the wrong place, and DML.1 fires on it.
+
+A group with a clocked transistor inside a network, away from the rails, such
+as a tri-state inverter whose enable is the mode port, or a group that is not
 complementary, is not a DML gate. It is listed in the report's not_classified
 category.
 
@@ -84,7 +93,8 @@ of doc/specification.rst.
 sit on the gate's output, and be a PMOS to VDD or an NMOS to VSS. A footless
 Type-A NAND2 whose precharge PMOS is drawn on the node between its two
 evaluation NMOS fires (tests/cases/dml_topology/precharge_internal.cir), and
-so does an NMOS that precharges from VDD.
+so do a precharge PMOS drawn inside the self-restore stack and an NMOS that
+precharges from VDD.
 
 **DML.2, self-restore fraction.** The summed width of the self-restore network
 is at most the fraction in rules/dml.toml times the summed width of the
@@ -98,6 +108,7 @@ are away from their static levels, that is during precharge. Type-A outputs
 are high, Type-B outputs low, and static gates are evaluated at switch level
 from their inputs, so an inverter flips the level and a buffer keeps it. A
 net with no driver in the netlist, such as a block port, has no known level.
+A transmission gate passes the level of a DML output on to the net beyond it.
 Then:
 
 - a footless Type-A gate fires when an input is high or of unknown level
@@ -119,10 +130,11 @@ the same with a static inverter between them is silent, and with a buffer
 between them fires. A footless Type-A inverter into a footed one fires with
 "evaluation glitch".
 
-In a single cell (``-rd scope=cell``) an input port of unknown level is not a
-finding. It is printed as the cell's input requirement, for example that
+In a single cell (``-rd scope=cell``) an input port of the top circuit with
+no known level is not a finding. It is printed as the cell's input requirement, for example that
 dml_nor2a's A and B must be low during precharge. In a block
-(``-rd scope=block``, the default) it fires.
+(``-rd scope=block``, the default) it fires, and so does an undriven net
+inside a cell.
 
 **DML.4, clock phase.** At the mode ports' static levels every precharge or
 predischarge device must be off, and every footer or header on. A Type-B gate
@@ -184,7 +196,9 @@ folder. The deck takes these options:
 The deck prints one line for each finding, one for each input requirement,
 and a summary line last. It exits with 0 when it is silent, 1 on any finding,
 and 2 when it cannot read an input (a missing or garbled netlist, an unknown
-mode port, a bad cell table) or cannot decide a gate. The report opens in
+mode port or a supply given as one, a subcircuit that is instantiated but not
+defined, a multiplier on a subcircuit instance, which KLayout's reader drops,
+a bad cell table) or cannot decide a gate. The report opens in
 KLayout's marker browser; it holds no geometry, and each marker names the
 devices and nets. Besides the five rules it has the categories gates (every
 gate found, with its fraction), requirements and not_classified.
@@ -258,15 +272,18 @@ Kit run
 and extracts it with one run of the kit's LVS (17 s). decks/kit_topology.py
 then runs the deck on each cell, once with no mode port and once with each
 input pin as the mode port at either static level. With no mode port it finds
-no DML gate in any cell, as it must. With an input pin as the mode port, 44
-cells have a DML gate's shape. The NAND-like cells (nand, and, xnor2, the
-reset and set inputs of the flip-flops and latches, the gated clock cells)
-form a footed Type-A inverter on one input, and the NOR-like cells (nor, or,
-xor2) a headed Type-B inverter. None of them meets the self-restore fraction,
-because the kit sizes both networks for CMOS. DML.4 fires at whichever static
-level turns the clocked devices the wrong way, and DML.5, which fires on every
-row because a kit cell must hold no DML gate, is left out of the table. The
-table is generated, and signoff compares it with the one just built.
+no DML gate in any cell, as it must. With an input pin as the mode port, 51
+cells have a DML gate's shape. The NAND-like cells (nand, and, the reset and
+set inputs of the flip-flops and latches, the gated clock cells) form a footed
+Type-A inverter on one input, and the NOR-like cells (nor, or) a headed Type-B
+inverter. In the AND-OR and OR-AND cells (a21o, a21oi, a221oi and a22oi on
+A2, o21ai on A1) and in xor2 and xnor2 the pin also drives a transistor from
+a rail to an internal node, beside another input's, and DML.1 reports it as a
+precharge device on an internal node. None of them meets the self-restore fraction, because the kit sizes
+both networks for CMOS. DML.4 fires at whichever static level turns the
+clocked devices the wrong way, and DML.5, which fires on every row because a
+kit cell must hold no DML gate, is left out of the table. The table is
+generated, and signoff compares it with the one just built.
 
 .. include:: kit_topology.rst
 
@@ -281,8 +298,13 @@ What it does not check
   A kit NAND2 that gates the clock with an enable makes a DML-shaped gate,
   not a clock net, and DML.5 fires on it in a block.
 - Clocked devices inside a network, away from the rails (a footer at the
-  output end of an NMOS stack, a clocked transmission gate): such groups are
-  listed as not classified, not checked.
+  output end of an NMOS stack, a clocked transmission gate, a clock used as
+  data in a stack): such groups are listed as not classified and not checked.
+  A NOR2 that takes CLKB as data fights its precharge, and the deck stays
+  silent on it (miss:deck:clock_inside_network in signoff/pending).
+- Mode pins held by a tie cell. A mode pin tied straight to VDD or VSS is
+  recognised, one driven by sg13g2_tiehi is not, so its cell's gates are not
+  found and DML.5 fires (miss:deck:tie_cell_mode_pin).
 - Gates of more than 12 inputs: the deck stops with status 2 rather than pass
   them.
 - Resistors, capacitors and diodes, which it leaves out and counts in the

@@ -102,7 +102,7 @@ mode = "CLKB:0"
 scope = "block"
 status = 1
 fires = { "DML.3" = 1 }
-says = "takes A, whose level during precharge is unknown (A has no driver in the netlist)"
+says = "takes A, whose level during precharge is unknown (A is a port)"
 
 [headless_from_port_in_a_cell]
 netlist = "headless_from_port.cir"
@@ -210,3 +210,137 @@ scope = "block"
 status = 1
 fires = { "DML.4" = 1 }
 says = "is on at the static level ($2/CLKB = 1), so it fights the gate in static mode"
+
+# Probe cases: transmission gates, pass devices, shared footers and headers, odd names
+
+[tg_to_footed]
+mode = "CLK:1"
+scope = "cell"
+status = 1
+fires = { "DML.3" = 1 }
+says = "evaluation glitch: footed Type-A gate at Y takes N2, which is high during precharge"
+
+[tg_after_gate]
+mode = "CLK:1"
+scope = "cell"
+status = 0
+says = "1 DML gates, 1 type_a_footless, largest self-restore fraction 0.5000"
+
+[pass_device_on_output]
+mode = "CLK:1"
+scope = "cell"
+status = 1
+fires = { "DML.2" = 1 }
+says = "self-restore 0.5 um over evaluation 0.74 um = 0.6757"
+
+[shared_footer_restore]
+mode = "CLK:1"
+scope = "block"
+status = 1
+fires = { "DML.2" = 1 }
+says = "footed Type-A gate at Y2: self-restore 0.5 um over evaluation 0.74 um"
+
+[shared_footer_cascade]
+mode = "CLK:1"
+scope = "block"
+status = 1
+fires = { "DML.3" = 2 }
+says = "evaluation glitch: footed Type-A gate at Y1 takes N1, which is high during precharge"
+
+[shared_header_cascade]
+mode = "CLKB:0"
+scope = "cell"
+status = 1
+fires = { "DML.3" = 1 }
+says = "evaluation glitch: headed Type-B gate at Y1 takes N1, which is low during precharge"
+
+[nand_tied_input]
+mode = "CLK:1"
+scope = "cell"
+status = 0
+says = "1 type_a_footless"
+
+[instance_multiplier]
+mode = "CLK:1"
+status = 2
+says = "a multiplier on a subcircuit instance is not read"
+
+[precharge_on_restore_node]
+mode = "CLK:1"
+scope = "cell"
+status = 1
+fires = { "DML.1" = 1 }
+says = "sits on an internal node, not on the output Y"
+
+[predischarge_on_restore_node]
+mode = "CLKB:0"
+scope = "cell"
+status = 1
+fires = { "DML.1" = 1 }
+says = "sits on an internal node, not on the output Y"
+
+[cell_output_mux]
+mode = "CLK:1"
+scope = "cell"
+status = 0
+says = "2 DML gates"
+
+[slash_in_instance_names]
+mode = "CLK:1"
+scope = "cell"
+status = 0
+says = "1 DML gates"
+
+[slash_in_instance_count]
+mode = "CLK:1"
+scope = "cell"
+status = 0
+says = "2 DML gates"
+
+[device_name_collision]
+mode = "CLK:1"
+scope = "cell"
+status = 1
+fires = { "DML.3" = 1 }
+says = "footless Type-A gate at Y takes B, which is high during precharge"
+
+[restore_below_grid]
+mode = "CLK:1"
+scope = "cell"
+status = 1
+fires = { "DML.2" = 1 }
+says = "self-restore 0.37004 um over evaluation 0.74 um"
+
+[undefined_subcircuit]
+mode = "CLK:1"
+status = 2
+says = "holds nothing; is it defined in the netlist?"
+
+[floating_internal_input]
+mode = "CLK:1"
+scope = "cell"
+status = 1
+fires = { "DML.3" = 1 }
+says = "takes NC, whose level during precharge is unknown (NC has no driver in the netlist)"
+
+[mode_port_supply]
+netlist = "restore_at_limit.cir"
+mode = "VDD:1"
+status = 2
+says = "mode port VDD is a supply"
+
+# Known misses, listed in signoff/pending
+[clock_as_data]
+mode = "CLK:1"
+scope = "cell"
+status = 1
+fires = { "DML.1" = 1 }
+says = "joins the output to VSS"
+miss = "miss:deck:clock_inside_network"
+
+[tie_cell_mode_pin]
+mode = "none"
+scope = "block"
+status = 0
+says = "1 DML gates"
+miss = "miss:deck:tie_cell_mode_pin"
