@@ -329,6 +329,26 @@ mode = "VDD:1"
 status = 2
 says = "mode port VDD is a supply"
 
+[tg_on_ports_to_footed]
+mode = "CLK:1"
+scope = "cell"
+status = 0
+says = "2 DML gates, 1 type_a_footless, 1 type_a_footed"
+
+[duplicate_device_names]
+mode = "CLK:1"
+scope = "block"
+status = 1
+fires = { "DML.3" = 1 }
+says = "footless Type-A gate at Y takes A, whose level during precharge is unknown (A is a port)"
+
+[device_names_in_two_cases]
+mode = "CLK:1"
+scope = "block"
+status = 1
+fires = { "DML.3" = 1 }
+says = "footless Type-A gate at Y takes A, whose level during precharge is unknown (A is a port)"
+
 # Known misses, listed in signoff/pending
 [clock_as_data]
 mode = "CLK:1"
