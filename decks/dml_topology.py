@@ -11,7 +11,7 @@ Exit status: 0 silent, 1 findings, 2 an input that cannot be read or a gate that
 import re
 import sys
 import traceback
-from collections import Counter, defaultdict
+from collections import Counter, defaultdict, deque
 from fractions import Fraction
 from itertools import product
 from pathlib import Path
@@ -362,6 +362,15 @@ class Gate:
         return f"{TOPOLOGY_NAMES[self.topology]} gate at {self.output}{self.place}"
 
 
+def end_kinds(devices):
+    """{net: the kinds, n and p, of the devices whose source or drain is on it}."""
+    kinds = defaultdict(set)
+    for device in devices:
+        for end in device.ends:
+            kinds[end].add(device.kind)
+    return kinds
+
+
 def supply_end(device, rails):
     """The device's one end on a rail, or None."""
     ends = [end for end in device.ends if end in rails]
@@ -374,10 +383,7 @@ def classify(group, clocks, rails):
     static = [device for device in group.devices if device.gate not in clocks]
     if not static:
         return [], []
-    touched = defaultdict(set)
-    for device in static:
-        for end in device.ends:
-            touched[end].add(device.kind)
+    touched = end_kinds(static)
     outputs = {net for net, kinds in touched.items() if kinds == {"n", "p"} and net not in rails}
 
     if not clocked:
@@ -440,10 +446,7 @@ def network(output, devices, stops, rails):
 def gate_at(output, members, clocks, rails):
     """(Gate, None) for the DML gate on output, or (None, reason)."""
     static = [device for device in members if device.gate not in clocks]
-    touched = defaultdict(set)
-    for device in static:
-        for end in device.ends:
-            touched[end].add(device.kind)
+    touched = end_kinds(static)
 
     precharge, series, misplaced, inside = [], [], [], []
     for device in members:
@@ -531,10 +534,10 @@ def precharge_levels(groups, gates, clocks, static_use, rails):
             readers[net].append(group)
 
     # a worklist in which a group is evaluated again whenever one of its inputs changes
-    queue, waiting = list(groups), {id(group) for group in groups}
+    queue, waiting = deque(groups), {id(group) for group in groups}
     budget = 50 * len(groups) + 10
     while queue:
-        group = queue.pop(0)
+        group = queue.popleft()
         waiting.discard(id(group))
         budget -= 1
         if budget < 0:
