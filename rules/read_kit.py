@@ -2,15 +2,19 @@
 """Write the row template (rules/sg13g2_row.toml) from the kit's sg13g2_stdcell views."""
 
 import argparse
-import math
 import os
-import re
 import sys
 from collections import defaultdict, namedtuple
-from decimal import Decimal, InvalidOperation
+from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from cotter.rowviews import (  # noqa: E402
+    LefReader, Shape, Units, ViewError as KitError, decimal, describe_activ, describe_region, describe_regions,
+    describe_shape, holds_crossing, lef_region, measure_cell, one_statement, read_cell_lef, region_of)
 
 KIT = "ihp-sg13g2"
 LIBRARY = Path(KIT) / "libs.ref/sg13g2_stdcell"
@@ -20,280 +24,22 @@ CELL_GDS = LIBRARY / "gds/sg13g2_stdcell.gds"
 
 REFERENCE_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nor2_1")
 
-# GDS layers of the kit
-ACTIV = (1, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
+# GDS layers of the kit beside those of cotter/rowviews.py
 METAL1_PIN = (8, 2)
 METAL1_LABEL = (8, 25)
-PSD = (14, 0)
-NWELL = (31, 0)
 BOUNDARY = (189, 4)
 
 RAIL_LAYER = "Metal1"
 VERTICAL_LAYER = "Metal2"
 HORIZONTAL_LAYER = "Metal1"
+VIA_LAYER = "Via1"
 SUPPLY_USES = ("POWER", "GROUND")
 SUPPLY_NAMES = ("VDD", "VSS")
 
 NAMES_SHOWN = 4
 
 
-class KitError(Exception):
-    def __init__(self, messages):
-        if isinstance(messages, str):
-            messages = [messages]
-        super().__init__("\n".join(messages))
-        self.messages = list(messages)
-
-
-# LEF reading
-
-Block = namedtuple("Block", "keyword name header line statements blocks")
-Statement = namedtuple("Statement", "words line")
-
-TOKEN = re.compile(r'"[^"]*"|"|#|;|[^\s;"#]+')
-
-# blocks that open inside each kind of block, and whether they carry a name
-CHILD_BLOCKS = {
-    "LIBRARY": {"UNITS": False, "PROPERTYDEFINITIONS": False, "LAYER": True, "VIA": True,
-                "VIARULE": True, "SITE": True, "MACRO": True},
-    "MACRO": {"PIN": True, "OBS": False},
-    "PIN": {"PORT": False},
-}
-# blocks closed by a bare END
-BARE_END = ("PORT", "OBS")
-
-MACRO_WORDS = {"CLASS", "FIXEDMASK", "FOREIGN", "ORIGIN", "EEQ", "SIZE", "SYMMETRY", "SITE",
-               "DENSITY", "PROPERTY", "SOURCE", "LEQ", "POWER"}
-PIN_WORDS = {"TAPERRULE", "DIRECTION", "USE", "NETEXPR", "SUPPLYSENSITIVITY",
-             "GROUNDSENSITIVITY", "SHAPE", "MUSTJOIN", "PROPERTY"}
-PORT_WORDS = {"LAYER", "RECT", "POLYGON", "CLASS", "WIDTH"}
-OBS_WORDS = {"LAYER", "RECT", "POLYGON", "PATH", "VIA", "WIDTH", "DESIGNRULEWIDTH", "EXCEPTPGNET"}
-
-
-def tokenize(text, path):
-    tokens = []
-    for number, line in enumerate(text.splitlines(), 1):
-        for match in TOKEN.finditer(line):
-            word = match.group()
-            if word == "#":
-                break
-            if word == '"':
-                raise KitError(f"{path}:{number}: unterminated string")
-            tokens.append((word, number))
-    return tokens
-
-
-class LefReader:
-    def __init__(self, path):
-        self.path = path
-        try:
-            text = Path(path).read_text()
-        except OSError as error:
-            raise KitError(f"{path}: cannot read ({error.strerror})")
-        except UnicodeDecodeError:
-            raise KitError(f"{path}: not a text file")
-        self.tokens = tokenize(text, path)
-        self.position = 0
-        self.last_line = len(text.splitlines())
-
-    def fail(self, line, message):
-        raise KitError(f"{self.path}:{line}: {message}")
-
-    def at_end(self):
-        return self.position >= len(self.tokens)
-
-    def take(self, opened_at, what):
-        if self.at_end():
-            self.fail(self.last_line, f"file ends inside {what} opened at line {opened_at}")
-        token = self.tokens[self.position]
-        self.position += 1
-        return token
-
-    def read(self):
-        library = Block("LIBRARY", None, [], 1, [], [])
-        while not self.at_end():
-            word, line = self.tokens[self.position]
-            if word.upper() == "END":
-                self.position += 1
-                name, _ = self.take(line, "END LIBRARY")
-                if name.upper() != "LIBRARY":
-                    self.fail(line, f"END {name} outside any block")
-                if not self.at_end():
-                    self.fail(self.tokens[self.position][1], "text after END LIBRARY")
-                return library
-            self.read_item(library)
-        self.fail(self.last_line, "file ends before END LIBRARY")
-
-    def read_item(self, parent):
-        word, line = self.tokens[self.position]
-        children = CHILD_BLOCKS.get(parent.keyword, {})
-        keyword = word.upper()
-        if keyword in children:
-            parent.blocks.append(self.read_block(keyword, children[keyword]))
-        else:
-            parent.statements.append(self.read_statement())
-
-    def read_block(self, keyword, named):
-        line = self.tokens[self.position][1]
-        self.position += 1
-        name, header = None, []
-        if named:
-            name, _ = self.take(line, keyword)
-            while not self.at_end() and self.tokens[self.position][1] == line:
-                header.append(self.tokens[self.position][0])
-                self.position += 1
-        block = Block(keyword, name, header, line, [], [])
-        what = f"{keyword} {name}" if named else keyword
-        while True:
-            if self.at_end():
-                self.fail(self.last_line, f"file ends inside {what} opened at line {line}")
-            word, end_line = self.tokens[self.position]
-            if word.upper() == "END":
-                self.position += 1
-                if keyword in BARE_END:
-                    return block
-                expected = name if named else keyword
-                closing, _ = self.take(line, what)
-                matches = closing == expected if named else closing.upper() == expected
-                if not matches:
-                    self.fail(end_line, f"END {closing} where END {expected} was due")
-                return block
-            self.read_item(block)
-
-    def read_statement(self):
-        start, line = self.tokens[self.position]
-        self.position += 1
-        words = [start]
-        while True:
-            word, word_line = self.take(line, f"the statement '{start}'")
-            if word == ";":
-                return Statement(words, line)
-            if word.upper() == "END" and word_line != line:
-                self.fail(line, f"statement '{' '.join(words)}' has no ';'")
-            words.append(word)
-
-
-def check_words(block, allowed, path):
-    for statement in block.statements:
-        keyword = statement.words[0].upper()
-        if keyword not in allowed and not keyword.startswith("ANTENNA"):
-            raise KitError(f"{path}:{statement.line}: unknown statement '{statement.words[0]}' "
-                           f"in {block.keyword} {block.name or ''}".rstrip())
-
-
-def find_statements(block, keyword):
-    return [statement for statement in block.statements if statement.words[0].upper() == keyword]
-
-
-def one_statement(block, keyword, path, required=True):
-    found = find_statements(block, keyword)
-    if len(found) > 1:
-        raise KitError(f"{path}:{found[1].line}: {keyword} given twice in "
-                       f"{block.keyword} {block.name}")
-    if not found:
-        if required:
-            raise KitError(f"{path}:{block.line}: {block.keyword} {block.name} has no {keyword}")
-        return None
-    return found[0]
-
-
-def decimal(word, statement, path):
-    try:
-        value = Decimal(word)
-    except InvalidOperation:
-        value = None
-    if value is None or not value.is_finite():
-        raise KitError(f"{path}:{statement.line}: cannot read "
-                       f"'{' '.join(statement.words)} ;' ({word!r} is not a number)")
-    return value
-
-
-def read_size(statement, path):
-    words = statement.words
-    if len(words) != 4 or words[2].upper() != "BY":
-        raise KitError(f"{path}:{statement.line}: cannot read '{' '.join(words)} ;' "
-                       "(expected SIZE width BY height)")
-    return decimal(words[1], statement, path), decimal(words[3], statement, path)
-
-
-Macro = namedtuple("Macro", "name line classes origin size site pins")
-Pin = namedtuple("Pin", "name use shapes")
-
-
-def read_cell_lef(path):
-    library = LefReader(path).read()
-    sites = {}
-    for block in library.blocks:
-        if block.keyword == "SITE":
-            sites[block.name] = read_size(one_statement(block, "SIZE", path), path)
-
-    macros = {}
-    for block in library.blocks:
-        if block.keyword != "MACRO":
-            continue
-        check_words(block, MACRO_WORDS, path)
-        classes = [word.upper() for word in one_statement(block, "CLASS", path).words[1:]]
-        size = read_size(one_statement(block, "SIZE", path), path)
-        origin_statement = one_statement(block, "ORIGIN", path, required=False)
-        origin = (Decimal(0), Decimal(0))
-        if origin_statement:
-            if len(origin_statement.words) != 3:
-                raise KitError(f"{path}:{origin_statement.line}: cannot read "
-                               f"'{' '.join(origin_statement.words)} ;'")
-            origin = tuple(decimal(word, origin_statement, path) for word in origin_statement.words[1:])
-        site_statement = one_statement(block, "SITE", path, required=False)
-        site = site_statement.words[1] if site_statement and len(site_statement.words) > 1 else None
-
-        pins = []
-        for pin_block in block.blocks:
-            if pin_block.keyword == "OBS":
-                check_words(pin_block, OBS_WORDS, path)
-                continue
-            check_words(pin_block, PIN_WORDS, path)
-            use = one_statement(pin_block, "USE", path, required=False)
-            shapes = []
-            for port in pin_block.blocks:
-                check_words(port, PORT_WORDS, path)
-                shapes.extend(read_port(port, path))
-            pins.append(Pin(pin_block.name, use.words[1].upper() if use else None, shapes))
-        if block.name in macros:
-            raise KitError(f"{path}:{block.line}: MACRO {block.name} given twice")
-        macros[block.name] = Macro(block.name, block.line, classes, origin, size, site, pins)
-    return sites, macros
-
-
-def read_port(port, path):
-    """(layer, points in um, line) of each RECT and POLYGON."""
-    shapes, layer = [], None
-    for statement in port.statements:
-        keyword = statement.words[0].upper()
-        if keyword == "LAYER":
-            layer = statement.words[1] if len(statement.words) > 1 else None
-            continue
-        if keyword not in ("RECT", "POLYGON"):
-            continue
-        values = statement.words[1:]
-        if values and values[0].upper() == "MASK":
-            values = values[2:]
-        numbers = [decimal(word, statement, path) for word in values]
-        if layer is None:
-            raise KitError(f"{path}:{statement.line}: {keyword} before any LAYER")
-        if keyword == "RECT" and len(numbers) != 4:
-            raise KitError(f"{path}:{statement.line}: cannot read '{' '.join(statement.words)} ;'")
-        if keyword == "POLYGON" and (len(numbers) < 6 or len(numbers) % 2):
-            raise KitError(f"{path}:{statement.line}: cannot read '{' '.join(statement.words)} ;'")
-        if keyword == "RECT":
-            x0, y0, x1, y1 = numbers
-            points = [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
-        else:
-            points = list(zip(numbers[0::2], numbers[1::2]))
-        shapes.append((layer, points, statement.line))
-    return shapes
-
-
-Tech = namedtuple("Tech", "grid pitches offsets")
+Tech = namedtuple("Tech", "grid pitches offsets landings")
 
 
 def read_tech_lef(path):
@@ -324,115 +70,35 @@ def read_tech_lef(path):
         raise KitError(f"{path}: {VERTICAL_LAYER} runs {directions[VERTICAL_LAYER]} and "
                        f"{HORIZONTAL_LAYER} {directions[HORIZONTAL_LAYER]}, "
                        "expected VERTICAL and HORIZONTAL")
-    return Tech(grid, pitches, offsets)
+    return Tech(grid, pitches, offsets, via_landings(library, path))
 
 
-# Units
-
-class Units:
-    """Integer database units of the GDS, written back as microns."""
-
-    def __init__(self, dbu, path):
-        per_micron = round(1 / dbu)
-        digits = round(math.log10(per_micron)) if per_micron > 0 else -1
-        if digits < 0 or 10 ** digits != per_micron or abs(per_micron * dbu - 1) > 1e-9:
-            raise KitError(f"{path}: database unit {dbu} um is not a power of ten")
-        self.per_micron = per_micron
-
-    def to_dbu(self, microns, where):
-        value = microns * self.per_micron
-        if value != value.to_integral_value():
-            raise KitError(f"{where}: {microns} um is off the {1 / Decimal(self.per_micron)} um "
-                           "database grid")
-        return int(value)
-
-    def um(self, value):
-        number = (Decimal(value) / self.per_micron).normalize()
-        if number == 0:
-            return "0.0"
-        text = format(number, "f")
-        return text if "." in text else text + ".0"
-
-
-# GDS figures of one cell
-
-Shape = namedtuple("Shape", "y_bottom y_top left right box holes")
-Tie = namedtuple("Tie", "net strip activ contacts")
-
-
-def region_of(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-    return region.merged()
-
-
-def shape_of(polygon, width):
-    box = polygon.bbox()
-    return Shape(box.bottom, box.top, -box.left, box.right - width, polygon.is_box(), polygon.holes())
-
-
-def shapes_of(region, width):
-    return sorted(shape_of(polygon, width) for polygon in region.each())
-
-
-def full_width_band(region, width, y):
-    """Bottom and top of the band around y over which region covers x = 0 to width."""
-    edges = set()
-    for polygon in region.each():
-        edges.update(point.y for point in polygon.each_point_hull())
-        for hole in range(polygon.holes()):
-            edges.update(point.y for point in polygon.each_point_hole(hole))
-    edges = sorted(edges)
-
-    def covered(bottom, top):
-        return (db.Region(db.Box(0, bottom, width, top)) - region).is_empty()
-
-    below = [edge for edge in edges if edge <= y]
-    above = [edge for edge in edges if edge > y]
-    if not below or not above:
-        return None
-    bottom, top = below[-1], above[0]
-    if not covered(bottom, top):
-        if bottom != y or len(below) < 2 or not covered(below[-2], bottom):
-            return None
-        bottom, top = below[-2], bottom
-    lower = [edge for edge in edges if edge < bottom]
-    while lower and covered(lower[-1], bottom):
-        bottom = lower.pop()
-    upper = [edge for edge in edges if edge > top]
-    while upper and covered(top, upper[0]):
-        top = upper.pop(0)
-    return bottom, top
-
-
-def measure_cell(layout, cell, width, height, rail_nets):
-    metal = region_of(layout, cell, METAL1)
-    activ = region_of(layout, cell, ACTIV)
-    contacts = region_of(layout, cell, CONT)
-
-    rails, ties = {}, []
-    for net, y in ((rail_nets[0], 0), (rail_nets[1], height)):
-        rail = full_width_band(metal, width, y)
-        rails[net] = rail
-        strip = full_width_band(activ, width, y)
-        joined = None
-        if strip:
-            touching = activ.interacting(db.Region(db.Box(0, strip[0], width, strip[1])))
-            joined = shapes_of(touching, width)
-        under = []
-        if rail:
-            for polygon in contacts.each():
-                box = polygon.bbox()
-                if rail[0] <= (box.bottom + box.top) / 2 <= rail[1]:
-                    under.append((box.left, box.bottom, box.right, box.top, polygon.is_box()))
-        ties.append(Tie(net, strip, joined, sorted(under)))
-
-    return {
-        "rails": rails,
-        "nwell": shapes_of(region_of(layout, cell, NWELL), width),
-        "psd": shapes_of(region_of(layout, cell, PSD), width),
-        "ties": ties,
-    }
+def via_landings(library, path):
+    """Distinct Metal1 rectangles, about the cut's centre, of the DEFAULT single-cut Via1 vias."""
+    landings = set()
+    for block in library.blocks:
+        if block.keyword != "VIA" or "DEFAULT" not in (word.upper() for word in block.header):
+            continue
+        rects, layer = {}, None
+        for statement in block.statements:
+            keyword = statement.words[0].upper()
+            if keyword == "LAYER":
+                layer = statement.words[1] if len(statement.words) > 1 else None
+            elif keyword == "RECT":
+                if layer is None or len(statement.words) != 5:
+                    raise KitError(f"{path}:{statement.line}: cannot read '{' '.join(statement.words)} ;'")
+                rects.setdefault(layer, []).append(
+                    tuple(decimal(word, statement, path) for word in statement.words[1:]))
+        cuts = rects.get(VIA_LAYER, [])
+        if len(cuts) != 1 or len(rects.get(HORIZONTAL_LAYER, [])) != 1:
+            continue
+        cut = cuts[0]
+        if (cut[0] + cut[2], cut[1] + cut[3]) != (0, 0):
+            raise KitError(f"{path}:{block.line}: VIA {block.name} has its cut off its origin")
+        landings.add(rects[HORIZONTAL_LAYER][0])
+    if not landings:
+        raise KitError(f"{path}: no DEFAULT single-cut VIA on {VIA_LAYER} with a {HORIZONTAL_LAYER} landing")
+    return sorted(landings)
 
 
 def boundary_error(layout, cell, width, height, units):
@@ -546,56 +212,6 @@ def reference_figures(measure, width, units):
     return figures
 
 
-def describe_shape(shape):
-    if shape.box:
-        return "box"
-    if shape.holes:
-        return f"not a box, {shape.holes} hole{'s' if shape.holes > 1 else ''}"
-    return "not a box"
-
-
-def describe_overhang(shape, units):
-    if shape.left == shape.right:
-        return units.um(shape.left)
-    return f"{units.um(shape.left)}/{units.um(shape.right)} (left/right)"
-
-
-def describe_region(shape, units):
-    text = (f"y {units.um(shape.y_bottom)} to {units.um(shape.y_top)}, "
-            f"x_overhang = {describe_overhang(shape, units)}")
-    return text if shape.box else f"{text}, {describe_shape(shape)}"
-
-
-def describe_regions(shapes, expected, units):
-    if len(shapes) != len(expected):
-        if not shapes:
-            return "none"
-        return f"{len(shapes)} regions: " + "; ".join(describe_region(shape, units) for shape in shapes)
-    parts = []
-    for number, (shape, rule) in enumerate(zip(shapes, expected), 1):
-        changes = []
-        if shape.y_bottom != rule.y_bottom:
-            changes.append(f"y_bottom = {units.um(shape.y_bottom)}")
-        if shape.y_top != rule.y_top:
-            changes.append(f"y_top = {units.um(shape.y_top)}")
-        if (shape.left, shape.right) != (rule.left, rule.right):
-            changes.append(f"x_overhang = {describe_overhang(shape, units)}")
-        if not shape.box or shape.holes:
-            changes.append(describe_shape(shape))
-        if changes and len(expected) > 1:
-            changes[0] = f"region {number} {changes[0]}"
-        parts.extend(changes)
-    return ", ".join(parts)
-
-
-def describe_activ(shapes, units):
-    return "Activ reaches " + "; ".join(
-        f"y {units.um(shape.y_bottom)} to {units.um(shape.y_top)}"
-        + ("" if (shape.left, shape.right) == (0, 0) else f", x_overhang = {describe_overhang(shape, units)}")
-        + ("" if shape.box else f", {describe_shape(shape)}")
-        for shape in shapes)
-
-
 def describe_tie(tie, rule, width, units):
     strip = rule["strip"][tie.net]
     if tie.strip is None:
@@ -637,29 +253,10 @@ def pin_shapes(macros, core, units, path):
         for pin in macros[name].pins:
             if pin.use in SUPPLY_USES or pin.name in SUPPLY_NAMES:
                 continue
-            region = db.Region()
-            for layer, points, line in pin.shapes:
-                if layer != HORIZONTAL_LAYER:
-                    continue
-                region.insert(db.Polygon([db.Point(units.to_dbu(x, f"{path}:{line}"),
-                                                   units.to_dbu(y, f"{path}:{line}"))
-                                          for x, y in points]))
-            for polygon in sorted(region.merged().each(), key=lambda polygon: polygon.bbox().to_s()):
+            region = lef_region(pin.shapes, units, HORIZONTAL_LAYER, path)
+            for polygon in sorted(region.each(), key=lambda polygon: polygon.bbox().to_s()):
                 shapes.append((name, pin.name, polygon))
     return shapes
-
-
-def holds_crossing(polygon, x_offset, x_pitch, y_offset, y_pitch):
-    box = polygon.bbox()
-    x = x_offset + -((x_offset - box.left) // x_pitch) * x_pitch
-    while x <= box.right:
-        y = y_offset + -((y_offset - box.bottom) // y_pitch) * y_pitch
-        while y <= box.top:
-            if polygon.inside(db.Point(x, y)):
-                return True
-            y += y_pitch
-        x += x_pitch
-    return False
 
 
 # Checks over all core cells
@@ -861,6 +458,7 @@ def build(pdk_root):
         core=core, site=(site_name, site_width, site_height), rails=rails,
         rail_width=next(iter(widths)), rule=rule, variants=variants,
         tracks=(pitch_x, offset_x, pitch_y, offset_y, len(shapes) - len(off_grid), len(shapes)),
+        landings=[tuple(units.to_dbu(value, paths["tech"]) for value in rect) for rect in tech.landings],
         off_grid=off_grid, units=units)
 
 
@@ -930,7 +528,7 @@ def reference_rule(measures, sizes, units):
 
 # Output
 
-def write_row(core, site, rails, rail_width, rule, variants, tracks, off_grid, units):
+def write_row(core, site, rails, rail_width, rule, variants, tracks, landings, off_grid, units):
     um = units.um
     rail_nets = list(rails)
     site_name, site_width, site_height = site
@@ -986,6 +584,10 @@ def write_row(core, site, rails, rail_width, rule, variants, tracks, off_grid, u
         lines.append("# Pin shapes without a track crossing: "
                      + ", ".join(f"{cell} {pin}" for cell, pin in off_grid))
     lines += [
+        "",
+        "[via1]",
+        f"# {HORIZONTAL_LAYER} of each DEFAULT single-cut {VIA_LAYER} in {TECH_LEF.name}, about the cut's centre",
+        "landings = [" + ", ".join("[" + ", ".join(um(value) for value in rect) + "]" for rect in landings) + "]",
         "",
         "[layers]",
         f"boundary = [{BOUNDARY[0]}, {BOUNDARY[1]}]",

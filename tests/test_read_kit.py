@@ -145,6 +145,9 @@ def test_installed_kit_figures(installed):
         "horizontal_layer": "Metal1", "horizontal_pitch": 0.42, "horizontal_offset": 0.0,
     }
     assert row["layers"] == {"boundary": [189, 4], "pin": [8, 2], "label": [8, 25]}
+    # Metal1 of Via1_s, of Via1_XX and Via1_XY, and of Via1_YX and Via1_YY, each in the tech LEF
+    assert row["via1"] == {"landings": [[-0.145, -0.145, 0.145, 0.145], [-0.145, -0.105, 0.145, 0.105],
+                                        [-0.105, -0.145, 0.105, 0.145]]}
 
 
 def test_installed_kit_comments(installed, kit_macros):
@@ -388,16 +391,17 @@ def test_missing_offset_fails(pdk_root, tmp_path):
     assert_fails(result, output, "LAYER Metal1 has no OFFSET")
 
 
-def test_crossing_must_lie_in_the_shape(read_kit):
-    # an L whose bounding box holds the crossing (480, 420) while the L itself does not
-    corner = db.Polygon([db.Point(*point) for point in
-                         [(300, 300), (700, 300), (700, 380), (380, 380), (380, 600), (300, 600)]])
-    assert not read_kit.holds_crossing(corner, 0, 480, 0, 420)
-    assert read_kit.holds_crossing(corner.moved(100, 40), 0, 480, 0, 420)
+def test_no_default_via1_fails(pdk_root, tmp_path):
+    result, output = run_copy(pdk_root, tmp_path, tech_edits=[lambda text: text.replace(" DEFAULT\n", "\n")])
+    assert_fails(result, output, "no DEFAULT single-cut VIA on Via1 with a Metal1 landing")
 
 
-def test_band_needs_full_width(read_kit):
-    rail = db.Region(db.Box(0, -220, 1000, 220)) + db.Region(db.Box(300, 0, 500, 1000))
-    assert read_kit.full_width_band(rail, 1000, 0) == (-220, 220)
-    assert read_kit.full_width_band(rail, 1001, 0) is None
-    assert read_kit.full_width_band(rail, 1000, 500) is None
+def test_via_cut_off_its_origin_fails(pdk_root, tmp_path):
+    moved = copies.replace_once("Via  Via1_XX DEFAULT\n  RESISTANCE  20.00 ;\n  LAYER Metal1 ;\n"
+                                "      RECT -0.145 -0.105 0.145 0.105 ;\n    LAYER Via1 ;\n"
+                                "      RECT -0.095 -0.095 0.095 0.095 ;",
+                                "Via  Via1_XX DEFAULT\n  RESISTANCE  20.00 ;\n  LAYER Metal1 ;\n"
+                                "      RECT -0.145 -0.105 0.145 0.105 ;\n    LAYER Via1 ;\n"
+                                "      RECT -0.095 -0.095 0.095 0.1 ;")
+    result, output = run_copy(pdk_root, tmp_path, tech_edits=[moved])
+    assert_fails(result, output, "VIA Via1_XX has its cut off its origin")
