@@ -148,8 +148,16 @@ Both gates share one floor plan. The NMOS strip lies at the bottom and the PMOS
 strip at the top, with three gate columns at a pitch of 0.51 um (x = 0.60,
 1.11 and 1.62 um). A and B run through both strips. The clocked device's
 column, on the right, is only in the strip that holds it. The band between the
-strips holds four vertical Metal1 strips, one per signal pin, centred on the
-Metal2 tracks at x = 0.48 (A), 0.96 (B), 1.44 (Y) and 1.92 um (CLK or CLKB).
+strips holds four vertical Metal1 strips, one per signal pin, over the Metal2
+tracks at x = 0.48 (A), 0.96 (B), 1.44 (Y) and 1.92 um (CLK or CLKB). Each
+holds a Via1 landing of the kit's tech LEF on a track crossing, as row_qa's
+ROW.4 asks: the input strips of dml_nor2a are 0.26 um wide and 0.80 um high,
+and hold the upright landing (0.21 by 0.29 um) at y = 2.31 um. Those of
+dml_nand2b have only 0.54 um between the Metal1 of the NMOS and the Y jog, so
+they are 0.29 um wide and hold the flat landing (0.29 by 0.21 um) at y = 1.26
+um, with the NMOS strip moved down to y = 0.48 um, the lowest that pSD.j
+allows. The Y strip runs from x = 1.285 to 1.545 um, so the upright landing
+fits on the track at x = 1.44 um.
 Y joins the two drains with a short horizontal jog next to the two-finger
 strip. The isolated node between the series self-restore devices is grown to
 the Metal1 minimum area.
@@ -187,8 +195,12 @@ pSD.i keeps every PMOS at or below y = 3.30 um (we end them at 3.28) and pSD.j
 keeps every NMOS at or above 0.48 um. Between those, 1.12 um PMOS fingers would
 leave no room for both lines, which is why the Type-B pull-ups are folded. A
 contact pad never sits over a Type-A NMOS, whose Activ reaches highest. The A
-and X pins are the verticals at x = 1.475 and 9.565 um, and CLK is a vertical
-at x = 0.40 um, each over a Metal2 track.
+pin is the vertical at x = 1.475 um, widened on its left to 1.335 um, so that
+the upright Via1 landing fits on the track at x = 1.44 um. The X pin is the
+PMOS drain's vertical at x = 9.565 um. CLK is a vertical from x = 0.27 to 0.53
+um over the CLK contact at x = 0.40 um; around y = 2.10 um it widens to 0.585
+um, so that the landing fits on the track at x = 0.48 um, and the CLKB wire
+beside it narrows to start at x = 0.765 um, a Metal1 space away.
 
 cotter/lef.py writes lef/CELL.lef from the GDS. A pin's PORT is all Metal1 of
 its net, found through contacts, poly and diffusion. Only the series node,
@@ -564,19 +576,19 @@ the committed Liberty of this release:
    * - ss
      - 18.035 ns
      - 2.761 ns
-     - 15.275 ns
+     - 15.274 ns
 
 A high pulse on A leaves X narrower by the rising delay less the falling
 delay, so that difference is the minimum high pulse width. A low pulse widens
 by as much. The tt row, worked by hand from the Liberty entries:
 
-- A rises: dml_nand2b falls in 0.12555 ns, dml_nor2a rises in 0.287363 ns,
+- A rises: dml_nand2b falls in 0.125828 ns, dml_nor2a rises in 0.287309 ns,
   and each dml_dly4 rises in 0.687359 ns. The sum is
-  0.12555 + 0.287363 + 16 x 0.687359 = 11.410657 ns.
-- A falls: dml_nand2b rises in 0.0857525 ns, dml_nor2a falls in
-  0.0769207 ns, and each dml_dly4 falls in 0.108118 ns. The sum is
-  0.0857525 + 0.0769207 + 16 x 0.108118 = 1.892561 ns.
-- The minimum high pulse width is 11.410657 - 1.892561 = 9.518096 ns.
+  0.125828 + 0.287309 + 16 x 0.687359 = 11.410881 ns.
+- A falls: dml_nand2b rises in 0.0858957 ns, dml_nor2a falls in
+  0.0769121 ns, and each dml_dly4 falls in 0.108118 ns. The sum is
+  0.0858957 + 0.0769121 + 16 x 0.108118 = 1.892696 ns.
+- The minimum high pulse width is 11.410881 - 1.892696 = 9.518185 ns.
 
 In each entry gate both tied inputs switch at once, and the sum takes the
 shorter of the two arcs, as the Verilog simulator does. The two arcs differ

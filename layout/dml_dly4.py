@@ -43,6 +43,12 @@ A_X = 1475
 CLK_PIN = (270, 530)
 CLK_PIN_Y = (1180, 2530)
 CLK_CONTACT_X = 400
+# Via1 landings on track crossings (ROW.4): the A pin reaches 105 nm left of the track at
+# x = 1.44 um; the CLK pin widens to 105 nm right of the track at x = 0.48 um around y = 2.1 um,
+# where the CLKB wire beside it narrows to keep a Metal1 space.
+A_PIN_LEFT = 1335
+CLK_LANDING = (270, 1955, 585, 2245)
+CLKB_WIRE_LEFT = 765
 
 
 def strips(devices):
@@ -144,8 +150,9 @@ def build(out, work, row):
     cell.poly_contact(CLK_CONTACT_X, LOWER_CONTACT)
     cell.poly(CLK_CONTACT_X, LOWER_BRIDGE[0], gate, LOWER_BRIDGE[1])
     cell.pin("CLK", CLK_PIN[0], CLK_PIN_Y[0], CLK_PIN[1], CLK_PIN_Y[1])
+    cell.pin_shape(*CLK_LANDING)
     drain_n, drain_p = inv_n.diffusion(1), inv_p.diffusion(1)
-    cell.metal(drain_n.left, drain_n.bottom, drain_n.right, drain_p.top)
+    cell.metal(CLKB_WIRE_LEFT, drain_n.bottom, drain_n.right, drain_p.top)
     clkb_x = gate + BESIDE
     # the pad hangs below its line, to keep clear of the CLK line
     clkb_y = CLKB_LINE[1] - PAD_HALF
@@ -179,7 +186,7 @@ def build(out, work, row):
 
     # A: one vertical over both contacts of stage 1
     half = CONT_SIZE // 2
-    cell.pin("A", A_X - WIRE_HALF, LOWER_CONTACT - half, A_X + WIRE_HALF, UPPER_CONTACT + half)
+    cell.pin("A", A_PIN_LEFT, LOWER_CONTACT - half, A_X + WIRE_HALF, UPPER_CONTACT + half)
 
     # n1, n2, n3: jog from the NMOS drain, bar from the PMOS drains, vertical at the next
     # stage's lower contact; the bar reaches the next stage's upper contact

@@ -11,16 +11,20 @@ from row import ROOT, CellLayout, gate_input, run_generator, stub_to_rail  # noq
 CELL = "dml_nand2b"
 SITES = 5
 
-# gate columns (A, B, CLKB) and Activ corners, nm
+# gate columns (A, B, CLKB) and Activ corners, nm; the NMOS Activ starts as low as pSD.i and
+# pSD.j let it (as in dml_dly4)
 COLUMNS = (600, 1110, 1620)
-NMOS_Y = 500
+NMOS_Y = 480
 PMOS_Y = 2160
-# Y jog below the PMOS, and the band that holds the input pins
+# Y jog below the PMOS, and the band that holds the input pins, a Metal1 space from the NMOS
+# Metal1 below and from the jog above
 JOG = (1870, 2050)
-BAND = (1170, 1690)
+BAND = (1150, 1690)
 PAD_Y = 1440
-Y_STRIP = (1270, 1530)
-PIN_STRIPS = {"A": (350, 610), "B": (830, 1090), "CLKB": (1790, 2050)}
+# Each input strip is 0.29 um wide about its vertical track, so that a Via1 lands on the crossing
+# at y = 1.26 um lengthwise (0.29 by 0.21 um); Y's strip holds one (0.21 um wide) on x = 1.44 um.
+Y_STRIP = (1285, 1545)
+PIN_STRIPS = {"A": (335, 625), "B": (815, 1105), "CLKB": (1775, 2065)}
 PAD_X = {"A": 480, "B": 995, "CLKB": 1920}
 
 

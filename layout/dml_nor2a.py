@@ -19,7 +19,8 @@ PMOS_Y = 2810
 JOG = (1460, 1640)
 BAND = (1820, 2620)
 PAD_Y = 2000
-Y_STRIP = (1270, 1530)
+# Y's strip holds a Via1 landing (0.21 um wide) on the vertical track at x = 1.44 um
+Y_STRIP = (1285, 1545)
 PIN_STRIPS = {"A": (350, 610), "B": (830, 1090), "CLK": (1790, 2050)}
 PAD_X = {"A": 480, "B": 995, "CLK": 1920}
 

@@ -106,10 +106,14 @@ class CellLayout:
     def pin(self, net, x0, y0, x1, y1, label_at=None):
         """Metal1 with the pin purpose over it and a label."""
         layers = self.row["layers"]
-        self.box(METAL1, x0, y0, x1, y1)
-        self.box(tuple(layers["pin"]), x0, y0, x1, y1)
+        self.pin_shape(x0, y0, x1, y1)
         x, y = label_at or ((x0 + x1) // 2, (y0 + y1) // 2)
         self.top.shapes(self.layer(layers["label"])).insert(db.Text(net, db.Trans(x, y)))
+
+    def pin_shape(self, x0, y0, x1, y1):
+        """More Metal1 with the pin purpose over it, for a pin labelled elsewhere."""
+        self.box(METAL1, x0, y0, x1, y1)
+        self.box(tuple(self.row["layers"]["pin"]), x0, y0, x1, y1)
 
     def metal(self, x0, y0, x1, y1):
         self.box(METAL1, x0, y0, x1, y1)

@@ -29,12 +29,12 @@ module dml_nand2b (Y, A, B, CLKB);
 	// Timing
 	specify
 		(A => Y) = (
-			0.087186,  // cell_rise[1][2], 0.0966 ns, 0.0115 pF
-			0.12786   // cell_fall[1][2], 0.0966 ns, 0.0115 pF
+			0.0873029,  // cell_rise[1][2], 0.0966 ns, 0.0115 pF
+			0.128116   // cell_fall[1][2], 0.0966 ns, 0.0115 pF
 		);
 		(B => Y) = (
-			0.0857525,  // cell_rise[1][2], 0.0966 ns, 0.0115 pF
-			0.12555   // cell_fall[1][2], 0.0966 ns, 0.0115 pF
+			0.0858957,  // cell_rise[1][2], 0.0966 ns, 0.0115 pF
+			0.125828   // cell_fall[1][2], 0.0966 ns, 0.0115 pF
 		);
 	endspecify
 

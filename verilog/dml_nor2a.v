@@ -29,12 +29,12 @@ module dml_nor2a (Y, A, B, CLK);
 	// Timing
 	specify
 		(A => Y) = (
-			0.287363,  // cell_rise[1][2], 0.0966 ns, 0.0115 pF
-			0.0769207   // cell_fall[1][2], 0.0966 ns, 0.0115 pF
+			0.287309,  // cell_rise[1][2], 0.0966 ns, 0.0115 pF
+			0.0769121   // cell_fall[1][2], 0.0966 ns, 0.0115 pF
 		);
 		(B => Y) = (
-			0.287932,  // cell_rise[1][2], 0.0966 ns, 0.0115 pF
-			0.0771666   // cell_fall[1][2], 0.0966 ns, 0.0115 pF
+			0.287506,  // cell_rise[1][2], 0.0966 ns, 0.0115 pF
+			0.0770845   // cell_fall[1][2], 0.0966 ns, 0.0115 pF
 		);
 	endspecify
 
