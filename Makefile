@@ -1,7 +1,8 @@
 # cotter-check: DML cell library for IHP SG13G2
 #
 #   make          rules file, layout, LEF, extraction, Liberty, Verilog and the routed block, all under build/
-#   make decks    the kit's LVS netlist of every cell, of the block and of the kit's core cells, and dml_topology on each
+#   make decks    dml_topology on the kit's LVS netlist of every cell, of the block and of the kit's core cells;
+#                 row_qa on the GDS and LEF of every cell and of the kit's core cells
 #   make check    tests, benches, then signoff run signoff/dml.toml
 #   make benches  runs the ngspice testbenches in benches/, each in its own folder under build/benches
 #   make update   copies the views just built over the committed ones
@@ -31,6 +32,11 @@ BLOCK_SOURCES := $(wildcard blocks/dml_line16/*)
 DECKS := build/decks
 DECK_RUNS := $(CELLS:%=$(DECKS)/%.txt) $(DECKS)/dml_line16.txt
 KIT_TOPOLOGY := $(DECKS)/kit_topology.rst
+# row_qa: one run on each cell's GDS and LEF, and one over the kit's library
+ROW_QA := $(DECKS)/row_qa
+ROW_QA_RUNS := $(CELLS:%=$(ROW_QA)/%.txt) $(ROW_QA)/sg13g2_stdcell.txt
+ROW_QA_SOURCES := decks/row_qa.py decks/command.py cotter/rowviews.py cotter/files.py rules/sg13g2_row.toml
+KIT_STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 STAGES := rules cells lef extract char verilog block decks
 
@@ -54,7 +60,7 @@ extract: ; $(call timed,$(EXTRACTED),extract)
 char: ; $(call timed,$(LIBS),char)
 verilog: ; $(call timed,$(VERILOG),verilog)
 block: ; $(call timed,$(BLOCK_FINAL),block place and route)
-decks: ; $(call timed,-j$(JOBS) $(DECK_RUNS) $(KIT_TOPOLOGY),decks)
+decks: ; $(call timed,-j$(JOBS) $(DECK_RUNS) $(KIT_TOPOLOGY) $(ROW_QA_RUNS),decks)
 
 $(INSTALLED): requirements.txt
 	python3 -m venv $(VENV)
@@ -64,7 +70,7 @@ $(INSTALLED): requirements.txt
 venv: $(INSTALLED)
 
 # Row template from the kit
-build/rules/sg13g2_row.toml: rules/read_kit.py | $(INSTALLED)
+build/rules/sg13g2_row.toml: rules/read_kit.py cotter/rowviews.py | $(INSTALLED)
 	$(PYTHON) rules/read_kit.py -o $@
 
 # Layout: Magic draws the devices, klayout.db the rest
@@ -105,13 +111,14 @@ $(DECKS)/netlists/%.cir: build/gds/%.gds decks/kit_netlist.sh | $(INSTALLED)
 $(DECKS)/netlists/dml_line16.cir: $(BLOCK)/6_final.gds decks/kit_netlist.sh | $(INSTALLED)
 	bash decks/kit_netlist.sh $< dml_line16 $(DECKS)/run/dml_line16 $@
 
-$(DECKS)/kit/kit_wrapper.gds: decks/kit_topology.py rules/read_kit.py | $(INSTALLED)
+$(DECKS)/kit/kit_wrapper.gds: decks/kit_topology.py rules/read_kit.py cotter/rowviews.py | $(INSTALLED)
 	$(PYTHON) decks/kit_topology.py wrapper --out $@
 
 $(DECKS)/netlists/kit_wrapper.cir: $(DECKS)/kit/kit_wrapper.gds decks/kit_netlist.sh | $(INSTALLED)
 	bash decks/kit_netlist.sh $< kit_wrapper $(DECKS)/run/kit_wrapper $@
 
-$(KIT_TOPOLOGY): $(DECKS)/netlists/kit_wrapper.cir decks/kit_topology.py decks/dml_topology.py cotter/files.py \
+$(KIT_TOPOLOGY): $(DECKS)/netlists/kit_wrapper.cir decks/kit_topology.py decks/dml_topology.py decks/command.py \
+		cotter/files.py cotter/rowviews.py \
 		rules/dml_cells.toml rules/dml.toml | $(INSTALLED)
 	$(PYTHON) decks/kit_topology.py study --netlist $< --out $@
 
@@ -119,9 +126,25 @@ $(KIT_TOPOLOGY): $(DECKS)/netlists/kit_wrapper.cir decks/kit_topology.py decks/d
 # verdicts are judged by tests/test_decks.py, against the miss rows of signoff/pending.
 DECK_OPTIONS := -rd scope=cell
 $(DECKS)/dml_line16.txt: DECK_OPTIONS := -rd mode=CLK:1 -rd scope=block
-$(DECKS)/%.txt: $(DECKS)/netlists/%.cir decks/dml_topology.py cotter/files.py rules/dml_cells.toml rules/dml.toml
+$(DECKS)/%.txt: $(DECKS)/netlists/%.cir decks/dml_topology.py decks/command.py cotter/files.py \
+		rules/dml_cells.toml rules/dml.toml
 	@klayout -b -r decks/dml_topology.py -rd netlist=$< -rd report=$(DECKS)/$*.lyrdb $(DECK_OPTIONS) > $@.part; \
 	status=$$?; cat $@.part; test $$status -le 1 && mv $@.part $@
+
+# row_qa: a run keeps its report and printout, and fails here only on an input that it cannot
+# read; tests/test_row_qa.py judges the verdicts
+$(ROW_QA)/%.txt: build/gds/%.gds build/lef/%.lef $(ROW_QA_SOURCES) | $(INSTALLED)
+	@mkdir -p $(@D)
+	@klayout -b -r decks/row_qa.py -rd gds=$< -rd lef=build/lef/$*.lef -rd report=$(@:.txt=.lyrdb) > $@.part; \
+	status=$$?; cat $@.part; test $$status -le 1 && mv $@.part $@
+
+$(ROW_QA)/sg13g2_stdcell.txt: $(ROW_QA_SOURCES) | $(INSTALLED)
+	@test -n "$(PDK_ROOT)" || { echo "row_qa: PDK_ROOT is not set, it must name the folder that holds ihp-sg13g2" >&2; exit 1; }
+	@mkdir -p $(@D)
+	@start=$$(date +%s); klayout -b -r decks/row_qa.py -rd gds=$(KIT_STDCELL)/gds/sg13g2_stdcell.gds \
+		-rd lef=$(KIT_STDCELL)/lef/sg13g2_stdcell.lef -rd report=$(@:.txt=.lyrdb) > $@.part; \
+	status=$$?; tail -n 1 $@.part; echo "row_qa over the kit: $$(( $$(date +%s) - start )) s"; \
+	test $$status -le 1 && mv $@.part $@
 
 update: all
 	cp build/rules/sg13g2_row.toml rules/sg13g2_row.toml

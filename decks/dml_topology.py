@@ -10,7 +10,6 @@ Exit status: 0 silent, 1 findings, 2 an input that cannot be read or a gate that
 
 import re
 import sys
-import traceback
 from collections import Counter, defaultdict, deque
 from fractions import Fraction
 from itertools import product
@@ -24,6 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cotter.files import load_toml  # noqa: E402
+from decks import command  # noqa: E402
 
 TOPOLOGIES = ("type_a_footless", "type_a_footed", "type_b_headless", "type_b_headed")
 TOPOLOGY_NAMES = {"type_a_footless": "footless Type-A", "type_a_footed": "footed Type-A",
@@ -735,20 +735,5 @@ def run(given, out=sys.stdout):
     return 0 if total == 0 else 1
 
 
-def main(given):
-    try:
-        status = run(given)
-    except DeckError as error:
-        print(f"dml_topology: {error}", file=sys.stderr)
-        status = 2
-    except Exception:
-        traceback.print_exc()
-        print("dml_topology: the deck crashed", file=sys.stderr)
-        status = 2
-    sys.stdout.flush()
-    sys.exit(status)
-
-
 if __name__ == "__main__":
-    arguments = dict(argument.split("=", 1) for argument in sys.argv[1:] if "=" in argument)
-    main({**arguments, **{key: globals()[key] for key in KEYS if key in globals()}})
+    command.main("dml_topology", run, DeckError, KEYS, globals())

@@ -2,9 +2,9 @@ QA decks
 ========
 
 The library has two QA decks. dml_topology finds every DML gate in a netlist
-and checks how it is built and how it is cascaded. row_qa, which holds each
-cell to the row template, is not written yet (unbuilt:deck:row_qa in
-signoff/pending).
+and checks how it is built and how it is cascaded. row_qa holds each cell's
+GDS and LEF to the row template, so that the cell abuts the kit's cells and
+the router can reach its pins.
 
 dml_topology
 ------------
@@ -311,3 +311,236 @@ What it does not check
   summary line.
 - Precharge levels through loops that do not settle: the deck stops with
   status 2.
+
+row_qa
+------
+
+row_qa is a KLayout Python script, decks/row_qa.py. It reads a GDS, a LEF and
+the row template rules/sg13g2_row.toml, which rules/read_kit.py writes from
+the kit's own cells, and checks every CLASS CORE macro of the LEF against the
+cell of the same name in the GDS. It takes all its figures from the template,
+so the same deck works on a single cell and on a whole library, ours or the
+kit's. Coordinates are compared at the database unit (1 nm).
+
+Rules
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - fires when
+     - figures from the template
+   * - ROW.1 height
+     - the boundary (189/4) is not one rectangle at the origin, or it or the
+       LEF SIZE is not the row height
+     - 3.78 um
+   * - ROW.2 site
+     - the boundary's or the LEF's width is not a whole number of sites, or
+       the LEF names another SITE or gives CoreSite another size
+     - CoreSite, 0.48 um
+   * - ROW.3 rails
+     - the drawn Metal1 does not run the full width at a rail's centre, the
+       band it covers there is not the rail's, the rail reaches past a side of
+       the cell, the rail carries no label of its net on a pin shape (8/25
+       over 8/2), or the LEF has no PIN VDD of USE POWER or VSS of USE GROUND
+     - 0.44 um wide, centred on y = 0 (VSS) and y = 3.78 um (VDD)
+   * - ROW.4 pin on track
+     - a shape of a signal pin, in the GDS or in the LEF, has no track
+       crossing on which one of the tech LEF's Via1 landings fits, centred
+     - vertical tracks every 0.48 um and horizontal ones every 0.42 um, both
+       from 0; landings of 0.21 by 0.29, 0.29 by 0.21 and 0.29 by 0.29 um
+   * - ROW.5 LEF pin
+     - a PORT differs from the Metal1 joined to its label through Metal1, a
+       pin's labels sit on pieces that Metal1 does not join, a PORT has shapes
+       on another layer, a label names no PIN or sits on no Metal1, the OBS
+       leaves any other Metal1 uncovered, an OBS on any layer lies over a pin,
+       a LEF coordinate is off the GDS's database grid, or the LEF SIZE width,
+       ORIGIN or FOREIGN disagrees with the GDS cell
+     - Metal1 pins, labels on 8/25
+   * - ROW.6 wells
+     - the NWell or the pSD is not exactly the template's rectangles, or a
+       tie strip is not the full-width Activ band of the template or has
+       Activ joined to it that reaches past a side of the cell
+     - NWell y 1.75 to 4.17 um, 0.24 um beyond each side; pSD y -0.18 to
+       0.18 and 1.76 to 3.60 um, 0.07 um beyond each side; tie strips y
+       -0.15 to 0.15 and 3.63 to 3.93 um
+
+The Via1 landings are the Metal1 shapes of the tech LEF's DEFAULT single-cut
+Via1 vias, read into the template's [via1] table. A pin only counts as on
+track when the router can drop such a via with its cut on a crossing. Device
+Activ may join a tie strip inside the cell, as in many kit cells, because it
+does not touch the neighbour.
+
+The GDS side of ROW.4 and ROW.5 is drawn Metal1 (8/0) only. A pin-purpose
+shape (8/2) marks the pin but carries no current, so a label on 8/2 without
+Metal1 under it fires ROW.5.
+
+Running it
+~~~~~~~~~~
+
+::
+
+    klayout -b -r decks/row_qa.py -rd gds=my_cells.gds -rd lef=my_cells.lef -rd report=my_cells.lyrdb
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - meaning
+     - default
+   * - gds, lef
+     - the layout and its abstract, one cell or a library
+     - required
+   * - report
+     - the .lyrdb to write
+     - required
+   * - cells
+     - the macros to check, ``NAME,NAME``
+     - every CLASS CORE macro of the LEF
+   * - row
+     - the row template
+     - rules/sg13g2_row.toml
+   * - figures
+     - ``1`` prints each cell's rails and the crossings where a Via1 lands on
+       each pin
+     - ``0``
+
+The deck prints one line for each finding and a summary line last. It exits
+with 0 when it is silent, 1 on any finding, and 2 when it cannot read an input
+(a missing or garbled GDS, LEF or template, a GDS that places a structure it
+does not define, a macro that the GDS does not hold, a statement with the
+wrong number of words, a number finer than the LEF's own UNITS DATABASE
+MICRONS or beyond the layout database's range, an OBS given as PATH or VIA,
+a template figure off the database grid). END LIBRARY may be left out, as LEF
+5.6 allows.
+The report opens in KLayout's marker browser, with a category for each rule, a
+cell for each macro and the offending shapes as markers.
+
+Runs on the library
+~~~~~~~~~~~~~~~~~~~
+
+``make decks`` runs the deck on the GDS and LEF of each cell in build/ and
+writes build/decks/row_qa/CELL.txt and .lyrdb. tests/test_row_qa.py runs it
+again on each cell and fails unless every one is silent, so ``make check``
+runs it too. The three cells are silent. A run takes 2.4 to 3.8 s on one core
+of this machine, almost all of it KLayout's start.
+
+Silence needed two layout changes, both made in the generators. The Y strips
+of dml_nor2a and dml_nand2b were 15 nm short of a landing on the track at
+x = 1.44 um, and the input pins of dml_nand2b and the A and CLK pins of
+dml_dly4 held no landing on any crossing. doc/design.rst gives the new pin
+shapes. DRC, LVS and abutment by ``signoff`` pass on the changed cells.
+
+Hand check of dml_nor2a
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The LEF gives SIZE 2.4 BY 3.78 and the VSS PORT ``RECT 0 -0.22 2.4 0.22``.
+The template's rail is 0.44 um wide and centred on y = 0, so it spans -0.22 to
+0.22 um, the PORT exactly. VDD is the same about 3.78 um.
+
+Pin A is ``RECT 0.35 1.82 0.61 2.62``. Of the vertical tracks only x = 0.48 um
+falls in it, and of the horizontal ones y = 2.10 and 2.52 um. The upright
+landing (0.21 by 0.29 um) centred on (0.48, 2.10) spans x 0.375 to 0.585 and
+y 1.955 to 2.245 um, inside the pin with 25 nm to spare on each side. On
+(0.48, 2.52) it reaches y = 2.665 um, past the pin's top, and the two wider
+landings reach x = 0.335 um, past its left side. So A has one crossing with a
+landing, and B (x 0.83 to 1.09 um) and CLK (x 1.79 to 2.05 um) likewise on
+x = 0.96 and 1.92 um. Y's vertical runs from x = 1.285 to 1.545 um, so the
+upright landing on x = 1.44 um (1.335 to 1.545 um) fits with no room to spare
+at y = 1.68, 2.10, 2.52 and 2.94 um, and at no other crossing. The deck, run
+with ``figures=1`` on the built cell, prints:
+
+- ``VDD rail: y 3.56 to 4.0 um, 0.44 um wide, x 0 to 2.4 um``
+- ``VSS rail: y -0.22 to 0.22 um, 0.44 um wide, x 0 to 2.4 um``
+- ``pin Y (GDS and LEF): Via1 lands at (1.44, 1.68), (1.44, 2.1), (1.44, 2.52), (1.44, 2.94)``
+- ``pin A (GDS and LEF): Via1 lands at (0.48, 2.1)``
+- ``pin B (GDS and LEF): Via1 lands at (0.96, 2.1)``
+- ``pin CLK (GDS and LEF): Via1 lands at (1.92, 2.1)``
+
+tests/test_row_qa.py compares these lines with the deck's printout. The
+case pin_off_track moves A 26 nm to the right and the deck fires ROW.4;
+pin_at_track_limit moves it 25 nm and the deck stays silent.
+
+Kit run
+~~~~~~~
+
+``make decks`` also runs the deck over the kit's sg13g2_stdcell.gds and
+sg13g2_stdcell.lef, 84 core cells in one run of 3.0 to 3.8 s on one core (0.5
+s of it the deck's own work). 44 cells are silent. The table counts the
+findings of that run by cause, each cause labelled by reading the findings;
+tests/test_row_qa.py runs the deck on the kit again and compares the counts
+for each rule with the table.
+
+.. kit row_qa table start
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - cells
+     - findings
+     - cause
+     - examples
+   * - ROW.3
+     - 1
+     - 1
+     - the VSS rail's Metal1 reaches 5 nm past the right side of the cell
+     - sg13g2_nor3_2
+   * - ROW.4
+     - 1
+     - 2
+     - the pin shape lies between the tracks and holds no crossing
+     - sg13g2_sdfbbp_1 SCD and SCE
+   * - ROW.4
+     - 17
+     - 36
+     - a crossing lies in the pin, but every landing centred on it sticks out of a narrow pin or past its end
+     - sg13g2_nand4_1 (A, B, C, D), sg13g2_a221oi_1, sg13g2_or4_1
+   * - ROW.5
+     - 1
+     - 4
+     - pin D is drawn on Metal2 with a Via1, so its PORT is on Metal2 and Via1, its Metal1 has no label and no OBS, and its Metal2 lies over pin SET_B
+     - sg13g2_sdfbbp_1
+   * - ROW.6
+     - 14
+     - 14
+     - NWell starts below 1.75 um or is not a rectangle
+     - sg13g2_dfrbp_1, sg13g2_dlhq_1, sg13g2_mux4_1
+   * - ROW.6
+     - 3
+     - 3
+     - NWell reaches 0.03 to 0.05 um further past one side
+     - sg13g2_nor2b_1, sg13g2_o21ai_1
+   * - ROW.6
+     - 14
+     - 14
+     - pSD over the PMOS starts below 1.76 um or is not a rectangle
+     - sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_slgcp_1
+   * - ROW.6
+     - 13
+     - 13
+     - pSD reaches past a side by other than 0.07 um
+     - sg13g2_buf_8, sg13g2_ebufn_2, sg13g2_and2_2
+
+.. kit row_qa table end
+
+Many of the kit's input pins are short stubs, and 17 of its cells have a pin
+with no centred landing. The router also tries access points off the track
+crossings, so such pins still route, but a pin of ours must hold a centred
+landing. The well variants are the ones listed at the end of
+rules/sg13g2_row.toml, mostly in the flip-flops and latches. ROW.1 and ROW.2
+find nothing in the kit, and ROW.3 finds only the rail of sg13g2_nor3_2,
+because rules/read_kit.py requires height, site and rails to agree over every
+core cell between the cell's sides.
+
+What row_qa does not check
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Design rules. The kit's DRC deck and signoff's abutment check do that; the
+  template only fixes the shapes that meet a neighbour.
+- The tie contacts. The template lists their size and pitch, and the kit's
+  DRC and latch-up rules check them.
+- Connectivity below Metal1. A pin is the Metal1 joined to its label through
+  Metal1, as in the LEF; LVS checks that it reaches its gates.
+- Pins on layers other than Metal1: ROW.5 reports them and compares nothing.

@@ -43,8 +43,8 @@ runs at tt and ss.
        of a pin's own net then covered the pin, and the router found no access.
      - A pin's PORT is all Metal1 of its net. Only nets without a pin become OBS.
      - tests/test_lef.py; signoff lef; signoff routed on dml_line16, whose
-       detailed route found every pin with no violation. The ROW.5 cases
-       (unbuilt:deck:row_qa) are not built yet.
+       detailed route found every pin with no violation; row_qa's ROW.5 cases
+       in tests/cases/row_qa (port_edge_moved, obs_over_pin, obs_short).
    * - R3
      - high
      - The dynamic evaluate delay held a footless or headless input at its

@@ -82,7 +82,11 @@ Cells are one row high and a whole number of sites wide, with the kit's rails,
 wells, implants and ties. The figures are read from the kit by
 rules/read_kit.py into rules/sg13g2_row.toml and are not repeated here.
 Every signal pin holds a crossing of a vertical track (Metal2 pitch) and a
-horizontal track (Metal1 pitch) at the tech LEF's offsets.
+horizontal track (Metal1 pitch) at the tech LEF's offsets, with room for one
+of the tech LEF's DEFAULT Via1 vias centred on it. Each LEF PORT is exactly
+the Metal1 of its net, and the OBS covers the other Metal1 and no pin. row_qa
+checks all of this on the GDS and LEF (rules ROW.1 to ROW.6 in
+doc/decks.rst).
 
 Static-mode views
 -----------------

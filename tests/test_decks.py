@@ -8,12 +8,12 @@ import sys
 import tomllib
 from pathlib import Path
 
-import klayout.rdb as rdb
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import decktools  # noqa: E402
 from decks import dml_topology as deck  # noqa: E402
 
 CASES = ROOT / "tests/cases/dml_topology"
@@ -24,13 +24,7 @@ CELLS = list(tomllib.loads((ROOT / "rules/dml_cells.toml").read_text()))
 
 
 def run_deck(options, tmp_path):
-    given = {"report": str(tmp_path / "report.lyrdb"), **options}
-    out = io.StringIO()
-    try:
-        status = deck.run(given, out)
-    except deck.DeckError as error:
-        return 2, str(error)
-    return status, out.getvalue()
+    return decktools.run_deck(deck, options, tmp_path)
 
 
 def case_options(name, tmp_path, netlist=None):
@@ -43,21 +37,8 @@ def case_options(name, tmp_path, netlist=None):
 
 
 def fired(text):
-    counts = {}
-    for line in text.splitlines():
-        rule = re.match(r"(DML\.\d): ", line)
-        if rule:
-            counts[rule.group(1)] = counts.get(rule.group(1), 0) + 1
-    return counts
+    return decktools.fired(text, "DML")
 
-
-def report_items(path):
-    database = rdb.ReportDatabase("")
-    database.load(str(path))
-    counts = {}
-    for category in database.each_category():
-        counts[category.name()] = category.num_items()
-    return counts
 
 
 def pending_rows():
@@ -75,7 +56,7 @@ def test_case_verdict(name, tmp_path, request):
     assert status == case["status"], text
     if status != 2:
         assert fired(text) == case.get("fires", {}), text
-        items = report_items(tmp_path / "report.lyrdb")
+        items = decktools.report_items(tmp_path / "report.lyrdb")
         assert {rule: items[rule] for rule in deck.RULES if items[rule]} == case.get("fires", {})
     assert case.get("says", "").lower() in text.lower(), text
 

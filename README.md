@@ -12,8 +12,9 @@ doc/design.rst describes the cells and the flow, doc/specification.rst the limit
 `make block` places and routes blocks/dml_line16, a 16-stage delay line of the library's cells, with
 OpenROAD-flow-scripts from $FLOW_HOME into build/block/.
 `make decks` extracts each cell, the block and the kit's core cells with the kit's KLayout LVS in
-netlist-only mode, and runs the QA deck dml_topology on each (doc/decks.rst); tests/test_decks.py judges
-the verdicts.
+netlist-only mode, and runs the QA deck dml_topology on each. It also runs the QA deck row_qa on the
+GDS and LEF of each cell and of the kit's library (doc/decks.rst). tests/test_decks.py and
+tests/test_row_qa.py judge the verdicts.
 `make update` copies the LEF, Liberty, Verilog, rules file and kit deck table just built over the committed ones.
 `make benches` runs the ngspice testbenches in benches/ on the extracted cells, each in its own folder
 under build/benches/, with the model and OSDI lines taken from $PDK_ROOT.
@@ -30,7 +31,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/dml.toml` is signed
 | IHP SG13G2 kit in $PDK_ROOT | cells, LEF, GDS, device models, Magic and KLayout decks |
 | Magic 8.3 | the kit's transistor generators |
 | KLayout (Python module `klayout`) | layout assembly and LEF writing |
-| KLayout 0.30 (`klayout -b`) | the QA deck dml_topology, and the kit's LVS in netlist-only mode |
+| KLayout 0.30 (`klayout -b`) | the QA decks dml_topology and row_qa, and the kit's LVS in netlist-only mode |
 | ngspice 45 with the PSP OSDI model | characterisation |
 | Icarus Verilog 13 | gate-level tests of the Verilog models and of dml_line16 |
 | OpenROAD-flow-scripts in $FLOW_HOME (OpenROAD, Yosys, KLayout), ihp-sg13g2 platform | place and route of dml_line16 |
