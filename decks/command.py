@@ -19,3 +19,11 @@ def main(name, run, error, keys, namespace):
         status = 2
     sys.stdout.flush()
     sys.exit(status)
+
+
+def save_report(report, path, error):
+    """Write the marker database, with a failure to write as the deck's own error."""
+    try:
+        report.save(str(path))
+    except Exception as cause:
+        raise error(f"cannot write report {path}: {cause}")

@@ -696,10 +696,7 @@ def write_report(path, top, netlist_path, findings, info):
         for text in (findings if name in RULES else info).get(name, []):
             item = report.create_item(cell.rdb_id(), category.rdb_id())
             item.add_value(text)
-    try:
-        report.save(str(path))
-    except Exception as cause:
-        raise DeckError(f"cannot write report {path}: {cause}")
+    command.save_report(report, path, DeckError)
 
 
 def run(given, out=sys.stdout):

@@ -511,10 +511,7 @@ def write_report(path, gds_path, results, dbu):
             item.add_value(text)
             for polygon in list((markers or kdb.Region()).each())[:MARKERS]:
                 item.add_value(polygon.to_dtype(dbu))
-    try:
-        report.save(str(path))
-    except Exception as cause:
-        raise DeckError(f"cannot write report {path}: {cause}")
+    command.save_report(report, path, DeckError)
 
 
 def run(given, out=sys.stdout):

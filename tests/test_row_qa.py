@@ -172,6 +172,8 @@ def test_options_fail_when_wrong(tmp_path):
     assert status == 2 and "nokit_inv" in text
     status, text = run_deck({**files, "figures": "yes"}, tmp_path)
     assert status == 2 and "figures must be 0 or 1" in text
+    status, text = run_deck({**files, "report": str(tmp_path / "none" / "report.lyrdb")}, tmp_path)
+    assert status == 2 and "cannot write report" in text
     # a LEF macro that the GDS does not hold
     status, text = run_deck({"gds": files["gds"], "lef": built("dml_nand2b")["lef"]}, tmp_path)
     assert status == 2 and "dml_nand2b in LEF" in text
