@@ -526,8 +526,9 @@ for each rule with the table.
 .. kit row_qa table end
 
 Many of the kit's input pins are short stubs, and 17 of its cells have a pin
-with no centred landing. The router also tries access points off the track
-crossings, so such pins still route, but a pin of ours must hold a centred
+with no centred landing. ROW.4 is stricter than the router's pin access,
+which also tries points off the track crossings, and we have not routed
+those kit cells to see how it copes. A pin of ours must hold a centred
 landing. The well variants are the ones listed at the end of
 rules/sg13g2_row.toml, mostly in the flip-flops and latches. ROW.1 and ROW.2
 find nothing in the kit, and ROW.3 finds only the rail of sg13g2_nor3_2,
