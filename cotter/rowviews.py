@@ -379,13 +379,21 @@ class Units:
             raise ViewError(f"{where}: {microns} um is off the {self.um(1)} um database grid")
         return value
 
+    def snapped(self, microns, where, off_grid, line):
+        """The value in database units, rounded where it lies off the grid, with its line noted in off_grid."""
+        self.check_range(microns, where)
+        value = self.on_grid(microns)
+        if value is None:
+            off_grid.append(line)
+            return round(Decimal(microns) * self.per_micron)
+        return value
+
     def um(self, value):
         number = (Decimal(value) / self.per_micron).normalize()
         if number == 0:
             return "0.0"
         text = format(number, "f")
         return text if "." in text else text + ".0"
-
 
 
 # GDS figures of one cell
@@ -530,16 +538,12 @@ def lef_region(shapes, units, layer, path, off_grid=None):
     for shape_layer, points, line in shapes:
         if shape_layer != layer:
             continue
-        corners = []
-        for x, y in points:
-            where = f"{path}:{line}"
-            if off_grid is not None and (units.on_grid(x) is None or units.on_grid(y) is None):
-                off_grid.append(line)
-                for value in (x, y):
-                    units.check_range(value, where)
-                corners.append(db.Point(round(x * units.per_micron), round(y * units.per_micron)))
-            else:
-                corners.append(db.Point(units.to_dbu(x, where), units.to_dbu(y, where)))
+        where = f"{path}:{line}"
+        if off_grid is None:
+            corners = [db.Point(units.to_dbu(x, where), units.to_dbu(y, where)) for x, y in points]
+        else:
+            corners = [db.Point(units.snapped(x, where, off_grid, line), units.snapped(y, where, off_grid, line))
+                       for x, y in points]
         region.insert(db.Polygon(corners))
     return region.merged()
 

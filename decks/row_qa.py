@@ -205,8 +205,7 @@ class Cell:
         self.units = units
         self.lef_path = lef_path
         self.findings = []
-        um = units.um
-        self.um = um
+        self.um = units.um
 
         # LEF numbers off the database grid are rounded, and ROW.5 reports their lines
         self.off_grid = []
@@ -228,12 +227,10 @@ class Cell:
         self.labels = self.read_labels()
 
     def lef_length(self, value, line):
-        self.units.check_range(value, f"{self.lef_path}:{line}")
-        dbu = self.units.on_grid(value)
-        if dbu is None:
-            self.off_grid.append(line)
-            return round(value * self.units.per_micron)
-        return dbu
+        return self.units.snapped(value, f"{self.lef_path}:{line}", self.off_grid, line)
+
+    def on_pin_shape(self, point):
+        return any(polygon.inside(point) for polygon in self.pin_shapes.each())
 
     def add(self, rule, text, markers=None):
         self.findings.append((rule, text, markers))
@@ -339,7 +336,7 @@ class Cell:
             if not labels:
                 self.add("ROW.3", f"{net} rail carries no {net} label on {t['label'][0]}/{t['label'][1]}",
                          kdb.Region(rail))
-            elif not any(polygon.inside(point) for point in labels for polygon in self.pin_shapes.each()):
+            elif not any(self.on_pin_shape(point) for point in labels):
                 self.add("ROW.3", f"{net} label at {self.point(labels[0])} is not on a "
                                   f"{t['pin'][0]}/{t['pin'][1]} pin shape", kdb.Region(rail))
             pin = pins.get(net)
@@ -391,7 +388,7 @@ class Cell:
                          difference)
             if pin.use not in SUPPLIES.values():
                 for name, point in self.labels:
-                    if name == pin.name and not any(polygon.inside(point) for polygon in self.pin_shapes.each()):
+                    if name == pin.name and not self.on_pin_shape(point):
                         self.add("ROW.5", f"label {name} at {self.point(point)} is not on a "
                                           f"{t['pin'][0]}/{t['pin'][1]} pin shape")
         for name in sorted({name for name, _ in self.labels} - lef_names):
@@ -450,10 +447,10 @@ class Cell:
     def check_wells(self):
         t, um, width = self.t, self.um, self.width
         for name, layer, figures in (("NWell", NWELL, [t["nwell"]]), ("pSD", PSD, t["psd"])):
-            found = shapes_of(region_of(self.layout, self.cell, layer), width)
+            drawn = region_of(self.layout, self.cell, layer)
+            found = shapes_of(drawn, width)
             expected = sorted(Shape(bottom, top, over, over, True, 0) for bottom, top, over in figures)
             if found != expected:
-                drawn = region_of(self.layout, self.cell, layer)
                 template = kdb.Region()
                 for bottom, top, over in figures:
                     template.insert(kdb.Box(-over, bottom, width + over, top))
