@@ -1,6 +1,7 @@
 # cotter-check: DML cell library for IHP SG13G2
 #
 #   make          rules file, layout, LEF, extraction, Liberty, Verilog and the routed block, all under build/
+#   make datasheets  dynamic-mode runs of every cell, then its datasheet and layout picture
 #   make decks    dml_topology on the kit's LVS netlist of every cell, of the block and of the kit's core cells;
 #                 row_qa on the GDS and LEF of every cell and of the kit's core cells
 #   make check    tests, benches, then signoff run signoff/dml.toml
@@ -21,7 +22,16 @@ LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNER_LIBS:%=build/lib/%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
-BENCHES := $(wildcard benches/*/*.sp)
+# benches/signoff holds signoff's own benches, which take their supply and models from it
+BENCHES := $(filter-out benches/signoff/%,$(wildcard benches/*/*.sp))
+
+# Dynamic-mode runs and datasheets. The kit chain beside dml_dly4 and the RC extraction of
+# dml_dly4 come from signoff extract, like the cells' own netlists.
+KIT_CHAIN_CELLS := sg13g2_nand2_1 sg13g2_nor2_1
+KIT_EXTRACTED := $(KIT_CHAIN_CELLS:%=build/extracted/kit/%.spice)
+RC_EXTRACTED := build/extracted/rc/dml_dly4.spice
+DYNAMIC := $(CELLS:%=build/dynamic/%.json)
+DATASHEETS := $(CELLS:%=build/datasheets/%.rst) $(CELLS:%=build/datasheets/%.png)
 
 # The routed block, placed and routed by OpenROAD-flow-scripts into build/block
 BLOCK := build/block
@@ -38,7 +48,7 @@ ROW_QA_RUNS := $(CELLS:%=$(ROW_QA)/%.txt) $(ROW_QA)/sg13g2_stdcell.txt
 ROW_QA_SOURCES := decks/row_qa.py decks/command.py cotter/rowviews.py cotter/files.py rules/sg13g2_row.toml
 KIT_STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-STAGES := rules cells lef extract char verilog block decks
+STAGES := rules cells lef extract char verilog datasheets block decks
 
 .PHONY: all check update clean venv $(STAGES) test benches signoff
 .DELETE_ON_ERROR:
@@ -59,6 +69,7 @@ lef: ; $(call timed,$(LEF),lef)
 extract: ; $(call timed,$(EXTRACTED),extract)
 char: ; $(call timed,$(LIBS),char)
 verilog: ; $(call timed,$(VERILOG),verilog)
+datasheets: ; $(call timed,$(DATASHEETS),datasheets)
 block: ; $(call timed,$(BLOCK_FINAL),block place and route)
 decks: ; $(call timed,-j$(JOBS) $(DECK_RUNS) $(KIT_TOPOLOGY) $(ROW_QA_RUNS),decks)
 
@@ -89,6 +100,25 @@ $(LIBS) &: $(EXTRACTED) $(LEF) $(wildcard cotter/char/*.py) rules/char.toml rule
 
 build/verilog/%.v: build/lib/dml_typ_1p20V_25C.lib cotter/verilog.py cotter/files.py rules/dml_cells.toml rules/char.toml | $(INSTALLED)
 	$(PYTHON) -m cotter.verilog --lib $< --out build/verilog --cell $*
+
+# Dynamic mode: every cell in one run, so that the input requirement searches share the cores
+build/extracted/kit/%.spice:
+	signoff extract signoff/dml.toml $* --to build/extracted/kit --out build/signoff/extract_kit_$*
+
+$(RC_EXTRACTED): build/gds/dml_dly4.gds cdl/dml_dly4.cdl
+	signoff extract signoff/dml.toml -D parasitics=rc dml_dly4 --to build/extracted/rc --out build/signoff/extract_rc
+
+$(DYNAMIC) &: $(EXTRACTED) $(KIT_EXTRACTED) $(RC_EXTRACTED) $(LIBS) $(wildcard cotter/dynamic/*.py) $(wildcard cotter/char/*.py) \
+		rules/dynamic.toml rules/char.toml rules/dml_cells.toml | $(INSTALLED)
+	rm -rf build/dynamic
+	$(PYTHON) -m cotter.dynamic --cells $(CELLS) --out build/dynamic --work build/dynamic/run --jobs $(JOBS)
+
+build/datasheets/%.rst: build/dynamic/%.json $(LIBS) build/lef/%.lef cotter/datasheet.py cotter/files.py \
+		rules/dml_cells.toml rules/char.toml | $(INSTALLED)
+	$(PYTHON) -m cotter.datasheet --cell $* --dynamic $< --out $@
+
+build/datasheets/%.png: build/gds/%.gds cotter/layout_png.py | $(INSTALLED)
+	$(PYTHON) -m cotter.layout_png $< -o $@
 
 # The flow runs in its own folder, and only its final database, GDS and netlist are kept beside it.
 # Its log is build/block/flow.log; its own `make lvs` is not used. Its Makefile breaks under -j,
@@ -152,6 +182,8 @@ update: all
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 	cp $(KIT_TOPOLOGY) doc/kit_topology.rst
+	mkdir -p doc/datasheets
+	cp $(DATASHEETS) doc/datasheets/
 
 check: test benches signoff
 

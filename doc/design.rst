@@ -329,43 +329,9 @@ its static level. Every input pin, the mode pin included, has max_transition
 Static delays
 ~~~~~~~~~~~~~
 
-At the reference point (input slew 0.0966 ns, load 0.0115 pF, four sg13g2_inv_1
-inputs), from the char stage of ``make`` on this release (cotter/char, ngspice
-45; build/char/summary.json):
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell, arc
-     - tt rise
-     - tt fall
-     - ss rise
-     - ss fall
-   * - dml_nor2a, A to Y
-     - 287 ps
-     - 77 ps
-     - 447 ps
-     - 101 ps
-   * - dml_nor2a, B to Y
-     - 288 ps
-     - 77 ps
-     - 446 ps
-     - 101 ps
-   * - dml_nand2b, A to Y
-     - 87 ps
-     - 128 ps
-     - 115 ps
-     - 192 ps
-   * - dml_nand2b, B to Y
-     - 86 ps
-     - 126 ps
-     - 113 ps
-     - 186 ps
-   * - dml_dly4, A to X
-     - 687 ps
-     - 108 ps
-     - 1088 ps
-     - 159 ps
+Each cell's datasheet in doc/datasheets gives its delays, slews and leakage
+at the reference point (input slew 0.0966 ns, load 0.0115 pF, four
+sg13g2_inv_1 inputs) at tt and ss, read from the Liberty files.
 
 The evaluation edge (fall of dml_nor2a, rise of dml_nand2b) is the fast one.
 The self-restore edge of dml_nor2a is about four times slower, because its two
@@ -374,61 +340,12 @@ because NMOS are stronger. In dml_dly4 a falling A passes through the four
 evaluation networks and a rising A through the four self-restore networks, so
 its rise is more than six times slower than its fall.
 
-dml_dly4 datasheet
-------------------
+dml_dly4 in use
+---------------
 
 dml_dly4 delays A by four DML stages. In static mode (CLK = 1) X = A. The
-cell is 22 sites wide (10.56 x 3.78 um).
-
-.. list-table::
-   :header-rows: 1
-
-   * - pin
-     - direction
-     - capacitance, tt
-     - note
-   * - A
-     - input
-     - 5.6 fF
-     - drives the gates of stage 1, a headless Type-B NAND2
-   * - CLK
-     - input
-     - 5.3 fF
-     - mode pin, 1 in static mode; drives the CLKB inverter and the precharge gates of stages 2 and 4
-   * - X
-     - output
-     - max_capacitance 0.0653 pF
-     - Type-A output, from a footless NOR2
-   * - VDD, VSS
-     - supply
-     -
-     - rails of the kit's rows
-
-Static delays and transitions at the reference point (input slew 0.0966 ns,
-load 0.0115 pF), from lib/dml_typ_1p20V_25C.lib and lib/dml_slow_1p08V_125C.lib
-as built by ``make`` on this release:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - A rise to X rise
-     - A fall to X fall
-     - X rise transition
-     - X fall transition
-     - leakage, A low / A high
-   * - tt, 1.20 V, 25 C
-     - 687 ps
-     - 108 ps
-     - 322 ps
-     - 23 ps
-     - 293 / 456 pW
-   * - ss, 1.08 V, 125 C
-     - 1088 ps
-     - 159 ps
-     - 512 ps
-     - 37 ps
-     - 954 / 2644 pW
+cell is 22 sites wide (10.56 x 3.78 um). Its pins and figures are in
+doc/datasheets/dml_dly4.rst.
 
 The tables come from straight input ramps. Driven instead by sg13g2_buf_1,
 with 18 fF beside A to bring the buffer's edge near the reference slew, the
@@ -651,8 +568,53 @@ precharge level only once its input is at its non-evaluating level, and that
 input is the previous stage's output, itself precharging. So after a full
 evaluation the precharge ripples along a chain. In four alternating stages the
 first output reaches its precharge level 46 ps after the clock edge and the
-fourth 183 ps after it (benches/review/precharge_ripple.sp, tt). The
-dynamic-mode datasheet must therefore state that precharge times of footless
-and headless cells in series add up, measure a chain's precharge from its fully
-evaluated state with the input returning at the clock edge, and give the
-precharge time of a whole line. It is not written yet.
+fourth 183 ps after it (benches/review/precharge_ripple.sp, tt). Inside
+dml_dly4 the same ripple sets the precharge time, and X is the last node back
+(see its datasheet). Precharge times of footless and headless cells in series
+add up in the same way. The line's precharge phase is measured with its own
+datasheet, which is not written yet (unbuilt:view:datasheets in
+signoff/pending).
+
+Input timing. A footless or headless input may leave its precharge level only
+once the clocked device has let go. Each datasheet gives the earliest time for
+this, counted from the clock's 50 % point. dml_dly4 needs its A to fall no
+earlier than about 35 ps after CLK, because its predischarge devices follow
+CLKB from the cell's own inverter. dml_nor2a and dml_nand2b accept an input
+that moves 35 to 55 ps before the clock. An upstream stage moves its output
+one evaluate delay after its own input, so a chain must be checked edge by
+edge against these figures. For example a dml_nor2a whose input comes at its
+earliest (-35 ps at tt) falls 77 ps later, at +42 ps, which a following
+dml_dly4 accepts.
+
+Dynamic-mode figures
+~~~~~~~~~~~~~~~~~~~~
+
+cotter/dynamic runs ngspice on the same extracted netlists as the
+characterisation, at tt and ss, the reference slew and the reference load, with
+the set-up in rules/dynamic.toml. Each run starts in precharge with the inputs
+at the level an opposite-type stage gives then. A cycle run switches one input
+during an evaluation, returns it as the next precharge starts and then holds it
+through a second evaluation. It gives the evaluate delay (input 50 % to output
+50 %), the precharge time (clock 50 % until the last stage node is within 10 %
+of VDD of its rail), the held output's worst level and the energy per cycle.
+It fails when the held output leaves the 10 % band or when VDD's mean current
+over the last 0.5 ns of a precharge phase is more than ten times the cell's
+largest static leakage, because such a current is a fight and no figure. The
+energy counts the charge that the mode pin's and the input's sources deliver
+while they rise and stay high, as a CMOS driver would draw it, and credits
+nothing for the charge they take back on falling edges (design review R11).
+
+The input requirement comes from a bisection of eight steps between -500 ps
+and +500 ps. A launch fails when VDD delivers more than 10 % of the load's
+C x VDD beyond a launch at +500 ps, or when a node leaves its precharge band
+before the clock's 50 % point. tests/test_dynamic_second.py repeats the
+evaluate delay, precharge time, energy and requirement of dml_dly4 at tt in
+plain ngspice decks with a 1 ps step, and holds the mode pin's energy to
+C_CLK x VDD^2 from the Liberty.
+
+signoff judges the specification's dml_dly4 row with its own bench,
+benches/signoff/dynamic_dly4.sp, which launches A 300 ps after CLK. The
+evaluate path uses the devices of the fast static edge, so the evaluate delay
+equals the static fall delay within 0.1 ps, and the speed-up is the ratio of the
+cell's two static edges. dml_dly4's datasheet also sets it against the same four
+stages drawn in the kit's static CMOS.

@@ -56,7 +56,11 @@ runs at tt and ss.
        gives during precharge and switch once after evaluation starts. A run
        whose settled precharge current is above leakage fails. The dml_dly4
        row uses the slower static edge.
-     - Not built: unbuilt:view:datasheets, dml:spec:dly4_dynamic_speedup.
+     - cotter/dynamic: a run fails on a settled precharge current above ten
+       times the cell's largest leakage and on a held output outside 10 % of
+       its rail (tests/test_dynamic.py, the limits just under and just over).
+       The datasheets in doc/datasheets; signoff's bench dynamic_dly4 and the
+       spec row dly4_dynamic_speedup at tt and ss (6.36 and 6.83).
    * - R4
      - high
      - Clock nets cannot be found from structure alone. A footed Type-A
@@ -153,7 +157,9 @@ drawn yet.
        returns during the precharge measurement, states that precharge times of
        footless and headless cells in series add up, and asks for the precharge
        time of the whole line from its fully evaluated state.
-     - Not built (datasheets, routed line): miss:review:precharge_ripple.
+     - The cells' datasheets give each cell's precharge time from its fully
+       evaluated state, dml_dly4's with its inner stages. The line's precharge
+       phase is not measured yet: miss:review:precharge_ripple.
    * - 3
      - A mode pin at the wrong level went unnoticed by every view. dml_nand2b
        with CLKB tied high and A low gives Y = 0.63 V and draws 189 uA from VDD
@@ -166,3 +172,72 @@ drawn yet.
        signoff/dml.toml. tests/test_decks.py: DML.4 fires on the cases
        wrong_clock_phase (a Type-B gate predischarged by CLK instead of CLKB)
        and mode_pin_tied_wrong (dml_nand2b in a block with CLKB tied to VDD).
+
+Third review
+------------
+
+The third review read the plan's views, the line's datasheet and dml_dlyhold
+against the specification and the figures of the first three cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R9
+     - high
+     - dml_dlyhold was to match a kit delay cell on its mean delay. STA checks
+       hold on both data edges, so a delay cell adds only its faster edge.
+       Matched on the mean, dml_dly4 (665 and 94 ps) against
+       sg13g2_dlygate4sd3_1 (387 and 401 ps) fixes 94 ps of hold where the
+       kit cell fixes 387 ps.
+     - dml_dlyhold's delay is its faster static edge, matched to a kit delay
+       cell's faster edge. Its slower edge is a setup cost in its datasheet,
+       and the energy study compares it on the faster edge.
+     - Not built: unbuilt:cell:dml_dlyhold, unbuilt:study:energy.
+   * - R10
+     - high
+     - The line's transistor-level runs take about 45 s each, and [[rebuilt]]
+       repeats them on every landing. A runt-band bisection at tt and ss would
+       push the 2-core CI past 60 minutes.
+     - A fixed count of line runs, pulse widths placed from the delay run, one
+       parallel batch for each corner.
+     - Not built: unbuilt:view:datasheets (the line's datasheet). The cells'
+       dynamic runs take about 20 s on six cores, and CI prints the
+       datasheets stage's time.
+   * - R11
+     - medium
+     - Energy from an ideal input source reads low, because the source gets
+       its charge back on the falling edge. For dml_dly4 that is 0.93 fJ a
+       transition where a CMOS driver draws 4.06 fJ.
+     - The input's and the mode pin's shares are VDD times the charge that
+       their sources deliver on their rising edges.
+     - cotter/dynamic's energy per cycle: tests/test_dynamic.py,
+       test_mode_pin_energy_counts_the_rising_edges_only (a source that
+       returns its charge still counts it once); tests/test_dynamic_second.py,
+       test_mode_pin_energy_against_its_capacitance (C_CLK x VDD^2 from the
+       Liberty). The energy study is not built: unbuilt:study:energy.
+   * - R12
+     - medium
+     - The line's minimum pulse width had no corner. Rise less fall is 9.0 ns
+       at tt and 14.7 ns at ss, so a 12 ns pulse passes at tt and vanishes
+       at ss, while the typical Verilog model passes it.
+     - Width and runt band are given at ss with tt beside them, and the
+       gate-level test takes its pulse from the ss width.
+     - doc/design.rst gives the Liberty width at tt and ss (9.518 and
+       15.274 ns). The transistor-level runs and the ss pulse of the
+       gate-level test come with the line's datasheet: unbuilt:view:datasheets.
+   * - R13
+     - low
+     - The cascade rule still let a footed or headed gate follow a same-type
+       gate, though the second review showed it evaluates falsely.
+     - A footed or headed gate never takes its input straight from a
+       same-type DML output. dml_inva_ft goes after a Type-B output in the
+       line.
+     - tests/test_decks.py, the cases footed_after_type_a and
+       headed_after_type_b. The line's headed entry is not built:
+       miss:block:dynamic_entry, unbuilt:cell:dml_inva_ft.

@@ -137,6 +137,10 @@ Dynamic mode
      - at least 2
      - tt, ss
 
+signoff judges the row with the bench dynamic_dly4 (benches/signoff/dynamic_dly4.sp)
+on the extracted netlist. The cells' dynamic-mode figures are in their
+datasheets, doc/datasheets.
+
 Energy at equal delay
 ---------------------
 

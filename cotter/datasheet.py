@@ -1,0 +1,364 @@
+"""One-page datasheet of a cell, from its Liberty files, its LEF and its dynamic-mode runs.
+
+    python -m cotter.datasheet --cell dml_dly4 --dynamic build/dynamic/dml_dly4.json --out build/datasheets/dml_dly4.rst
+"""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from cotter import files
+from cotter.char.errors import CharError
+from cotter.char.setup import read_corners
+from cotter.files import text
+
+SIZES = {"type_a_footless": "Type-A footless", "type_a_footed": "Type-A footed",
+         "type_b_headless": "Type-B headless", "type_b_headed": "Type-B headed"}
+WORDS = {1: "one", 2: "two", 3: "three", 4: "four"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def fail(message):
+    raise DatasheetError(message)
+
+
+# Liberty
+
+def liberty_cell(library, cell, path):
+    groups = [group for group in library.get_groups("cell") if text(group.args[0]) == cell]
+    if len(groups) != 1:
+        fail(f"{path}: {len(groups)} cells named {cell}, one expected")
+    return groups[0]
+
+
+def pins(group):
+    return {text(pin.args[0]): pin for pin in group.get_groups("pin")}
+
+
+def number(group, key, where):
+    value = group[key]
+    if value is None:
+        fail(f"{where}: no {key}")
+    try:
+        return float(text(value))
+    except ValueError:
+        fail(f"{where}: {key} {text(value)!r} is no number")
+
+
+def entry(timing, table, point, where):
+    groups = timing.get_groups(table)
+    if len(groups) != 1:
+        fail(f"{where}: {len(groups)} {table} tables, one expected")
+    values = groups[0].get_array("values")
+    row, column = point
+    if row >= len(values) or column >= len(values[row]):
+        fail(f"{where}: {table} has no entry [{row}][{column}]")
+    return float(values[row][column])
+
+
+def static_figures(library, cell, point, path):
+    """{"pins": {pin: (direction, capacitance pF)}, "arcs": {(related, output): {table: ns}}, "leakage": pW,
+    "max_capacitance": pF} of cell at the reference point."""
+    group = liberty_cell(library, cell, path)
+    found = {"pins": {}, "arcs": {}}
+    for name, pin in pins(group).items():
+        where = f"{path}: {cell} pin {name}"
+        direction = text(pin["direction"]).strip('"')
+        if direction == "input":
+            found["pins"][name] = (direction, number(pin, "capacitance", where))
+            continue
+        found["pins"][name] = (direction, None)
+        found["max_capacitance"] = number(pin, "max_capacitance", where)
+        for timing in pin.get_groups("timing"):
+            related = text(timing["related_pin"]).strip('"')
+            arc = f"{where} from {related}"
+            found["arcs"][related, name] = {table: entry(timing, table, point, arc)
+                                            for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    if not found["arcs"]:
+        fail(f"{path}: {cell} has no timing arcs")
+    found["leakage"] = number(group, "cell_leakage_power", f"{path}: {cell}")
+    return found
+
+
+def slower_static_edge(arc):
+    """The slower of an arc's two delays (ns), and its edge; on a tie, the rising one."""
+    rise, fall = arc["cell_rise"], arc["cell_fall"]
+    return (rise, "rise") if rise >= fall else (fall, "fall")
+
+
+def latest(requirements):
+    """The latest of {label: ns} input requirements, with its label; on a tie, the first."""
+    if not requirements:
+        fail("no input requirement to choose from")
+    label = None
+    for key, value in requirements.items():
+        if label is None or value > requirements[label]:
+            label = key
+    return label, requirements[label]
+
+
+# text helpers
+
+def ps(seconds):
+    return f"{seconds * 1e12:.1f}"
+
+
+def fj(joules):
+    return f"{joules * 1e15:.2f}"
+
+
+def table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def node_name(probe):
+    return probe.removeprefix("v(").removesuffix(")").removeprefix("xdut.")
+
+
+def describe(cell, entry):
+    """"is a Type-A footless DML gate" or "holds two Type-A footless and two Type-B headless DML gates"."""
+    gates = {kind: count for kind, count in entry.get("gates", {}).items() if kind in SIZES}
+    if not gates:
+        fail(f"{cell}: its description gives no DML gates")
+    if sum(gates.values()) == 1:
+        return f"is a {SIZES[next(iter(gates))]} DML gate"
+    return "holds " + " and ".join(f"{WORDS.get(count, count)} {SIZES[kind]}" for kind, count in gates.items()) + " DML gates"
+
+
+def read_json(path, cell):
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as error:
+        fail(f"cannot read the dynamic-mode figures {path} of {cell}: {error.strerror}")
+    except json.JSONDecodeError as error:
+        fail(f"{path}: cannot parse the dynamic-mode figures of {cell}: {error}")
+    if data.get("cell") != cell or not isinstance(data.get("corners"), dict):
+        fail(f"{path}: holds no dynamic-mode figures of {cell}")
+    return data
+
+
+def lef_size(path, cell):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        fail(f"cannot read LEF {path}: {error.strerror}")
+    inside = False
+    for line in lines:
+        words = line.split()
+        if words[:2] == ["MACRO", cell]:
+            inside = True
+        elif inside and words[:1] == ["SIZE"] and len(words) >= 4:
+            return float(words[1]), float(words[3].rstrip(";"))
+    fail(f"{path}: no SIZE of MACRO {cell}")
+
+
+# the page
+
+def page(cell, description, data, statics, corners, size, libs):
+    dynamic = data["corners"]
+    for corner in corners:
+        if corner.name not in dynamic:
+            fail(f"{cell}: no dynamic-mode figures at corner {corner.name}")
+    output, inputs = description["output"], description["inputs"]
+    mode, level = description["mode_pin"], description["level"]
+    static_word, precharge_word = ("high", "low") if level else ("low", "high")
+    rest_word = "high" if data["input_level"] else "low"
+    load_ff = data["load_pf"] * 1000
+    lines = [f".. Generated by cotter/datasheet.py from the Liberty files in lib/, lef/{cell}.lef and the runs of",
+             f"   cotter/dynamic ({data['simulator']}, build/dynamic/{cell}.json). Do not edit.", "",
+             cell, "=" * len(cell), ""]
+
+    # design
+    lines += [f"{cell} {describe(cell, description)}, with {output} = {description['function']} in static mode, where "
+              f"{mode} is held {static_word}. With {mode} clocked it is dynamic logic. While {mode} is {precharge_word} "
+              f"the cell precharges and {output} goes {static_word}, and when {mode} turns {static_word} it evaluates. "
+              f"The cell is {size[0]:.2f} um wide and {size[1]:.2f} um tall.", "",
+              f".. figure:: {cell}.png", "", f"   Layout of {cell}, rendered by cotter/layout_png.py from build/gds/{cell}.gds", ""]
+
+    # pins
+    lines += ["Pins", "----", ""]
+    rows = []
+    roles = {pin: f"data input, {rest_word} while precharging" for pin in inputs}
+    roles |= {output: "output", mode: f"mode pin, {level} for static mode"}
+    for pin in [*inputs, mode, output]:
+        caps = []
+        for corner in corners:
+            direction, capacitance = statics[corner.name]["pins"].get(pin, (None, None))
+            if direction is None:
+                fail(f"lib/{libs[corner.name]}: {cell} has no pin {pin}")
+            caps.append("" if capacitance is None else f"{capacitance * 1000:.2f}")
+        rows.append([pin, roles[pin], *caps])
+    rows += [["VDD", "supply", *[""] * len(corners)], ["VSS", "ground", *[""] * len(corners)]]
+    lines += table(["pin", "use", *(f"capacitance at {corner.name} (fF)" for corner in corners)], rows)
+
+    # static mode
+    lines += ["Static mode", "-----------", "",
+              f"Delays and slews at the reference point, an input slew of {data['slew_ns'] * 1000:.1f} ps (20 % to 80 %) and "
+              f"a load of {load_ff:.1f} fF, are read from the Liberty files "
+              + " and ".join(f"lib/{libs[corner.name]}" for corner in corners)
+              + f", which cotter/char made from build/extracted/{cell}.spice.", ""]
+    rows = []
+    for corner in corners:
+        for (related, out), arc in statics[corner.name]["arcs"].items():
+            rows.append([corner.name, f"{related} to {out}", *(f"{arc[key] * 1000:.1f}" for key in
+                                                                 ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))])
+    rows = [[*row, f"{statics[row[0]]['leakage']:.1f}"] for row in rows]
+    lines += table(["corner", "arc", "rise delay (ps)", "fall delay (ps)", "rise slew (ps)", "fall slew (ps)",
+                    "leakage (pW)"], rows)
+
+    # dynamic mode
+    lines += ["Dynamic mode", "------------", "",
+              f"Each run of cotter/dynamic starts in precharge, with every input {rest_word}, which is the level an "
+              f"opposite-type stage gives while it precharges. Clock and inputs ramp at the reference slew, and "
+              f"{output} drives the reference load. The clock period is {data['period_ns']:g} ns, half of it precharge.", "",
+              f"The evaluate delay runs from the input's 50 % point to {output}'s, with the input leaving its precharge "
+              f"level {data['launch_ns'] * 1000:.0f} ps after {mode}'s 50 % point. The precharge time runs from {mode}'s "
+              f"50 % point until the slowest node is within {data['rail_pct']:g} % of VDD of its precharge rail. The held "
+              f"level is {output}'s worst level through an evaluation with the inputs held, and the precharge current "
+              f"is VDD's mean current over the last {data['settle_ns'] * 1000:.0f} ps of each precharge phase. A run "
+              f"fails when the held level leaves the {data['rail_pct']:g} % band or the precharge current exceeds "
+              f"{data['leakage_factor']:g} times the cell's largest static leakage.", ""]
+    rows = []
+    for corner in corners:
+        for pin in inputs:
+            found = dynamic[corner.name]["inputs"].get(pin)
+            if found is None:
+                fail(f"{cell}: no dynamic-mode figures of input {pin} at {corner.name}")
+            rows.append([corner.name, pin, ps(found["evaluate"]),
+                         f"{ps(found['precharge'])} ({node_name(found['precharge_node'])})",
+                         f"{found['held']:.3f}", f"{found['current'] * 1e12:.1f}", found["run"]])
+    lines += table(["corner", "input", "evaluate delay (ps)", "precharge time (ps), slowest node", f"held {output} (V)",
+                    "precharge current (pA)", "run"], rows)
+
+    # energy
+    lines += [f"Energy per clock cycle at {data['period_ns']:g} ns comes from the same runs. On a switching cycle the "
+              f"input leaves its precharge level in the evaluation and returns as the next precharge starts, and VDD's "
+              f"share holds the load's C x VDD^2 ({data['load_pf'] * 1e3 * data_vdd(data, corners[0]) ** 2:.2f} fJ at "
+              f"{corners[0].name}). The mode pin's and the input's shares are VDD times the charge that their sources "
+              f"deliver while they rise and stay high, which a CMOS driver would draw from its supply. The charge that "
+              f"they take back on their falling edges is not credited.", ""]
+    rows = []
+    for corner in corners:
+        for pin in inputs:
+            found = dynamic[corner.name]["inputs"][pin]["energy"]
+            for name in ("switched", "held"):
+                shares = found[name]
+                total = shares["supply"] + shares["mode"] + shares["input"]
+                rows.append([corner.name, pin, "switching" if name == "switched" else "held",
+                             fj(shares["supply"]), fj(shares["mode"]), fj(shares["input"]), fj(total)])
+    lines += table(["corner", "input", "input in the cycle", "VDD (fJ)", f"{mode} (fJ)", "input (fJ)", "total (fJ)"], rows)
+
+    # requirements
+    requirements = {(corner.name, pin): dynamic[corner.name]["inputs"][pin]["requirement"] for corner in corners for pin in inputs}
+    (binding_corner, binding_pin), binding = latest(requirements)
+    search = data["search"]
+    lines += ["Input requirements in dynamic mode", "----------------------------------", "",
+              f"While {mode} is {precharge_word}, every input must be {rest_word}, so it must come from an opposite-type "
+              f"stage or from logic that holds it there. An input may leave that level once in each evaluation, and "
+              f"its 50 % point must come no earlier than the time below, counted from {mode}'s 50 % point (negative "
+              f"means before it). An earlier edge makes the evaluation network fight the clocked device. The search "
+              f"counts a fight when VDD delivers more than {data['fight_pct']:g} % of the load's C x VDD beyond a launch "
+              f"at {data['launch_ns'] * 1000:.0f} ps, or when a node leaves its precharge band before the clock's 50 % "
+              f"point. It bisects {search['steps']} times between {search['from_ns'] * 1000:.0f} ps and "
+              f"{data['launch_ns'] * 1000:.0f} ps, so each figure lies at most {search['resolution_ns'] * 1000:.1f} ps "
+              f"after the true one.", ""]
+    rows = [[name, pin, f"{value * 1000:+.1f}", dynamic[name]["inputs"][pin]["requirement_run"]]
+            for (name, pin), value in requirements.items()]
+    lines += table(["corner", "input", "earliest input edge (ps)", "run"], rows)
+    lines += [f"The binding figure is {binding * 1000:+.1f} ps, for {binding_pin} at {binding_corner}.", ""]
+
+    # against static mode and the kit
+    if any("kit_chain" in dynamic[corner.name] for corner in corners):
+        lines += against_kit(cell, data, statics, corners, inputs, output)
+    return "\n".join(lines)
+
+
+def data_vdd(data, corner):
+    return data["corners"][corner.name]["vdd"]
+
+
+def against_kit(cell, data, statics, corners, inputs, output):
+    dynamic = data["corners"]
+    pin = inputs[0]
+    lines = ["What dynamic mode buys", "----------------------", "",
+             f"The speed-up is the slower static edge from {pin} to {output} over the dynamic evaluate delay; the "
+             f"specification asks for at least 2 at tt and ss, and signoff measures it again with its bench "
+             f"dynamic_dly4. The kit chain is the same four stages in the kit's static CMOS (sg13g2_nand2_1, "
+             f"sg13g2_nor2_1, sg13g2_nand2_1, sg13g2_nor2_1, inputs tied, extracted by signoff) at the same slew and "
+             f"load, and each ratio is {cell}'s evaluate delay over the chain's delay on that edge.", ""]
+    rows = []
+    for corner in corners:
+        found = dynamic[corner.name]
+        if "kit_chain" not in found:
+            fail(f"{cell}: no kit chain run at {corner.name}")
+        evaluate = found["inputs"][pin]["evaluate"]
+        slower, edge = slower_static_edge(statics[corner.name]["arcs"][pin, output])
+        chain = found["kit_chain"]
+        rows.append([corner.name, ps(evaluate), f"{slower * 1000:.1f} ({edge})", f"{slower * 1e-9 / evaluate:.2f}",
+                     ps(chain["rise"]), ps(chain["fall"]), f"{evaluate / chain['rise']:.2f}", f"{evaluate / chain['fall']:.2f}",
+                     found["kit_chain"]["run"]])
+    lines += table(["corner", "evaluate delay (ps)", "slower static edge (ps)", "speed-up", "kit chain rise (ps)",
+                    "kit chain fall (ps)", "over kit rise", "over kit fall", "kit run"], rows)
+    rc = [(corner, dynamic[corner.name]["rc"]) for corner in corners if "rc" in dynamic[corner.name]]
+    if len(rc) != 1:
+        fail(f"{cell}: {len(rc)} RC extraction runs, one expected")
+    corner, found = rc[0]
+    evaluate = dynamic[corner.name]["inputs"][pin]["launch_evaluate"]
+    lines += [f"The clock lines of {cell} run in GatPoly. Every figure above comes from the C-only extraction that "
+              f"signoff simulates (parasitics = \"c\"). At {corner.name}, with {pin} launched {data['launch_ns'] * 1000:.0f} ps "
+              f"after the clock, the RC extraction ({found['netlist']}) gives an evaluate delay of {ps(found['evaluate'])} ps "
+              f"against {ps(evaluate)} ps, {(found['evaluate'] / evaluate - 1) * 100:+.1f} % (run {found['run']}).", ""]
+    return lines
+
+
+def write(args):
+    corners = read_corners(args.limits)
+    description = files.load_toml(args.describe, "cell descriptions", DatasheetError).get(args.cell)
+    if not isinstance(description, dict):
+        fail(f"{args.describe}: no [{args.cell}]")
+    data = read_json(args.dynamic, args.cell)
+    point = files.read_reference(args.rules, DatasheetError)
+    statics, libs = {}, {}
+    for corner in corners:
+        libs[corner.name] = f"{corner.library('dml')}.lib"
+        path = args.lib.format(library=corner.library("dml"))
+        statics[corner.name] = static_figures(files.read_liberty(path, DatasheetError), args.cell,
+                                              (point["slew"], point["load"]), path)
+    size = lef_size(args.lef.format(cell=args.cell), args.cell)
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(page(args.cell, description, data, statics, corners, size, libs))
+    return f"wrote {args.out}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--dynamic", required=True, help="the cell's dynamic-mode figures (JSON from cotter.dynamic)")
+    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--lib", default="build/lib/{library}.lib")
+    parser.add_argument("--lef", default="build/lef/{cell}.lef")
+    parser.add_argument("--describe", default="rules/dml_cells.toml")
+    parser.add_argument("--limits", default="signoff/dml.limits.toml")
+    parser.add_argument("--rules", default="rules/char.toml")
+    args = parser.parse_args(argv)
+    try:
+        print(write(args))
+    except (DatasheetError, CharError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

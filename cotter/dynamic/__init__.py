@@ -1,0 +1,1 @@
+"""Dynamic-mode runs of the cells for their datasheets."""

@@ -1,0 +1,187 @@
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+from cotter import files
+from cotter.char import spice
+from cotter.char.errors import CharError
+from cotter.char.runs import run_all
+from cotter.char.setup import kit_liberty, kit_pin_capacitance, read_cells, read_corners, read_setup, reference_load, subckt_ports
+
+from . import measure
+from .runs import Bench, Chain, Cycle, Launch, fight_free
+from .setup import leakage_limit, read_plan, read_precharge
+
+# the same four stages as dml_dly4, in the kit's static CMOS
+KIT_CHAIN = (("sg13g2_nand2_1", ("A", "B"), "Y"), ("sg13g2_nor2_1", ("A", "B"), "Y"),
+             ("sg13g2_nand2_1", ("A", "B"), "Y"), ("sg13g2_nor2_1", ("A", "B"), "Y"))
+CHAIN_BESIDE = "dml_dly4"
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m cotter.dynamic", description="Dynamic-mode figures of the cells, from their extracted netlists.")
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--out", type=Path, required=True, help="folder of CELL.json")
+    parser.add_argument("--work", type=Path, required=True, help="folder of the runs")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--plan", default="rules/dynamic.toml")
+    parser.add_argument("--describe", default="rules/dml_cells.toml")
+    parser.add_argument("--rules", default="rules/char.toml")
+    parser.add_argument("--limits", default="signoff/dml.limits.toml", help="corners")
+    parser.add_argument("--lib", default="build/lib/{library}.lib", help="Liberty of each corner")
+    parser.add_argument("--netlist", default="build/extracted/{cell}.spice")
+    parser.add_argument("--kit-netlist", default="build/extracted/kit/{cell}.spice")
+    parser.add_argument("--rc-netlist", default="build/extracted/rc/{cell}.spice",
+                        help="the RC extraction, compared with the C-only one at one point")
+    parser.add_argument("--lef", default="build/lef/{cell}.lef")
+    return parser.parse_args(argv)
+
+
+def relative(path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(path)
+
+
+def bench_for(cell, corner, library, path, setup, plan, precharge, load, work):
+    """The runs' set-up of cell at corner, with its leakage limit from the parsed Liberty at path."""
+    where = f"{cell.name} at {corner.name}, run folder {relative(work / cell.name / corner.name)}, Liberty {path}"
+    limit = leakage_limit(library, cell.name, corner.vdd, plan.leakage_factor, where)
+    return Bench(cell, precharge, corner, setup, plan, load, cell.netlist, limit)
+
+
+def requirements(benches, work, jobs):
+    """{(cell, corner, pin): (requirement ns, nominal Launch result, folder of the run that found it)}."""
+    searches, nominal, tried = {}, {}, {}
+
+    def folder(bench, pin, launch):
+        return work / bench.cell.name / bench.corner.name / f"launch_{pin}_{launch * 1000:+.1f}ps"
+
+    keys = [(bench, pin) for bench in benches for pin in bench.cell.inputs]
+    plan = benches[0].plan
+    runs = [Launch(bench, pin, plan.launch, folder(bench, pin, plan.launch)) for bench, pin in keys]
+    for (bench, pin), found in zip(keys, run_all(runs, jobs)):
+        nominal[bench, pin] = found
+
+    pending = {}
+    for bench, pin in keys:
+        search = measure.search_launch(plan.search_from, plan.launch, plan.search_steps)
+        pending[bench, pin] = (search, next(search))
+    while pending:
+        jobs_now, owners = [], []
+        for key, (search, launches) in pending.items():
+            for launch in launches:
+                bench, pin = key
+                jobs_now.append(Launch(bench, pin, launch, folder(bench, pin, launch)))
+                owners.append(key)
+        results = run_all(jobs_now, jobs)
+        answers = {}
+        for key, job, found in zip(owners, jobs_now, results):
+            answers.setdefault(key, []).append(fight_free(key[0], found, nominal[key]))
+            tried.setdefault(key, {})[job.launch] = job.folder
+        for key in list(pending):
+            search, _ = pending[key]
+            try:
+                pending[key] = (search, search.send(answers[key]))
+            except StopIteration as stop:
+                searches[key] = stop.value
+                del pending[key]
+            except CharError as error:
+                bench, pin = key
+                raise CharError(f"{bench.cell.name} at {bench.corner.name}, input {pin}: {error}, runs in "
+                                f"{work / bench.cell.name / bench.corner.name}") from None
+    return {(bench.cell.name, bench.corner.name, pin): (searches[bench, pin], nominal[bench, pin], tried[bench, pin][searches[bench, pin]])
+            for bench, pin in keys}
+
+
+def build(args):
+    started = time.monotonic()
+    setup = read_setup(args.rules)
+    plan = read_plan(args.plan)
+    corners = read_corners(args.limits)
+    cells = read_cells(args.describe, args.cells, args.netlist, args.lef)
+    load = reference_load(setup, kit_pin_capacitance(kit_liberty()))
+    version = spice.version()
+    work = args.work.resolve()
+
+    benches = []
+    for corner in corners:
+        path = args.lib.format(library=corner.library("dml"))
+        library = files.read_liberty(path, CharError)
+        for cell in cells:
+            benches.append(bench_for(cell, corner, library, path, setup, plan, read_precharge(args.plan, cell), load, work))
+
+    # cycles, then the input requirement of each input
+    cycles = [Cycle(bench, pin, work / bench.cell.name / bench.corner.name / f"cycle_{pin}") for bench in benches for pin in bench.cell.inputs]
+    found = run_all(cycles, args.jobs)
+    print(f"cycle runs: {len(cycles)} ({time.monotonic() - started:.0f} s)")
+    needs = requirements(benches, work, args.jobs)
+    print(f"requirement search: {plan.search_steps} steps ({time.monotonic() - started:.0f} s)")
+
+    # the kit chain, and the RC extraction at one point
+    extra = []
+    if CHAIN_BESIDE in args.cells:
+        netlists = tuple(Path(args.kit_netlist.format(cell=name)).resolve() for name in sorted({stage[0] for stage in KIT_CHAIN}))
+        stages = []
+        for name, inputs, output in KIT_CHAIN:
+            netlist = Path(args.kit_netlist.format(cell=name))
+            stages.append((name, subckt_ports(netlist, name), inputs, output))
+        extra += [Chain("kit chain nand2, nor2, nand2, nor2", corner, setup, plan, tuple(stages), netlists, load,
+                        work / "kit_chain" / corner.name) for corner in corners]
+        bench = next(bench for bench in benches if bench.cell.name == CHAIN_BESIDE)
+        rc = Bench(bench.cell, bench.precharge, bench.corner, setup, plan, load,
+                   Path(args.rc_netlist.format(cell=CHAIN_BESIDE)).resolve(), bench.leakage_limit)
+        extra.append(Launch(rc, bench.cell.inputs[0], plan.launch, work / CHAIN_BESIDE / bench.corner.name / "rc"))
+    extras = run_all(extra, args.jobs)
+
+    # one file for each cell
+    args.out.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        data = {"cell": cell.name, "simulator": version, "netlist": relative(cell.netlist), "load_pf": load,
+                "slew_ns": setup.slews[setup.reference_slew], "period_ns": plan.period, "launch_ns": plan.launch,
+                "input_level": read_precharge(args.plan, cell).inputs, "fight_pct": plan.fight_share * 100,
+                "rail_pct": plan.rail_share * 100, "settle_ns": plan.settle, "leakage_factor": plan.leakage_factor,
+                "search": {"from_ns": plan.search_from, "steps": plan.search_steps,
+                           "resolution_ns": (plan.launch - plan.search_from) / 2 ** plan.search_steps},
+                "corners": {}}
+        for cycle, result in zip(cycles, found):
+            if cycle.bench.cell.name != cell.name:
+                continue
+            corner = cycle.bench.corner.name
+            requirement, nominal, folder = needs[cell.name, corner, cycle.pin]
+            entry = data["corners"].setdefault(corner, {"vdd": cycle.bench.corner.vdd, "leakage_limit_a": cycle.bench.leakage_limit, "inputs": {}})
+            entry["inputs"][cycle.pin] = result | {"run": relative(cycle.folder), "requirement": requirement,
+                                                   "requirement_run": relative(folder), "launch_evaluate": nominal["evaluate"]}
+        if cell.name == CHAIN_BESIDE:
+            for job, result in zip(extra, extras):
+                if isinstance(job, Chain):
+                    data["corners"][job.corner.name]["kit_chain"] = result | {"run": relative(job.folder)}
+                else:
+                    data["corners"][job.bench.corner.name]["rc"] = {"evaluate": result["evaluate"], "run": relative(job.folder),
+                                                                    "netlist": relative(job.bench.netlist)}
+        path = args.out / f"{cell.name}.json"
+        path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+        print(f"wrote {path}")
+    print(f"dynamic runs: {time.monotonic() - started:.0f} s, {args.jobs} jobs")
+
+
+def main(argv=None):
+    args = arguments(argv)
+    if args.jobs < 1:
+        print("cotter.dynamic: --jobs must be at least 1", file=sys.stderr)
+        return 2
+    try:
+        build(args)
+    except CharError as error:
+        print(f"cotter.dynamic: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

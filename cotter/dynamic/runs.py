@@ -1,0 +1,272 @@
+"""The dynamic-mode ngspice runs of one cell, and the kit chain beside dml_dly4.
+
+A run is a row of clock phases, each half the period long, starting in precharge. The mode pin
+sits at its static level while the cell evaluates and at the other level while it precharges.
+"""
+
+import dataclasses
+from pathlib import Path
+
+from cotter.char import measure as wave_io
+from cotter.char import spice
+from cotter.char.errors import CharError
+from cotter.char.runs import ramp
+
+from . import measure
+
+NS = 1e-9
+
+# the phases of a cycle run
+PRECHARGE, SWITCHED, RETURN, HELD, LAST = range(5)
+
+
+@dataclasses.dataclass(frozen=True)
+class Bench:
+    """What every run of one cell at one corner shares."""
+
+    cell: object
+    precharge: object
+    corner: object
+    setup: object
+    plan: object
+    load: float
+    netlist: Path
+    leakage_limit: float
+
+    @property
+    def phase(self):
+        return self.plan.period / 2
+
+    @property
+    def ramp(self):
+        return ramp(self.setup, self.setup.slews[self.setup.reference_slew])
+
+    def clock50(self, phase):
+        """Time (s) of the mode pin's 50 % point at the start of phase."""
+        return (phase * self.phase + self.ramp / 2) * NS
+
+    def mode_points(self, phases):
+        """(ns, level) of the mode pin over phases, starting in precharge."""
+        static = self.cell.level
+        points, level = [(0, 1 - static)], 1 - static
+        for phase in range(1, phases):
+            other = static if phase % 2 else 1 - static
+            points += [(phase * self.phase, level), (phase * self.phase + self.ramp, other)]
+            level = other
+        return points
+
+    def nodes(self):
+        return self.precharge.nodes(self.cell.output)
+
+    def deck(self, title, sources, phases, probes):
+        cell, vdd = self.cell, self.corner.vdd
+        if not self.netlist.is_file():
+            raise CharError(f"extracted netlist {self.netlist} not found")
+        lines = [f"* {title}", *spice.kit_lines(self.corner), spice.options(self.setup), f".include {self.netlist}",
+                 f"VVDD VDD 0 {vdd:g}", "VVSS VSS 0 0"]
+        for pin, points in sources.items():
+            lines.append(f"V{pin} {pin} 0 " + spice.pwl([(time * NS, level * vdd) for time, level in points]))
+        lines += [f"CLOAD {cell.output} 0 {self.load:.9g}p", f"XDUT {' '.join(cell.ports)} {cell.name}"]
+        step = self.plan.time_step_ps * 1e-12
+        end = phases * self.phase * NS
+        lines += [f".tran {step:.6g} {end:.12g} 0 {step:.6g}", ".control", "set wr_singlescale", "set wr_vecnames",
+                  "run", f"wrdata wave.txt {' '.join(probes)}", "quit", ".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def input_points(self, pin, switched, launch, phases):
+        """(ns, level) of an input: at its precharge level, and when switched, leaving it launch ns after the
+        clock's 50 % point in phase 1 and coming back as phase 2 starts."""
+        rest = self.precharge.inputs
+        if pin != switched:
+            return [(0, rest)]
+        start = self.phase + launch
+        points = [(0, rest), (start, rest), (start + self.ramp, 1 - rest)]
+        if phases > RETURN:
+            points += [(RETURN * self.phase, 1 - rest), (RETURN * self.phase + self.ramp, rest)]
+        return points
+
+    def sources(self, switched, launch, phases):
+        sources = {self.cell.mode_pin: self.mode_points(phases)}
+        for pin in self.cell.inputs:
+            sources[pin] = self.input_points(pin, switched, launch, phases)
+        return sources
+
+    def probes(self, pin):
+        return [*self.nodes(), f"v({pin})", f"v({self.cell.mode_pin})", "i(VVDD)", f"i(V{self.cell.mode_pin})", f"i(V{pin})"]
+
+    def run(self, folder, title, pin, launch, phases):
+        probes = self.probes(pin)
+        spice.run(folder, self.deck(title, self.sources(pin, launch, phases), phases, probes), stale=["wave.txt"])
+        wave = wave_io.read_wrdata(Path(folder) / "wave.txt", probes, phases * self.phase * NS)
+        (Path(folder) / "wave.txt").unlink()
+        return wave
+
+    def rising(self, points, start, end):
+        """Intervals (s) inside [start, end] during which a source of points (ns, level) rises or stays high."""
+        intervals = []
+        for (t0, v0), (t1, v1) in zip(points, points[1:] + [(end / NS, points[-1][1])]):
+            if v1 > v0 or (v0 == v1 == 1):
+                intervals.append((max(t0 * NS, start), min(t1 * NS, end)))
+        return [(a, b) for a, b in intervals if b > a]
+
+
+@dataclasses.dataclass(frozen=True)
+class Cycle:
+    """One input switched through a whole cycle, then a cycle with it held: evaluate delay, precharge time,
+    settled precharge current, held level and energy per cycle."""
+
+    bench: Bench
+    pin: str
+    folder: Path
+
+    def describe(self):
+        bench = self.bench
+        return f"{bench.cell.name} at {bench.corner.name}, {bench.cell.mode_pin} clocked with {self.pin} switched, run folder {self.folder}"
+
+    def run(self):
+        what = self.describe()
+        try:
+            return self.measure(self.bench.run(self.folder, what, self.pin, self.bench.plan.launch, LAST + 1), what)
+        except CharError as error:
+            raise CharError(f"{what}: {error}") from None
+
+    def measure(self, wave, what):
+        bench, cell, vdd = self.bench, self.bench.cell, self.bench.corner.vdd
+        phase, share, nodes = bench.phase * NS, bench.plan.rail_share, bench.nodes()
+        output = f"v({cell.output})"
+        level = bench.precharge.output
+
+        # settled precharge
+        currents = []
+        for end in (SWITCHED, HELD, LAST + 1):
+            for node, at in nodes.items():
+                measure.require_near(wave, node, at, vdd, share, end * phase, what)
+            currents.append(measure.settled_current(wave, "i(VVDD)", end * phase - bench.plan.settle * NS, end * phase,
+                                                    bench.leakage_limit, what))
+
+        # evaluation with the input switched
+        rest = bench.precharge.inputs
+        evaluate = measure.delay(wave, f"v({self.pin})", output, not rest, not level, vdd / 2, phase, RETURN * phase, what)
+        for node, at in nodes.items():
+            measure.require_near(wave, node, 1 - at, vdd, share, RETURN * phase, what)
+
+        # precharge after it
+        node, precharge = measure.precharge_time(wave, nodes, vdd, share, bench.clock50(RETURN), HELD * phase, what)
+
+        # evaluation with the input held
+        held = measure.held_level(wave, output, level, vdd, share, HELD * phase, LAST * phase, what)
+
+        # energy per cycle
+        energy = {}
+        for name, start in (("switched", SWITCHED), ("held", HELD)):
+            window = (start * phase, (start + 2) * phase)
+            supply = measure.delivered(wave, "i(VVDD)", [window])
+            mode = measure.delivered(wave, f"i(V{cell.mode_pin})", bench.rising(bench.mode_points(LAST + 1), *window))
+            points = bench.input_points(self.pin, self.pin if name == "switched" else None, bench.plan.launch, LAST + 1)
+            data = measure.delivered(wave, f"i(V{self.pin})", bench.rising(points, *window))
+            energy[name] = {"supply": vdd * supply, "mode": vdd * mode, "input": vdd * data}
+        return {"evaluate": evaluate, "precharge": precharge, "precharge_node": node, "current": max(currents),
+                "held": held, "energy": energy}
+
+
+@dataclasses.dataclass(frozen=True)
+class Launch:
+    """One precharge and one evaluation, the input leaving its precharge level launch ns after the clock's
+    50 % point: VDD charge over the run, whether every node stayed precharged until that point, and the
+    evaluate delay."""
+
+    bench: Bench
+    pin: str
+    launch: float
+    folder: Path
+
+    def describe(self):
+        bench = self.bench
+        return (f"{bench.cell.name} at {bench.corner.name}, {self.pin} launched {self.launch * 1000:+.1f} ps from "
+                f"{bench.cell.mode_pin}, run folder {self.folder}")
+
+    def run(self):
+        what = self.describe()
+        try:
+            return self.measure(self.bench.run(self.folder, what, self.pin, self.launch, RETURN), what)
+        except CharError as error:
+            raise CharError(f"{what}: {error}") from None
+
+    def measure(self, wave, what):
+        bench, vdd = self.bench, self.bench.corner.vdd
+        phase, share = bench.phase * NS, bench.plan.rail_share
+        clock = bench.clock50(SWITCHED)
+        for node, level in bench.nodes().items():
+            measure.require_near(wave, node, level, vdd, share, min(clock, (bench.phase + self.launch) * NS), what)
+        quiet = all(measure.stays_near(wave, node, level, vdd, share, phase, clock) for node, level in bench.nodes().items())
+        charge = measure.delivered(wave, "i(VVDD)", [(0, RETURN * phase)])
+        output = f"v({bench.cell.output})"
+        evaluate = measure.delay(wave, f"v({self.pin})", output, not bench.precharge.inputs, not bench.precharge.output,
+                                 vdd / 2, phase + min(0, self.launch * NS), RETURN * phase, what)
+        return {"charge": charge, "quiet": quiet, "evaluate": evaluate}
+
+
+def fight_free(bench, found, nominal):
+    """A launch passes when no node left its precharge band before the clock's 50 % point and the VDD charge
+    exceeds the nominal launch's by at most the fight share of the load's C x VDD."""
+    allowed = bench.plan.fight_share * bench.load * 1e-12 * bench.corner.vdd
+    return found["quiet"] and found["charge"] - nominal["charge"] <= allowed
+
+
+@dataclasses.dataclass(frozen=True)
+class Chain:
+    """Cells in series, each with its inputs tied, the last one loaded: input to output delay on each edge.
+    stages holds (cell, ports, inputs, output) for each, ports in the order of its subcircuit."""
+
+    title: str
+    corner: object
+    setup: object
+    plan: object
+    stages: tuple
+    netlists: tuple
+    load: float
+    folder: Path
+
+    HALF = 5.0
+
+    def describe(self):
+        return f"{self.title} at {self.corner.name}, run folder {self.folder}"
+
+    def deck(self):
+        vdd, setup = self.corner.vdd, self.setup
+        edge = ramp(setup, setup.slews[setup.reference_slew])
+        points = [(0, 0), (1, 0), (1 + edge, 1), (1 + self.HALF, 1), (1 + self.HALF + edge, 0)]
+        lines = [f"* {self.title}", *spice.kit_lines(self.corner), spice.options(setup)]
+        for netlist in self.netlists:
+            if not Path(netlist).is_file():
+                raise CharError(f"extracted netlist {netlist} not found")
+            lines.append(f".include {netlist}")
+        lines += [f"VVDD VDD 0 {vdd:g}", "VVSS VSS 0 0", "VA A 0 " + spice.pwl([(t * NS, v * vdd) for t, v in points])]
+        net = "A"
+        for number, (cell, ports, inputs, output) in enumerate(self.stages, 1):
+            out = "X" if number == len(self.stages) else f"n{number}"
+            pins = {output: out, "VDD": "VDD", "VSS": "VSS"} | {pin: net for pin in inputs}
+            if set(pins) != set(ports):
+                raise CharError(f"{cell}: ports {' '.join(ports)} are not its inputs, output and supplies")
+            lines.append(f"X{number} {' '.join(pins[port] for port in ports)} {cell}")
+            net = out
+        step = self.plan.time_step_ps * 1e-12
+        lines += [f"CLOAD X 0 {self.load:.9g}p", f".tran {step:.6g} {self.end() * NS:.12g} 0 {step:.6g}", ".control",
+                  "set wr_singlescale", "set wr_vecnames", "run", "wrdata wave.txt v(A) v(X)", "quit", ".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def end(self):
+        return 1 + 2 * self.HALF
+
+    def run(self):
+        what = self.describe()
+        try:
+            spice.run(self.folder, self.deck(), stale=["wave.txt"])
+            wave = wave_io.read_wrdata(Path(self.folder) / "wave.txt", ["v(A)", "v(X)"], self.end() * NS)
+            (Path(self.folder) / "wave.txt").unlink()
+            middle, split = self.corner.vdd / 2, (1 + self.HALF) * NS
+            rise = measure.delay(wave, "v(A)", "v(X)", True, True, middle, 0, split, what)
+            fall = measure.delay(wave, "v(A)", "v(X)", False, False, middle, split, self.end() * NS, what)
+        except CharError as error:
+            raise CharError(f"{what}: {error}") from None
+        return {"rise": rise, "fall": fall}

@@ -1,0 +1,105 @@
+"""Set-up of the dynamic-mode runs: rules/dynamic.toml, the cells' precharge levels and their leakage limits."""
+
+import dataclasses
+
+from cotter import files
+from cotter.char.errors import CharError
+from cotter.files import text
+
+
+@dataclasses.dataclass(frozen=True)
+class Plan:
+    period: float
+    launch: float
+    search_from: float
+    search_steps: int
+    fight_share: float
+    rail_share: float
+    settle: float
+    leakage_factor: float
+    time_step_ps: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Precharge:
+    """Levels of a cell while it precharges: each input, each inner stage output and the output."""
+
+    inputs: int
+    stages: tuple
+    output: int
+
+    def nodes(self, output):
+        """{node: level} of the output and every inner stage, inner ones as probes of XDUT."""
+        return {f"v(xdut.{node})": level for node, level in self.stages} | {f"v({output})": self.output}
+
+
+def _number(table, path, section, key, kind=float):
+    value = table.get(section, {}).get(key) if isinstance(table.get(section), dict) else None
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        value = float(value)
+    if not isinstance(value, kind) or isinstance(value, bool):
+        raise CharError(f"{path}: [{section}] {key} must be a {kind.__name__}, found {value!r}")
+    return value
+
+
+def read_plan(path):
+    table = files.load_toml(path, "dynamic-mode set-up", CharError)
+    plan = Plan(
+        period=_number(table, path, "clock", "period_ns"),
+        launch=_number(table, path, "evaluate", "launch_ns"),
+        search_from=_number(table, path, "requirement", "search_from_ns"),
+        search_steps=_number(table, path, "requirement", "search_steps", int),
+        fight_share=_number(table, path, "requirement", "fight_pct") / 100,
+        rail_share=_number(table, path, "levels", "rail_pct") / 100,
+        settle=_number(table, path, "levels", "settle_ns"),
+        leakage_factor=_number(table, path, "levels", "leakage_factor"),
+        time_step_ps=_number(table, path, "simulator", "time_step_ps"),
+    )
+    if min(plan.period, plan.settle, plan.leakage_factor, plan.time_step_ps, plan.fight_share) <= 0 or plan.search_steps < 1:
+        raise CharError(f"{path}: period_ns, settle_ns, leakage_factor, time_step_ps, fight_pct and search_steps must be positive")
+    if not plan.search_from < plan.launch < plan.period / 2:
+        raise CharError(f"{path}: search_from_ns must lie before launch_ns, and launch_ns inside the evaluation phase")
+    if not 0 < plan.rail_share < 0.5 or plan.settle >= plan.period / 2:
+        raise CharError(f"{path}: rail_pct must lie between 0 and 50, and settle_ns inside a phase")
+    return plan
+
+
+def read_precharge(path, cell):
+    """Precharge levels of cell (a cotter.char Cell with a mode pin)."""
+    table = files.load_toml(path, "dynamic-mode set-up", CharError)
+    entry = table.get("cell", {}).get(cell.name)
+    if not isinstance(entry, dict):
+        raise CharError(f"{path}: no [cell.{cell.name}]")
+    if cell.mode_pin is None:
+        raise CharError(f"{path}: {cell.name} has no mode pin, so it has no dynamic mode")
+    level = entry.get("inputs")
+    stages = entry.get("stages", {})
+    if level not in (0, 1) or isinstance(level, bool):
+        raise CharError(f"{path}: [cell.{cell.name}] inputs must be 0 or 1, found {level!r}")
+    if not isinstance(stages, dict) or any(value not in (0, 1) or isinstance(value, bool) for value in stages.values()):
+        raise CharError(f"{path}: [cell.{cell.name}] stages must give each node 0 or 1")
+    unknown = set(entry) - {"inputs", "stages"}
+    if unknown:
+        raise CharError(f"{path}: [cell.{cell.name}] has unknown keys {', '.join(sorted(unknown))}")
+    return Precharge(level, tuple(stages.items()), cell.level)
+
+
+def leakage_limit(library, cell, vdd, factor, where):
+    """factor times the cell's largest static leakage current (A) in the parsed Liberty library."""
+    groups = [group for group in library.get_groups("cell") if text(group.args[0]) == cell]
+    if len(groups) != 1:
+        raise CharError(f"{where}: the Liberty has {len(groups)} cells named {cell}, one expected")
+    values = [group["value"] for group in groups[0].get_groups("leakage_power")]
+    if not values or any(value is None for value in values):
+        raise CharError(f"{where}: the Liberty gives {cell} no leakage_power values")
+    unit = text(library["leakage_power_unit"] or "")
+    scales = {"1pW": 1e-12, "1nW": 1e-9, "1uW": 1e-6, "1mW": 1e-3}
+    if unit.strip('"') not in scales:
+        raise CharError(f"{where}: leakage_power_unit {unit!r} is not one of {', '.join(scales)}")
+    try:
+        largest = max(float(value) for value in values)
+    except (TypeError, ValueError):
+        raise CharError(f"{where}: a leakage_power value of {cell} is no number") from None
+    if not largest > 0:
+        raise CharError(f"{where}: the largest leakage_power of {cell} is not positive")
+    return factor * largest * scales[unit.strip('"')] / vdd

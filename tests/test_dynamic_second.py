@@ -1,0 +1,156 @@
+"""Second simulations of the dynamic-mode figures, by plain ngspice decks under tests/cases/dynamic/second.
+
+They run on the built netlist of dml_dly4 at tt with a 1 ps step, and are held to the figures that
+cotter/dynamic wrote into build/dynamic/dml_dly4.json with its own 5 ps step.
+"""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+from string import Template
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from cotter.char import setup  # noqa: E402
+from cotter.dynamic.setup import read_plan  # noqa: E402
+
+DECKS = ROOT / "tests" / "cases" / "dynamic" / "second"
+BUILT = ROOT / "build" / "dynamic" / "dml_dly4.json"
+NETLIST = ROOT / "build" / "extracted" / "dml_dly4.spice"
+LIBERTY = ROOT / "build" / "lib" / "dml_typ_1p20V_25C.lib"
+BENCH = ROOT / "benches" / "signoff" / "dynamic_dly4.sp"
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
+FAILED = re.compile(r"(?im)^.*(\berror\b|\bfailed\b|timestep too small|singular matrix|aborted).*$")
+PLAN = read_plan(ROOT / "rules" / "dynamic.toml")
+CORNER = "tt"
+
+# Tolerances against the 1 ps decks. cotter/dynamic's 5 ps step gave, on the built cell,
+# evaluate 108.2 ps against the deck's 108.1 ps and precharge 310.5 ps against 310.5 ps.
+# A delay from the clock's edge would be 500 ps longer, the static rising edge 580 ps longer,
+# and a doubled or halved figure 50 % off.
+EVALUATE_PS = 2.0
+PRECHARGE_SHARE = 0.02
+# Energy: the supply charge over a cycle and the sources' charge on their rising edges. The
+# shares are 7 to 78 fJ apart from each other, so a share counted twice or on the falling
+# edge (where the source takes its charge back) is far outside 2 %.
+ENERGY_SHARE = 0.02
+# The mode pin's share on a held cycle against the hand figure C_CLK x VDD^2 from the Liberty
+# (5.27 fF x 1.44 V^2 = 7.59 fJ); the deck gives 7.59 fJ.
+HAND_SHARE = 0.03
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the kit's models cannot be found")
+    return Path(root)
+
+
+def simulate(folder, name, values, measures):
+    """Fills in the deck template name, runs it in its own folder and gives the named results."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    root = kit()
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi '{root / OSDI}'\n")
+    deck = Template((DECKS / name).read_text()).substitute(values, models=root / MODELS)
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    failed = FAILED.search(log)
+    assert done.returncode == 0 and not failed, f"{name} in {folder}: {failed[0] if failed else done.returncode}"
+    results = {}
+    for measure in measures:
+        found = re.findall(rf"(?im)^{measure}\s*=\s*(\S+)", log)
+        assert len(found) == 1, f"{name} in {folder}: {measure} printed {len(found)} times"
+        results[measure] = float(found[0])
+    return results
+
+
+@pytest.fixture(scope="module")
+def built():
+    assert BUILT.is_file(), f"{BUILT} is missing; run make datasheets"
+    return json.loads(BUILT.read_text())
+
+
+@pytest.fixture(scope="module")
+def values(built):
+    with open(ROOT / "signoff" / "dml.limits.toml", "rb") as file:
+        entry = [corner for corner in tomllib.load(file)["corner"] if corner["name"] == CORNER][0]
+    rules = setup.read_setup(ROOT / "rules" / "char.toml")
+    ramp = rules.slews[rules.reference_slew] * 100 / (rules.slew_upper_pct - rules.slew_lower_pct)
+    return {"corner": CORNER, "section": "mos_tt", "temp": f"{entry['temp']:g}", "vdd": f"{entry['vdd']:g}",
+            "netlist": NETLIST, "ramp": f"{ramp:.9g}", "load": f"{built['load_pf']:g}", "launch": f"{PLAN.launch:g}"}
+
+
+@pytest.fixture(scope="module")
+def cycle(tmp_path_factory, values):
+    measures = ["evaluate", "clock_fall", "back_n1", "back_n2", "back_n3", "back_x", "q_vdd_switched", "q_clk_switched",
+                "q_a_switched", "q_vdd_held", "q_clk_held"]
+    return simulate(tmp_path_factory.mktemp("cycle") / "run", "cycle_dly4.sp", values, measures)
+
+
+def figures(built):
+    return built["corners"][CORNER]["inputs"]["A"]
+
+
+def test_evaluate_delay_matches_the_deck(built, cycle):
+    assert figures(built)["evaluate"] * 1e12 == pytest.approx(cycle["evaluate"] * 1e12, abs=EVALUATE_PS)
+
+
+def test_precharge_time_matches_the_deck(built, cycle):
+    found = figures(built)
+    last = max(cycle[f"back_{node}"] for node in ("n1", "n2", "n3", "x"))
+    assert found["precharge"] == pytest.approx(last - cycle["clock_fall"], rel=PRECHARGE_SHARE)
+    slowest = max(("n1", "n2", "n3", "x"), key=lambda node: cycle[f"back_{node}"])
+    assert found["precharge_node"] in (f"v(xdut.{slowest})", f"v({slowest.upper()})")
+
+
+def test_energy_per_cycle_matches_the_deck(built, cycle):
+    vdd = built["corners"][CORNER]["vdd"]
+    energy = figures(built)["energy"]
+    deck = {"switched": {"supply": -cycle["q_vdd_switched"] * vdd, "mode": -cycle["q_clk_switched"] * vdd,
+                         "input": -cycle["q_a_switched"] * vdd},
+            "held": {"supply": -cycle["q_vdd_held"] * vdd, "mode": -cycle["q_clk_held"] * vdd}}
+    for name, shares in deck.items():
+        for share, value in shares.items():
+            assert energy[name][share] == pytest.approx(value, rel=ENERGY_SHARE), f"{name} {share}"
+
+
+def test_mode_pin_energy_against_its_capacitance(built):
+    text = LIBERTY.read_text()
+    cell = text[text.index("cell (dml_dly4)"):]
+    capacitance = float(re.search(r"pin \(CLK\) \{[^}]*?\bcapacitance : (\S+);", cell)[1]) * 1e-12
+    vdd = built["corners"][CORNER]["vdd"]
+    assert figures(built)["energy"]["held"]["mode"] == pytest.approx(capacitance * vdd ** 2, rel=HAND_SHARE)
+
+
+def test_input_requirement_between_a_failing_and_a_passing_launch(tmp_path, built, values):
+    """At the requirement less two search steps the deck's VDD charge exceeds the late launch's by more than
+    the fight share of C_load x VDD; one step after the requirement it stays within it."""
+    found = figures(built)["requirement"]
+    step = built["search"]["resolution_ns"]
+    vdd = built["corners"][CORNER]["vdd"]
+    allowed = PLAN.fight_share * built["load_pf"] * 1e-12 * vdd
+    charge = {}
+    for name, launch in (("late", PLAN.launch), ("early", found - 2 * step), ("after", found + step)):
+        run = simulate(tmp_path / name, "launch_dly4.sp", values | {"launch": f"{launch:.6g}"}, ["q_vdd"])
+        charge[name] = -run["q_vdd"]
+    assert charge["early"] - charge["late"] > allowed
+    assert charge["after"] - charge["late"] <= allowed
+
+
+def test_signoff_bench_launches_after_the_requirement(built):
+    """signoff's bench dynamic_dly4 must launch A no earlier than the requirement, or it measures a fight."""
+    offset = re.search(r"(?m)^\.param offset = (\d+(?:\.\d+)?)p\s*$", BENCH.read_text())
+    assert offset, f"{BENCH}: no .param offset = ...p line"
+    for corner, entry in built["corners"].items():
+        assert float(offset[1]) * 1e-3 >= entry["inputs"]["A"]["requirement"] + built["search"]["resolution_ns"], corner
