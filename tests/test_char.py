@@ -13,23 +13,13 @@ sys.path.insert(0, str(ROOT))
 from cotter.char import flow, liberty, measure, runs, setup, spice  # noqa: E402
 from cotter.char.errors import CharError  # noqa: E402
 from cotter.char.logic import Function, when  # noqa: E402
+from spicetools import sampled  # noqa: E402
 
 VDD = 1.2
 NS = 1e-9
 THRESHOLDS = (20, 50, 80)
 RULES = setup.read_setup(ROOT / "rules" / "char.toml")
 CORNER = setup.Corner("tt", "tt", VDD, 25.0)
-
-
-def sampled(pieces, end, step=1e-12):
-    """A wave from piecewise-linear columns, each a list of (time, volts) corners, sampled every step."""
-    count = round(end / step)
-    time = [at * step for at in range(count + 1)]
-    columns = {}
-    for name, corners in pieces.items():
-        times, volts = zip(*corners)
-        columns[name] = [measure.value_at(list(times), list(volts), min(max(at, times[0]), times[-1])) for at in time]
-    return measure.Wave(time, columns)
 
 
 def falling_output(settle_at, start=0.3 * NS, end=1 * NS):

@@ -4,14 +4,9 @@ import bisect
 import copy
 import itertools
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
-from string import Template
 
 import pytest
 from liberty.parser import parse_liberty
@@ -19,6 +14,8 @@ from liberty.parser import parse_liberty
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from cotter.char import flow, liberty, setup, spice  # noqa: E402
+import spicetools  # noqa: E402
+from spicetools import kit  # noqa: E402
 
 DECKS = ROOT / "tests" / "cases" / "char" / "second"
 RULES = ROOT / "rules" / "char.toml"
@@ -27,12 +24,9 @@ DESCRIBE = ROOT / "rules" / "dml_cells.toml"
 NETLIST = ROOT / "build" / "extracted" / "{cell}.spice"
 LEF = ROOT / "build" / "lef" / "{cell}.lef"
 BUILT = ROOT / "build" / "lib"
-MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss"}
 WORKERS = 2
-FAILED = re.compile(r"(?im)^.*(\berror\b|\bfailed\b|timestep too small|singular matrix|aborted).*$")
 
 # Internal energy, pJ. At the reference point the deck gives 5.769 fJ rise and 0.031 fJ fall,
 # and cotter/char 5.661 and 0.032 (its 20 ps time step costs the rise about 0.11 fJ). Swapped
@@ -84,13 +78,6 @@ def corner(name):
     return found[0]
 
 
-def kit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the kit's models cannot be found")
-    return Path(root)
-
-
 def check_cell(cell, ports, mode_pin, level):
     """The decks hold the mode pin at a fixed level and connect the cell by position, so the
     description and the extracted port order must be the ones they assume."""
@@ -104,24 +91,7 @@ def check_cell(cell, ports, mode_pin, level):
 
 
 def simulate(folder, name, values, measures):
-    """Fills in the deck template name, runs it in its own folder and gives the named results."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    root = kit()
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi '{root / OSDI}'\n")
-    deck = Template((DECKS / name).read_text()).substitute(values, models=root / MODELS)
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    failed = FAILED.search(log)
-    assert done.returncode == 0 and not failed, f"{name} in {folder}: {failed[0] if failed else done.returncode}"
-    results = {}
-    for measure in measures:
-        found = re.findall(rf"(?im)^{measure}\s*=\s*(\S+)", log)
-        assert len(found) == 1, f"{name} in {folder}: {measure} printed {len(found)} times"
-        results[measure] = float(found[0])
-    return results
+    return spicetools.simulate(folder, DECKS / name, values, measures)
 
 
 def kit_values(name):

@@ -8,13 +8,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from cotter import datasheet  # noqa: E402
-from cotter.char import measure as wave_io  # noqa: E402
 from cotter.char import setup as char_setup  # noqa: E402
 from cotter.char import spice  # noqa: E402
 from cotter.char.errors import CharError  # noqa: E402
 from cotter.char.logic import Function  # noqa: E402
 from cotter.dynamic import measure, runs, setup  # noqa: E402
 from cotter.dynamic.__main__ import bench_for  # noqa: E402
+from spicetools import sampled  # noqa: E402
 
 VDD = 1.2
 NS = 1e-9
@@ -31,17 +31,6 @@ NOR2A = char_setup.Cell("dml_nor2a", "Y", ("A", "B"), Function("!(A | B)", ["A",
 def bench(limit=LIMIT, netlist=None):
     precharge = setup.Precharge(0, (), 1)
     return runs.Bench(NOR2A, precharge, CORNER, RULES, PLAN, LOAD, Path(netlist or NOR2A.netlist), limit)
-
-
-def sampled(pieces, end, step=1 * PS):
-    """A wave from piecewise-linear columns of (seconds, value) corners, sampled every step."""
-    count = round(end / step)
-    time = [at * step for at in range(count + 1)]
-    columns = {}
-    for name, corners in pieces.items():
-        times, values = zip(*corners)
-        columns[name] = [wave_io.value_at(list(times), list(values), min(max(at, times[0]), times[-1])) for at in time]
-    return wave_io.Wave(time, columns)
 
 
 def volts(points):

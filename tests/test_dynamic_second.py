@@ -5,14 +5,10 @@ cotter/dynamic wrote into build/dynamic/dml_dly4.json with its own 5 ps step.
 """
 
 import json
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
-from string import Template
 
 import pytest
 
@@ -20,15 +16,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from cotter.char import setup  # noqa: E402
 from cotter.dynamic.setup import read_plan  # noqa: E402
+import spicetools  # noqa: E402
 
 DECKS = ROOT / "tests" / "cases" / "dynamic" / "second"
 BUILT = ROOT / "build" / "dynamic" / "dml_dly4.json"
 NETLIST = ROOT / "build" / "extracted" / "dml_dly4.spice"
 LIBERTY = ROOT / "build" / "lib" / "dml_typ_1p20V_25C.lib"
 BENCH = ROOT / "benches" / "signoff" / "dynamic_dly4.sp"
-MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
-FAILED = re.compile(r"(?im)^.*(\berror\b|\bfailed\b|timestep too small|singular matrix|aborted).*$")
 PLAN = read_plan(ROOT / "rules" / "dynamic.toml")
 CORNER = "tt"
 
@@ -47,32 +41,8 @@ ENERGY_SHARE = 0.02
 HAND_SHARE = 0.03
 
 
-def kit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the kit's models cannot be found")
-    return Path(root)
-
-
 def simulate(folder, name, values, measures):
-    """Fills in the deck template name, runs it in its own folder and gives the named results."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    root = kit()
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi '{root / OSDI}'\n")
-    deck = Template((DECKS / name).read_text()).substitute(values, models=root / MODELS)
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    failed = FAILED.search(log)
-    assert done.returncode == 0 and not failed, f"{name} in {folder}: {failed[0] if failed else done.returncode}"
-    results = {}
-    for measure in measures:
-        found = re.findall(rf"(?im)^{measure}\s*=\s*(\S+)", log)
-        assert len(found) == 1, f"{name} in {folder}: {measure} printed {len(found)} times"
-        results[measure] = float(found[0])
-    return results
+    return spicetools.simulate(folder, DECKS / name, values, measures)
 
 
 @pytest.fixture(scope="module")

@@ -56,46 +56,39 @@ def bench_for(cell, corner, library, path, setup, plan, precharge, load, work):
 
 
 def requirements(benches, work, jobs):
-    """{(cell, corner, pin): (requirement ns, nominal Launch result, folder of the run that found it)}."""
-    searches, nominal, tried = {}, {}, {}
+    """{(cell, corner, pin): (requirement ns, Launch result at the plan's launch, folder of the run that found it)}.
+    A launch already run, such as the plan's own at the top of the search, is not run again."""
+    plan = benches[0].plan
+    keys = [(bench, pin) for bench in benches for pin in bench.cell.inputs]
+    results = {}
 
     def folder(bench, pin, launch):
         return work / bench.cell.name / bench.corner.name / f"launch_{pin}_{launch * 1000:+.1f}ps"
 
-    keys = [(bench, pin) for bench in benches for pin in bench.cell.inputs]
-    plan = benches[0].plan
-    runs = [Launch(bench, pin, plan.launch, folder(bench, pin, plan.launch)) for bench, pin in keys]
-    for (bench, pin), found in zip(keys, run_all(runs, jobs)):
-        nominal[bench, pin] = found
+    def launch_all(wanted):
+        todo = [(key, launch) for key, launch in dict.fromkeys(wanted) if (key, launch) not in results]
+        runs = [Launch(bench, pin, launch, folder(bench, pin, launch)) for (bench, pin), launch in todo]
+        results.update(zip(todo, run_all(runs, jobs)))
 
-    pending = {}
-    for bench, pin in keys:
-        search = measure.search_launch(plan.search_from, plan.launch, plan.search_steps)
-        pending[bench, pin] = (search, next(search))
+    launch_all([(key, plan.launch) for key in keys])
+    searches = {key: measure.search_launch(plan.search_from, plan.launch, plan.search_steps) for key in keys}
+    pending = {key: next(search) for key, search in searches.items()}
+    found = {}
     while pending:
-        jobs_now, owners = [], []
-        for key, (search, launches) in pending.items():
-            for launch in launches:
-                bench, pin = key
-                jobs_now.append(Launch(bench, pin, launch, folder(bench, pin, launch)))
-                owners.append(key)
-        results = run_all(jobs_now, jobs)
-        answers = {}
-        for key, job, found in zip(owners, jobs_now, results):
-            answers.setdefault(key, []).append(fight_free(key[0], found, nominal[key]))
-            tried.setdefault(key, {})[job.launch] = job.folder
-        for key in list(pending):
-            search, _ = pending[key]
+        launch_all([(key, launch) for key, launches in pending.items() for launch in launches])
+        for key, launches in list(pending.items()):
+            bench, pin = key
+            answers = [fight_free(bench, results[key, launch], results[key, plan.launch]) for launch in launches]
             try:
-                pending[key] = (search, search.send(answers[key]))
+                pending[key] = searches[key].send(answers)
             except StopIteration as stop:
-                searches[key] = stop.value
+                found[key] = stop.value
                 del pending[key]
             except CharError as error:
-                bench, pin = key
                 raise CharError(f"{bench.cell.name} at {bench.corner.name}, input {pin}: {error}, runs in "
-                                f"{work / bench.cell.name / bench.corner.name}") from None
-    return {(bench.cell.name, bench.corner.name, pin): (searches[bench, pin], nominal[bench, pin], tried[bench, pin][searches[bench, pin]])
+                                f"{relative(work / bench.cell.name / bench.corner.name)}") from None
+    return {(bench.cell.name, bench.corner.name, pin): (found[bench, pin], results[(bench, pin), plan.launch],
+                                                        folder(bench, pin, found[bench, pin]))
             for bench, pin in keys}
 
 
