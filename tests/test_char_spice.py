@@ -23,8 +23,7 @@ RULES = setup.read_setup(ROOT / "rules" / "char.toml")
 
 def run_ideal(folder, lines, probes, stop):
     step = RULES.time_step_ps * PS
-    deck = ["* ideal elements", spice.options(RULES), *lines, f".tran {step:g} {stop:g} 0 {step:g}", ".control", "set wr_singlescale", "set wr_vecnames",
-            "run", f"wrdata wave.txt {' '.join(probes)}", "quit", ".endc", ".end", ""]
+    deck = ["* ideal elements", spice.options(RULES), *lines, *spice.transient(step, stop, probes)]
     spice.run(folder, "\n".join(deck), kit=False, stale=["wave.txt"])
     return measure.read_wrdata(folder / "wave.txt", probes, stop)
 

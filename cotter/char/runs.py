@@ -84,8 +84,7 @@ class Toggle:
         lines += [f"V{pin} {pin} 0 {level * vdd:g}" for pin, level in self.held]
         lines += [f"CLOAD {cell.output} 0 {self.load:.9g}p", f"XDUT {' '.join(cell.ports)} {cell.name}"]
         step = self.setup.time_step_ps * 1e-12
-        lines += [f".tran {step:.6g} {2 * self.half * NS:.12g} 0 {step:.6g}", ".control", "set wr_singlescale", "set wr_vecnames",
-                  "run", f"wrdata wave.txt {' '.join(self.probes())}", "quit", ".endc", ".end", ""]
+        lines += spice.transient(step, 2 * self.half * NS, self.probes())
         return "\n".join(lines)
 
     def probes(self):

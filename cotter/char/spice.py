@@ -59,6 +59,13 @@ def run(folder, deck, kit=True, stale=()):
     return log
 
 
+def transient(step, end, probes):
+    """Deck lines that run a transient to end with step as its largest time step (both in s), write
+    probes to wave.txt and end the deck."""
+    return [f".tran {step:.6g} {end:.12g} 0 {step:.6g}", ".control", "set wr_singlescale", "set wr_vecnames",
+            "run", f"wrdata wave.txt {' '.join(probes)}", "quit", ".endc", ".end", ""]
+
+
 def version():
     try:
         done = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60)

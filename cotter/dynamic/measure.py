@@ -22,7 +22,8 @@ def entered(wave, node, level, vdd, share, start, end, what):
     it at start; the node must stay inside from then until end."""
     threshold = (1 - share) * vdd if level else share * vdd
     require_near(wave, node, level, vdd, share, end, what)
-    if value_at(wave.time, wave[node], start) * (1 if level else -1) >= threshold * (1 if level else -1):
+    volts = value_at(wave.time, wave[node], start)
+    if (volts >= threshold) if level else (volts <= threshold):
         raise CharError(f"{what}: {node} is already within {share:.0%} of VDD of its rail at {start:.6g} s")
     return last_crossing(wave, node, threshold, bool(level), start, end, what)
 

@@ -20,6 +20,14 @@ NS = 1e-9
 PRECHARGE, SWITCHED, RETURN, HELD, LAST = range(5)
 
 
+def simulate(folder, deck, probes, end):
+    """Runs deck in folder and gives its wave, which must reach end (s)."""
+    spice.run(folder, deck, stale=["wave.txt"])
+    wave = wave_io.read_wrdata(Path(folder) / "wave.txt", probes, end)
+    (Path(folder) / "wave.txt").unlink()
+    return wave
+
+
 @dataclasses.dataclass(frozen=True)
 class Bench:
     """What every run of one cell at one corner shares."""
@@ -67,10 +75,7 @@ class Bench:
         for pin, points in sources.items():
             lines.append(f"V{pin} {pin} 0 " + spice.pwl([(time * NS, level * vdd) for time, level in points]))
         lines += [f"CLOAD {cell.output} 0 {self.load:.9g}p", f"XDUT {' '.join(cell.ports)} {cell.name}"]
-        step = self.plan.time_step_ps * 1e-12
-        end = phases * self.phase * NS
-        lines += [f".tran {step:.6g} {end:.12g} 0 {step:.6g}", ".control", "set wr_singlescale", "set wr_vecnames",
-                  "run", f"wrdata wave.txt {' '.join(probes)}", "quit", ".endc", ".end", ""]
+        lines += spice.transient(self.plan.time_step_ps * 1e-12, phases * self.phase * NS, probes)
         return "\n".join(lines)
 
     def input_points(self, pin, switched, launch, phases):
@@ -96,10 +101,7 @@ class Bench:
 
     def run(self, folder, title, pin, launch, phases):
         probes = self.probes(pin)
-        spice.run(folder, self.deck(title, self.sources(pin, launch, phases), phases, probes), stale=["wave.txt"])
-        wave = wave_io.read_wrdata(Path(folder) / "wave.txt", probes, phases * self.phase * NS)
-        (Path(folder) / "wave.txt").unlink()
-        return wave
+        return simulate(folder, self.deck(title, self.sources(pin, launch, phases), phases, probes), probes, phases * self.phase * NS)
 
     def rising(self, points, start, end):
         """Intervals (s) inside [start, end] during which a source of points (ns, level) rises or stays high."""
@@ -228,6 +230,7 @@ class Chain:
     folder: Path
 
     HALF = 5.0
+    PROBES = ("v(A)", "v(X)")
 
     def describe(self):
         return f"{self.title} at {self.corner.name}, run folder {self.folder}"
@@ -250,9 +253,8 @@ class Chain:
                 raise CharError(f"{cell}: ports {' '.join(ports)} are not its inputs, output and supplies")
             lines.append(f"X{number} {' '.join(pins[port] for port in ports)} {cell}")
             net = out
-        step = self.plan.time_step_ps * 1e-12
-        lines += [f"CLOAD X 0 {self.load:.9g}p", f".tran {step:.6g} {self.end() * NS:.12g} 0 {step:.6g}", ".control",
-                  "set wr_singlescale", "set wr_vecnames", "run", "wrdata wave.txt v(A) v(X)", "quit", ".endc", ".end", ""]
+        lines.append(f"CLOAD X 0 {self.load:.9g}p")
+        lines += spice.transient(self.plan.time_step_ps * 1e-12, self.end() * NS, self.PROBES)
         return "\n".join(lines)
 
     def end(self):
@@ -261,9 +263,7 @@ class Chain:
     def run(self):
         what = self.describe()
         try:
-            spice.run(self.folder, self.deck(), stale=["wave.txt"])
-            wave = wave_io.read_wrdata(Path(self.folder) / "wave.txt", ["v(A)", "v(X)"], self.end() * NS)
-            (Path(self.folder) / "wave.txt").unlink()
+            wave = simulate(self.folder, self.deck(), self.PROBES, self.end() * NS)
             middle, split = self.corner.vdd / 2, (1 + self.HALF) * NS
             rise = measure.delay(wave, "v(A)", "v(X)", True, True, middle, 0, split, what)
             fall = measure.delay(wave, "v(A)", "v(X)", False, False, middle, split, self.end() * NS, what)
