@@ -2,6 +2,7 @@
 #
 #   make          rules file, layout, LEF, extraction, Liberty, Verilog and the routed block, all under build/
 #   make datasheets  dynamic-mode runs of every cell, then its datasheet and layout picture
+#   make line     dml_line16's datasheet: STA on the routed block, transistor-level runs of its cells
 #   make decks    dml_topology on the kit's LVS netlist of every cell, of the block and of the kit's core cells;
 #                 row_qa on the GDS and LEF of every cell and of the kit's core cells
 #   make check    tests, benches, then signoff run signoff/dml.toml
@@ -35,8 +36,12 @@ DATASHEETS := $(CELLS:%=build/datasheets/%.rst) $(CELLS:%=build/datasheets/%.png
 
 # The routed block, placed and routed by OpenROAD-flow-scripts into build/block
 BLOCK := build/block
-BLOCK_FINAL := $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds $(BLOCK)/6_final.v
+BLOCK_FINAL := $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds $(BLOCK)/6_final.v $(BLOCK)/6_final.sdc $(BLOCK)/6_final.spef
 BLOCK_SOURCES := $(wildcard blocks/dml_line16/*)
+
+# The line's datasheet: OpenSTA on the routed block and transistor-level runs of its cells in series
+LINE_FIGURES := build/line/dml_line16.json
+LINE_SHEET := build/datasheets/dml_line16.rst build/datasheets/dml_line16.png
 
 # dml_topology: the kit's LVS netlists and one run of the deck on each, under build/decks
 DECKS := build/decks
@@ -48,7 +53,7 @@ ROW_QA_RUNS := $(CELLS:%=$(ROW_QA)/%.txt) $(ROW_QA)/sg13g2_stdcell.txt
 ROW_QA_SOURCES := decks/row_qa.py decks/command.py cotter/rowviews.py cotter/files.py rules/sg13g2_row.toml
 KIT_STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-STAGES := rules cells lef extract char verilog datasheets block decks
+STAGES := rules cells lef extract char verilog datasheets block line decks
 
 .PHONY: all check update clean venv $(STAGES) test benches signoff
 .DELETE_ON_ERROR:
@@ -71,6 +76,7 @@ char: ; $(call timed,$(LIBS),char)
 verilog: ; $(call timed,$(VERILOG),verilog)
 datasheets: ; $(call timed,$(DATASHEETS),datasheets)
 block: ; $(call timed,$(BLOCK_FINAL),block place and route)
+line: ; $(call timed,$(LINE_SHEET),line datasheet)
 decks: ; $(call timed,-j$(JOBS) $(DECK_RUNS) $(KIT_TOPOLOGY) $(ROW_QA_RUNS),decks)
 
 $(INSTALLED): requirements.txt
@@ -120,7 +126,7 @@ build/datasheets/%.rst: build/dynamic/%.json $(LIBS) build/lef/%.lef cotter/data
 build/datasheets/%.png: build/gds/%.gds cotter/layout_png.py | $(INSTALLED)
 	$(PYTHON) -m cotter.layout_png $< -o $@
 
-# The flow runs in its own folder, and only its final database, GDS and netlist are kept beside it.
+# The flow runs in its own folder, and only its final database, GDS, netlist, SDC and SPEF are kept beside it.
 # Its log is build/block/flow.log; its own `make lvs` is not used. Its Makefile breaks under -j,
 # which the decks stage passes on, so it runs with -j1 and takes its threads from NUM_CORES.
 $(BLOCK_FINAL) &: $(GDS) $(LEF) $(LIBS) $(BLOCK_SOURCES)
@@ -133,6 +139,19 @@ $(BLOCK_FINAL) &: $(GDS) $(LEF) $(LIBS) $(BLOCK_SOURCES)
 	@# the flow prints its table of step times after every step; the last one is the whole run
 	tac $(BLOCK)/flow.log | sed '/^Log  *Elapsed/q' | tac
 	cp $(addprefix $(BLOCK)/work/results/ihp-sg13g2/dml_line16/base/,$(notdir $(BLOCK_FINAL))) $(BLOCK)/
+
+# The line's figures, in two batches of parallel runs (cotter/linesheet), then its datasheet and picture
+$(LINE_FIGURES): $(BLOCK_FINAL) $(EXTRACTED) $(LIBS) $(wildcard cotter/linesheet/*.py) cotter/line.py \
+		$(wildcard cotter/char/*.py) $(wildcard cotter/dynamic/*.py) rules/line_runs.toml rules/dynamic.toml \
+		rules/char.toml rules/dml_cells.toml blocks/dml_line16/line.toml | $(INSTALLED)
+	rm -rf build/line
+	$(PYTHON) -m cotter.linesheet --out $@ --work build/line/run --jobs $(JOBS)
+
+build/datasheets/dml_line16.rst: $(LINE_FIGURES) cotter/linesheet/sheet.py cotter/datasheet.py | $(INSTALLED)
+	$(PYTHON) -m cotter.linesheet.sheet --figures $< --out $@
+
+build/datasheets/dml_line16.png: $(BLOCK)/6_final.gds cotter/layout_png.py | $(INSTALLED)
+	$(PYTHON) -m cotter.layout_png $< -o $@ --block
 
 # The kit's LVS in netlist-only mode, one run folder for each netlist
 $(DECKS)/netlists/%.cir: build/gds/%.gds decks/kit_netlist.sh | $(INSTALLED)
@@ -176,14 +195,15 @@ $(ROW_QA)/sg13g2_stdcell.txt: $(ROW_QA_SOURCES) | $(INSTALLED)
 	status=$$?; tail -n 1 $@.part; echo "row_qa over the kit: $$(( $$(date +%s) - start )) s"; \
 	test $$status -le 1 && mv $@.part $@
 
+# cp -p keeps each view's build time, so that the copied rules file does not make the layout look stale
 update: all
-	cp build/rules/sg13g2_row.toml rules/sg13g2_row.toml
-	cp $(LEF) lef/
-	cp $(LIBS) lib/
-	cp $(VERILOG) verilog/
-	cp $(KIT_TOPOLOGY) doc/kit_topology.rst
+	cp -p build/rules/sg13g2_row.toml rules/sg13g2_row.toml
+	cp -p $(LEF) lef/
+	cp -p $(LIBS) lib/
+	cp -p $(VERILOG) verilog/
+	cp -p $(KIT_TOPOLOGY) doc/kit_topology.rst
 	mkdir -p doc/datasheets
-	cp $(DATASHEETS) doc/datasheets/
+	cp -p $(DATASHEETS) $(LINE_SHEET) doc/datasheets/
 
 check: test benches signoff
 

@@ -1,4 +1,7 @@
-"""Layout picture of one cell for its datasheet, rendered from the GDS."""
+"""Layout picture of one cell or of a routed block for its datasheet, rendered from the GDS.
+
+A cell shows its devices, Metal1 and Metal2 with its pin labels; a block (--block) shows the cell
+outlines and the routing metals, without labels."""
 
 import argparse
 import os
@@ -23,6 +26,18 @@ SHOWN = {
     (10, 0),    # Metal2
     (31, 0),    # NWell
     (14, 0),    # pSD
+    (189, 0),   # prBoundary
+    (189, 4),
+}
+
+# shown layers of a block: cell outlines and routing, Metal1 to TopMetal1
+BLOCK_SHOWN = {
+    (8, 0),     # Metal1
+    (10, 0),    # Metal2
+    (30, 0),    # Metal3
+    (50, 0),    # Metal4
+    (67, 0),    # Metal5
+    (126, 0),   # TopMetal1
     (189, 0),   # prBoundary
     (189, 4),
 }
@@ -126,13 +141,14 @@ def with_note(data, note):
     return data[:header_end] + chunk + data[header_end:]
 
 
-def render(gds, output):
+def render(gds, output, block=False):
     properties = kit_layer_properties()
     layout, top = read_top_cell(gds)
     cell_name = top.name
+    shown = BLOCK_SHOWN if block else SHOWN
 
     view = lay.LayoutView()
-    for name, value in CONFIG.items():
+    for name, value in (CONFIG | ({"text-visible": "false"} if block else {})).items():
         view.set_config(name, value)
     index = view.show_layout(layout, False)
     view.active_cellview().cell = top
@@ -144,7 +160,7 @@ def render(gds, output):
     while not layers.at_end():
         node = layers.current()
         source = (node.source_layer, node.source_datatype)
-        node.visible = source in SHOWN
+        node.visible = source in shown
         if source in OUTLINED:
             node.dither_pattern = HOLLOW
             node.width = 2
@@ -167,12 +183,13 @@ def render(gds, output):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Render the layout of one cell to a PNG picture.")
-    parser.add_argument("gds", help="cell GDS, its top cell is drawn")
+    parser = argparse.ArgumentParser(description="Render the layout of one cell or block to a PNG picture.")
+    parser.add_argument("gds", help="cell or block GDS, its top cell is drawn")
     parser.add_argument("-o", "--output", required=True, help="PNG file to write")
+    parser.add_argument("--block", action="store_true", help="draw outlines and routing metals, without labels")
     args = parser.parse_args(argv)
     try:
-        render(args.gds, args.output)
+        render(args.gds, args.output, args.block)
     except LayoutPngError as error:
         print(f"layout_png: {error}", file=sys.stderr)
         return 1

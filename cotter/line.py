@@ -1,4 +1,6 @@
-"""Delays and minimum high pulse width of a delay line, summed from the library's Liberty.
+"""Delays of a delay line summed from the library's Liberty at its reference point: the worked example
+of doc/design.rst, and what the gate-level models give. The routed block's own figures come from
+cotter/linesheet.
 
 A line is a list of stages, each a cell with its inputs tied together, as blocks/dml_line16/line.toml
 writes it. An edge at the line's input passes every stage in turn; each stage adds its arc's delay
@@ -6,8 +8,8 @@ at the Liberty's reference point (rules/char.toml), and an inverting stage turns
 Where a stage has several tied inputs, their arcs start together, and the stage adds the shortest
 of them, which is the delay a Verilog simulator gives for simultaneous path inputs.
 
-A high pulse at the input comes out narrower by the rising delay less the falling delay, and that
-difference is the line's minimum high pulse width.
+A high pulse at the input comes out narrower by the rising delay less the falling delay; in the
+models that difference is the narrowest pulse that can pass (min_high_pulse).
 
     python -m cotter.line --line blocks/dml_line16/line.toml --lib lib/dml_typ_1p20V_25C.lib
 """
@@ -149,7 +151,7 @@ def main(argv=None):
         line = read_line(args.line)
         point = reference_point()
         print(f"{args.line}: {len(line)} stages, Liberty entry [{point[0]}][{point[1]}]")
-        print(f"{'library':<28} {'rise ns':>10} {'fall ns':>10} {'min high pulse ns':>18}")
+        print(f"{'library':<28} {'rise ns':>10} {'fall ns':>10} {'rise less fall ns':>18}")
         for path in args.lib:
             figures = line_figures(read_liberty(path), line, point)
             print(f"{Path(path).stem:<28} {figures['rise']:>10.4f} {figures['fall']:>10.4f} "

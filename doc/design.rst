@@ -468,16 +468,32 @@ the kit's KLayout DRC and an LVS of the final GDS instead.
    * - signoff's routed check
      - every row cell as now drawn, KLayout DRC clean, LVS 372 devices match
 
-dml_line16 datasheet
-~~~~~~~~~~~~~~~~~~~~
+The line's datasheet, doc/datasheets/dml_line16.rst, gives the routed
+block's figures: its delays at tt and ss from OpenSTA on the routed netlist
+with the flow's SPEF, checked against transistor-level runs of its extracted
+cells in series, the minimum high pulse width with the band of input widths
+that gives a runt, and the minimum precharge phase in dynamic mode.
+cotter/linesheet makes them (``make line``) and sets them up in
+rules/line_runs.toml. The slow corner binds the pulse width (design review
+R12).
+
+Worked example: the Liberty sum
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In static mode a falling A passes through the two entry gates' and sixteen
 dml_dly4's evaluation networks, and a rising A through their self-restore
-networks. The line's delays and its minimum high pulse width come from the
-Liberty delays at the reference point (input slew 0.0966 ns, load 0.0115 pF).
+networks. A high pulse on A therefore leaves X narrower by the rising delay
+less the falling delay, and a low pulse widens by as much.
+
+Summing each stage's Liberty delay at the reference point (input slew
+0.0966 ns, load 0.0115 pF) shows the mechanism, and it is what the gate-level
+models give, because their specify delays are those entries. It is not the
+block's delay: inside the block each dml_dly4 drives the next one's A, about
+5.6 fF with its wire, and STA gives rising slews of 0.19 to 0.24 ns at its
+pins at tt (the line's datasheet lists the loads and the runs).
 ``python -m cotter.line --line blocks/dml_line16/line.toml --lib
-lib/dml_typ_1p20V_25C.lib --lib lib/dml_slow_1p08V_125C.lib`` prints them from
-the committed Liberty of this release:
+lib/dml_typ_1p20V_25C.lib --lib lib/dml_slow_1p08V_125C.lib`` prints the sums
+from the committed Liberty of this release:
 
 .. list-table::
    :header-rows: 1
@@ -485,7 +501,7 @@ the committed Liberty of this release:
    * - corner
      - A rise to X rise
      - A fall to X fall
-     - minimum high pulse width
+     - rise less fall
    * - tt
      - 11.411 ns
      - 1.893 ns
@@ -495,9 +511,7 @@ the committed Liberty of this release:
      - 2.761 ns
      - 15.274 ns
 
-A high pulse on A leaves X narrower by the rising delay less the falling
-delay, so that difference is the minimum high pulse width. A low pulse widens
-by as much. The tt row, worked by hand from the Liberty entries:
+The tt row, worked by hand from the Liberty entries:
 
 - A rises: dml_nand2b falls in 0.125828 ns, dml_nor2a rises in 0.287309 ns,
   and each dml_dly4 rises in 0.687359 ns. The sum is
@@ -505,7 +519,7 @@ by as much. The tt row, worked by hand from the Liberty entries:
 - A falls: dml_nand2b rises in 0.0858957 ns, dml_nor2a falls in
   0.0769121 ns, and each dml_dly4 falls in 0.108118 ns. The sum is
   0.0858957 + 0.0769121 + 16 x 0.108118 = 1.892696 ns.
-- The minimum high pulse width is 11.410881 - 1.892696 = 9.518185 ns.
+- Rise less fall is 11.410881 - 1.892696 = 9.518185 ns.
 
 In each entry gate both tied inputs switch at once, and the sum takes the
 shorter of the two arcs, as the Verilog simulator does. The two arcs differ
@@ -515,21 +529,15 @@ tests/test_block.py runs the line at gate level in Icarus with -gspecify
 (blocks/dml_line16/tb_dml_line16.v, the committed verilog/ models and the
 kit's models of the kit cells used), once on the source netlist and once on
 the flow's final netlist, whose port buffers the kit's models give no delay.
-In both, X follows A, the edges reach X at the tt sums above
-within 20 fs, a high pulse 1.2 times the minimum width (11.422 ns) comes out
-1.904 ns wide, and a pulse 0.8 times that width does not reach X. With CLK at
-0, X is unknown. In the models a pulse just over the minimum width still
-vanishes, because each cell's specify path rejects an output pulse shorter
-than its delay. The bench run on its own with +pulse set to 9.50 and 9.60 ns
-gave no pulse at X, and with 10.00 ns a pulse of 0.48 ns.
-
-The figures above hold at the reference load of 11.5 fF on every stage. In
-the routed block each dml_dly4 drives the next one's A, 5.6 fF of pin
-capacitance and its wire. OpenSTA in the flow's final report (6_finish.rpt of ``make block``, tt,
-with the flow's parasitics) gives 10.79 ns for a rising A and 1.41 ns for a
-falling A, from port to port and with the two port buffers. The line is
-therefore faster in the block than at the reference point, and the minimum
-high pulse width is 9.38 ns there.
+In both, X follows A and the edges reach X at the tt sums above within
+20 fs. A high pulse 1.2 times the datasheet's minimum width at ss passes, and
+one 0.8 times the models' own rise less fall does not reach X. With CLK at 0,
+X is unknown. In the models a pulse just over rise less fall still vanishes,
+because each cell's specify path rejects an output pulse shorter than its
+delay: the bench run on its own with +pulse set to 9.50 and 9.60 ns gave no
+pulse at X, and with 10.00 ns a pulse of 0.48 ns. The models never give a
+runt, while at transistor level a band of input widths does (the line's
+datasheet).
 
 Verilog models
 --------------
@@ -571,9 +579,8 @@ first output reaches its precharge level 46 ps after the clock edge and the
 fourth 183 ps after it (benches/review/precharge_ripple.sp, tt). Inside
 dml_dly4 the same ripple sets the precharge time, and X is the last node back
 (see its datasheet). Precharge times of footless and headless cells in series
-add up in the same way. The line's precharge phase is measured with its own
-datasheet, which is not written yet (unbuilt:view:datasheets in
-signoff/pending).
+add up in the same way. The line's datasheet gives the precharge phase of
+dml_line16 from a transistor-level run of its cells after a full evaluation.
 
 Input timing. A footless or headless input may leave its precharge level only
 once the clocked device has let go. Each datasheet gives the earliest time for

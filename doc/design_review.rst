@@ -100,9 +100,10 @@ runs at tt and ss.
        high pulse shrinks by about 10 ns.
      - Stated, not removed: it is what the sizing rule buys. The line's
        datasheet gives its minimum high pulse width.
-     - doc/design.rst, dml_line16 datasheet (9.518 ns at tt, from the
-       Liberty); tests/test_block.py, test_static_function_delays_and_pulses
-       (a pulse 1.2 times that width passes, one 0.8 times it vanishes).
+     - doc/datasheets/dml_line16.rst, from transistor-level runs of the routed
+       line (make line): the minimum width and the band of widths that gives
+       a runt, at tt and ss. tests/test_linesheet_second.py runs a hand-written
+       deck at the minimum width and at the widest vanishing one.
    * - R8
      - medium
      - The delay line's entry is a headless Type-B gate fed from a port. In
@@ -158,8 +159,10 @@ drawn yet.
        footless and headless cells in series add up, and asks for the precharge
        time of the whole line from its fully evaluated state.
      - The cells' datasheets give each cell's precharge time from its fully
-       evaluated state, dml_dly4's with its inner stages. The line's precharge
-       phase is not measured yet: miss:review:precharge_ripple.
+       evaluated state, dml_dly4's with its inner stages.
+       doc/datasheets/dml_line16.rst gives the line's minimum precharge phase
+       from a transistor-level run of its cells after a full evaluation;
+       tests/test_linesheet_second.py, test_precharge_phase_matches_the_deck.
    * - 3
      - A mode pin at the wrong level went unnoticed by every view. dml_nand2b
        with CLKB tied high and A low gives Y = 0.63 V and draws 189 uA from VDD
@@ -206,9 +209,10 @@ against the specification and the figures of the first three cells.
        push the 2-core CI past 60 minutes.
      - A fixed count of line runs, pulse widths placed from the delay run, one
        parallel batch for each corner.
-     - Not built: unbuilt:view:datasheets (the line's datasheet). The cells'
-       dynamic runs take about 20 s on six cores, and CI prints the
-       datasheets stage's time.
+     - cotter/linesheet runs a fixed count at each corner: a rise, a fall and
+       a precharge run, then nine pulse widths placed from the delay runs
+       (rules/line_runs.toml), each batch in parallel. CI prints the line
+       datasheet stage's time; see the closing note of its landing.
    * - R11
      - medium
      - Energy from an ideal input source reads low, because the source gets
@@ -228,9 +232,10 @@ against the specification and the figures of the first three cells.
        at ss, while the typical Verilog model passes it.
      - Width and runt band are given at ss with tt beside them, and the
        gate-level test takes its pulse from the ss width.
-     - doc/design.rst gives the Liberty width at tt and ss (9.518 and
-       15.274 ns). The transistor-level runs and the ss pulse of the
-       gate-level test come with the line's datasheet: unbuilt:view:datasheets.
+     - doc/datasheets/dml_line16.rst gives the width and the runt band at ss
+       with tt beside them. tests/test_block.py,
+       test_static_function_delays_and_pulses, drives its passing pulse at
+       1.2 times the ss width from build/line/dml_line16.json.
    * - R13
      - low
      - The cascade rule still let a footed or headed gate follow a same-type

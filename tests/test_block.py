@@ -1,5 +1,6 @@
 """dml_line16: its netlist's cells, its gate-level function and delays in Icarus, and cotter/line.py."""
 
+import json
 import os
 import re
 import subprocess
@@ -26,8 +27,13 @@ SLOW = ROOT / "lib" / "dml_slow_1p08V_125C.lib"
 CASES = ROOT / "tests" / "cases" / "block"
 KIT_VERILOG = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog", "sg13g2_stdcell.v")
 
+# the line's datasheet figures, from transistor-level runs of the routed block (make line)
+FIGURES = ROOT / "build" / "line" / "dml_line16.json"
+
 # each delay is rounded to the simulator's 1 fs, and the line has 18 stages
 SUM_TOLERANCE_NS = 2e-5
+# The passing pulse is 1.2 times the minimum high pulse width at ss, transistor level, which binds
+# (finding R12); the vanishing one is 0.8 times the models' own width, the typical Liberty's rise less fall.
 PULSE = 1.2
 SHORT = 0.8
 
@@ -80,6 +86,14 @@ def typical():
     return line_figures(read_liberty(TYPICAL), read_line(LINE), reference_point())
 
 
+@pytest.fixture(scope="module")
+def slow_width():
+    """The line's minimum high pulse width at ss (ns), from its transistor-level runs."""
+    if not FIGURES.is_file():
+        pytest.fail(f"{FIGURES} is missing; run make line first")
+    return json.loads(FIGURES.read_text())["corners"]["ss"]["band"]["min_width"]
+
+
 def test_netlist_uses_every_library_cell():
     with open(ROOT / "signoff" / "dml.toml", "rb") as handle:
         library = tomllib.load(handle)["library"]["cells"]
@@ -102,13 +116,14 @@ def test_netlist_holds_the_line_in_order():
 
 
 @pytest.mark.parametrize("netlist", sorted(NETLISTS))
-def test_static_function_delays_and_pulses(tmp_path, typical, netlist):
+def test_static_function_delays_and_pulses(tmp_path, typical, slow_width, netlist):
     rise, fall, width = typical["rise"], typical["fall"], typical["min_high_pulse"]
-    events = simulate(tmp_path, NETLISTS[netlist], PULSE * width, SHORT * width)
+    assert slow_width > width, "the ss width no longer binds over the models' own"
+    events = simulate(tmp_path, NETLISTS[netlist], PULSE * slow_width, SHORT * width)
     settled = [value for time, value in events if time < 100]
     assert settled[-1:] == ["0"], f"X before A rises: {events}"
     expected = [(100 + rise, "1"), (200 + fall, "0"),
-                (300 + rise, "1"), (300 + PULSE * width + fall, "0"),  # the short pulse at 400 vanishes
+                (300 + rise, "1"), (300 + PULSE * slow_width + fall, "0"),  # the short pulse at 400 vanishes
                 (500, "x")]
     seen = [event for event in events if 100 <= event[0] < 550]
     assert [value for _, value in seen] == [value for _, value in expected], seen
@@ -117,14 +132,14 @@ def test_static_function_delays_and_pulses(tmp_path, typical, netlist):
     assert [value for time, value in events if time >= 550] == ["0"]
 
 
-def test_datasheet_states_the_minimum_width(typical):
-    """doc/design.rst gives the same figures as cotter/line.py for the typical and slow Liberty."""
+def test_worked_example_states_the_liberty_sums(typical):
+    """doc/design.rst's worked example gives the same figures as cotter/line.py for the typical and slow Liberty."""
     slow = line_figures(read_liberty(SLOW), read_line(LINE), reference_point())
     text = (ROOT / "doc" / "design.rst").read_text()
-    section = text[text.index("dml_line16 datasheet"):]
+    section = text[text.index("Worked example: the Liberty sum"):]
     for figures in (typical, slow):
         for key in ("rise", "fall", "min_high_pulse"):
-            assert f"{figures[key]:.3f} ns" in section, f"{key} {figures[key]:.3f} ns is not in the datasheet"
+            assert f"{figures[key]:.3f} ns" in section, f"{key} {figures[key]:.3f} ns is not in the worked example"
 
 
 # cotter/line.py on hand-made cases: tied_ab's A arc is the shorter, tied_ba's B arc

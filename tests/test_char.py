@@ -89,7 +89,15 @@ SUPPLY = measure.Wave([0, 1 * NS, 2 * NS, 3 * NS], {"i(vvdd)": [-1e-9, -1e-3, -1
 
 def test_delivered_charge_takes_out_the_standing_current():
     found = measure.delivered(SUPPLY, "i(vvdd)", 0, 3 * NS, -1e-9, 0.01, 0.0, "case")
-    assert found == pytest.approx((1e-3 - 1e-9) * 1 * NS, rel=1e-9)
+    assert found == pytest.approx((1e-3 - 1e-9) * 1 * NS, rel=1e-9, abs=0)
+
+
+def test_standing_current_comes_out_over_the_window_length_only():
+    """A window from 1 to 4 ns: the standing 10 uA comes out over its 3 ns, not over the 5 ns that
+    end plus start would give; the pulse of 1 mA spans 1 ns on the trapezoids."""
+    wave = measure.Wave([0, 1 * NS, 2 * NS, 3 * NS, 4 * NS], {"i(vvdd)": [-1e-5, -1e-5, -1e-3, -1e-5, -1e-5]})
+    found = measure.delivered(wave, "i(vvdd)", 1 * NS, 4 * NS, -1e-5, 0.01, 0.0, "case")
+    assert found == pytest.approx((1e-3 - 1e-5) * 1 * NS, rel=1e-9, abs=0)
 
 
 def test_window_ending_on_a_running_current_is_refused():
@@ -147,7 +155,7 @@ def test_settled_rise_gives_its_energy():
     toggle = toggle_of(cell_like("!(A | B)", "CLK", 1))
     half = toggle.measure_half(nor_run(), 1, "case")
     assert half.output_rising is True and half.input_rising is False
-    assert half.energy == pytest.approx(VDD * 30e-6 * 0.3 * NS, rel=0.01)
+    assert half.energy == pytest.approx(VDD * 30e-6 * 0.3 * NS, rel=0.01, abs=0)
 
 
 def test_output_short_of_its_rail_is_refused():

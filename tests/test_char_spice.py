@@ -57,13 +57,15 @@ def test_rc_ramp_delay_against_the_analytic_response(tmp_path, rising):
     assert found.slew == pytest.approx(slew, abs=STEP_ERROR)
 
 
+@pytest.mark.xfail(strict=True, reason="miss:char:energy_time_step, under gear with the 20 ps step the supply charge of a "
+                   "10 ps RC reads 2.5 % low")
 def test_energy_to_charge_a_capacitor_through_a_switch(tmp_path):
     farads = 10e-15
     lines = ["VVDD vdd 0 1.2", "VCTL ctl 0 PWL(0 0 1n 0 1.01n 1)", "S1 vdd out ctl 0 switch", ".model switch sw(vt=0.5 ron=1k roff=1e12)",
              f"C1 out 0 {farads:g}", ".ic v(out)=0"]
     wave = run_ideal(tmp_path, lines, ["v(out)", "i(VVDD)"], 3e-9)
     energy = VOLTS * measure.delivered(wave, "i(VVDD)", 0, 3e-9, 0.0, RULES.standing_pct / 100, farads * VOLTS, "switch")
-    assert energy == pytest.approx(farads * VOLTS ** 2, rel=0.02)
+    assert energy == pytest.approx(farads * VOLTS ** 2, rel=0.02, abs=0)
     assert measure.value_at(wave.time, wave["v(out)"], 3e-9) == pytest.approx(VOLTS, abs=1e-3)
 
 

@@ -76,7 +76,7 @@ def test_cycle_figures_of_a_synthetic_wave():
     assert found["evaluate"] == pytest.approx(80 * PS, abs=0.01 * PS)
     assert found["precharge"] == pytest.approx(200 * PS, abs=0.5 * PS)
     assert found["precharge_node"] == "v(Y)"
-    assert found["current"] == pytest.approx(0.5e-9, rel=1e-6)
+    assert found["current"] == pytest.approx(0.5e-9, rel=1e-6, abs=0)
     assert found["held"] == pytest.approx(VDD)
 
 
@@ -104,14 +104,16 @@ def test_held_output_just_inside_ten_percent_passes_and_just_past_fails():
 
 
 def test_mode_pin_energy_counts_the_rising_edges_only():
-    """The source gives 2 fC on each rise and takes it back on each fall, so the plain integral is zero."""
+    """The source gives 2 fC on each rise and takes it back on each fall, so the plain integral is zero.
+    Sampled every 1 ps, each pulse's trapezoids lose half a step at either end: 1 ps of its ramp."""
     test_bench = bench()
     found = cycle(test_bench).measure(cycle_wave(test_bench, clock_charge=2e-15), "case")
+    ramp = test_bench.ramp * NS
     for name in ("switched", "held"):
-        assert found["energy"][name]["mode"] == pytest.approx(VDD * 2e-15, rel=1e-3)
+        assert found["energy"][name]["mode"] == pytest.approx(VDD * 2e-15 * (ramp - 1 * PS) / ramp, rel=1e-3, abs=0)
         assert found["energy"][name]["input"] == pytest.approx(0, abs=1e-21)
     supply = 0.5e-9 * 2 * test_bench.phase * NS * VDD
-    assert found["energy"]["switched"]["supply"] == pytest.approx(supply, rel=1e-6)
+    assert found["energy"]["switched"]["supply"] == pytest.approx(supply, rel=1e-6, abs=0)
 
 
 # worst, slowest and latest, in both orders

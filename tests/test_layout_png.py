@@ -121,6 +121,19 @@ def test_other_layers_are_hidden(kit, tmp_path):
     assert with_metal3.with_suffix(".png").read_bytes() == picture
 
 
+def test_a_block_shows_its_routing_and_hides_devices_and_labels(kit, tmp_path):
+    plain = draw_cell(tmp_path / "plain.gds")
+    with_metal3 = draw_cell(tmp_path / "with_metal3.gds", extra=(30, 0))
+    with_activ = draw_cell(tmp_path / "with_activ.gds", extra=(1, 0))
+    for gds in (plain, with_metal3, with_activ):
+        layout_png.render(gds, gds.with_suffix(".png"), block=True)
+    picture = plain.with_suffix(".png").read_bytes()
+    assert with_metal3.with_suffix(".png").read_bytes() != picture
+    assert with_activ.with_suffix(".png").read_bytes() == picture
+    layout_png.render(plain, tmp_path / "cell.png")
+    assert (tmp_path / "cell.png").read_bytes() != picture
+
+
 def test_missing_gds_fails(kit, tmp_path):
     missing = tmp_path / "dml_none.gds"
     result = run_png(missing, tmp_path / "dml_none.png")

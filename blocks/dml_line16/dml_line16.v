@@ -4,7 +4,7 @@
 // Type-B and Type-A outputs alternate along the whole line. CLK is the mode port: it
 // drives the cells' CLK pins, and the kit inverter clkb_inv makes CLKB for dml_nand2b.
 // Static mode is CLK = 1. X follows A, and a rising edge takes the slow path through
-// every self-restore network (doc/design.rst, the dml_line16 datasheet).
+// every self-restore network (doc/datasheets/dml_line16.rst).
 //
 // The entry is a headless Type-B gate fed from a port, legal in static mode only
 // (miss:block:dynamic_entry in signoff/pending).

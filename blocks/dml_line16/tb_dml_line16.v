@@ -3,8 +3,10 @@
 // Compiled with the block's netlist, the library's verilog/*.v and the kit's sg13g2_stdcell.v.
 // It prints every change of X as "x TIME VALUE" (ns), and the test (tests/test_block.py)
 // judges them. Plusargs, in ns:
-//   +pulse=W   a high pulse that must pass the line (1.2 times the minimum high pulse width)
-//   +short=W   a high pulse that must vanish in it (0.8 times that width)
+//   +pulse=W   a high pulse that must pass the line (1.2 times the line's minimum high pulse
+//              width at ss, from its datasheet's transistor-level runs)
+//   +short=W   a high pulse that must vanish in the models (0.8 times their own width, the
+//              typical Liberty's rise less fall)
 //
 //   t = 0     CLK = 1, A = 0; the line settles low
 //   t = 100   A rises; X rises after the line's rising delay

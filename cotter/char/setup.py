@@ -11,7 +11,8 @@ from .errors import CharError
 from .logic import Function
 
 SUPPLIES = ("VDD", "VSS")
-KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/{library}.lib"
+KIT_TYPICAL = "sg13g2_stdcell_typ_1p20V_25C"
 REFERENCE_CELL, REFERENCE_PIN = "sg13g2_inv_1", "A"
 PROCESS_NAMES = {"tt": "typ", "ss": "slow"}
 
@@ -225,11 +226,12 @@ def read_cells(describe_path, names, netlist_pattern, lef_pattern):
     return cells
 
 
-def kit_liberty():
+def kit_liberty(library=KIT_TYPICAL):
+    """The kit's sg13g2_stdcell Liberty named library, by default the typical one."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise CharError("PDK_ROOT is not set, so the kit's typical Liberty cannot be read")
-    return Path(root) / KIT_LIBERTY
+        raise CharError(f"PDK_ROOT is not set, so the kit's Liberty {library} cannot be read")
+    return Path(root) / KIT_LIBERTY.format(library=library)
 
 
 def group_body(text, kind, name, where):

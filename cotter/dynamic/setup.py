@@ -33,7 +33,8 @@ class Precharge:
         return {f"v(xdut.{node})": level for node, level in self.stages} | {f"v({output})": self.output}
 
 
-def _number(table, path, section, key, kind=float):
+def read_number(table, path, section, key, kind=float):
+    """table[section][key] as a kind; anything else fails, naming path."""
     value = table.get(section, {}).get(key) if isinstance(table.get(section), dict) else None
     if kind is float and isinstance(value, int) and not isinstance(value, bool):
         value = float(value)
@@ -45,15 +46,15 @@ def _number(table, path, section, key, kind=float):
 def read_plan(path):
     table = files.load_toml(path, "dynamic-mode set-up", CharError)
     plan = Plan(
-        period=_number(table, path, "clock", "period_ns"),
-        launch=_number(table, path, "evaluate", "launch_ns"),
-        search_from=_number(table, path, "requirement", "search_from_ns"),
-        search_steps=_number(table, path, "requirement", "search_steps", int),
-        fight_share=_number(table, path, "requirement", "fight_pct") / 100,
-        rail_share=_number(table, path, "levels", "rail_pct") / 100,
-        settle=_number(table, path, "levels", "settle_ns"),
-        leakage_factor=_number(table, path, "levels", "leakage_factor"),
-        time_step_ps=_number(table, path, "simulator", "time_step_ps"),
+        period=read_number(table, path, "clock", "period_ns"),
+        launch=read_number(table, path, "evaluate", "launch_ns"),
+        search_from=read_number(table, path, "requirement", "search_from_ns"),
+        search_steps=read_number(table, path, "requirement", "search_steps", int),
+        fight_share=read_number(table, path, "requirement", "fight_pct") / 100,
+        rail_share=read_number(table, path, "levels", "rail_pct") / 100,
+        settle=read_number(table, path, "levels", "settle_ns"),
+        leakage_factor=read_number(table, path, "levels", "leakage_factor"),
+        time_step_ps=read_number(table, path, "simulator", "time_step_ps"),
     )
     if min(plan.period, plan.settle, plan.leakage_factor, plan.time_step_ps, plan.fight_share) <= 0 or plan.search_steps < 1:
         raise CharError(f"{path}: period_ns, settle_ns, leakage_factor, time_step_ps, fight_pct and search_steps must be positive")

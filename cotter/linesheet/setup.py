@@ -1,0 +1,110 @@
+"""Set-up of the line's datasheet: rules/line_runs.toml, and the line's stages found in the routed netlist."""
+
+import dataclasses
+
+from cotter import files
+from cotter.char.errors import CharError
+from cotter.dynamic.setup import read_number
+from cotter.line import LineError, netlist_instances
+
+
+@dataclasses.dataclass(frozen=True)
+class Plan:
+    start: float
+    length_factor: float
+    margin: float
+    offsets: tuple
+    rail_share: float
+    launch: float
+    precharge_phase: float
+    sta_share: float
+    time_step_ps: float
+
+
+def read_plan(path):
+    table = files.load_toml(path, "line run set-up", CharError)
+    offsets = table.get("pulse", {}).get("offsets_pct") if isinstance(table.get("pulse"), dict) else None
+    if (not isinstance(offsets, list) or len(offsets) < 2
+            or any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in offsets)):
+        raise CharError(f"{path}: [pulse] offsets_pct must list two or more numbers, found {offsets!r}")
+    if sorted(set(offsets)) != offsets or min(offsets) <= -100:
+        raise CharError(f"{path}: [pulse] offsets_pct must rise, each above -100")
+    plan = Plan(
+        start=read_number(table, path, "runs", "start_ns"),
+        length_factor=read_number(table, path, "runs", "length_factor"),
+        margin=read_number(table, path, "runs", "margin_ns"),
+        offsets=tuple(float(value) for value in offsets),
+        rail_share=read_number(table, path, "levels", "rail_pct") / 100,
+        launch=read_number(table, path, "precharge", "launch_ns"),
+        precharge_phase=read_number(table, path, "precharge", "phase_ns"),
+        sta_share=read_number(table, path, "check", "sta_pct") / 100,
+        time_step_ps=read_number(table, path, "simulator", "time_step_ps"),
+    )
+    if min(plan.start, plan.margin, plan.launch, plan.precharge_phase, plan.time_step_ps) <= 0:
+        raise CharError(f"{path}: start_ns, margin_ns, launch_ns, phase_ns and time_step_ps must be positive")
+    if plan.length_factor < 1:
+        raise CharError(f"{path}: [runs] length_factor must be 1 or more")
+    if not 0 < plan.sta_share < 1:
+        raise CharError(f"{path}: [check] sta_pct must lie between 0 and 100")
+    if not 0 < plan.rail_share < 0.5:
+        raise CharError(f"{path}: [levels] rail_pct must lie between 0 and 50")
+    return plan
+
+
+@dataclasses.dataclass(frozen=True)
+class Stage:
+    """One stage of the line in the routed netlist: its instance, cell, input net and output net."""
+
+    instance: str
+    cell: str
+    input: str
+    output: str
+
+
+def find_stages(netlist, module, line, outputs):
+    """The stages of line [(cell, inputs)] in the routed netlist, entry first, each fed by the one before
+    with all its inputs tied. outputs maps each cell to its output pin. Exactly one such chain must exist."""
+    try:
+        instances = netlist_instances(netlist, module)
+    except LineError as error:
+        raise CharError(str(error)) from None
+    for cell, _ in line:
+        if cell not in outputs:
+            raise CharError(f"the line's cell {cell} has no output pin in the cell descriptions")
+
+    def fed(net, cell, inputs):
+        return [(name, pins) for name, (kind, pins) in sorted(instances.items())
+                if kind == cell and all(pins.get(pin) == net for pin in inputs)]
+
+    cell, inputs = line[0]
+    starts = {pins.get(inputs[0]) for kind, pins in instances.values() if kind == cell}
+    chains = []
+    for net in sorted(start for start in starts if start):
+        chain = []
+        for cell, inputs in line:
+            found = fed(net, cell, inputs)
+            if len(found) != 1:
+                break
+            name, pins = found[0]
+            output = pins.get(outputs[cell])
+            if not output:
+                break
+            chain.append(Stage(name, cell, net, output))
+            net = output
+        if len(chain) == len(line):
+            chains.append(chain)
+    if len(chains) != 1:
+        raise CharError(f"{netlist}: {len(chains)} chains of the line's {len(line)} stages in {module}, one expected")
+    return chains[0]
+
+
+def stage_loads(capacitances, stages):
+    """Each stage output's capacitance to ground in the runs (pF): the routed wire of every net that a next stage
+    loads with its own pins, and the whole net, wire and pins, at the last stage. capacitances is STA's
+    {net: {"pin", "wire", "total"}}."""
+    loads = []
+    for number, stage in enumerate(stages, 1):
+        if stage.output not in capacitances:
+            raise CharError(f"STA gives no capacitance of net {stage.output}, the output of {stage.instance}")
+        loads.append(capacitances[stage.output]["total" if number == len(stages) else "wire"])
+    return loads

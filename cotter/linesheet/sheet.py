@@ -1,0 +1,209 @@
+"""One-page datasheet of the delay line, from the figures of python -m cotter.linesheet.
+
+    python -m cotter.linesheet.sheet --figures build/line/dml_line16.json --out build/datasheets/dml_line16.rst
+"""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from cotter.datasheet import table
+
+NS = 1e-9
+KINDS = {"full": "reaches VDD", "runt": "runt", "vanished": "vanishes"}
+ORDER = ("tt", "ss")
+
+
+class SheetError(Exception):
+    pass
+
+
+def read_figures(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise SheetError(f"{path}: not found; run python -m cotter.linesheet first") from None
+    except json.JSONDecodeError as error:
+        raise SheetError(f"{path}: cannot parse ({error})") from None
+    missing = {"line", "simulator", "stages", "corners", "slew_ns", "rail_pct", "offsets_pct"} - set(data)
+    if missing:
+        raise SheetError(f"{path}: no {', '.join(sorted(missing))}")
+    corners = [name for name in ORDER if name in data["corners"]]
+    if corners != list(ORDER) or set(data["corners"]) != set(ORDER):
+        raise SheetError(f"{path}: corners {', '.join(sorted(data['corners']))}, the datasheet needs tt and ss")
+    for name in ORDER:
+        missing = {"sta", "transistor", "precharge", "pulses", "band", "loads_pf"} - set(data["corners"][name])
+        if missing:
+            raise SheetError(f"{path}: corner {name} has no {', '.join(sorted(missing))}")
+    return data
+
+
+def ns(value):
+    return f"{value:.3f}"
+
+
+def stage_rows(data):
+    """One row for each run of consecutive stages of one cell, entry first."""
+    loads = data["corners"]["tt"]["loads_pf"]
+    if len(loads) != len(data["stages"]):
+        raise SheetError(f"{len(loads)} loads for {len(data['stages'])} stages")
+    groups = []
+    for number, (stage, load) in enumerate(zip(data["stages"], loads), 1):
+        if groups and groups[-1][0]["cell"] == stage["cell"]:
+            groups[-1][1].append((number, stage, load))
+        else:
+            groups.append((stage, [(number, stage, load)]))
+    rows = []
+    for _, members in groups:
+        (first, start, _), (last, end, _) = members[0], members[-1]
+        least, most = min(load for *_, load in members), max(load for *_, load in members)
+        span = lambda a, b: a if a == b else f"{a} to {b}"  # noqa: E731
+        rows.append([span(str(first), str(last)), span(start["instance"], end["instance"]), start["cell"],
+                     span(start["output"], end["output"]), span(f"{least * 1000:.2f}", f"{most * 1000:.2f}")])
+    return rows
+
+
+def delay_rows(data):
+    rows = []
+    for name in ORDER:
+        corner = data["corners"][name]
+        for edge, ratio in zip(("rise", "fall"), corner["sta"]["ratios"]):
+            found = corner["sta"]["edges"][edge]
+            rows.append([name, f"A {edge}s", ns(found["port_to_port"]), ns(found["line"]),
+                         ns(corner["transistor"][edge]["delay"] / NS), f"{ratio:.3f}"])
+    return rows
+
+
+def pulse_rows(data, name):
+    rows = []
+    for result in sorted(data["corners"][name]["pulses"], key=lambda found: found["width"]):
+        width = result["width_out"]
+        rows.append([f"{result['width']:.3f}", f"{result['peak']:.3f}",
+                     ns(width / NS) if width is not None else "does not pass 50 %", KINDS[result["kind"]]])
+    return rows
+
+
+def band_rows(data):
+    rows = []
+    for name in ORDER:
+        corner = data["corners"][name]
+        band = corner["band"]
+        spread = (corner["transistor"]["rise"]["delay"] - corner["transistor"]["fall"]["delay"]) / NS
+        runt = ns(band["widest_runt"]) if band["widest_runt"] is not None else "none placed"
+        rows.append([name, ns(spread), ns(band["min_width"]), f"{ns(band['vanish_width'])} to {ns(band['min_width'])}",
+                     runt])
+    return rows
+
+
+def precharge_rows(data):
+    rows = []
+    for name in ORDER:
+        found = data["corners"][name]["precharge"]
+        node = found["precharge_node"].removeprefix("v(").removesuffix(")")
+        rows.append([name, f"{found['evaluate'] * 1e12:.1f}", f"{found['precharge'] * 1e12:.1f}", node, found["run"]])
+    return rows
+
+
+def stage_node(data, node):
+    """The stage instance that a probe name of the runs, n<k> or x<k>.<node>, belongs to."""
+    if node.startswith("n") and node[1:].isdigit():
+        number, inner = int(node[1:]), None
+    elif node.startswith("x") and "." in node:
+        head, inner = node[1:].split(".", 1)
+        number = int(head)
+    else:
+        raise SheetError(f"cannot tell the stage of node {node}")
+    if not 1 <= number <= len(data["stages"]):
+        raise SheetError(f"node {node} names stage {number}, and the line has {len(data['stages'])}")
+    stage = data["stages"][number - 1]
+    return (f"inner node {inner} of " if inner else "the output of ") + f"{stage['instance']} ({stage['cell']})"
+
+
+def write(data, figures_path):
+    line, ss, tt = data["line"], data["corners"]["ss"], data["corners"]["tt"]
+    cells = sorted({stage["cell"] for stage in data["stages"]})
+    rail = f"{data['rail_pct']:g} %"
+    offsets = ", ".join(f"{offset:g}" for offset in data["offsets_pct"])
+    out = [f".. Generated by cotter/linesheet/sheet.py from {figures_path}, which python -m cotter.linesheet wrote",
+           f"   with OpenSTA and {data['simulator']}. Do not edit.", "",
+           line, "=" * len(line), "",
+           f"{line} is a delay line of {len(data['stages'])} DML stages ({', '.join(cells)}), each with its inputs tied, "
+           f"placed and routed by OpenROAD-flow-scripts (make block). In static mode, CLK = 1, X follows A. The design and its "
+           f"worked example are in doc/design.rst; this sheet gives the routed block's figures.", "",
+           f".. figure:: {line}.png", "",
+           f"   Routed layout of {line}: cell outlines and Metal1 to TopMetal1, rendered by cotter/layout_png.py --block "
+           f"from build/block/6_final.gds", "",
+           "Stages", "------", "",
+           "Each stage drives the next. The load is the routed wire's capacitance from the flow's SPEF, and for the last "
+           "stage the whole output net, wire and the output buffer's pin, at tt.", "",
+           *table(["stage", "instance", "cell", "output net", "load (fF)"], stage_rows(data)),
+           "Loads stage by stage (fF): " + ", ".join(f"{load * 1000:.2f}" for load in tt["loads_pf"]) + ".", "",
+           "Static-mode delays", "------------------", "",
+           f"STA is OpenSTA on the routed netlist with the flow's SDC and SPEF ({data['block']}.v, .sdc, .spef; the SPEF is "
+           "extracted at the typical corner only), the kit's sg13g2_stdcell Liberty and the library's Liberty of each corner. "
+           "A to X runs port to port through the two port buffers. The line's own span runs from the first stage's input pin "
+           "to the last stage's output pin. The transistor-level runs cover the same span: the extracted cells in series, "
+           f"each loaded as above, with the input ramped over the reference slew of {data['slew_ns'] * 1000:.1f} ps "
+           f"(20 % to 80 %). STA must lie within {data['sta_pct']:g} % of the transistor level on each edge.", "",
+           *table(["corner", "edge", "STA, A to X (ns)", "STA, line span (ns)", "transistor level, line span (ns)",
+                   "STA over transistor level"], delay_rows(data)), "",
+           f"STA runs: {tt['sta']['run']}, {ss['sta']['run']}. Transistor-level runs: "
+           f"{', '.join(tt['transistor'][edge]['run'] for edge in ('rise', 'fall'))}, "
+           f"{', '.join(ss['transistor'][edge]['run'] for edge in ('rise', 'fall'))}.", "",
+           "Minimum high pulse width", "------------------------", "",
+           "A rising A passes every stage's self-restore network and a falling A every evaluation network, so a high "
+           "pulse comes out narrower by the rise delay less the fall delay. Pulse runs, transistor level, place the "
+           f"input width at that difference times 1 + p / 100 for p = {offsets}. X reaches VDD when it comes within "
+           f"{rail} of VDD of it and vanishes when it stays within {rail} of VDD of 0 V; between the two it is a runt, "
+           "which stops short of the rail.", "",
+           *table(["corner", "rise less fall (ns)", "minimum high pulse width (ns)", "forbidden input widths (ns)",
+                   "widest runt placed (ns)"], band_rows(data)), "",
+           f"**The slow corner binds: a high pulse on A must be at least {ns(ss['band']['min_width'])} ns wide** "
+           f"({ns(tt['band']['min_width'])} ns at tt). Widths inside the forbidden band give a runt at X, or lie between "
+           "two placed widths of which the narrower vanished and the wider reached VDD. The narrowest placed width "
+           "vanished at each corner; narrower pulses were not run. A low pulse widens by the same difference.", ""]
+    for name in ORDER:
+        out += [f"Pulse runs at {name}, in {str(Path(data['corners'][name]['pulses'][0]['run']).parent)}:", "",
+                *table(["input width (ns)", "peak of X (V)", "X above 50 % (ns)", "X"], pulse_rows(data, name)), ""]
+    out += ["Peaks above VDD come from the last gate of the last stage: its input edge kicks X up through the gate's "
+            "capacitance just before X falls. The X column gives the verdict.", "",
+            "The gate-level models (verilog/) hold the typical Liberty's delays at its reference point. In them a pulse "
+            "either vanishes or comes out whole, never as a runt, and one a little wider than the Liberty's rise less "
+            "fall still vanishes (doc/design.rst). They pass pulses that the transistors at ss lose, so "
+            "tests/test_block.py drives its passing pulse at 1.2 times the ss minimum width above.", "",
+            "Dynamic-mode precharge", "----------------------", "",
+            "In dynamic mode each stage of the line can precharge only once its input has reached its own precharge "
+            "level, and that input is the previous stage's output, so the precharge ripples along the line. The run "
+            "precharges the line, lets it evaluate with A falling "
+            f"{data['launch_ns'] * 1000:.0f} ps after CLK rises, and then precharges it with A back high as CLK falls. "
+            "The precharge time runs from CLK's 50 % point until the last stage output or inner node of a dml_dly4 is "
+            f"within {rail} of VDD of its precharge level, and it is the line's minimum precharge phase. CLK and CLKB "
+            "are ideal sources here; in the block the kit inverter makes CLKB.", "",
+            *table(["corner", "evaluate delay, A falling to X falling (ps)", "minimum precharge phase (ps)", "slowest node",
+                    "run"], precharge_rows(data)), "",
+            f"The slowest node at tt is {stage_node(data, tt['precharge']['precharge_node'][2:-1])}, and at ss "
+            f"{stage_node(data, ss['precharge']['precharge_node'][2:-1])}.", "",
+            "The run holds A high through every precharge phase, as a Type-A stage before the line would. The line's "
+            "entry, dml_nand2b, is a headless Type-B gate fed from the port A, which gives no such promise, so the line "
+            "is not yet fit for dynamic mode on its own (miss:block:dynamic_entry in signoff/pending).", ""]
+    return "\n".join(out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("--figures", required=True, help="the figures of python -m cotter.linesheet (JSON)")
+    parser.add_argument("--out", required=True, help="the datasheet to write (reStructuredText)")
+    args = parser.parse_args(argv)
+    try:
+        text = write(read_figures(args.figures), args.figures)
+    except SheetError as error:
+        print(f"cotter.linesheet.sheet: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

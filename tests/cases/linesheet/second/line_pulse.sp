@@ -1,0 +1,56 @@
+* dml_line16's stages at ${corner}, static mode (CLK = 1): a high pulse of ${width} ns at n0, 50 % to 50 %
+.lib ${models} ${section}
+.temp ${temp}
+.option method=gear reltol=1e-4 chgtol=1e-16
+.include ${nand2b}
+.include ${nor2a}
+.include ${dly4}
+
+.param vdd=${vdd} ramp=${ramp}n width=${width}n t0=1n stop=${stop}n
+VVDD VDD 0 {vdd}
+VVSS VSS 0 0
+VCLK CLK 0 {vdd}
+VCLKB CLKB 0 0
+VA n0 0 PWL(0 0 {t0} 0 {t0+ramp} {vdd} {t0+width} {vdd} {t0+width+ramp} 0)
+* the line: dml_nand2b, dml_nor2a, then sixteen dml_dly4, each loaded as the routed block loads it
+X1 n1 n0 n0 CLKB VDD VSS dml_nand2b
+X2 n2 n1 n1 CLK VDD VSS dml_nor2a
+X3 n3 n2 CLK VDD VSS dml_dly4
+X4 n4 n3 CLK VDD VSS dml_dly4
+X5 n5 n4 CLK VDD VSS dml_dly4
+X6 n6 n5 CLK VDD VSS dml_dly4
+X7 n7 n6 CLK VDD VSS dml_dly4
+X8 n8 n7 CLK VDD VSS dml_dly4
+X9 n9 n8 CLK VDD VSS dml_dly4
+X10 n10 n9 CLK VDD VSS dml_dly4
+X11 n11 n10 CLK VDD VSS dml_dly4
+X12 n12 n11 CLK VDD VSS dml_dly4
+X13 n13 n12 CLK VDD VSS dml_dly4
+X14 n14 n13 CLK VDD VSS dml_dly4
+X15 n15 n14 CLK VDD VSS dml_dly4
+X16 n16 n15 CLK VDD VSS dml_dly4
+X17 n17 n16 CLK VDD VSS dml_dly4
+X18 n18 n17 CLK VDD VSS dml_dly4
+C1 n1 0 ${c1}p
+C2 n2 0 ${c2}p
+C3 n3 0 ${c3}p
+C4 n4 0 ${c4}p
+C5 n5 0 ${c5}p
+C6 n6 0 ${c6}p
+C7 n7 0 ${c7}p
+C8 n8 0 ${c8}p
+C9 n9 0 ${c9}p
+C10 n10 0 ${c10}p
+C11 n11 0 ${c11}p
+C12 n12 0 ${c12}p
+C13 n13 0 ${c13}p
+C14 n14 0 ${c14}p
+C15 n15 0 ${c15}p
+C16 n16 0 ${c16}p
+C17 n17 0 ${c17}p
+C18 n18 0 ${c18}p
+
+.tran 2p {stop} 0 2p
+.meas tran peak MAX v(n18) FROM={t0} TO={stop}
+.meas tran last FIND v(n18) AT={stop-10p}
+.end

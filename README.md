@@ -3,15 +3,18 @@
 A small dual mode logic (DML) cell library for IHP SG13G2, with its characterisation and QA.
 The cells sit in the rows of sg13g2_stdcell and are drawn by our own Python generators.
 doc/design.rst describes the cells and the flow, doc/specification.rst the limits, and doc/datasheets
-holds one datasheet for each cell.
+holds one datasheet for each cell and one for the routed delay line dml_line16.
 
 ## Building and checking
 
-    make          # rules file, layout, LEF, extraction, Liberty, Verilog, datasheets, the routed block and the deck runs, under build/
+    make          # rules file, layout, LEF, extraction, Liberty, Verilog, datasheets, the routed block, its datasheet and the deck runs, under build/
     make check    # tests (with the deck verdicts), testbenches, then the sign-off
 
 `make block` places and routes blocks/dml_line16, a 16-stage delay line of the library's cells, with
 OpenROAD-flow-scripts from $FLOW_HOME into build/block/.
+`make line` writes dml_line16's datasheet: OpenSTA on the routed block at tt and ss with the flow's SPEF, then
+transistor-level runs of the line's extracted cells in series for its delays, its minimum high pulse width and its
+precharge phase (cotter/linesheet, set up by rules/line_runs.toml), and a picture of the routed layout.
 `make decks` extracts each cell, the block and the kit's core cells with the kit's KLayout LVS in
 netlist-only mode, and runs the QA deck dml_topology on each. It also runs the QA deck row_qa on the
 GDS and LEF of each cell and of the kit's library (doc/decks.rst). tests/test_decks.py and
@@ -34,8 +37,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/dml.toml` is signed
 | IHP SG13G2 kit in $PDK_ROOT | cells, LEF, GDS, device models, Magic and KLayout decks |
 | Magic 8.3 | the kit's transistor generators |
 | KLayout (Python module `klayout`) | layout assembly, LEF writing and the datasheets' layout pictures |
+| OpenSTA (`sta`) | static timing of the routed dml_line16 at tt and ss, for its datasheet |
 | KLayout 0.30 (`klayout -b`) | the QA decks dml_topology and row_qa, and the kit's LVS in netlist-only mode |
-| ngspice 45 with the PSP OSDI model | characterisation and the dynamic-mode runs |
+| ngspice 45 with the PSP OSDI model | characterisation, the dynamic-mode runs and the line's transistor-level runs |
 | Icarus Verilog 13 | gate-level tests of the Verilog models and of dml_line16 |
 | OpenROAD-flow-scripts in $FLOW_HOME (OpenROAD, Yosys, KLayout), ihp-sg13g2 platform | place and route of dml_line16 |
 | Python 3.11, make | the rest; Python packages come from requirements.txt into .venv |
