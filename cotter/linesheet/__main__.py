@@ -84,13 +84,14 @@ def build(args):
     print(f"STA: {len(corners)} corners ({time.monotonic() - started:.0f} s)")
 
     # delay and precharge runs, one batch
-    first = []
+    first = {}
     for corner in corners:
         line_at, edges = lines[corner.name], timing[corner.name]["edges"]
         folder = work / corner.name
-        first += [EdgeRun(line_at, edge, edges[edge]["line"], folder / edge) for edge in EDGES]
-        first.append(PrechargeRun(line_at, edges["fall"]["line"], folder / "precharge"))
-    done = dict(zip(((job.line.corner.name, getattr(job, "edge", "precharge")) for job in first), run_all(first, args.jobs)))
+        for edge in EDGES:
+            first[corner.name, edge] = EdgeRun(line_at, edge, edges[edge]["line"], folder / edge)
+        first[corner.name, "precharge"] = PrechargeRun(line_at, edges["fall"]["line"], folder / "precharge")
+    done = dict(zip(first, run_all(list(first.values()), args.jobs)))
     print(f"delay and precharge runs: {len(first)} ({time.monotonic() - started:.0f} s)")
 
     # STA against the transistors, then the pulse runs placed from the delay runs, one batch

@@ -8,7 +8,7 @@ import json
 import sys
 from pathlib import Path
 
-from cotter.datasheet import table
+from cotter.datasheet import node_name, table
 
 NS = 1e-9
 KINDS = {"full": "reaches VDD", "runt": "runt", "vanished": "vanishes"}
@@ -100,7 +100,7 @@ def precharge_rows(data):
     rows = []
     for name in ORDER:
         found = data["corners"][name]["precharge"]
-        node = found["precharge_node"].removeprefix("v(").removesuffix(")")
+        node = node_name(found["precharge_node"])
         rows.append([name, f"{found['evaluate'] * 1e12:.1f}", f"{found['precharge'] * 1e12:.1f}", node, found["run"]])
     return rows
 
@@ -182,8 +182,8 @@ def write(data, figures_path):
             "are ideal sources here; in the block the kit inverter makes CLKB.", "",
             *table(["corner", "evaluate delay, A falling to X falling (ps)", "minimum precharge phase (ps)", "slowest node",
                     "run"], precharge_rows(data)), "",
-            f"The slowest node at tt is {stage_node(data, tt['precharge']['precharge_node'][2:-1])}, and at ss "
-            f"{stage_node(data, ss['precharge']['precharge_node'][2:-1])}.", "",
+            f"The slowest node at tt is {stage_node(data, node_name(tt['precharge']['precharge_node']))}, and at ss "
+            f"{stage_node(data, node_name(ss['precharge']['precharge_node']))}.", "",
             "The run holds A high through every precharge phase, as a Type-A stage before the line would. The line's "
             "entry, dml_nand2b, is a headless Type-B gate fed from the port A, which gives no such promise, so the line "
             "is not yet fit for dynamic mode on its own (miss:block:dynamic_entry in signoff/pending).", ""]

@@ -160,8 +160,8 @@ def stage_figures(found, stages, outputs, inputs, where):
     figures = {}
     for edge, path in found["paths"].items():
         first, last = stages[0], stages[-1]
-        into = [path.at(f"{first.instance}/{pin}", where) for pin in inputs[first.cell]
-                if any(point.pin == f"{first.instance}/{pin}" for point in path.points)]
+        pins = {f"{first.instance}/{pin}" for pin in inputs[first.cell]}
+        into = [point for point in path.points if point.pin in pins]
         if len(into) != 1:
             raise CharError(f"{where}: the {edge} path enters {first.instance} on {len(into)} pins, one expected")
         out = path.at(f"{last.instance}/{outputs[last.cell]}", where)
