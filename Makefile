@@ -9,7 +9,7 @@
 #   make benches  runs the ngspice testbenches in benches/, each in its own folder under build/benches
 #   make update   copies the views just built over the committed ones
 
-CELLS := dml_nor2a dml_nand2b dml_dly4
+CELLS := dml_nor2a dml_nand2b dml_dly4 dml_inva_ft dml_invb_hd
 CORNER_LIBS := dml_typ_1p20V_25C dml_slow_1p08V_125C
 
 VENV := .venv
@@ -31,6 +31,8 @@ BENCHES := $(filter-out benches/signoff/%,$(wildcard benches/*/*.sp))
 KIT_CHAIN_CELLS := sg13g2_nand2_1 sg13g2_nor2_1
 KIT_EXTRACTED := $(KIT_CHAIN_CELLS:%=build/extracted/kit/%.spice)
 RC_EXTRACTED := build/extracted/rc/dml_dly4.spice
+# the kit inverter that makes CLKB in dml_line16, for the benches of the line's entry
+BENCH_KIT := build/extracted/kit/sg13g2_inv_1.spice
 DYNAMIC := $(CELLS:%=build/dynamic/%.json)
 DATASHEETS := $(CELLS:%=build/datasheets/%.rst) $(CELLS:%=build/datasheets/%.png)
 
@@ -147,7 +149,7 @@ $(LINE_FIGURES): $(BLOCK_FINAL) $(EXTRACTED) $(LIBS) $(wildcard cotter/linesheet
 	rm -rf build/line
 	$(PYTHON) -m cotter.linesheet --out $@ --work build/line/run --jobs $(JOBS)
 
-build/datasheets/dml_line16.rst: $(LINE_FIGURES) cotter/linesheet/sheet.py cotter/datasheet.py | $(INSTALLED)
+build/datasheets/dml_line16.rst: $(LINE_FIGURES) cotter/linesheet/sheet.py cotter/datasheet.py rules/dml_cells.toml | $(INSTALLED)
 	$(PYTHON) -m cotter.linesheet.sheet --figures $< --out $@
 
 build/datasheets/dml_line16.png: $(BLOCK)/6_final.gds cotter/layout_png.py | $(INSTALLED)
@@ -211,7 +213,7 @@ test: | $(INSTALLED)
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
 	echo "stage tests: $$(( $$(date +%s) - start )) s on $(JOBS) cores"; exit $$status
 
-benches: $(EXTRACTED)
+benches: $(EXTRACTED) $(BENCH_KIT)
 	@test -n "$(BENCHES)" || { echo "benches: no decks in benches/*/" >&2; exit 1; }
 	@start=$$(date +%s); status=0; \
 	for deck in $(BENCHES); do bash benches/run.sh $$deck build/$${deck%.sp} || status=1; done; \

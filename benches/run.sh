@@ -27,7 +27,14 @@ done
 rm -rf "$folder"
 mkdir -p "$folder"
 cp "$deck" "$folder/"
-echo ".lib '$PDK_ROOT/$models' mos_tt" > "$folder/kit.spice"
+# a deck names its corner in a line "* corner: ss"; without one it runs at tt
+corner=$(sed -n 's/^\* corner: *\([a-z]*\) *$/\1/p' "$deck" | head -n 1)
+corner=${corner:-tt}
+case "$corner" in
+    tt|ss|ff|sf|fs) ;;
+    *) echo "$deck: unknown corner $corner" >&2; exit 1 ;;
+esac
+echo ".lib '$PDK_ROOT/$models' mos_$corner" > "$folder/kit.spice"
 printf "osdi '%s'\nset num_threads=1\n" "$PDK_ROOT/$osdi" > "$folder/.spiceinit"
 
 # ngspice looks for a relative .include in its working folder before the deck's, so the deck

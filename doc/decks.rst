@@ -238,18 +238,27 @@ and from single runs on one core of this machine.
      - none
      - 8.1 s
      - 4.0 s
-   * - dml_line16
-     - 33 footless Type-A, 33 headless Type-B
-     - DML.3 on the entry dml_nand2b
-     - 10.5 s
+   * - dml_inva_ft
+     - 1 footed Type-A
+     - none
+     - 8.2 s
+     - 3.8 s
+   * - dml_invb_hd
+     - 1 headed Type-B
+     - none
+     - 7.3 s
      - 3.7 s
+   * - dml_line16
+     - 33 footless Type-A, 1 footed Type-A, 33 headless Type-B, 1 headed Type-B
+     - none
+     - 10.4 s
+     - 3.5 s
 
 KLayout itself takes 3.6 s to start, so the deck's own work is under 0.3 s
-even on the block. The block is not silent yet. Its entry is a headless
-Type-B gate fed from the port A (design review R8), and DML.3 fires on it.
-The miss is listed as miss:block:dynamic_entry in signoff/pending, and
-tests/test_decks.py holds the block to that one finding until the entry
-becomes a headed Type-B gate.
+even on the block. The block's entry is the headed dml_invb_hd on the port A,
+which DML.3 allows, and dml_inva_ft after it takes a Type-B output. Before the
+second ring the entry was the headless dml_nand2b on A, and DML.3 fired on it
+(design review R8). The case headless_from_port keeps that finding.
 
 Hand check of the fraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -423,7 +432,7 @@ Runs on the library
 ``make decks`` runs the deck on the GDS and LEF of each cell in build/ and
 writes build/decks/row_qa/CELL.txt and .lyrdb. tests/test_row_qa.py runs it
 again on each cell and fails unless every one is silent, so ``make check``
-runs it too. The three cells are silent. A run takes 2.4 to 3.8 s on one core
+runs it too. The five cells are silent. A run takes 2.4 to 3.8 s on one core
 of this machine, almost all of it KLayout's start.
 
 Silence needed two layout changes, both made in the generators. The Y strips

@@ -9,10 +9,12 @@ toggling (dynamic mode) every output precharges, or predischarges, and then
 evaluates through the full-size evaluation network only, which is fast.
 
 This release holds the three central cells, the two gates and a delay cell
-built from them. All three are drawn, extracted and characterised for static
-mode, and pass the sign-off's DRC, abutment, LVS, LEF, Liberty and arc checks.
-dml_line16, a 16-stage delay line of these cells, is placed and routed with
-OpenROAD-flow-scripts and passes the sign-off's routed check.
+built from them, and the first two cells of the second ring, a footed Type-A
+and a headed Type-B inverter. All five are drawn, extracted and characterised
+for static mode, and pass the sign-off's DRC, abutment, LVS, LEF, Liberty and
+arc checks. dml_line16, a 16-stage delay line that uses every one of them, is
+placed and routed with OpenROAD-flow-scripts and passes the sign-off's routed
+check.
 
 Cells
 -----
@@ -44,6 +46,18 @@ Cells
      - A CLK X VDD VSS
      - CLK, 1
      - 22 sites, 10.56 x 3.78 um
+   * - dml_inva_ft
+     - Type-A footed inverter
+     - Y = !A
+     - A CLK Y VDD VSS
+     - CLK, 1
+     - 5 sites, 2.40 x 3.78 um
+   * - dml_invb_hd
+     - Type-B headed inverter
+     - Y = !A
+     - A CLKB Y VDD VSS
+     - CLKB, 0
+     - 5 sites, 2.40 x 3.78 um
 
 In dml_nor2a the clocked device is a PMOS from VDD to Y with its gate on CLK.
 While CLK is low it precharges Y, and when CLK rises Y evaluates through the
@@ -57,6 +71,13 @@ X). A static inverter inside the cell makes CLKB from CLK for the two Type-B
 stages, so the cell has a single mode pin. Type-B and Type-A stages alternate,
 as the cascade rule asks, and the output is a Type-A output, so one dml_dly4
 can drive the next.
+
+dml_inva_ft adds an NMOS footer on CLK under its evaluation NMOS, and
+dml_invb_hd a PMOS header on CLKB over its evaluation PMOS. The footer is off
+while the cell precharges, so the input may sit at either level then without a
+fight. That is what a gate fed from a port or from static logic needs. The
+input must still be at its level before the evaluating clock edge (see Using
+the cells in dynamic mode).
 
 Device sizes
 ~~~~~~~~~~~~
@@ -87,6 +108,14 @@ generators read W and L from them.
      - as dml_nor2a
      - as dml_nor2a
      - as dml_nor2a
+   * - dml_inva_ft
+     - NMOS, 0.74 um
+     - PMOS, 0.37 um
+     - precharge PMOS, 0.37 um; footer NMOS, two fingers of 0.74 um
+   * - dml_invb_hd
+     - PMOS, 1.12 um
+     - NMOS, 0.56 um
+     - predischarge NMOS, 0.56 um; header PMOS, two fingers of 1.12 um
 
 All lengths are 0.13 um. The evaluation network keeps the kit's sizes
 (sg13g2_nor2_1 and sg13g2_nand2_1). The self-restore network sums to exactly
@@ -112,6 +141,51 @@ only. The folded PMOS of the Type-B stages keep the channel between the rows
 tall enough for the two clock lines (see Layout). The CDL gives them as the kit
 does, w=1.12u with ng=2, and the extracted netlist holds the two fingers as
 parallel devices of 0.56 um.
+
+Footer and header
+~~~~~~~~~~~~~~~~~
+
+The footer and header are in series with the evaluation network, so they slow
+the evaluating edge, the one that dynamic mode is for. They count on neither
+side of the sizing rule, and the evaluation device keeps the kit's size
+(sg13g2_inv_1's 0.74 um NMOS and, as in sg13g2_nand2_1, 1.12 um PMOS). We swept
+their width against the static delay of the evaluating edge at the reference
+slew and load, in schematic copies of the two inverters
+(benches/design/footer_sizing.sp, tt, ``make benches`` on this release):
+
+.. list-table::
+   :header-rows: 1
+
+   * - footer or header width
+     - Type-A, Y falling
+     - Type-B, Y rising
+   * - none (footless, headless)
+     - 75.0 ps
+     - 83.5 ps
+   * - 1 x the evaluation device
+     - 96.3 ps (+28 %)
+     - 121.9 ps (+46 %)
+   * - 1.5 x
+     - 88.0 ps (+17 %)
+     - 108.8 ps (+30 %)
+   * - 2 x
+     - 84.4 ps (+13 %)
+     - 102.4 ps (+23 %)
+
+We chose twice the evaluation width, drawn as two fingers of the evaluation
+device's width, so each strip keeps equal fingers. A wider footer gains little
+more and loads the clock further. The PMOS header costs more than the footer
+because the hole mobility leaves the series PMOS pair weaker. The self-restore
+edge is untouched (157 ps and 89 ps in the same run).
+
+After extraction the typical Liberty (lib/dml_typ_1p20V_25C.lib, as ``make`` built it
+on this release) gives at the reference point 85.4 ps for
+dml_inva_ft's falling Y and 160.5 ps for its rising Y, and 101.8 ps for
+dml_invb_hd's rising Y and 89.2 ps for its falling Y. In dml_invb_hd the
+self-restore edge is the faster one. Its 0.56 um NMOS at half the evaluation
+width is still stronger than the 1.12 um PMOS under a header. The price on the
+clock pin is the footer's gate: CLK of dml_inva_ft loads 2.67 fF and CLKB of
+dml_invb_hd 3.22 fF, against 0.74 fF for dml_nor2a's CLK.
 
 Row template
 ------------
@@ -404,20 +478,32 @@ Routed block: dml_line16
 ------------------------
 
 dml_line16 (blocks/dml_line16/dml_line16.v) is a delay line that uses every
-cell of the library. The entry pair, dml_nand2b and then dml_nor2a, is
-followed by sixteen dml_dly4 in series. Each gate of the entry pair has its
-two inputs tied, so the pair passes A unchanged, and so does each dml_dly4.
-Type-B and Type-A outputs alternate along the whole line. The block has three
-ports: the input A, the output X and the mode port CLK, which drives every
-cell's CLK. A kit inverter (sg13g2_inv_1) makes CLKB for dml_nand2b. Static
-mode is CLK = 1. blocks/dml_line16/line.toml lists the stages in order, and
-tests/test_block.py holds the netlist to that list.
+cell of the library. An entry of four gates, dml_invb_hd, dml_inva_ft,
+dml_nand2b and dml_nor2a, is followed by sixteen dml_dly4 in series. The
+inputs of dml_nand2b and dml_nor2a are tied, so the four entry gates pass A
+unchanged, and so does each dml_dly4. Type-B and Type-A outputs alternate along the whole line. The
+block has three ports: the input A, the output X and the mode port CLK, which
+drives every cell's CLK. A kit inverter (sg13g2_inv_1) makes CLKB for the two
+Type-B entry gates. Static mode is CLK = 1. blocks/dml_line16/line.toml lists
+the stages in order, and tests/test_block.py holds the netlist to that list.
 
-The entry is a headless Type-B gate fed from a port, which is legal in static
-mode only. In dynamic mode A would have to be high while CLKB is high, and a
-port gives no such promise (design review R8). The row
-miss:block:dynamic_entry in signoff/pending stays until a headed Type-B entry
-stage exists.
+The first gate is headed because A is a port, which gives no level during
+precharge (design review R8). With A low through precharge the headed gate's
+header is off, so its output stays predischarged without a fight. dml_inva_ft
+follows a Type-B output, as the cascade rule asks of a footed gate (design
+review R13). benches/design/line_entry_tt.sp and line_entry_ss.sp run the
+entry and the first dml_dly4 from the extracted netlists in dynamic mode, with
+CLKB from the kit inverter as in the block. A is low through three of four
+precharges and high through one. Every output sat at its precharge level at
+the end of each precharge and evaluated correctly. With A low, VDD delivered
+0.7 nA (tt) and 4.5 nA (ss) at the end of the first precharge, which starts
+from the DC point, and 14.6 nA and 22.0 nA at the end of the fourth, which
+follows an evaluation. The floating foot and head nodes and the inner nodes of
+dml_dly4 are still settling then. The bench fails above 1 uA, a bound for a
+fight and not a leakage figure: the old headless entry, dml_nand2b on the
+port, draws 0.21 mA in the same bench and fails it (tests/test_line_entry.py).
+CLK to the first dml_dly4's X took 302 ps at tt and 464 ps at ss (``make
+benches`` on this release).
 
 Floor plan and flow
 ~~~~~~~~~~~~~~~~~~~
@@ -456,17 +542,17 @@ the kit's KLayout DRC and an LVS of the final GDS instead.
    * - figure
      - value
    * - cells
-     - 18 DML cells, 1 sg13g2_inv_1, 2 sg13g2_buf_1, and fill
+     - 20 DML cells, 1 sg13g2_inv_1, 2 sg13g2_buf_1, and fill
    * - cell area
-     - 677 um2, 19 % of the core
+     - 695 um2, 19 % of the core
    * - wire length
-     - 321 um: 142 um on Metal2, 178 um on Metal3
+     - 312 um: 123 um on Metal2, 188 um on Metal3
    * - vias
-     - 95
+     - 114
    * - detailed routing
      - 0 violations
    * - signoff's routed check
-     - every row cell as now drawn, KLayout DRC clean, LVS 372 devices match
+     - every row cell as now drawn, KLayout DRC clean, LVS 380 devices match
 
 The line's datasheet, doc/datasheets/dml_line16.rst, gives the routed
 block's figures: its delays at tt and ss from OpenSTA on the routed netlist
@@ -480,7 +566,7 @@ R12).
 Worked example: the Liberty sum
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In static mode a falling A passes through the two entry gates' and sixteen
+In static mode a falling A passes through the four entry gates' and sixteen
 dml_dly4's evaluation networks, and a rising A through their self-restore
 networks. A high pulse on A therefore leaves X narrower by the rising delay
 less the falling delay, and a low pulse widens by as much.
@@ -503,25 +589,27 @@ from the committed Liberty of this release:
      - A fall to X fall
      - rise less fall
    * - tt
-     - 11.411 ns
-     - 1.893 ns
-     - 9.518 ns
+     - 11.661 ns
+     - 2.080 ns
+     - 9.581 ns
    * - ss
-     - 18.035 ns
-     - 2.761 ns
-     - 15.274 ns
+     - 18.390 ns
+     - 3.017 ns
+     - 15.373 ns
 
 The tt row, worked by hand from the Liberty entries:
 
-- A rises: dml_nand2b falls in 0.125828 ns, dml_nor2a rises in 0.287309 ns,
-  and each dml_dly4 rises in 0.687359 ns. The sum is
-  0.125828 + 0.287309 + 16 x 0.687359 = 11.410881 ns.
-- A falls: dml_nand2b rises in 0.0858957 ns, dml_nor2a falls in
+- A rises: dml_invb_hd falls in 0.0891879 ns, dml_inva_ft rises in
+  0.160522 ns, dml_nand2b falls in 0.125828 ns, dml_nor2a rises in
+  0.287309 ns, and each dml_dly4 rises in 0.687359 ns. The sum is
+  0.0891879 + 0.160522 + 0.125828 + 0.287309 + 16 x 0.687359 = 11.660591 ns.
+- A falls: dml_invb_hd rises in 0.101831 ns, dml_inva_ft falls in
+  0.0854108 ns, dml_nand2b rises in 0.0858957 ns, dml_nor2a falls in
   0.0769121 ns, and each dml_dly4 falls in 0.108118 ns. The sum is
-  0.0858957 + 0.0769121 + 16 x 0.108118 = 1.892696 ns.
-- Rise less fall is 11.410881 - 1.892696 = 9.518185 ns.
+  0.101831 + 0.0854108 + 0.0858957 + 0.0769121 + 16 x 0.108118 = 2.079938 ns.
+- Rise less fall is 11.660591 - 2.079938 = 9.580653 ns.
 
-In each entry gate both tied inputs switch at once, and the sum takes the
+In dml_nand2b and dml_nor2a both tied inputs switch at once, and the sum takes the
 shorter of the two arcs, as the Verilog simulator does. The two arcs differ
 by 2.3 ps at most.
 
@@ -535,7 +623,8 @@ one 0.8 times the models' own rise less fall does not reach X. With CLK at 0,
 X is unknown. In the models a pulse just over rise less fall still vanishes,
 because each cell's specify path rejects an output pulse shorter than its
 delay: the bench run on its own with +pulse set to 9.50 and 9.60 ns gave no
-pulse at X, and with 10.00 ns a pulse of 0.48 ns. The models never give a
+pulse at X, with 9.70 ns a pulse of 0.12 ns and with 10.00 ns one of 0.42 ns.
+The models never give a
 runt, while at transistor level a band of input widths does (the line's
 datasheet).
 
@@ -570,6 +659,18 @@ the precharge high, and its output dips to 0.69 V before the first output
 falls (benches/review/footed_after_footed.sp, 20 fF on the first output, tt).
 dml_topology's DML.3 checks this rule on the kit's LVS netlist of a cell or a
 block (doc/decks.rst).
+
+Footed and headed gates. dml_inva_ft and dml_invb_hd accept an input at
+either level while they precharge, because the footer or header is off then.
+That is why the line's entry is headed: its port may sit low through
+precharge. When the clock edge comes the gate evaluates from whatever its input
+holds, so the input must be at its level before that edge and hold it until the
+next precharge. The one change it may make during evaluation is the one an
+opposite-type output makes, low to high into dml_inva_ft and high to low into
+dml_invb_hd, because that only starts the evaluation late. The datasheets
+measure the evaluate delay from the clock edge with the input set 1 ns ahead,
+and the input to output delay of that one late edge made 500 ps after the
+clock.
 
 Precharge time of a chain. A footless or headless stage can reach its
 precharge level only once its input is at its non-evaluating level, and that
@@ -610,6 +711,24 @@ largest static leakage, because such a current is a fight and no figure. The
 energy counts the charge that the mode pin's and the input's sources deliver
 while they rise and stay high, as a CMOS driver would draw it, and credits
 nothing for the charge they take back on falling edges (design review R11).
+
+A footed or headed cell's input is set 1 ns before the evaluating clock edge,
+and its evaluate delay runs from the clock's 50 % point. Its foot or head node
+floats while the cell precharges. The clock edge kicks it past its rail
+(dml_inva_ft's foot to -0.22 V at tt), and with the input at its evaluating
+level the node charges through the evaluation device. Either way it settles
+over tens of nanoseconds. At the end of a 5 ns precharge that follows an
+evaluation with the input at rest, dml_inva_ft still draws 3.1 nA at tt
+against its limit of 0.94 nA, and about 160 nA where the input was set 1 ns
+before (the first precharge of its cycle run). That is no fight, but it is
+above leakage level. A second run therefore holds the precharge for 200 ns,
+first with the input at rest and then at its evaluating level, and the leakage
+limit is applied at the end of each. The cycle run's own phase-end current is
+given beside it, taken from the precharges that follow an evaluation. The
+first precharge starts from the DC point and is left out. The datasheet gives both currents. With the input set, dml_inva_ft at
+tt draws 1.18 nA after 50 ns, 0.59 nA after 100 ns and 0.30 nA after 200 ns,
+against its limit of 0.94 nA (benches/design/foot_recovery.sp, ``make
+benches`` on this release).
 
 The input requirement comes from a bisection of eight steps between -500 ps
 and +500 ps. A launch fails when VDD delivers more than 10 % of the load's

@@ -74,9 +74,12 @@ runs at tt and ss.
        a DML gate while the clock does not reach it), kit_nand2_on_clock
        (DML.5 fires when it does), count_one_over and count_one_under; every
        built cell silent. The kit run in doc/kit_topology.rst finds no DML gate
-       in any kit core cell without a mode port. The footed cells that would
-       show a missed gate are not drawn yet (unbuilt:cell:dml_inva_ft,
-       unbuilt:cell:dml_invb_hd).
+       in any kit core cell without a mode port. The case
+       kit_gates_beside_footed puts sg13g2_nand2_1 and sg13g2_nor2_1 on data
+       beside dml_invb_hd and dml_inva_ft on the clocks: the deck finds one
+       headed Type-B and one footed Type-A gate and no other. The deck runs on
+       the built dml_inva_ft and dml_invb_hd find their footer and header and
+       are silent.
    * - R5
      - high
      - The energy goal of three wins in four cannot be met at the planned sizes,
@@ -112,9 +115,12 @@ runs at tt and ss.
      - In a block, an input of unknown precharge level into a footless or
        headless gate fires DML.3. The entry becomes dml_invb_hd when it exists.
      - tests/test_decks.py: the case headless_from_port fires DML.3, and the
-       deck run on the routed block fires DML.3 on the entry dml_nand2b.
-       The entry itself stays a listed miss, miss:block:dynamic_entry, until a
-       headed entry exists (test_block_is_silent fails until then).
+       deck run on the routed block with dml_invb_hd as its entry is silent
+       (test_block_verdict). benches/design/line_entry_tt.sp and
+       line_entry_ss.sp run the entry in dynamic mode with A low through
+       precharge and fail on any node off its level or a precharge current
+       above 1 uA. tests/test_line_entry.py puts the old headless entry back
+       into the tt bench and holds it to failing there.
 
 Second review
 -------------
@@ -146,8 +152,9 @@ drawn yet.
        Type-A input that precharges high, and on the mirror case.
      - tests/test_decks.py: the cases footed_after_type_a and
        headed_after_type_b fire DML.3 as an evaluation glitch, and
-       footed_after_type_b stays silent. The cells themselves (dml_inva_ft,
-       dml_pdly2) are not drawn yet.
+       footed_after_type_b stays silent. dml_inva_ft follows dml_invb_hd in
+       dml_line16, and the deck run on the routed block is silent. dml_pdly2
+       is not drawn yet.
    * - 2
      - Precharge ripples through footless and headless stages. Four stages
        (nand2b, nor2a, nand2b, nor2a, extracted) evaluated with a low entry,
@@ -244,5 +251,89 @@ against the specification and the figures of the first three cells.
        same-type DML output. dml_inva_ft goes after a Type-B output in the
        line.
      - tests/test_decks.py, the cases footed_after_type_a and
-       headed_after_type_b. The line's headed entry is not built:
-       miss:block:dynamic_entry, unbuilt:cell:dml_inva_ft.
+       headed_after_type_b, and the deck run on the routed block, whose
+       dml_inva_ft follows dml_invb_hd.
+
+Fourth review: the footed and headed inverters
+----------------------------------------------
+
+dml_inva_ft and dml_invb_hd brought two choices that the plan did not make:
+footer and header are twice the evaluation device's width, and a footed or
+headed cell's settled precharge current is taken after a precharge held for
+200 ns, because its foot or head node floats and settles slowly. One reviewer
+who had no part in the work read the requirements and the plan, then the
+schematics, the line's netlist, the benches, cotter/dynamic's cycle and hold
+runs and the datasheets, and ran ngspice decks on the extracted cells at tt and
+ss. The headed entry evaluated correctly with A moved from -400 to +100 ps
+around CLK, through the kit inverter's CLKB. The sizing sweep reproduced, and
+a footer tied on or a 0.15 um sneak device from the foot to VSS drew 60 to
+80 uA at the end of the 200 ns hold, against 0.3 nA for the built cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - id
+     - severity
+     - failing case
+     - what we did
+     - covered by
+   * - F1
+     - medium
+     - The datasheets' current at the end of a 5 ns precharge (159 nA for
+       dml_inva_ft at tt) came from the cycle run's first precharge, which
+       starts from the DC point and ends 1 ns after the input is set. It was
+       put down to the clock's kick. After an evaluation with the input at
+       rest the figure is 1.7 to 3.1 nA, and dml_invb_hd is under its limit
+       there.
+     - The phase-end current of a footed or headed cell is taken from the
+       precharges that follow an evaluation. The datasheet and doc/design.rst
+       name both causes, the kick and a set input charging the node.
+     - tests/test_dynamic.py,
+       test_footed_phase_end_current_leaves_out_the_first_precharge and
+       test_footless_cycle_judges_the_first_precharge_too.
+   * - F2
+     - medium
+     - The entry bench quoted the precharge current of its first precharge,
+       from the DC point, and never held A low through a precharge that
+       follows an evaluation with A low. Such a precharge draws about 10 to
+       20 nA. The bench's 1 uA limit was written as if it were leakage.
+     - A fourth cycle holds A low through a precharge after an evaluation
+       with A low, its levels and current are checked, and doc/design.rst
+       quotes both currents and calls 1 uA a bound for a fight.
+     - benches/design/line_entry_tt.sp and line_entry_ss.sp (make benches);
+       tests/test_line_entry.py.
+   * - F3
+     - low
+     - The entry bench used an ideal CLKB. The kit inverter of the block
+       lags CLK by 61 ps at tt, so the bench's clock-to-output figures were
+       about 45 ps short.
+     - The benches make CLKB with the extracted sg13g2_inv_1, loaded by the
+       two Type-B entry gates as in the block.
+     - benches/design/line_entry_tt.sp and line_entry_ss.sp.
+   * - F4
+     - low
+     - dml_inva_ft's datasheet said that A must be set before CLK rises, yet
+       in dml_line16 its input rises about 110 ps after CLK, which the
+       cascade rule allows. No delay was given for that edge (A to Y 86 ps at
+       tt with A rising 100 or 300 ps after CLK).
+     - The datasheets of footed and headed cells name the one late edge an
+       input may make, and give its input to output delay from a run with the
+       edge 500 ps after the clock.
+     - cotter/dynamic's late launch of each footed or headed input;
+       tests/test_dynamic.py, test_datasheet_of_a_footed_cell_states_its_set_up_time.
+   * - F5
+     - low
+     - The held precharge measures a tail that falls roughly as 1/t. With A
+       set, dml_inva_ft at tt draws 1.18 nA after 50 ns, over its 0.94 nA
+       limit, 0.59 nA after 100 ns and 0.30 nA after 200 ns. The pass
+       therefore rests on the hold time, with a margin of about 3, and a
+       larger foot node or a colder corner could fail with no fight. The
+       cycle run puts no bound on a footed cell's phase-end current.
+     - Stated, not changed. A fight draws five orders of magnitude more at
+       200 ns, so the hold still separates the two. The suggested decay test
+       (the current must fall by 1.5 between 100 and 200 ns) would be a
+       different criterion and is not taken here.
+     - benches/design/foot_recovery.sp gives the tail at 50, 100 and 200 ns;
+       tests/test_dynamic_second.py,
+       test_footed_held_precharge_currents_match_the_bench.

@@ -1,5 +1,6 @@
 """Tests of cotter/char on synthetic waveforms and made-up inputs; no simulator is needed."""
 
+import dataclasses
 import math
 import re
 import subprocess
@@ -168,6 +169,21 @@ def test_supply_still_running_at_the_end_is_refused():
     toggle = toggle_of(cell_like("!(A | B)", "CLK", 1))
     with pytest.raises(CharError, match=r"i\(VVDD\) is .* not settled"):
         toggle.measure_half(nor_run(end_current=1e-6), 1, "case")
+
+
+def test_pin_run_measures_its_charge_and_no_supply_energy():
+    """A pin run gives a capacitance only, so a supply still running at its end does not stop it."""
+    toggle = dataclasses.replace(toggle_of(cell_like("!(A | B)", "CLK", 1)), supply=False)
+    half = toggle.measure_half(nor_run(end_current=1e-6), 1, "case")
+    assert half.energy is None and half.charge == pytest.approx(0.0, abs=1e-30)
+
+
+def test_pin_toggles_measure_no_supply_and_table_toggles_do(tmp_path):
+    cell = cell_like("!(A | B)", "CLK", 1)
+    points = {runs.state_key(levels): {"VDD": -1e-11, "A": 0.0, "B": 0.0, "CLK": 0.0} for levels in flow.operating_states(cell)}
+    toggles = flow.pin_toggles(cell, CORNER, RULES, flow.Index((0.1,), (0.01,), 0.06), 0.0115, tmp_path, points)
+    assert list(toggles) == ["CLK"] and not toggles["CLK"].supply
+    assert toggle_of(cell).supply
 
 
 def test_run_without_dc_currents_measures_no_energy():

@@ -166,28 +166,15 @@ def block_findings(tmp_path):
     return [line for line in text.splitlines() if re.match(r"DML\.\d: ", line)], text
 
 
-@pytest.mark.xfail("miss:block:dynamic_entry" in pending_rows(), strict=True,
-                   reason="miss:block:dynamic_entry, the line's entry is a headless gate fed from the port A")
-def test_block_is_silent(tmp_path):
-    findings, text = block_findings(tmp_path)
-    assert not findings, text
-
-
 def test_block_verdict(tmp_path):
-    """Silent, or while the entry's miss is listed, exactly one DML.3 on the dml_nand2b fed from A."""
     findings = block_findings(tmp_path)[0]
-    if "miss:block:dynamic_entry" not in pending_rows():
-        assert not findings, "\n".join(findings)
-        return
-    entry = [line for line in findings if line.startswith("DML.3: precharge contention: headless Type-B gate")
-             and "(dml_nand2b)" in line and "whose level during precharge is unknown" in line]
-    assert len(entry) == 1 and len(findings) == 1, "\n".join(findings)
+    assert not findings, "\n".join(findings)
 
 
 def test_block_gate_count(tmp_path):
-    """Two entry gates and four in each of the sixteen dml_dly4."""
+    """Four entry gates and four in each of the sixteen dml_dly4."""
     text = block_findings(tmp_path)[1]
-    assert "66 DML gates, 33 type_a_footless, 33 type_b_headless" in text
+    assert "68 DML gates, 33 type_a_footless, 1 type_a_footed, 33 type_b_headless, 1 type_b_headed" in text
 
 
 def test_hand_check_of_the_fraction(tmp_path):

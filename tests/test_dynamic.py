@@ -1,5 +1,6 @@
 """Tests of cotter/dynamic and cotter/datasheet on synthetic waves and made-up inputs; no simulator is needed."""
 
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -28,44 +29,74 @@ NOR2A = char_setup.Cell("dml_nor2a", "Y", ("A", "B"), Function("!(A | B)", ["A",
                         ("Y", "A", "B", "CLK", "VDD", "VSS"), Path("nowhere/dml_nor2a.spice"), 1.0)
 
 
-def bench(limit=LIMIT, netlist=None):
-    precharge = setup.Precharge(0, (), 1)
-    return runs.Bench(NOR2A, precharge, CORNER, RULES, PLAN, LOAD, Path(netlist or NOR2A.netlist), limit)
+INVA_FT = char_setup.Cell("dml_inva_ft", "Y", ("A",), Function("!A", ["A"]), "CLK", 1, ("Y", "A", "CLK", "VDD", "VSS"),
+                          Path("nowhere/dml_inva_ft.spice"), 1.0)
+INVB_HD = char_setup.Cell("dml_invb_hd", "Y", ("A",), Function("!A", ["A"]), "CLKB", 0, ("Y", "A", "CLKB", "VDD", "VSS"),
+                          Path("nowhere/dml_invb_hd.spice"), 1.0)
+FOOTED = {INVA_FT: 0, INVB_HD: 1}
+
+
+def bench(limit=LIMIT, netlist=None, cell=NOR2A, inputs=0, footed=False):
+    precharge = setup.Precharge(inputs, (), cell.level)
+    return runs.Bench(cell, precharge, CORNER, RULES, PLAN, LOAD, Path(netlist or cell.netlist), limit, footed)
+
+
+def footed_bench(cell):
+    return bench(cell=cell, inputs=FOOTED[cell], footed=True)
 
 
 def volts(points):
     return [(time * NS, level * VDD) for time, level in points]
 
 
-def cycle_wave(test_bench, evaluate=80 * PS, precharge=200 * PS, current=0.5e-9, droop=0.0, clock_charge=0.0):
-    """A dml_nor2a cycle as cotter.dynamic.runs.Cycle drives it, with A switched: Y falls evaluate after A's 50 %
-    point, comes within 10 % of VDD of its rail precharge after the clock's 50 % point in the third phase, and
-    dips by droop in the held evaluation. VDD's current is -current throughout; the clock's source delivers
-    clock_charge on each rising ramp and takes it back on each falling one."""
-    phase, ramp = test_bench.phase * NS, test_bench.ramp * NS
-    end = (runs.LAST + 1) * phase
-    input_50 = phase + PLAN.launch * NS + ramp / 2
-    clock_50 = test_bench.clock50(runs.RETURN)
-    band = (1 - PLAN.rail_share) * VDD
-    output = [(0, VDD), (input_50 + evaluate - 10 * PS, VDD), (input_50 + evaluate + 10 * PS, 0),
-              (clock_50, 0), (clock_50 + precharge, band), (clock_50 + precharge + 50 * PS, VDD)]
-    held = runs.HELD * phase
-    output += [(held + 1 * NS, VDD), (held + 1.2 * NS, VDD - droop), (held + 1.4 * NS, VDD), (end, VDD)]
-    mode = volts(test_bench.mode_points(runs.LAST + 1)) + [(end, VDD)]
-    data = volts(test_bench.input_points("A", "A", PLAN.launch, runs.LAST + 1)) + [(end, 0)]
-    pulse = clock_charge / ramp
-    clock_current = [(0, 0)]
-    for (t0, v0), (t1, v1) in zip(mode, mode[1:]):
+def ramp_current(points, charge, ramp, end):
+    """Current of a source whose level follows points (s, V): it delivers charge on each rising ramp and takes it
+    back on each falling one."""
+    pulse = charge / ramp
+    current = [(0, 0)]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
         if v1 != v0:
             sign = -1 if v1 > v0 else 1
-            clock_current += [(t0, 0), (t0 + 1e-15, sign * pulse), (t1 - 1e-15, sign * pulse), (t1, 0)]
-    clock_current.append((end, 0))
-    return sampled({"v(y)": output, "v(a)": data, "v(clk)": mode, "i(vvdd)": [(0, -current), (end, -current)],
-                    "i(vclk)": clock_current, "i(va)": [(0, 0), (end, 0)]}, end)
+            current += [(t0, 0), (t0 + 1e-15, sign * pulse), (t1 - 1e-15, sign * pulse), (t1, 0)]
+    return current + [(end, 0)]
+
+
+def cycle_wave(test_bench, evaluate=80 * PS, precharge=200 * PS, current=0.5e-9, droop=0.0, clock_charge=0.0,
+               input_charge=0.0):
+    """A cycle as cotter.dynamic.runs.Cycle drives it, with A switched: Y leaves its precharge rail evaluate after
+    A's 50 % point (a footed bench: the clock's), or never when evaluate is None, comes within 10 % of VDD of its
+    rail precharge after the clock's 50 % point in the third phase, and moves by droop towards the other rail in
+    the held evaluation. VDD's current is -current throughout; the clock's and A's sources deliver clock_charge
+    and input_charge on each rising ramp and take it back on each falling one."""
+    phase, ramp = test_bench.phase * NS, test_bench.ramp * NS
+    end = (runs.LAST + 1) * phase
+    if test_bench.footed:
+        cause = test_bench.clock50(runs.SWITCHED)
+    else:
+        cause = phase + test_bench.launch * NS + ramp / 2
+    clock_50 = test_bench.clock50(runs.RETURN)
+    band = (1 - PLAN.rail_share) * VDD
+    output = [(0, VDD)]
+    if evaluate is not None:
+        output += [(cause + evaluate - 10 * PS, VDD), (cause + evaluate + 10 * PS, 0), (clock_50, 0),
+                   (clock_50 + precharge, band), (clock_50 + precharge + 50 * PS, VDD)]
+    held = runs.HELD * phase
+    output += [(held + 1 * NS, VDD), (held + 1.2 * NS, VDD - droop), (held + 1.4 * NS, VDD), (end, VDD)]
+    if not test_bench.precharge.output:
+        output = [(time, VDD - level) for time, level in output]
+    mode = volts(test_bench.mode_points(runs.LAST + 1))
+    mode.append((end, mode[-1][1]))
+    data = volts(test_bench.input_points("A", "A", test_bench.launch, runs.LAST + 1))
+    data.append((end, data[-1][1]))
+    pin = test_bench.cell.mode_pin.lower()
+    return sampled({"v(y)": output, "v(a)": data, f"v({pin})": mode, "i(vvdd)": [(0, -current), (end, -current)],
+                    f"i(v{pin})": ramp_current(mode, clock_charge, ramp, end),
+                    "i(va)": ramp_current(data, input_charge, ramp, end)}, end)
 
 
 def cycle(test_bench=None):
-    return runs.Cycle(test_bench or bench(), "A", Path("build/dynamic/run/dml_nor2a/tt/cycle_A"))
+    test_bench = test_bench or bench()
+    return runs.Cycle(test_bench, "A", Path(f"build/dynamic/run/{test_bench.cell.name}/tt/cycle_A"))
 
 
 # Cycle figures
@@ -114,6 +145,163 @@ def test_mode_pin_energy_counts_the_rising_edges_only():
         assert found["energy"][name]["input"] == pytest.approx(0, abs=1e-21)
     supply = 0.5e-9 * 2 * test_bench.phase * NS * VDD
     assert found["energy"]["switched"]["supply"] == pytest.approx(supply, rel=1e-6, abs=0)
+
+
+# footed and headed cells
+
+@pytest.mark.parametrize("cell", FOOTED, ids=lambda cell: cell.name)
+def test_footed_evaluate_delay_runs_from_the_clock_edge(cell):
+    """A is set 1 ns ahead of the clock, so a delay from A's edge would read 1 ns longer."""
+    test_bench = footed_bench(cell)
+    for evaluate in (60 * PS, 120 * PS):
+        wave = cycle_wave(test_bench, evaluate=evaluate)
+        found = cycle(test_bench).measure(wave, "case")
+        assert found["evaluate"] == pytest.approx(evaluate, abs=0.01 * PS)
+        from_input = measure.delay(wave, "v(A)", "v(Y)", not FOOTED[cell], not cell.level, VDD / 2, 0, 2 * test_bench.phase * NS, "case")
+        assert from_input - found["evaluate"] == pytest.approx(PLAN.setup * NS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("cell", FOOTED, ids=lambda cell: cell.name)
+def test_footed_cycle_figures_of_a_synthetic_wave(cell):
+    test_bench = footed_bench(cell)
+    found = cycle(test_bench).measure(cycle_wave(test_bench, droop=0.05 * VDD), "case")
+    assert found["precharge"] == pytest.approx(200 * PS, abs=0.5 * PS)
+    assert found["precharge_node"] == "v(Y)"
+    assert found["current"] == pytest.approx(0.5e-9, rel=1e-6, abs=0)
+    assert found["held"] == pytest.approx(VDD * (0.95 if cell.level else 0.05), abs=1e-6)
+
+
+@pytest.mark.parametrize("cell", FOOTED, ids=lambda cell: cell.name)
+def test_footed_cycle_counts_the_input_edge_ahead_of_the_clock(cell):
+    """A moves 1 ns before the evaluating clock edge, so a cycle counted from that edge would miss a rising A.
+    Sampled every 1 ps, each pulse's trapezoids lose 1 ps of its ramp."""
+    test_bench = footed_bench(cell)
+    found = cycle(test_bench).measure(cycle_wave(test_bench, input_charge=1e-15), "case")
+    ramp = test_bench.ramp * NS
+    assert found["energy"]["switched"]["input"] == pytest.approx(VDD * 1e-15 * (ramp - 1 * PS) / ramp, rel=1e-3, abs=0)
+    assert found["energy"]["held"]["input"] == pytest.approx(0, abs=1e-21)
+    supply = 0.5e-9 * 2 * test_bench.phase * NS * VDD
+    assert found["energy"]["switched"]["supply"] == pytest.approx(supply, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("cell", FOOTED, ids=lambda cell: cell.name)
+def test_footed_cycle_reports_a_still_settling_phase_end(cell):
+    """A footed cell's foot recovers for tens of ns after each clock edge; its Hold run judges the settled current."""
+    test_bench = footed_bench(cell)
+    found = cycle(test_bench).measure(cycle_wave(test_bench, current=LIMIT * 200), "case")
+    assert found["current"] == pytest.approx(LIMIT * 200, rel=1e-6, abs=0)
+
+
+def first_precharge_drawing(test_bench, current):
+    """A cycle wave whose VDD delivers current over the last ns of the first precharge, and half the limit elsewhere."""
+    wave = cycle_wave(test_bench, current=LIMIT * 0.5)
+    phase = test_bench.phase * NS
+    values = wave["i(VVDD)"]
+    for index, time in enumerate(wave.time):
+        if phase - 1 * NS <= time <= phase:
+            values[index] = -current
+    return wave
+
+
+@pytest.mark.parametrize("cell", FOOTED, ids=lambda cell: cell.name)
+def test_footed_phase_end_current_leaves_out_the_first_precharge(cell):
+    """The first precharge starts from the DC point and ends 1 ns after the input was set."""
+    test_bench = footed_bench(cell)
+    found = cycle(test_bench).measure(first_precharge_drawing(test_bench, LIMIT * 300), "case")
+    assert found["current"] == pytest.approx(LIMIT * 0.5, rel=1e-6, abs=0)
+
+
+def test_footless_cycle_judges_the_first_precharge_too():
+    test_bench = bench()
+    with pytest.raises(CharError, match="above the leakage limit"):
+        cycle(test_bench).measure(first_precharge_drawing(test_bench, LIMIT * 1.001), "case")
+
+
+def hold(cell):
+    test_bench = footed_bench(cell)
+    return runs.Hold(test_bench, "A", Path(f"build/dynamic/run/{cell.name}/tt/hold_A"))
+
+
+def hold_wave(found, rest, at_set, level):
+    """The Hold run's wave: every node at its precharge level, VDD delivering rest until the input is set, then
+    at_set."""
+    bench = found.bench
+    switch = (2 * bench.phase + bench.plan.hold) * NS
+    end = found.phases() * bench.phase * NS
+    output = [(0, level * VDD), (end, level * VDD)]
+    return sampled({"v(y)": output, "i(vvdd)": [(0, -rest), (switch, -rest), (switch + 1 * PS, -at_set), (end, -at_set)]},
+                   end, step=10 * PS)
+
+
+@pytest.mark.parametrize("cell", FOOTED, ids=lambda cell: cell.name)
+def test_held_precharge_gives_both_currents_and_fails_just_past_the_limit_in_either(cell):
+    found = hold(cell)
+    level = cell.level
+    figures = found.measure(hold_wave(found, LIMIT * 0.5, LIMIT * 0.999, level), "case")
+    assert figures["rest"] == pytest.approx(LIMIT * 0.5, rel=1e-6) and figures["set"] == pytest.approx(LIMIT * 0.999, rel=1e-6)
+    figures = found.measure(hold_wave(found, LIMIT * 0.999, LIMIT * 0.5, level), "case")
+    assert figures["rest"] == pytest.approx(LIMIT * 0.999, rel=1e-6) and figures["set"] == pytest.approx(LIMIT * 0.5, rel=1e-6)
+    for rest, at_set in ((LIMIT * 1.001, LIMIT * 0.5), (LIMIT * 0.5, LIMIT * 1.001)):
+        with pytest.raises(CharError, match="above the leakage limit"):
+            found.measure(hold_wave(found, rest, at_set, level), "case")
+
+
+@pytest.mark.parametrize("cell", FOOTED, ids=lambda cell: cell.name)
+def test_held_precharge_with_the_output_off_its_rail_fails(cell):
+    found = hold(cell)
+    with pytest.raises(CharError, match="not within 10%"):
+        found.measure(hold_wave(found, LIMIT * 0.5, LIMIT * 0.5, 1 - cell.level), "case")
+
+
+@pytest.mark.parametrize("cell", FOOTED, ids=lambda cell: cell.name)
+def test_held_precharge_sets_the_input_ahead_of_the_clock_and_holds_each_state(cell):
+    found = hold(cell)
+    bench, rest = found.bench, FOOTED[cell]
+    mode, data = found.points()
+    ramp = bench.ramp
+    clock = next(time for time, level in mode if time > 0 and level == cell.level) - ramp / 2
+    first = next(time for time, level in data if level == 1 - rest) - ramp / 2
+    assert clock - first == pytest.approx(PLAN.setup, abs=1e-9)
+    assert mode[-1] == (2 * bench.phase + ramp, 1 - cell.level)
+    assert data[-1] == (2 * bench.phase + PLAN.hold + ramp, 1 - rest)
+    assert found.phases() * bench.phase == pytest.approx(2 * bench.phase + 2 * PLAN.hold)
+
+
+@pytest.mark.parametrize("cell", FOOTED, ids=lambda cell: cell.name)
+def test_footed_output_that_never_evaluates_names_cell_corner_and_folder(cell, monkeypatch):
+    test_bench = footed_bench(cell)
+    flat = cycle_wave(test_bench, evaluate=None)
+    monkeypatch.setattr(runs.Bench, "run", lambda self, *args: flat)
+    folder = f"build/dynamic/run/{cell.name}/tt/cycle_A"
+    with pytest.raises(CharError, match=rf"{cell.name} at tt.*run folder {folder}.*v\(Y\) never passes"):
+        cycle(test_bench).run()
+
+
+def test_footed_input_ramp_inside_the_settled_window_fails():
+    late = dataclasses.replace(PLAN, setup=PLAN.settle + 0.05)
+    test_bench = dataclasses.replace(footed_bench(INVA_FT), plan=late)
+    with pytest.raises(CharError, match="settled current"):
+        test_bench.launch
+
+
+@pytest.mark.parametrize("gates, footed", [({"type_a_footed": 1}, True), ({"type_b_headed": 1}, True),
+                                           ({"type_a_footless": 2, "type_b_headless": 2}, False),
+                                           ({"type_a_footed": 1, "type_a_footless": 0}, True)])
+def test_topology_from_the_gates(gates, footed):
+    assert setup.footed(gates, "case") is footed
+
+
+@pytest.mark.parametrize("gates, message", [({"type_a_footed": 1, "type_b_headless": 1}, "mixed"), ({}, "no DML gates"),
+                                            ({"type_a_footer": 1}, "unknown gate kinds"), (None, "table of counts")])
+def test_topology_that_cannot_be_run_fails(gates, message):
+    with pytest.raises(CharError, match=message):
+        setup.footed(gates, "case")
+
+
+def test_topology_of_the_library_cells():
+    path = ROOT / "rules" / "dml_cells.toml"
+    assert [setup.read_footed(path, name) for name in ("dml_nor2a", "dml_nand2b", "dml_dly4", "dml_inva_ft", "dml_invb_hd")] == \
+        [False, False, False, True, True]
 
 
 # worst, slowest and latest, in both orders
@@ -221,7 +409,8 @@ def test_missing_liberty_entry_names_cell_corner_and_folder(tmp_path):
 
     library = parse_liberty('library (empty) { leakage_power_unit : "1pW"; cell (other) { } }')
     with pytest.raises(CharError, match=r"dml_nor2a at tt, run folder build/dynamic/run/dml_nor2a/tt.*0 cells named dml_nor2a"):
-        bench_for(NOR2A, CORNER, library, "nowhere.lib", RULES, PLAN, setup.Precharge(0, (), 1), LOAD, Path("build/dynamic/run"))
+        bench_for(NOR2A, CORNER, library, "nowhere.lib", RULES, PLAN, setup.Precharge(0, (), 1), LOAD, Path("build/dynamic/run"),
+                  False)
 
 
 # set-up
@@ -277,3 +466,42 @@ def test_datasheet_without_a_corner_fails(tmp_path):
     corners = [char_setup.Corner("tt", "tt", 1.2, 25.0), char_setup.Corner("ss", "ss", 1.08, 125.0)]
     with pytest.raises(datasheet.DatasheetError, match="no dynamic-mode figures at corner ss"):
         datasheet.page("dml_nor2a", description, data, {}, corners, (2.4, 3.78), {})
+
+
+def footed_page_inputs(footed=True):
+    corners = [char_setup.Corner("tt", "tt", 1.2, 25.0), char_setup.Corner("ss", "ss", 1.08, 125.0)]
+    figures = {"evaluate": 40e-12, "precharge": 30e-12, "precharge_node": "v(Y)", "held": 1.19, "current": 20e-12,
+               "phase_end_current": 3e-9, "hold_run": "run/hold_A", "late_evaluate": 86e-12, "late_run": "run/late_A",
+               "run": "run/cycle_A", "energy": {name: {"supply": 1e-15, "mode": 2e-15, "input": 3e-15} for name in ("switched", "held")}}
+    data = {"cell": "dml_inva_ft", "simulator": "ngspice-45", "load_pf": 0.0115, "slew_ns": 0.0966, "period_ns": 10,
+            "input_level": 0, "rail_pct": 10, "settle_ns": 0.5, "leakage_factor": 10, "footed": footed, "setup_ns": 1.0,
+            "hold_ns": 200, "launch_ns": 0.5,
+            "corners": {corner.name: {"vdd": corner.vdd, "inputs": {"A": figures}} for corner in corners}}
+    description = {"output": "Y", "inputs": ["A"], "mode_pin": "CLK", "level": 1, "function": "!A", "gates": {"type_a_footed": 1}}
+    arc = {"cell_rise": 0.05, "cell_fall": 0.04, "rise_transition": 0.06, "fall_transition": 0.05}
+    statics = {corner.name: {"pins": {"A": ("input", 0.002), "CLK": ("input", 0.003), "Y": ("output", None)},
+                             "arcs": {("A", "Y"): arc}, "leakage": 5.0} for corner in corners}
+    return description, data, statics, corners
+
+
+def test_datasheet_of_a_footed_cell_states_its_set_up_time():
+    description, data, statics, corners = footed_page_inputs()
+    libs = {"tt": "dml_typ_1p20V_25C.lib", "ss": "dml_slow_1p08V_125C.lib"}
+    text = " ".join(datasheet.page("dml_inva_ft", description, data, statics, corners, (2.4, 3.78), libs).split())
+    assert "The evaluate delay runs from CLK's 50 % point, as it turns high, to Y's 50 % point." in text
+    assert "its 50 % point 1000 ps before CLK's 50 % point" in text
+    assert "evaluate delay from CLK (ps)" in text
+    assert "a precharge held 200 ns after an evaluation" in text and "The foot node floats" in text
+    assert "at the phase's end (pA)" in text and "- 20.0 - 3000.0 -" in text
+    assert "The one change an input may make during evaluation is low to high" in text
+    assert "making that edge 500 ps after CLK's 50 % point" in text and "- A - 86.0 - run/late_A" in text
+    assert "requirement" in text and "earliest input edge" not in text
+
+
+def test_datasheet_of_runs_that_disagree_with_the_gates_fails():
+    description, data, statics, corners = footed_page_inputs(footed=False)
+    with pytest.raises(datasheet.DatasheetError, match="did not treat it so"):
+        datasheet.page("dml_inva_ft", description, data, statics, corners, (2.4, 3.78), {})
+    data.pop("footed")
+    with pytest.raises(datasheet.DatasheetError, match="did not treat it so"):
+        datasheet.page("dml_inva_ft", description, data, statics, corners, (2.4, 3.78), {})

@@ -1,11 +1,12 @@
 """Second simulations of the dynamic-mode figures, by plain ngspice decks under tests/cases/dynamic/second.
 
-They run on the built netlist of dml_dly4 at tt with a 1 ps step, and are held to the figures that
-cotter/dynamic wrote into build/dynamic/dml_dly4.json with its own 5 ps step.
+They run on the built netlists of dml_dly4 and dml_inva_ft at tt with a 1 ps step, and are held to the
+figures that cotter/dynamic wrote into build/dynamic with its own 5 ps step.
 """
 
 import json
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -21,6 +22,8 @@ import spicetools  # noqa: E402
 DECKS = ROOT / "tests" / "cases" / "dynamic" / "second"
 BUILT = ROOT / "build" / "dynamic" / "dml_dly4.json"
 NETLIST = ROOT / "build" / "extracted" / "dml_dly4.spice"
+FOOTED_BUILT = ROOT / "build" / "dynamic" / "dml_inva_ft.json"
+FOOTED_NETLIST = ROOT / "build" / "extracted" / "dml_inva_ft.spice"
 LIBERTY = ROOT / "build" / "lib" / "dml_typ_1p20V_25C.lib"
 BENCH = ROOT / "benches" / "signoff" / "dynamic_dly4.sp"
 PLAN = read_plan(ROOT / "rules" / "dynamic.toml")
@@ -39,6 +42,11 @@ ENERGY_SHARE = 0.02
 # The mode pin's share on a held cycle against the hand figure C_CLK x VDD^2 from the Liberty
 # (5.27 fF x 1.44 V^2 = 7.59 fJ); the deck gives 7.59 fJ.
 HAND_SHARE = 0.03
+# dml_inva_ft's evaluate delay from CLK within 2 ps or 3 %, whichever is larger. The 5 ps step
+# gave 78.8 ps against the deck's 78.7 ps at tt. A delay from A's edge would be 1 ns longer,
+# CLK's falling edge gives no fall of Y at all, and a doubled or halved figure is 50 % off.
+FOOTED_EVALUATE_PS = 2.0
+FOOTED_EVALUATE_SHARE = 0.03
 
 
 def simulate(folder, name, values, measures):
@@ -51,14 +59,18 @@ def built():
     return json.loads(BUILT.read_text())
 
 
-@pytest.fixture(scope="module")
-def values(built):
+def deck_values(built, netlist):
     with open(ROOT / "signoff" / "dml.limits.toml", "rb") as file:
         entry = [corner for corner in tomllib.load(file)["corner"] if corner["name"] == CORNER][0]
     rules = setup.read_setup(ROOT / "rules" / "char.toml")
     ramp = rules.slews[rules.reference_slew] * 100 / (rules.slew_upper_pct - rules.slew_lower_pct)
     return {"corner": CORNER, "section": "mos_tt", "temp": f"{entry['temp']:g}", "vdd": f"{entry['vdd']:g}",
-            "netlist": NETLIST, "ramp": f"{ramp:.9g}", "load": f"{built['load_pf']:g}", "launch": f"{PLAN.launch:g}"}
+            "netlist": netlist, "ramp": f"{ramp:.9g}", "load": f"{built['load_pf']:g}"}
+
+
+@pytest.fixture(scope="module")
+def values(built):
+    return deck_values(built, NETLIST) | {"launch": f"{PLAN.launch:g}"}
 
 
 @pytest.fixture(scope="module")
@@ -127,3 +139,55 @@ def test_signoff_bench_launches_after_the_requirement(built):
     assert offset, f"{BENCH}: no .param offset = ...p line"
     for corner, entry in built["corners"].items():
         assert float(offset[1]) * 1e-3 >= entry["inputs"]["A"]["requirement"] + built["search"]["resolution_ns"], corner
+
+
+# dml_inva_ft, a footed cell: A is set before CLK rises
+
+@pytest.fixture(scope="module")
+def footed_built():
+    assert FOOTED_BUILT.is_file(), f"{FOOTED_BUILT} is missing; run make datasheets"
+    return json.loads(FOOTED_BUILT.read_text())
+
+
+@pytest.fixture(scope="module")
+def footed_cycle(tmp_path_factory, footed_built):
+    values = deck_values(footed_built, FOOTED_NETLIST) | {"setup": f"{footed_built['setup_ns']:g}"}
+    measures = ["evaluate", "from_input", "clock_fall", "back_y"]
+    return simulate(tmp_path_factory.mktemp("footed") / "run", "cycle_inva_ft.sp", values, measures)
+
+
+def test_footed_evaluate_delay_from_the_clock_matches_the_deck(footed_built, footed_cycle):
+    found = footed_built["corners"][CORNER]["inputs"]["A"]["evaluate"]
+    assert footed_cycle["from_input"] - footed_cycle["evaluate"] == pytest.approx(footed_built["setup_ns"] * 1e-9, abs=1e-12)
+    assert found * 1e12 == pytest.approx(footed_cycle["evaluate"] * 1e12, rel=FOOTED_EVALUATE_SHARE, abs=FOOTED_EVALUATE_PS)
+
+
+def test_footed_precharge_time_matches_the_deck(footed_built, footed_cycle):
+    found = footed_built["corners"][CORNER]["inputs"]["A"]
+    assert found["precharge"] == pytest.approx(footed_cycle["back_y"] - footed_cycle["clock_fall"], rel=PRECHARGE_SHARE, abs=0)
+
+
+def test_footed_late_input_delay_matches_the_deck(tmp_path, footed_built):
+    """A rising after CLK, the one late edge dml_inva_ft takes: A to Y, not CLK to Y, which would be 500 ps longer.
+    On this release cotter/dynamic gave 85.9 ps and the deck 86.0 ps at tt."""
+    values = deck_values(footed_built, FOOTED_NETLIST) | {"launch": f"{footed_built['launch_ns']:g}"}
+    found = footed_built["corners"][CORNER]["inputs"]["A"]["late_evaluate"]
+    deck = simulate(tmp_path / "run", "late_inva_ft.sp", values, ["late"])
+    assert found * 1e12 == pytest.approx(deck["late"] * 1e12, rel=FOOTED_EVALUATE_SHARE, abs=FOOTED_EVALUATE_PS)
+
+# The held precharge of dml_inva_ft against benches/design/foot_recovery.sp, written apart from cotter/dynamic.
+# On this release the deck and cotter/dynamic both gave 0.205 and 0.303 nA. The limit is about
+# 0.94 nA, and a current taken 100 ns into the hold instead reads twice as high.
+HOLD_SHARE = 0.05
+
+
+def test_footed_held_precharge_currents_match_the_bench(footed_built):
+    folder = ROOT / "build" / "benches" / "design" / "foot_recovery_test"
+    done = subprocess.run(["bash", "benches/run.sh", "benches/design/foot_recovery.sp", str(folder)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    results = {line.split()[0]: float(line.split()[2]) for line in (folder / "results").read_text().splitlines()}
+    found = footed_built["corners"][CORNER]["inputs"]["A"]["hold_currents"]
+    assert footed_built["hold_ns"] == 200
+    assert found["rest"] == pytest.approx(-results["rest_200ns"], rel=HOLD_SHARE, abs=0)
+    assert found["set"] == pytest.approx(-results["set_200ns"], rel=HOLD_SHARE, abs=0)

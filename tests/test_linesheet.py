@@ -350,6 +350,17 @@ def test_the_sheet_says_what_a_pulse_without_a_width_is(tmp_path):
     assert rows.count("does not pass 50 %") == 2 and "0.100" in rows
     assert "at least 1.800 ns wide" in text and "1.600 to 1.800" in text
     assert "inner node n3 of second (dml_nor2a)" in text
+    assert "entry, dml_nand2b (first), is footless or headless" in " ".join(text.split())
+
+
+def test_the_sheet_tells_a_headed_entry_from_a_headless_one(tmp_path):
+    data = json.loads(json.dumps(FIGURES))
+    data["stages"][0] = {"instance": "first", "cell": "dml_invb_hd", "output": "y1"}
+    text = " ".join(sheet.write(data, "figures.json").split())
+    assert "entry, dml_invb_hd (first), is footed or headed, so A may as well sit low" in text
+    data["stages"][0]["cell"] = "nokit_inv"
+    with pytest.raises(sheet.SheetError, match="no \\[nokit_inv\\]"):
+        sheet.write(data, "figures.json")
 
 
 @pytest.mark.parametrize("change, says", [

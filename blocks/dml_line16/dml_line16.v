@@ -1,13 +1,13 @@
-// dml_line16: a 16-stage DML delay line in static mode
+// dml_line16: a 16-stage DML delay line
 //
-// An entry pair (dml_nand2b, then dml_nor2a) is followed by sixteen dml_dly4 in series.
-// Type-B and Type-A outputs alternate along the whole line. CLK is the mode port: it
-// drives the cells' CLK pins, and the kit inverter clkb_inv makes CLKB for dml_nand2b.
-// Static mode is CLK = 1. X follows A, and a rising edge takes the slow path through
-// every self-restore network (doc/datasheets/dml_line16.rst).
+// An entry of four gates (dml_invb_hd, dml_inva_ft, dml_nand2b, dml_nor2a) is followed by sixteen
+// dml_dly4 in series. Type-B and Type-A outputs alternate along the whole line. CLK is the mode
+// port: it drives the cells' CLK pins, and the kit inverter clkb_inv makes CLKB for the Type-B
+// gates. Static mode is CLK = 1. X follows A, and a rising edge takes the slow path through every
+// self-restore network (doc/datasheets/dml_line16.rst).
 //
-// The entry is a headless Type-B gate fed from a port, legal in static mode only
-// (miss:block:dynamic_entry in signoff/pending).
+// The first gate is headed because A is a port: in dynamic mode it may sit at either level while
+// the line precharges, and must be at its level before CLK rises.
 
 module dml_line16 (X, A, CLK);
 
@@ -15,13 +15,15 @@ module dml_line16 (X, A, CLK);
 	input A, CLK;
 
 	wire clkb;
-	wire entry_b, entry_a;
+	wire entry_hd, entry_ft, entry_b, entry_a;
 	wire n01, n02, n03, n04, n05, n06, n07, n08;
 	wire n09, n10, n11, n12, n13, n14, n15;
 
 	sg13g2_inv_1 clkb_inv (.Y(clkb), .A(CLK));
 
-	dml_nand2b entry_nand (.Y(entry_b), .A(A), .B(A), .CLKB(clkb));
+	dml_invb_hd entry_headed (.Y(entry_hd), .A(A), .CLKB(clkb));
+	dml_inva_ft entry_footed (.Y(entry_ft), .A(entry_hd), .CLK(CLK));
+	dml_nand2b entry_nand (.Y(entry_b), .A(entry_ft), .B(entry_ft), .CLKB(clkb));
 	dml_nor2a entry_nor (.Y(entry_a), .A(entry_b), .B(entry_b), .CLK(CLK));
 
 	dml_dly4 stage01 (.X(n01), .A(entry_a), .CLK(CLK));

@@ -183,7 +183,7 @@ def pin_toggles(cell, corner, setup, index, reference, work, points):
         held = tuple(mode_state(cell).items())
         toggles[cell.mode_pin] = Toggle(cell, corner, setup, cell.mode_pin, cell.level, held, slew, load, half,
                                         toggle_folder(work, cell, corner, "pin", cell.mode_pin, held, slew, load))
-    return {pin: dataclasses.replace(toggle, settled=settled_currents(toggle, points)) for pin, toggle in toggles.items()}
+    return {pin: dataclasses.replace(toggle, settled=settled_currents(toggle, points), supply=False) for pin, toggle in toggles.items()}
 
 
 def capacitance(halves, vdd, what):

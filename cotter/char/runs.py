@@ -55,6 +55,9 @@ class Toggle:
     half: float
     folder: Path
     settled: tuple | None = None
+    # Pin runs give a capacitance only. A footed cell's foot floats while its mode pin is off and
+    # recovers over microseconds, so their supply current never settles within the window.
+    supply: bool = True
 
     def levels(self, level):
         return dict(self.held) | {self.pin: level}
@@ -117,7 +120,8 @@ class Toggle:
                 if source not in currents:
                     raise CharError(f"{what}: no DC current of V{source} for the end of half {at}")
             scale = self.load * 1e-12 * vdd
-            energy = vdd * measure.delivered(wave, "i(VVDD)", start, end, currents["VDD"], allowed, scale, what)
+            if self.supply:
+                energy = vdd * measure.delivered(wave, "i(VVDD)", start, end, currents["VDD"], allowed, scale, what)
             charge = measure.delivered(wave, f"i(V{self.pin})", start, end, currents[self.pin], allowed, 0.0, what)
 
         if low == high:

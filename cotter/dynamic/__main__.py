@@ -12,8 +12,8 @@ from cotter.char.runs import run_all
 from cotter.char.setup import kit_liberty, kit_pin_capacitance, read_cells, read_corners, read_setup, reference_load, subckt_ports
 
 from . import measure
-from .runs import Bench, Chain, Cycle, Launch, fight_free
-from .setup import leakage_limit, read_plan, read_precharge
+from .runs import Bench, Chain, Cycle, Hold, Launch, fight_free
+from .setup import leakage_limit, read_footed, read_plan, read_precharge
 
 # the same four stages as dml_dly4, in the kit's static CMOS
 KIT_CHAIN = (("sg13g2_nand2_1", ("A", "B"), "Y"), ("sg13g2_nor2_1", ("A", "B"), "Y"),
@@ -48,18 +48,21 @@ def relative(path):
         return str(path)
 
 
-def bench_for(cell, corner, library, path, setup, plan, precharge, load, work):
+def bench_for(cell, corner, library, path, setup, plan, precharge, load, work, footed):
     """The runs' set-up of cell at corner, with its leakage limit from the parsed Liberty at path."""
     where = f"{cell.name} at {corner.name}, run folder {relative(work / cell.name / corner.name)}, Liberty {path}"
     limit = leakage_limit(library, cell.name, corner.vdd, plan.leakage_factor, where)
-    return Bench(cell, precharge, corner, setup, plan, load, cell.netlist, limit)
+    return Bench(cell, precharge, corner, setup, plan, load, cell.netlist, limit, footed)
 
 
 def requirements(benches, work, jobs):
-    """{(cell, corner, pin): (requirement ns, Launch result at the plan's launch, folder of the run that found it)}.
-    A launch already run, such as the plan's own at the top of the search, is not run again."""
-    plan = benches[0].plan
-    keys = [(bench, pin) for bench in benches for pin in bench.cell.inputs]
+    """{(cell, corner, pin): (requirement ns, Launch result at the plan's launch, folder of the run that found it)}
+    of the footless and headless benches. A launch already run, such as the plan's own at the top of the search,
+    is not run again."""
+    keys = [(bench, pin) for bench in benches if not bench.footed for pin in bench.cell.inputs]
+    if not keys:
+        return {}
+    plan = keys[0][0].plan
     results = {}
 
     def folder(bench, pin, launch):
@@ -98,6 +101,7 @@ def build(args):
     plan = read_plan(args.plan)
     corners = read_corners(args.limits)
     cells = read_cells(args.describe, args.cells, args.netlist, args.lef)
+    footed = {cell.name: read_footed(args.describe, cell.name) for cell in cells}
     load = reference_load(setup, kit_pin_capacitance(kit_liberty()))
     version = spice.version()
     work = args.work.resolve()
@@ -107,14 +111,26 @@ def build(args):
         path = args.lib.format(library=corner.library("dml"))
         library = files.read_liberty(path, CharError)
         for cell in cells:
-            benches.append(bench_for(cell, corner, library, path, setup, plan, read_precharge(args.plan, cell), load, work))
+            benches.append(bench_for(cell, corner, library, path, setup, plan, read_precharge(args.plan, cell), load, work,
+                                     footed[cell.name]))
 
-    # cycles, then the input requirement of each input
+    # cycles, with the held precharges of footed and headed cells, then the input requirement of each footless
+    # or headless input
     cycles = [Cycle(bench, pin, work / bench.cell.name / bench.corner.name / f"cycle_{pin}") for bench in benches for pin in bench.cell.inputs]
-    found = run_all(cycles, args.jobs)
-    print(f"cycle runs: {len(cycles)} ({time.monotonic() - started:.0f} s)")
+    # A footed cell's input may still make the edge an opposite-type output makes after the clock, as the one
+    # into dml_inva_ft in dml_line16 does; its late launch gives that delay.
+    footed_keys = [(bench, pin) for bench in benches if bench.footed for pin in bench.cell.inputs]
+    holds = [Hold(bench, pin, work / bench.cell.name / bench.corner.name / f"hold_{pin}") for bench, pin in footed_keys]
+    lates = [Launch(bench, pin, plan.launch, work / bench.cell.name / bench.corner.name / f"late_{pin}")
+             for bench, pin in footed_keys]
+    done = run_all(cycles + holds + lates, args.jobs)
+    found = done[:len(cycles)]
+    held = {(bench.cell.name, bench.corner.name, pin): (hold, currents, late, result) for (bench, pin), hold, currents, late, result
+            in zip(footed_keys, holds, done[len(cycles):len(cycles) + len(holds)], lates, done[len(cycles) + len(holds):])}
+    print(f"cycle runs: {len(cycles)}, held precharges and late launches: {len(holds)} each ({time.monotonic() - started:.0f} s)")
     needs = requirements(benches, work, args.jobs)
-    print(f"requirement search: {plan.search_steps} steps ({time.monotonic() - started:.0f} s)")
+    if needs:
+        print(f"requirement search: {plan.search_steps} steps ({time.monotonic() - started:.0f} s)")
 
     # the kit chain, and the RC extraction at one point
     extra = []
@@ -128,7 +144,7 @@ def build(args):
                         work / "kit_chain" / corner.name) for corner in corners]
         bench = next(bench for bench in benches if bench.cell.name == CHAIN_BESIDE)
         rc = Bench(bench.cell, bench.precharge, bench.corner, setup, plan, load,
-                   Path(args.rc_netlist.format(cell=CHAIN_BESIDE)).resolve(), bench.leakage_limit)
+                   Path(args.rc_netlist.format(cell=CHAIN_BESIDE)).resolve(), bench.leakage_limit, bench.footed)
         extra.append(Launch(rc, bench.cell.inputs[0], plan.launch, work / CHAIN_BESIDE / bench.corner.name / "rc"))
     extras = run_all(extra, args.jobs)
 
@@ -136,20 +152,30 @@ def build(args):
     args.out.mkdir(parents=True, exist_ok=True)
     for cell in cells:
         data = {"cell": cell.name, "simulator": version, "netlist": relative(cell.netlist), "load_pf": load,
-                "slew_ns": setup.slews[setup.reference_slew], "period_ns": plan.period, "launch_ns": plan.launch,
-                "input_level": read_precharge(args.plan, cell).inputs, "fight_pct": plan.fight_share * 100,
-                "rail_pct": plan.rail_share * 100, "settle_ns": plan.settle, "leakage_factor": plan.leakage_factor,
-                "search": {"from_ns": plan.search_from, "steps": plan.search_steps,
-                           "resolution_ns": (plan.launch - plan.search_from) / 2 ** plan.search_steps},
-                "corners": {}}
+                "slew_ns": setup.slews[setup.reference_slew], "period_ns": plan.period, "footed": footed[cell.name],
+                "input_level": read_precharge(args.plan, cell).inputs, "rail_pct": plan.rail_share * 100,
+                "settle_ns": plan.settle, "leakage_factor": plan.leakage_factor, "corners": {}}
+        if footed[cell.name]:
+            data |= {"setup_ns": plan.setup, "hold_ns": plan.hold, "launch_ns": plan.launch}
+        else:
+            data |= {"launch_ns": plan.launch, "fight_pct": plan.fight_share * 100,
+                     "search": {"from_ns": plan.search_from, "steps": plan.search_steps,
+                                "resolution_ns": (plan.launch - plan.search_from) / 2 ** plan.search_steps}}
         for cycle, result in zip(cycles, found):
             if cycle.bench.cell.name != cell.name:
                 continue
             corner = cycle.bench.corner.name
-            requirement, nominal, folder = needs[cell.name, corner, cycle.pin]
             entry = data["corners"].setdefault(corner, {"vdd": cycle.bench.corner.vdd, "leakage_limit_a": cycle.bench.leakage_limit, "inputs": {}})
-            entry["inputs"][cycle.pin] = result | {"run": relative(cycle.folder), "requirement": requirement,
-                                                   "requirement_run": relative(folder), "launch_evaluate": nominal["evaluate"]}
+            entry["inputs"][cycle.pin] = result | {"run": relative(cycle.folder)}
+            if cycle.bench.footed:
+                hold, currents, late, launched = held[cell.name, corner, cycle.pin]
+                entry["inputs"][cycle.pin] |= {"phase_end_current": result["current"], "current": max(currents.values()),
+                                               "hold_currents": currents, "hold_run": relative(hold.folder),
+                                               "late_evaluate": launched["evaluate"], "late_run": relative(late.folder)}
+            else:
+                requirement, nominal, folder = needs[cell.name, corner, cycle.pin]
+                entry["inputs"][cycle.pin] |= {"requirement": requirement, "requirement_run": relative(folder),
+                                               "launch_evaluate": nominal["evaluate"]}
         if cell.name == CHAIN_BESIDE:
             for job, result in zip(extra, extras):
                 if isinstance(job, Chain):

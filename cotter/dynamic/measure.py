@@ -60,11 +60,11 @@ def held_level(wave, node, level, vdd, share, start, end, what):
 
 
 def settled_current(wave, source, start, end, limit, what):
-    """Mean current that source delivers over [start, end]; more than limit (A) is a fight, not a figure."""
+    """Mean current that source delivers over [start, end]; more than limit (A) is a fight or an unsettled node, not a figure."""
     mean = -integral(wave.time, wave[source], start, end) / (end - start)
     if not mean <= limit:
         raise CharError(f"{what}: {source} delivers {mean:.4g} A in the settled precharge phase, above the leakage "
-                        f"limit of {limit:.4g} A, so the cell fights its clocked device")
+                        f"limit of {limit:.4g} A, so the cell fights its clocked device or an inner node has not settled")
     return mean
 
 

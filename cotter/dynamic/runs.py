@@ -2,6 +2,8 @@
 
 A run is a row of clock phases, each half the period long, starting in precharge. The mode pin
 sits at its static level while the cell evaluates and at the other level while it precharges.
+An input of a footless or headless cell moves after the evaluating clock edge, and one of a
+footed or headed cell before it.
 """
 
 import dataclasses
@@ -40,10 +42,21 @@ class Bench:
     load: float
     netlist: Path
     leakage_limit: float
+    footed: bool
 
     @property
     def phase(self):
         return self.plan.period / 2
+
+    @property
+    def launch(self):
+        """ns from the clock's 50 % point to the input's in a cycle run."""
+        if not self.footed:
+            return self.plan.launch
+        if self.plan.setup < self.plan.settle + self.ramp:
+            raise CharError(f"the input's ramp, set {self.plan.setup:g} ns ahead of the clock, ends inside the last "
+                            f"{self.plan.settle:g} ns of precharge, where the settled current is taken")
+        return -self.plan.setup
 
     @property
     def ramp(self):
@@ -80,7 +93,7 @@ class Bench:
 
     def input_points(self, pin, switched, launch, phases):
         """(ns, level) of an input: at its precharge level, and when switched, leaving it launch ns after the
-        clock's 50 % point in phase 1 and coming back as phase 2 starts."""
+        clock's 50 % point in phase 1 (negative: before it) and coming back as phase 2 starts."""
         rest = self.precharge.inputs
         if pin != switched:
             return [(0, rest)]
@@ -128,9 +141,17 @@ class Cycle:
     def run(self):
         what = self.describe()
         try:
-            return self.measure(self.bench.run(self.folder, what, self.pin, self.bench.plan.launch, LAST + 1), what)
+            return self.measure(self.bench.run(self.folder, what, self.pin, self.bench.launch, LAST + 1), what)
         except CharError as error:
             raise CharError(f"{what}: {error}") from None
+
+    def windows(self):
+        """(name, start s, end s) of the switched and the held cycle of the energy figures. A footed cell's cycle
+        starts with the input's edge, ahead of the clock."""
+        phase = self.bench.phase * NS
+        early = max(0, -self.bench.launch) * NS
+        return [(name, start * phase - early, (start + 2) * phase - early)
+                for name, start in (("switched", SWITCHED), ("held", HELD))]
 
     def measure(self, wave, what):
         bench, cell, vdd = self.bench, self.bench.cell, self.bench.corner.vdd
@@ -138,17 +159,22 @@ class Cycle:
         output = f"v({cell.output})"
         level = bench.precharge.output
 
-        # settled precharge
+        # settled precharge; a footed cell's phase ends are still settling and are judged by its Hold run
+        limit = float("inf") if bench.footed else bench.leakage_limit
         currents = []
         for end in (SWITCHED, HELD, LAST + 1):
             for node, at in nodes.items():
                 measure.require_near(wave, node, at, vdd, share, end * phase, what)
             currents.append(measure.settled_current(wave, "i(VVDD)", end * phase - bench.plan.settle * NS, end * phase,
-                                                    bench.leakage_limit, what))
+                                                    limit, what))
 
         # evaluation with the input switched
         rest = bench.precharge.inputs
-        evaluate = measure.delay(wave, f"v({self.pin})", output, not rest, not level, vdd / 2, phase, RETURN * phase, what)
+        if bench.footed:
+            evaluate = measure.delay(wave, f"v({cell.mode_pin})", output, bool(cell.level), not level, vdd / 2, phase,
+                                     RETURN * phase, what)
+        else:
+            evaluate = measure.delay(wave, f"v({self.pin})", output, not rest, not level, vdd / 2, phase, RETURN * phase, what)
         for node, at in nodes.items():
             measure.require_near(wave, node, 1 - at, vdd, share, RETURN * phase, what)
 
@@ -160,15 +186,69 @@ class Cycle:
 
         # energy per cycle
         energy = {}
-        for name, start in (("switched", SWITCHED), ("held", HELD)):
-            window = (start * phase, (start + 2) * phase)
+        for name, *window in self.windows():
             supply = measure.delivered(wave, "i(VVDD)", [window])
             mode = measure.delivered(wave, f"i(V{cell.mode_pin})", bench.rising(bench.mode_points(LAST + 1), *window))
-            points = bench.input_points(self.pin, self.pin if name == "switched" else None, bench.plan.launch, LAST + 1)
+            points = bench.input_points(self.pin, self.pin if name == "switched" else None, bench.launch, LAST + 1)
             data = measure.delivered(wave, f"i(V{self.pin})", bench.rising(points, *window))
             energy[name] = {"supply": vdd * supply, "mode": vdd * mode, "input": vdd * data}
-        return {"evaluate": evaluate, "precharge": precharge, "precharge_node": node, "current": max(currents),
+        # A footed cell's first phase starts from the DC point and ends 1 ns after its input was set, so only the
+        # precharges that follow an evaluation say what a clocked cell draws.
+        current = max(currents[1:]) if bench.footed else max(currents)
+        return {"evaluate": evaluate, "precharge": precharge, "precharge_node": node, "current": current,
                 "held": held, "energy": energy}
+
+
+@dataclasses.dataclass(frozen=True)
+class Hold:
+    """A footed or headed cell: one evaluation with the input set, then a precharge held for the plan's hold_ns with
+    the input at rest and as long again with it at its evaluating level. Gives VDD's mean current over the last
+    settle_ns of each, which must be at leakage level."""
+
+    bench: Bench
+    pin: str
+    folder: Path
+
+    def describe(self):
+        bench = self.bench
+        return (f"{bench.cell.name} at {bench.corner.name}, precharge held {bench.plan.hold:g} ns with {self.pin} at rest "
+                f"and set, run folder {self.folder}")
+
+    def points(self):
+        """(ns, level) of the mode pin and of the input."""
+        bench, rest, edge = self.bench, self.bench.precharge.inputs, self.bench.ramp
+        static, phase, hold = bench.cell.level, bench.phase, bench.plan.hold
+        mode = [(0, 1 - static), (phase, 1 - static), (phase + edge, static), (2 * phase, static), (2 * phase + edge, 1 - static)]
+        set_at = phase - bench.plan.setup
+        data = [(0, rest), (set_at, rest), (set_at + edge, 1 - rest), (2 * phase, 1 - rest), (2 * phase + edge, rest),
+                (2 * phase + hold, rest), (2 * phase + hold + edge, 1 - rest)]
+        return mode, data
+
+    def phases(self):
+        return 2 + 2 * round(self.bench.plan.hold / self.bench.phase)
+
+    def run(self):
+        what = self.describe()
+        bench = self.bench
+        mode, data = self.points()
+        probes = [*bench.nodes(), "i(VVDD)"]
+        try:
+            sources = {bench.cell.mode_pin: mode} | {pin: data if pin == self.pin else [(0, bench.precharge.inputs)]
+                                                     for pin in bench.cell.inputs}
+            wave = simulate(self.folder, bench.deck(what, sources, self.phases(), probes), probes, self.phases() * bench.phase * NS)
+            return self.measure(wave, what)
+        except CharError as error:
+            raise CharError(f"{what}: {error}") from None
+
+    def measure(self, wave, what):
+        bench, vdd = self.bench, self.bench.corner.vdd
+        found = {}
+        for name, end in (("rest", 2 * bench.phase + bench.plan.hold), ("set", 2 * bench.phase + 2 * bench.plan.hold)):
+            for node, level in bench.nodes().items():
+                measure.require_near(wave, node, level, vdd, bench.plan.rail_share, end * NS, what)
+            found[name] = measure.settled_current(wave, "i(VVDD)", (end - bench.plan.settle) * NS, end * NS,
+                                                  bench.leakage_limit, what)
+        return found
 
 
 @dataclasses.dataclass(frozen=True)

@@ -1,4 +1,4 @@
-"""Set-up of the dynamic-mode runs: rules/dynamic.toml, the cells' precharge levels and their leakage limits."""
+"""Set-up of the dynamic-mode runs: rules/dynamic.toml, the cells' precharge levels, topologies and leakage limits."""
 
 import dataclasses
 
@@ -11,11 +11,13 @@ from cotter.files import text
 class Plan:
     period: float
     launch: float
+    setup: float
     search_from: float
     search_steps: int
     fight_share: float
     rail_share: float
     settle: float
+    hold: float
     leakage_factor: float
     time_step_ps: float
 
@@ -48,11 +50,13 @@ def read_plan(path):
     plan = Plan(
         period=read_number(table, path, "clock", "period_ns"),
         launch=read_number(table, path, "evaluate", "launch_ns"),
+        setup=read_number(table, path, "evaluate", "setup_ns"),
         search_from=read_number(table, path, "requirement", "search_from_ns"),
         search_steps=read_number(table, path, "requirement", "search_steps", int),
         fight_share=read_number(table, path, "requirement", "fight_pct") / 100,
         rail_share=read_number(table, path, "levels", "rail_pct") / 100,
         settle=read_number(table, path, "levels", "settle_ns"),
+        hold=read_number(table, path, "levels", "hold_ns"),
         leakage_factor=read_number(table, path, "levels", "leakage_factor"),
         time_step_ps=read_number(table, path, "simulator", "time_step_ps"),
     )
@@ -62,7 +66,43 @@ def read_plan(path):
         raise CharError(f"{path}: search_from_ns must lie before launch_ns, and launch_ns inside the evaluation phase")
     if not 0 < plan.rail_share < 0.5 or plan.settle >= plan.period / 2:
         raise CharError(f"{path}: rail_pct must lie between 0 and 50, and settle_ns inside a phase")
+    if not plan.hold > plan.period / 2 or not (plan.hold / (plan.period / 2)).is_integer():
+        raise CharError(f"{path}: hold_ns must be a whole count of phases, longer than one")
+    if not plan.settle < plan.setup < plan.period / 2:
+        raise CharError(f"{path}: setup_ns must lie between settle_ns and half the period")
     return plan
+
+
+FOOTED = ("type_a_footed", "type_b_headed")
+FOOTLESS = ("type_a_footless", "type_b_headless")
+
+
+def footed(gates, where):
+    """True when every DML gate of a cell ({kind: count}, as in rules/dml_cells.toml) is footed or headed,
+    False when every one is footless or headless."""
+    if not isinstance(gates, dict):
+        raise CharError(f"{where}: gates must be a table of counts, found {gates!r}")
+    unknown = set(gates) - set(FOOTED) - set(FOOTLESS)
+    if unknown:
+        raise CharError(f"{where}: unknown gate kinds {', '.join(sorted(unknown))}")
+    if any(not isinstance(count, int) or isinstance(count, bool) or count < 0 for count in gates.values()):
+        raise CharError(f"{where}: each gate count must be a whole number")
+    kinds = {kind in FOOTED for kind, count in gates.items() if count}
+    if not kinds:
+        raise CharError(f"{where}: no DML gates, so the cell has no dynamic mode")
+
+    # Which gate an input drives is not known here, so a cell that mixes the two cannot be run.
+    if len(kinds) > 1:
+        raise CharError(f"{where}: footed or headed gates mixed with footless or headless ones")
+    return kinds.pop()
+
+
+def read_footed(path, name):
+    """Whether cell name is footed or headed, from its gates in the cell descriptions at path."""
+    entry = files.load_toml(path, "cell descriptions", CharError).get(name)
+    if not isinstance(entry, dict):
+        raise CharError(f"{path}: no [{name}]")
+    return footed(entry.get("gates"), f"{path}: [{name}] gates")
 
 
 def read_precharge(path, cell):

@@ -8,8 +8,11 @@ import json
 import sys
 from pathlib import Path
 
+from cotter.char.errors import CharError
 from cotter.datasheet import node_name, table
+from cotter.dynamic.setup import read_footed
 
+ROOT = Path(__file__).resolve().parents[2]
 NS = 1e-9
 KINDS = {"full": "reaches VDD", "runt": "runt", "vanished": "vanishes"}
 ORDER = ("tt", "ss")
@@ -120,6 +123,23 @@ def stage_node(data, node):
     return (f"inner node {inner} of " if inner else "the output of ") + f"{stage['instance']} ({stage['cell']})"
 
 
+def entry_text(entry):
+    """What the precharge run's A says about the line's first stage, whose topology comes from rules/dml_cells.toml."""
+    try:
+        footed = read_footed(ROOT / "rules" / "dml_cells.toml", entry["cell"])
+    except CharError as error:
+        raise SheetError(str(error)) from None
+    name = f"{entry['cell']} ({entry['instance']})"
+    if footed:
+        return (f"The run holds A high through every precharge phase. The line's entry, {name}, is footed or headed, "
+                "so A may as well sit low while the line precharges, as a port may, provided it holds its level from "
+                "before CLK rises. benches/design/line_entry_tt.sp and line_entry_ss.sp run the entry and the first "
+                "dml_dly4 that way (make benches).")
+    return (f"The run holds A high through every precharge phase, as a Type-A stage before the line would. The line's "
+            f"entry, {name}, is footless or headless and takes A straight from the port, so A must hold that level "
+            "whenever the line precharges.")
+
+
 def write(data, figures_path):
     line, ss, tt = data["line"], data["corners"]["ss"], data["corners"]["tt"]
     cells = sorted({stage["cell"] for stage in data["stages"]})
@@ -184,9 +204,7 @@ def write(data, figures_path):
                     "run"], precharge_rows(data)), "",
             f"The slowest node at tt is {stage_node(data, node_name(tt['precharge']['precharge_node']))}, and at ss "
             f"{stage_node(data, node_name(ss['precharge']['precharge_node']))}.", "",
-            "The run holds A high through every precharge phase, as a Type-A stage before the line would. The line's "
-            "entry, dml_nand2b, is a headless Type-B gate fed from the port A, which gives no such promise, so the line "
-            "is not yet fit for dynamic mode on its own (miss:block:dynamic_entry in signoff/pending).", ""]
+            entry_text(data["stages"][0]), ""]
     return "\n".join(out)
 
 

@@ -31,6 +31,20 @@ status = 1
 fires = { "DML.2" = 1 }
 says = "self-restore 0.745 um over evaluation 1.48 um = 0.5034, above the limit 0.5"
 
+# dml_inva_ft at and just past the fraction; its footer counts on neither side
+[inva_ft_restore_at_limit]
+mode = "CLK:1"
+scope = "cell"
+status = 0
+says = "1 type_a_footed, largest self-restore fraction 0.5000"
+
+[inva_ft_restore_past_limit]
+mode = "CLK:1"
+scope = "cell"
+status = 1
+fires = { "DML.2" = 1 }
+says = "footed Type-A gate at Y: self-restore 0.375 um over evaluation 0.74 um = 0.5068, above the limit 0.5"
+
 [restore_fingers_at_limit]
 mode = "CLK:1"
 scope = "cell"
@@ -148,6 +162,14 @@ mode = "CLK:1"
 scope = "block"
 status = 0
 says = "0 DML gates"
+
+# The kit's NAND2 and NOR2 on data are no DML gates; dml_invb_hd and dml_inva_ft beside them are
+# found with their header and footer
+[kit_gates_beside_footed]
+mode = "CLK:1"
+scope = "block"
+status = 0
+says = "2 DML gates, 1 type_a_footed, 1 type_b_headed"
 
 [count_exact]
 cells = "cells.toml"

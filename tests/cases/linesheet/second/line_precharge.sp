@@ -3,6 +3,8 @@
 .lib ${models} ${section}
 .temp ${temp}
 .option method=gear reltol=1e-4 chgtol=1e-16
+.include ${invb_hd}
+.include ${inva_ft}
 .include ${nand2b}
 .include ${nor2a}
 .include ${dly4}
@@ -13,11 +15,11 @@ VVSS VSS 0 0
 VCLK CLK 0 PWL(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
 VCLKB CLKB 0 PWL(0 {vdd} {t1} {vdd} {t1+ramp} 0 {t2} 0 {t2+ramp} {vdd})
 VA n0 0 PWL(0 {vdd} {t1+launch} {vdd} {t1+launch+ramp} 0 {t2} 0 {t2+ramp} {vdd})
-* the line: dml_nand2b, dml_nor2a, then sixteen dml_dly4, each loaded as the routed block loads it
-X1 n1 n0 n0 CLKB VDD VSS dml_nand2b
-X2 n2 n1 n1 CLK VDD VSS dml_nor2a
-X3 n3 n2 CLK VDD VSS dml_dly4
-X4 n4 n3 CLK VDD VSS dml_dly4
+* the line: dml_invb_hd, dml_inva_ft, dml_nand2b, dml_nor2a, then sixteen dml_dly4, each loaded as the routed block loads it
+X1 n1 n0 CLKB VDD VSS dml_invb_hd
+X2 n2 n1 CLK VDD VSS dml_inva_ft
+X3 n3 n2 n2 CLKB VDD VSS dml_nand2b
+X4 n4 n3 n3 CLK VDD VSS dml_nor2a
 X5 n5 n4 CLK VDD VSS dml_dly4
 X6 n6 n5 CLK VDD VSS dml_dly4
 X7 n7 n6 CLK VDD VSS dml_dly4
@@ -32,6 +34,8 @@ X15 n15 n14 CLK VDD VSS dml_dly4
 X16 n16 n15 CLK VDD VSS dml_dly4
 X17 n17 n16 CLK VDD VSS dml_dly4
 X18 n18 n17 CLK VDD VSS dml_dly4
+X19 n19 n18 CLK VDD VSS dml_dly4
+X20 n20 n19 CLK VDD VSS dml_dly4
 C1 n1 0 ${c1}p
 C2 n2 0 ${c2}p
 C3 n3 0 ${c3}p
@@ -50,11 +54,13 @@ C15 n15 0 ${c15}p
 C16 n16 0 ${c16}p
 C17 n17 0 ${c17}p
 C18 n18 0 ${c18}p
+C19 n19 0 ${c19}p
+C20 n20 0 ${c20}p
 
 .tran 2p {stop} 0 2p
-.meas tran evaluate TRIG v(n0) VAL={vdd/2} FALL=1 TARG v(n18) VAL={vdd/2} FALL=1
+.meas tran evaluate TRIG v(n0) VAL={vdd/2} FALL=1 TARG v(n20) VAL={vdd/2} FALL=1
 .meas tran clock_fall WHEN v(CLK)={vdd/2} FALL=1
 * the last two stage outputs back within 10 % of VDD of their precharge level, high
-.meas tran back_n17 WHEN v(n17)={0.9*vdd} RISE=LAST
-.meas tran back_n18 WHEN v(n18)={0.9*vdd} RISE=LAST
+.meas tran back_n19 WHEN v(n19)={0.9*vdd} RISE=LAST
+.meas tran back_n20 WHEN v(n20)={0.9*vdd} RISE=LAST
 .end
