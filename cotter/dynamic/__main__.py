@@ -119,15 +119,14 @@ def build(args):
     cycles = [Cycle(bench, pin, work / bench.cell.name / bench.corner.name / f"cycle_{pin}") for bench in benches for pin in bench.cell.inputs]
     # A footed cell's input may still make the edge an opposite-type output makes after the clock, as the one
     # into dml_inva_ft in dml_line16 does; its late launch gives that delay.
-    footed_keys = [(bench, pin) for bench in benches if bench.footed for pin in bench.cell.inputs]
-    holds = [Hold(bench, pin, work / bench.cell.name / bench.corner.name / f"hold_{pin}") for bench, pin in footed_keys]
-    lates = [Launch(bench, pin, plan.launch, work / bench.cell.name / bench.corner.name / f"late_{pin}")
-             for bench, pin in footed_keys]
-    done = run_all(cycles + holds + lates, args.jobs)
-    found = done[:len(cycles)]
-    held = {(bench.cell.name, bench.corner.name, pin): (hold, currents, late, result) for (bench, pin), hold, currents, late, result
-            in zip(footed_keys, holds, done[len(cycles):len(cycles) + len(holds)], lates, done[len(cycles) + len(holds):])}
-    print(f"cycle runs: {len(cycles)}, held precharges and late launches: {len(holds)} each ({time.monotonic() - started:.0f} s)")
+    extra = {(bench.cell.name, bench.corner.name, pin): (
+                 Hold(bench, pin, work / bench.cell.name / bench.corner.name / f"hold_{pin}"),
+                 Launch(bench, pin, plan.launch, work / bench.cell.name / bench.corner.name / f"late_{pin}"))
+             for bench in benches if bench.footed for pin in bench.cell.inputs}
+    done = run_all(cycles + [job for pair in extra.values() for job in pair], args.jobs)
+    found, later = done[:len(cycles)], iter(done[len(cycles):])
+    held = {key: (hold, next(later), late, next(later)) for key, (hold, late) in extra.items()}
+    print(f"cycle runs: {len(cycles)}, held precharges and late launches: {len(extra)} each ({time.monotonic() - started:.0f} s)")
     needs = requirements(benches, work, args.jobs)
     if needs:
         print(f"requirement search: {plan.search_steps} steps ({time.monotonic() - started:.0f} s)")

@@ -215,14 +215,11 @@ class Hold:
                 f"and set, run folder {self.folder}")
 
     def points(self):
-        """(ns, level) of the mode pin and of the input."""
-        bench, rest, edge = self.bench, self.bench.precharge.inputs, self.bench.ramp
-        static, phase, hold = bench.cell.level, bench.phase, bench.plan.hold
-        mode = [(0, 1 - static), (phase, 1 - static), (phase + edge, static), (2 * phase, static), (2 * phase + edge, 1 - static)]
-        set_at = phase - bench.plan.setup
-        data = [(0, rest), (set_at, rest), (set_at + edge, 1 - rest), (2 * phase, 1 - rest), (2 * phase + edge, rest),
-                (2 * phase + hold, rest), (2 * phase + hold + edge, 1 - rest)]
-        return mode, data
+        """(ns, level) of the mode pin and of the input: a cycle run's first three phases, the third held on."""
+        bench, rest = self.bench, self.bench.precharge.inputs
+        again = RETURN * bench.phase + bench.plan.hold
+        data = bench.input_points(self.pin, self.pin, bench.launch, RETURN + 1)
+        return bench.mode_points(RETURN + 1), data + [(again, rest), (again + bench.ramp, 1 - rest)]
 
     def phases(self):
         return 2 + 2 * round(self.bench.plan.hold / self.bench.phase)
