@@ -73,7 +73,7 @@ endef
 rules: ; $(call timed,build/rules/sg13g2_row.toml,rules)
 cells: ; $(call timed,$(GDS),cells)
 lef: ; $(call timed,$(LEF),lef)
-extract: ; $(call timed,$(EXTRACTED),extract)
+extract: ; $(call timed,$(EXTRACTED) $(BENCH_KIT),extract)
 char: ; $(call timed,$(LIBS),char)
 verilog: ; $(call timed,$(VERILOG),verilog)
 datasheets: ; $(call timed,$(DATASHEETS),datasheets)
