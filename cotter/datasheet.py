@@ -245,7 +245,7 @@ def page(cell, description, data, statics, corners, size, libs):
         evaluate_text = (f"The evaluate delay runs from the input's 50 % point to {output}'s, with the input leaving its "
                          f"precharge level {data['launch_ns'] * 1000:.0f} ps after {mode}'s 50 % point.")
     if footed:
-        inner = "foot" if static_word == "high" else "head"
+        inner = clocked_devices(description["gates"])[1].removesuffix("er")
         current_where = (f"a precharge held {data['hold_ns']:g} ns after an evaluation, once with the input at rest and "
                          f"once at its evaluating level, the larger of the two")
         recovery = (f" The {inner} node floats while the cell precharges. The clock edge kicks it past its rail, and "

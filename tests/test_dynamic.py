@@ -257,7 +257,8 @@ def test_held_precharge_with_the_output_off_its_rail_fails(cell):
 def test_held_precharge_sets_the_input_ahead_of_the_clock_and_holds_each_state(cell):
     found = hold(cell)
     bench, rest = found.bench, FOOTED[cell]
-    mode, data = found.points()
+    sources = found.sources()
+    mode, data = sources[cell.mode_pin], sources["A"]
     ramp = bench.ramp
     clock = next(time for time, level in mode if time > 0 and level == cell.level) - ramp / 2
     first = next(time for time, level in data if level == 1 - rest) - ramp / 2

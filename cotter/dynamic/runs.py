@@ -214,25 +214,29 @@ class Hold:
         return (f"{bench.cell.name} at {bench.corner.name}, precharge held {bench.plan.hold:g} ns with {self.pin} at rest "
                 f"and set, run folder {self.folder}")
 
-    def points(self):
-        """(ns, level) of the mode pin and of the input: a cycle run's first three phases, the third held on."""
+    def ends(self):
+        """(name, ns) of the end of each held precharge: with the input at rest, then set."""
+        start = RETURN * self.bench.phase
+        return (("rest", start + self.bench.plan.hold), ("set", start + 2 * self.bench.plan.hold))
+
+    def sources(self):
+        """A cycle run's first three phases, the third held on and the input set again halfway."""
         bench, rest = self.bench, self.bench.precharge.inputs
-        again = RETURN * bench.phase + bench.plan.hold
-        data = bench.input_points(self.pin, self.pin, bench.launch, RETURN + 1)
-        return bench.mode_points(RETURN + 1), data + [(again, rest), (again + bench.ramp, 1 - rest)]
+        sources = bench.sources(self.pin, bench.launch, RETURN + 1)
+        again = self.ends()[0][1]
+        sources[self.pin] += [(again, rest), (again + bench.ramp, 1 - rest)]
+        return sources
 
     def phases(self):
-        return 2 + 2 * round(self.bench.plan.hold / self.bench.phase)
+        return RETURN + 2 * round(self.bench.plan.hold / self.bench.phase)
 
     def run(self):
         what = self.describe()
         bench = self.bench
-        mode, data = self.points()
         probes = [*bench.nodes(), "i(VVDD)"]
         try:
-            sources = {bench.cell.mode_pin: mode} | {pin: data if pin == self.pin else [(0, bench.precharge.inputs)]
-                                                     for pin in bench.cell.inputs}
-            wave = simulate(self.folder, bench.deck(what, sources, self.phases(), probes), probes, self.phases() * bench.phase * NS)
+            wave = simulate(self.folder, bench.deck(what, self.sources(), self.phases(), probes), probes,
+                            self.phases() * bench.phase * NS)
             return self.measure(wave, what)
         except CharError as error:
             raise CharError(f"{what}: {error}") from None
@@ -240,7 +244,7 @@ class Hold:
     def measure(self, wave, what):
         bench, vdd = self.bench, self.bench.corner.vdd
         found = {}
-        for name, end in (("rest", 2 * bench.phase + bench.plan.hold), ("set", 2 * bench.phase + 2 * bench.plan.hold)):
+        for name, end in self.ends():
             for node, level in bench.nodes().items():
                 measure.require_near(wave, node, level, vdd, bench.plan.rail_share, end * NS, what)
             found[name] = measure.settled_current(wave, "i(VVDD)", (end - bench.plan.settle) * NS, end * NS,
