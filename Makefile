@@ -9,7 +9,7 @@
 #   make benches  runs the ngspice testbenches in benches/, each in its own folder under build/benches
 #   make update   copies the views just built over the committed ones
 
-CELLS := dml_nor2a dml_nand2b dml_dly4 dml_inva_ft dml_invb_hd
+CELLS := dml_nor2a dml_nand2b dml_dly4 dml_inva_ft dml_invb_hd dml_dlyhold
 CORNER_LIBS := dml_typ_1p20V_25C dml_slow_1p08V_125C
 
 VENV := .venv
@@ -34,6 +34,10 @@ RC_EXTRACTED := build/extracted/rc/dml_dly4.spice
 # the kit inverter that makes CLKB in dml_line16, for the benches of the line's entry
 BENCH_KIT := build/extracted/kit/sg13g2_inv_1.spice
 DYNAMIC := $(CELLS:%=build/dynamic/%.json)
+# Hold-fix cells against the kit's delay cells, on the faster edge (cotter/hold)
+HOLD_CELLS := dml_dlyhold
+KIT_DELAY_CELLS := sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
+HOLD := $(HOLD_CELLS:%=build/hold/%.json)
 DATASHEETS := $(CELLS:%=build/datasheets/%.rst) $(CELLS:%=build/datasheets/%.png)
 
 # The routed block, placed and routed by OpenROAD-flow-scripts into build/block
@@ -124,6 +128,14 @@ $(DYNAMIC) &: $(EXTRACTED) $(KIT_EXTRACTED) $(RC_EXTRACTED) $(LIBS) $(wildcard c
 build/datasheets/%.rst: build/dynamic/%.json $(LIBS) build/lef/%.lef cotter/datasheet.py cotter/files.py \
 		rules/dml_cells.toml rules/char.toml | $(INSTALLED)
 	$(PYTHON) -m cotter.datasheet --cell $* --dynamic $< --out $@
+
+$(HOLD): build/hold/%.json: build/extracted/%.spice $(KIT_DELAY_CELLS:%=build/extracted/kit/%.spice) $(LIBS) cotter/hold.py \
+		cotter/files.py $(wildcard cotter/char/*.py) rules/hold.toml rules/kit_delay_cells.toml rules/dml_cells.toml rules/char.toml | $(INSTALLED)
+	$(PYTHON) -m cotter.hold --cell $* --out $@ --work build/hold/run_$* --jobs $(JOBS)
+
+$(HOLD_CELLS:%=build/datasheets/%.rst): build/datasheets/%.rst: build/dynamic/%.json build/hold/%.json $(LIBS) build/lef/%.lef \
+		cotter/datasheet.py cotter/files.py rules/dml_cells.toml rules/char.toml | $(INSTALLED)
+	$(PYTHON) -m cotter.datasheet --cell $* --dynamic $< --hold build/hold/$*.json --out $@
 
 build/datasheets/%.png: build/gds/%.gds cotter/layout_png.py | $(INSTALLED)
 	$(PYTHON) -m cotter.layout_png $< -o $@

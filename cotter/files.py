@@ -54,3 +54,24 @@ def read_reference(path, error):
             raise error(f"{path}: [reference] {key} must be a whole number, found {value!r}")
         indices.append(value)
     return {"slew": indices[0], "load": indices[1]}
+
+
+def max_capacitance(library, cell, output, error):
+    """max_capacitance (pF) of the output pin of cell in the parsed Liberty library."""
+    unit = library.get_attributes("capacitive_load_unit")
+    if len(unit) != 1 or [text(value).strip().lower() for value in unit[0]] != ["1", "pf"]:
+        raise error(f"the Liberty's capacitive_load_unit is {unit[0] if unit else 'missing'}, (1, pf) expected")
+    groups = [group for group in library.get_groups("cell") if text(group.args[0]) == cell]
+    if len(groups) != 1:
+        raise error(f"the Liberty has {len(groups)} cells named {cell}, one expected")
+    pins = [pin for pin in groups[0].get_groups("pin") if text(pin.args[0]) == output]
+    if len(pins) != 1:
+        raise error(f"{cell}: the Liberty has {len(pins)} pins named {output}, one expected")
+    value = pins[0]["max_capacitance"]
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise error(f"{cell}: pin {output} has no max_capacitance") from None
+    if not value > 0:
+        raise error(f"{cell}: max_capacitance of pin {output} is not positive")
+    return value

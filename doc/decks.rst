@@ -248,13 +248,18 @@ and from single runs on one core of this machine.
      - none
      - 7.3 s
      - 3.7 s
-   * - dml_line16
-     - 33 footless Type-A, 1 footed Type-A, 33 headless Type-B, 1 headed Type-B
+   * - dml_dlyhold
+     - 1 footless Type-A, 1 headless Type-B
      - none
-     - 10.4 s
-     - 3.5 s
+     - 7.6 s
+     - 4.0 s
+   * - dml_line16
+     - 34 footless Type-A, 1 footed Type-A, 34 headless Type-B, 1 headed Type-B
+     - none
+     - 7.9 s
+     - 3.0 s
 
-KLayout itself takes 3.6 s to start, so the deck's own work is under 0.3 s
+KLayout itself takes 3.6 s to start, so the deck's own work is under 0.5 s
 even on the block. The block's entry is the headed dml_invb_hd on the port A,
 which DML.3 allows, and dml_inva_ft after it takes a Type-B output. Before the
 second ring the entry was the headless dml_nand2b on A, and DML.3 fired on it
@@ -432,7 +437,7 @@ Runs on the library
 ``make decks`` runs the deck on the GDS and LEF of each cell in build/ and
 writes build/decks/row_qa/CELL.txt and .lyrdb. tests/test_row_qa.py runs it
 again on each cell and fails unless every one is silent, so ``make check``
-runs it too. The five cells are silent. A run takes 2.4 to 3.8 s on one core
+runs it too. The six cells are silent. A run takes 2.4 to 4.1 s on one core
 of this machine, almost all of it KLayout's start.
 
 Silence needed two layout changes, both made in the generators. The Y strips

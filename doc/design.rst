@@ -9,12 +9,12 @@ toggling (dynamic mode) every output precharges, or predischarges, and then
 evaluates through the full-size evaluation network only, which is fast.
 
 This release holds the three central cells, the two gates and a delay cell
-built from them, and the first two cells of the second ring, a footed Type-A
-and a headed Type-B inverter. All five are drawn, extracted and characterised
-for static mode, and pass the sign-off's DRC, abutment, LVS, LEF, Liberty and
-arc checks. dml_line16, a 16-stage delay line that uses every one of them, is
-placed and routed with OpenROAD-flow-scripts and passes the sign-off's routed
-check.
+built from them, and three cells of the second ring: a footed Type-A and a
+headed Type-B inverter, and dml_dlyhold, a delay cell for hold fixing. All six
+are drawn, extracted and characterised for static mode, and pass the
+sign-off's DRC, abutment, LVS, LEF, Liberty and arc checks. dml_line16, a
+delay line that uses every one of them, is placed and routed with
+OpenROAD-flow-scripts and passes the sign-off's routed check.
 
 Cells
 -----
@@ -58,6 +58,12 @@ Cells
      - A CLKB Y VDD VSS
      - CLKB, 0
      - 5 sites, 2.40 x 3.78 um
+   * - dml_dlyhold
+     - two stages, Type-B, Type-A inverters
+     - X = A
+     - A CLK X VDD VSS
+     - CLK, 1
+     - 7 sites, 3.36 x 3.78 um
 
 In dml_nor2a the clocked device is a PMOS from VDD to Y with its gate on CLK.
 While CLK is low it precharges Y, and when CLK rises Y evaluates through the
@@ -116,8 +122,16 @@ generators read W and L from them.
      - PMOS, 1.12 um
      - NMOS, 0.56 um
      - predischarge NMOS, 0.56 um; header PMOS, two fingers of 1.12 um
+   * - dml_dlyhold, stage 1 (Type-B)
+     - PMOS, 0.30 um, L = 0.34 um
+     - NMOS, 0.15 um
+     - predischarge NMOS, 0.15 um
+   * - dml_dlyhold, stage 2 (Type-A)
+     - NMOS, two fingers of 0.15 um
+     - PMOS, 0.15 um
+     - precharge PMOS, 0.15 um
 
-All lengths are 0.13 um. The evaluation network keeps the kit's sizes
+All lengths are 0.13 um but that of dml_dlyhold's Type-B evaluation PMOS. The evaluation network keeps the kit's sizes
 (sg13g2_nor2_1 and sg13g2_nand2_1). The self-restore network sums to exactly
 half of the evaluation width (0.74 of 1.48 um, 1.12 of 2.24 um), which is the
 limit of the sizing rule in rules/dml.toml.
@@ -186,6 +200,150 @@ self-restore edge is the faster one. Its 0.56 um NMOS at half the evaluation
 width is still stronger than the 1.12 um PMOS under a header. The price on the
 clock pin is the footer's gate: CLK of dml_inva_ft loads 2.67 fF and CLKB of
 dml_invb_hd 3.22 fF, against 0.74 fF for dml_nor2a's CLK.
+
+Hold-fix cell
+~~~~~~~~~~~~~
+
+dml_dlyhold is bought to fix hold, so its worth is hold delay per area and
+per energy. STA checks hold on rising and falling data alike, so a delay cell
+adds to the hold slack only the faster of its two edges. The slower edge adds
+nothing there and costs setup time. We therefore set the faster static edge,
+at tt, 1.2 V and the reference point, just below the faster edge of one of the
+kit's delay cells, and spent as little internal energy as we could to get it
+there. A cell slower than its kit neighbour at 1.2 V would let the kit cell
+lower its supply at equal delay, and would lose in the energy study.
+
+The kit's delay cells, extracted by signoff and run by cotter/hold at the
+reference point (tt, ``make datasheets`` on this release):
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit cell
+     - rise
+     - fall
+     - internal energy per transition
+   * - sg13g2_dlygate4sd1_1
+     - 178.1 ps
+     - 195.8 ps
+     - 12.6 fJ
+   * - sg13g2_dlygate4sd2_1
+     - 231.6 ps
+     - 255.0 ps
+     - 15.0 fJ
+   * - sg13g2_dlygate4sd3_1
+     - 420.9 ps
+     - 437.8 ps
+     - 21.5 fJ
+
+In a chain of Type-B and Type-A inverters a falling A passes the evaluation
+devices and a rising A the self-restore devices. Every self-restore device
+has the minimum width of 0.15 um, as the specification asks. The falling edge
+can be made slower in two ways: more stages, or a longer evaluation device. We compared them in
+schematic chains tuned to about the same falling edge
+(benches/design/dlyhold_sizing.sp, tt, reference slew and load, ``make
+benches`` on this release):
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - X falling
+     - X rising
+     - internal energy per transition
+   * - six stages, L = 0.13 um, output NMOS 0.74 um
+     - 203.3 ps
+     - 363.4 ps
+     - 7.69 fJ
+   * - four stages, Type-B PMOS at L = 0.22 um, output NMOS 0.74 um
+     - 207.6 ps
+     - 314.9 ps
+     - 5.59 fJ
+   * - two stages, Type-B PMOS at L = 0.50 um, output NMOS 0.74 um
+     - 209.4 ps
+     - 256.2 ps
+     - 3.13 fJ
+   * - two stages, Type-B PMOS at L = 0.60 um, output NMOS two fingers of 0.15 um
+     - 208.4 ps
+     - 229.8 ps
+     - 1.87 fJ
+   * - two stages, Type-B PMOS at L = 0.80 um, output NMOS two fingers of 0.15 um
+     - 251.2 ps
+     - 233.7 ps
+     - 1.99 fJ
+
+Every stage charges its own nodes once per edge, so the energy follows the
+node count. A longer channel slows the Type-B stage's rise while it adds only
+a little gate area. The two-stage chain with the smallest devices that the
+sizing rule allows (0.30 um of evaluation width against 0.15 um of
+self-restore) is the cheapest by a factor of four. In that form the rising
+edge is set mostly by the last stage's 0.15 um PMOS into the load, near
+230 ps at the schematic level whatever the length of the Type-B PMOS. The
+falling edge can be lengthened until it meets the rising edge (the last row).
+Past that point the rising edge becomes the faster one, and a longer PMOS adds
+no hold. So the two-stage form reaches the faster edges of
+sg13g2_dlygate4sd1_1 and sg13g2_dlygate4sd2_1 but not that of
+sg13g2_dlygate4sd3_1. In schematic runs of the fifth design review four stages
+reached about 366 ps at most, and six stages were needed for it. We matched
+sg13g2_dlygate4sd2_1, the longest hold delay that the cheapest form reaches,
+and which also leaves the smallest setup cost.
+
+The drawn cell is slower than its schematic. With the PMOS at L = 0.45 um the
+schematic chain falls in 178.4 ps (the same bench), and the extracted cell in
+253.8 ps, with a rise of 273.7 ps and 4.2 fJ (cotter/hold). The extraction
+adds about 1.5 fF of wiring to n1, which the long PMOS charges, 0.57 fF
+between n1 and X, and the dog-bone diffusions of the 0.15 um devices. We
+shortened the PMOS to L = 0.34 um. The Liberty of this release (``make``) gives at the reference
+point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - X falling, the hold delay
+     - X rising, the setup cost
+   * - tt
+     - 220.7 ps
+     - 271.9 ps
+   * - ss
+     - 340.3 ps
+     - 464.7 ps
+
+cotter/hold puts the faster edge 4.7 % below sg13g2_dlygate4sd2_1's 231.6 ps,
+inside the 0 to 10 % of rules/hold.toml, with 4.12 fJ of internal energy a
+transition against 14.96 fJ and 12.70 um2 against 14.52 um2. The cell's
+datasheet repeats the comparison. For the same hold the cell costs 16.9 ps
+more setup delay than the kit cell (271.9 ps against 255.0 ps).
+
+The plan expected a max_capacitance of about 20 fF. The search lets the
+slowest output transition reach the kit's max_transition of 2.5074 ns at ss
+with the largest input slew, and the 0.15 um PMOS reaches it only at 72.5 fF,
+where the load index ends. Every place where the project picks a load refuses
+one past a cell's max_capacitance: cotter/char's load index, the reference
+load of cotter/dynamic and cotter/hold, and cotter/linesheet's check of each
+stage's whole routed net.
+
+The match is made at the reference load. Away from it the two cells part,
+because the falling edge of dml_dlyhold grows by 4.6 ps/fF and the faster edge
+of sg13g2_dlygate4sd2_1 by 2.9 ps/fF: two 0.15 um NMOS fingers drive the
+output, against the kit cell's 0.74 um output stage. cotter/hold runs both
+cells along dml_dlyhold's load index at the reference slew, and the datasheet
+prints that row. The cell stays within the band from 11.5 to 18.2 fF. At
+5.8 fF it lies 10.3 % below the kit cell, at 28.9 fF it is 4.6 % slower, and
+at 1 fF its rising edge becomes the faster one. In dml_line16 it drives
+6.10 fF, where the fifth design review measured 157 ps against 205 ps for
+sg13g2_dlygate4sd2_1 in the same place. This stands as miss:hold:load_band in
+signoff/pending. A wider output NMOS would flatten the slope at the cost of
+n1's load and energy (the two-stage chain with a 0.74 um output NMOS in the
+table above).
+
+The Type-B stage gives up the usual DML balance. Its long evaluation PMOS is
+weaker than its 0.15 um self-restore NMOS: in the chosen schematic chain its
+evaluating rise takes 113.5 ps and its self-restoring fall 51.7 ps. That is the
+price of a slow falling edge in two stages, and it costs nothing in static
+mode. In dynamic mode the cell evaluates no faster than its static falling
+edge, which a hold-fix cell does not need. The Type-A stage keeps an
+evaluation NMOS twice as wide as its self-restore PMOS.
 
 Row template
 ------------
@@ -275,6 +433,21 @@ PMOS drain's vertical at x = 9.565 um. CLK is a vertical from x = 0.27 to 0.53
 um over the CLK contact at x = 0.40 um; around y = 2.10 um it widens to 0.585
 um, so that the landing fits on the track at x = 0.48 um, and the CLKB wire
 beside it narrows to start at x = 0.765 um, a Metal1 space away.
+
+dml_dlyhold is seven sites wide (3.36 x 3.78 um). Its NMOS strip at the bottom
+holds five fingers of 0.15 um at x = 0.54, 1.11, 1.68, 2.25 and 2.82 um: the
+inverter's NMOS (CLK), the predischarge NMOS (CLKB), the self-restore NMOS (A)
+and the two fingers of the Type-A evaluation NMOS (n1), with X's drain between
+those two. The strip fills the cell but for 0.105 um on each side, half the
+Activ space to a mirrored neighbour. The PMOS strip at the top holds the
+inverter's PMOS and the precharge PMOS, both on CLK, and the self-restore PMOS
+(n1) at x = 0.545, 1.115 and 1.685 um. The long evaluation PMOS shares its VDD
+diffusion, with its drain, n1, at the right end. A poly column takes A from
+the long gate down to the self-restore NMOS, and a poly bridge under X takes
+n1 to both fingers of the evaluation NMOS. X is the horizontal at y = 2.10 um
+from the PMOS drain to the NMOS drain. A six-site cell would need the long
+PMOS in a second row above the others, and the channel left below it cannot
+hold the crossings of n1, X and A with three Via1 landings.
 
 cotter/lef.py writes lef/CELL.lef from the GDS. A pin's PORT is all Metal1 of
 its net, found through contacts, poly and diffusion. Only the series node,
@@ -479,9 +652,12 @@ Routed block: dml_line16
 
 dml_line16 (blocks/dml_line16/dml_line16.v) is a delay line that uses every
 cell of the library. An entry of four gates, dml_invb_hd, dml_inva_ft,
-dml_nand2b and dml_nor2a, is followed by sixteen dml_dly4 in series. The
-inputs of dml_nand2b and dml_nor2a are tied, so the four entry gates pass A
-unchanged, and so does each dml_dly4. Type-B and Type-A outputs alternate along the whole line. The
+dml_nand2b and dml_nor2a, is followed by dml_dlyhold and sixteen dml_dly4 in
+series. The inputs of dml_nand2b and dml_nor2a are tied, so the four entry
+gates pass A unchanged, and so does each delay cell. Type-B and Type-A outputs
+alternate along the whole line. dml_dlyhold takes the place a hold fix would
+have, after a Type-A output and before a Type-B input, and drives 6.10 fF of
+wire and pin against its max_capacitance of 72.5 fF. The
 block has three ports: the input A, the output X and the mode port CLK, which
 drives every cell's CLK. A kit inverter (sg13g2_inv_1) makes CLKB for the two
 Type-B entry gates. Static mode is CLK = 1. blocks/dml_line16/line.toml lists
@@ -542,17 +718,17 @@ the kit's KLayout DRC and an LVS of the final GDS instead.
    * - figure
      - value
    * - cells
-     - 20 DML cells, 1 sg13g2_inv_1, 2 sg13g2_buf_1, and fill
+     - 21 DML cells, 1 sg13g2_inv_1, 2 sg13g2_buf_1, and fill
    * - cell area
-     - 695 um2, 19 % of the core
+     - 708 um2, 19 % of the core
    * - wire length
-     - 312 um: 123 um on Metal2, 188 um on Metal3
+     - 335 um: 133 um on Metal2, 201 um on Metal3
    * - vias
-     - 114
+     - 115
    * - detailed routing
      - 0 violations
    * - signoff's routed check
-     - every row cell as now drawn, KLayout DRC clean, LVS 380 devices match
+     - every row cell as now drawn, KLayout DRC clean, LVS 388 devices match
 
 The line's datasheet, doc/datasheets/dml_line16.rst, gives the routed
 block's figures: its delays at tt and ss from OpenSTA on the routed netlist
@@ -566,9 +742,9 @@ R12).
 Worked example: the Liberty sum
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In static mode a falling A passes through the four entry gates' and sixteen
-dml_dly4's evaluation networks, and a rising A through their self-restore
-networks. A high pulse on A therefore leaves X narrower by the rising delay
+In static mode a falling A passes through the evaluation networks of the
+four entry gates, dml_dlyhold and the sixteen dml_dly4, and a rising A through
+their self-restore networks. A high pulse on A therefore leaves X narrower by the rising delay
 less the falling delay, and a low pulse widens by as much.
 
 Summing each stage's Liberty delay at the reference point (input slew
@@ -589,25 +765,27 @@ from the committed Liberty of this release:
      - A fall to X fall
      - rise less fall
    * - tt
-     - 11.661 ns
-     - 2.080 ns
-     - 9.581 ns
+     - 11.932 ns
+     - 2.301 ns
+     - 9.632 ns
    * - ss
-     - 18.390 ns
-     - 3.017 ns
-     - 15.373 ns
+     - 18.855 ns
+     - 3.357 ns
+     - 15.498 ns
 
 The tt row, worked by hand from the Liberty entries:
 
 - A rises: dml_invb_hd falls in 0.0891879 ns, dml_inva_ft rises in
   0.160522 ns, dml_nand2b falls in 0.125828 ns, dml_nor2a rises in
-  0.287309 ns, and each dml_dly4 rises in 0.687359 ns. The sum is
-  0.0891879 + 0.160522 + 0.125828 + 0.287309 + 16 x 0.687359 = 11.660591 ns.
+  0.287309 ns, dml_dlyhold rises in 0.271901 ns, and each dml_dly4 rises in
+  0.687359 ns. The sum is 0.0891879 + 0.160522 + 0.125828 + 0.287309 +
+  0.271901 + 16 x 0.687359 = 11.932492 ns.
 - A falls: dml_invb_hd rises in 0.101831 ns, dml_inva_ft falls in
   0.0854108 ns, dml_nand2b rises in 0.0858957 ns, dml_nor2a falls in
-  0.0769121 ns, and each dml_dly4 falls in 0.108118 ns. The sum is
-  0.101831 + 0.0854108 + 0.0858957 + 0.0769121 + 16 x 0.108118 = 2.079938 ns.
-- Rise less fall is 11.660591 - 2.079938 = 9.580653 ns.
+  0.0769121 ns, dml_dlyhold falls in 0.220725 ns, and each dml_dly4 falls in
+  0.108118 ns. The sum is 0.101831 + 0.0854108 + 0.0858957 + 0.0769121 +
+  0.220725 + 16 x 0.108118 = 2.300663 ns.
+- Rise less fall is 11.932492 - 2.300663 = 9.631829 ns.
 
 In dml_nand2b and dml_nor2a both tied inputs switch at once, and the sum takes the
 shorter of the two arcs, as the Verilog simulator does. The two arcs differ
@@ -622,8 +800,8 @@ In both, X follows A and the edges reach X at the tt sums above within
 one 0.8 times the models' own rise less fall does not reach X. With CLK at 0,
 X is unknown. In the models a pulse just over rise less fall still vanishes,
 because each cell's specify path rejects an output pulse shorter than its
-delay: the bench run on its own with +pulse set to 9.50 and 9.60 ns gave no
-pulse at X, with 9.70 ns a pulse of 0.12 ns and with 10.00 ns one of 0.42 ns.
+delay: the bench run on its own with +pulse set to 9.55 and 9.65 ns gave no
+pulse at X, with 9.75 ns a pulse of 0.12 ns and with 10.05 ns one of 0.42 ns.
 The models never give a
 runt, while at transistor level a band of input widths does (the line's
 datasheet).

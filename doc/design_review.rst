@@ -337,3 +337,83 @@ a footer tied on or a 0.15 um sneak device from the foot to VSS drew 60 to
      - benches/design/foot_recovery.sp gives the tail at 50, 100 and 200 ns;
        tests/test_dynamic_second.py,
        test_footed_held_precharge_currents_match_the_bench.
+
+Fifth review: the hold-fix cell
+-------------------------------
+
+dml_dlyhold brought two choices that the plan did not make: two stages with a
+lengthened Type-B evaluation PMOS, matched to sg13g2_dlygate4sd2_1 on the
+faster edge, and a Type-B stage whose evaluation device is weaker than its
+self-restore device. One reviewer who had no part in the work read the
+requirements and the plan, then the schematic, the extracted netlist, the
+Liberty, the Verilog model, the datasheet, cotter/hold and the sizing bench,
+and ran more than 120 ngspice decks on the extracted cells. The faster edge came out
+220.6 ps against 231.5 ps at tt, as cotter/hold gives. Driven by an extracted
+dml_nor2a and driving a dml_dly4 in dynamic mode, the cell evaluated in 154 ps
+at tt and 252 ps at ss, held X within 10 % of VDD and drew 0.45 nA (tt) at the
+end of precharge for the whole chain. The switching threshold of the Type-B
+stage stayed between 0.52 and 0.60 V at tt, ss, ff, sf and fs, and the
+Liberty tables rise steadily up to the largest slew. Moving channel length
+into the output NMOS, or drawing that NMOS as one 0.30 um finger, cost 4.14
+to 4.83 fJ against the cell's 4.12 fJ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - id
+     - severity
+     - failing case
+     - what we did
+     - covered by
+   * - F1
+     - medium
+     - The match with sg13g2_dlygate4sd2_1 holds near the reference load
+       only. Along the load index at the reference slew the cell is 10.3 %
+       below it at 5.8 fF and 4.6 % slower at 28.9 fF, and 2.0 % slower at
+       a 174 ps slew and 18.2 fF. In its place in dml_line16 (6.1 fF) it
+       adds 157 ps against 205 ps at tt.
+     - cotter/hold also runs both cells along the cell's load index and
+       reports each point against the band. The datasheet prints the row
+       and doc/design.rst gives the slopes. The match stays a miss.
+     - build/hold/dml_dlyhold.json (make datasheets); tests/test_hold.py,
+       test_each_point_of_the_row_is_judged_on_its_faster_edges;
+       miss:hold:load_band with tests/test_hold_second.py,
+       test_the_match_holds_along_the_load_index.
+   * - F2
+     - low
+     - cotter/hold ran every cell at the reference load without reading any
+       max_capacitance. With a reference load of 86 fF, past the cell's
+       72.5 fF, it gave a delay verdict instead of refusing.
+     - cotter/hold reads the cell's max_capacitance from the library's
+       Liberty and each kit cell's from the kit's, and stops past it.
+     - tests/test_hold.py, test_a_load_just_past_max_capacitance_is_refused
+       and test_reference_load_past_the_cell_s_max_capacitance_stops_the_command.
+   * - F3
+     - low
+     - The sizing bench drew the output NMOS as one 0.30 um device, where the
+       cell has two fingers of 0.15 um, which give 41 % more current in the
+       kit's model. At L = 0.45 um the schematic of the cell falls in
+       178.4 ps against the bench's 209.4 ps, so the extraction adds about
+       75 ps, not 44 ps.
+     - The bench draws the output NMOS as two fingers and is tuned again.
+       doc/design.rst quotes the schematic and extracted figures at the same
+       length.
+     - benches/design/dlyhold_sizing.sp (make benches).
+   * - F4
+     - low
+     - doc/design.rst said the rising edge is about 230 ps whatever comes
+       before the last stage, against 315 and 363 ps in its own table, and
+       that sg13g2_dlygate4sd3_1 would take four stages, where four reached
+       about 366 ps at most and six gave 423 ps.
+     - Both sentences say what the runs show.
+     - doc/design.rst, "Hold-fix cell".
+   * - F5
+     - low
+     - dml_dlyhold's max_capacitance is 72.5 fF, not the plan's 20 fF, and
+       neither the datasheet nor doc/design.rst said so.
+     - Every datasheet gives its output's max_capacitance, and
+       doc/design.rst explains the 72.5 fF. The plan's figure stays in the
+       plan, which this project does not edit.
+     - tests/test_dynamic.py, test_datasheet_of_a_footed_cell_states_its_set_up_time
+       and test_datasheet_without_max_capacitance_fails.

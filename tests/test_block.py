@@ -30,7 +30,7 @@ KIT_VERILOG = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog", "sg13g
 # the line's datasheet figures, from transistor-level runs of the routed block (make line)
 FIGURES = ROOT / "build" / "line" / "dml_line16.json"
 
-# each delay is rounded to the simulator's 1 fs, and the line has 20 stages
+# each delay is rounded to the simulator's 1 fs, and the line has 21 stages
 SUM_TOLERANCE_NS = 2e-5
 # The passing pulse is 1.2 times the minimum high pulse width at ss, transistor level, which binds
 # (finding R12); the vanishing one is 0.8 times the models' own width, the typical Liberty's rise less fall.

@@ -404,6 +404,12 @@ def test_load_index_and_rounding():
     assert setup.floor_load(0.061499) == 0.0614 and setup.round_load(0.00575) == 0.0058
 
 
+@pytest.mark.parametrize("largest", [0.0115, 0.0114])
+def test_max_capacitance_at_or_below_the_reference_load_fails(largest):
+    with pytest.raises(CharError, match="at or below the reference load"):
+        setup.load_index(RULES, 0.0115, largest)
+
+
 def test_load_index_that_does_not_rise_fails():
     with pytest.raises(CharError, match="does not rise"):
         setup.load_index(RULES, 0.0115, 0.0117)
@@ -587,6 +593,18 @@ def test_every_input_has_a_max_transition():
     for pin in ("A", "B", "CLK"):
         body = text.split(f"pin ({pin})")[1].split("}")[0]
         assert "max_transition : 2.5074;" in body, pin
+
+
+@pytest.mark.parametrize("largest, fails", [(0.05, False), (0.0501, True)])
+def test_a_load_index_past_max_capacitance_is_refused(largest, fails):
+    nor = cell_like("!(A | B)", "CLK", 1)
+    result = flow.Result({}, {}, {"A": (1e-3, 1e-3), "B": (1e-3, 1e-3), "CLK": (2e-3, 2e-3)}, {"!A&!B": 1e-11})
+    index = flow.Index((0.1,), (0.01, largest), 0.05)
+    if fails:
+        with pytest.raises(CharError, match="load index reaches 0.0501 pF, past max_capacitance 0.05 pF"):
+            liberty.cell_text(nor, index, result, RULES)
+    else:
+        assert "max_capacitance : 0.05;" in "\n".join(liberty.cell_text(nor, index, result, RULES))
 
 
 def test_cell_without_leakage_fails():

@@ -414,6 +414,34 @@ def test_missing_liberty_entry_names_cell_corner_and_folder(tmp_path):
                   False)
 
 
+def liberty_with_drive(max_capacitance="0.0115", unit="(1,pf)"):
+    from liberty.parser import parse_liberty
+
+    attribute = f"max_capacitance : {max_capacitance};" if max_capacitance else ""
+    return parse_liberty(f'library (drive) {{ leakage_power_unit : "1pW"; capacitive_load_unit {unit}; '
+                         f'cell (dml_nor2a) {{ leakage_power () {{ value : 10.0; }} pin (Y) {{ direction : output; {attribute} }} }} }}')
+
+
+@pytest.mark.parametrize("largest, fails", [("0.0115", False), ("0.01149", True)])
+def test_a_reference_load_just_past_the_cell_s_max_capacitance_is_refused(largest, fails):
+    arguments = (NOR2A, CORNER, liberty_with_drive(largest), "drive.lib", RULES, PLAN, setup.Precharge(0, (), 1), LOAD,
+                 Path("build/dynamic/run"), False)
+    if fails:
+        with pytest.raises(CharError, match=r"dml_nor2a at tt.*load of 0.0115 pF lies past dml_nor2a's max_capacitance of 0.01149 pF"):
+            bench_for(*arguments)
+    else:
+        assert bench_for(*arguments).load == LOAD
+
+
+@pytest.mark.parametrize("largest, unit, says", [(None, "(1,pf)", "pin Y has no max_capacitance"),
+                                                 ("0.02", "(1,ff)", "capacitive_load_unit"),
+                                                 ("-0.02", "(1,pf)", "max_capacitance of pin Y is not positive")])
+def test_a_missing_or_garbled_max_capacitance_is_refused(largest, unit, says):
+    with pytest.raises(CharError, match=says):
+        bench_for(NOR2A, CORNER, liberty_with_drive(largest, unit), "drive.lib", RULES, PLAN, setup.Precharge(0, (), 1), LOAD,
+                  Path("build/dynamic/run"), False)
+
+
 # set-up
 
 def test_plan_with_a_missing_key_fails(tmp_path):
@@ -481,7 +509,7 @@ def footed_page_inputs(footed=True):
     description = {"output": "Y", "inputs": ["A"], "mode_pin": "CLK", "level": 1, "function": "!A", "gates": {"type_a_footed": 1}}
     arc = {"cell_rise": 0.05, "cell_fall": 0.04, "rise_transition": 0.06, "fall_transition": 0.05}
     statics = {corner.name: {"pins": {"A": ("input", 0.002), "CLK": ("input", 0.003), "Y": ("output", None)},
-                             "arcs": {("A", "Y"): arc}, "leakage": 5.0} for corner in corners}
+                             "arcs": {("A", "Y"): arc}, "leakage": 5.0, "max_capacitance": 0.1328} for corner in corners}
     return description, data, statics, corners
 
 
@@ -497,6 +525,14 @@ def test_datasheet_of_a_footed_cell_states_its_set_up_time():
     assert "The one change an input may make during evaluation is low to high" in text
     assert "making that edge 500 ps after CLK's 50 % point" in text and "- A - 86.0 - run/late_A" in text
     assert "requirement" in text and "earliest input edge" not in text
+    assert "Y drives at most its max_capacitance, 132.8 fF at tt and 132.8 fF at ss: the load at which" in text
+
+
+def test_datasheet_without_max_capacitance_fails():
+    description, data, statics, corners = footed_page_inputs()
+    statics["ss"].pop("max_capacitance")
+    with pytest.raises(datasheet.DatasheetError, match="gives Y no max_capacitance"):
+        datasheet.page("dml_inva_ft", description, data, statics, corners, (2.4, 3.78), {"tt": "a.lib", "ss": "b.lib"})
 
 
 def test_datasheet_of_runs_that_disagree_with_the_gates_fails():
@@ -506,3 +542,69 @@ def test_datasheet_of_runs_that_disagree_with_the_gates_fails():
     data.pop("footed")
     with pytest.raises(datasheet.DatasheetError, match="did not treat it so"):
         datasheet.page("dml_inva_ft", description, data, statics, corners, (2.4, 3.78), {})
+
+
+# the hold-fix section
+
+def hold_inputs():
+    corners = [char_setup.Corner("tt", "tt", 1.2, 25.0), char_setup.Corner("ss", "ss", 1.08, 125.0)]
+    arcs = {"tt": {"cell_rise": 0.2300, "cell_fall": 0.2200}, "ss": {"cell_rise": 0.3400, "cell_fall": 0.3500}}
+    statics = {name: {"arcs": {("A", "X"): arc}} for name, arc in arcs.items()}
+
+    def kit(rise, fall, energy, area):
+        faster = min((rise, "rise"), (fall, "fall"))
+        return {"delay_ns": {"rise": rise, "fall": fall}, "faster": {"edge": faster[1], "delay_ns": faster[0]},
+                "internal_energy_pj": {"mean": energy}, "area_um2": area}
+
+    hold = {"cell": "dml_dlyhold", "verdict": "pass", "nearest": "sg13g2_dlygate4sd2_1", "below_neighbour_pct": 5.0,
+            "limit": {"below_pct": 10}, "reference": {"slew_ns": 0.0966, "load_pf": 0.0115},
+            "corner": {"name": "tt", "vdd": 1.2, "temp": 25},
+            "kit_neighbour": ["sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1"],
+            "cells": {"dml_dlyhold": kit(0.2300, 0.2200, 0.0021, 6.80), "sg13g2_dlygate4sd1_1": kit(0.1779, 0.1958, 0.0126, 14.52),
+                      "sg13g2_dlygate4sd2_1": kit(0.2315, 0.2551, 0.0150, 14.52)},
+            "load_row": [{"load_pf": 0.001, "faster": {"edge": "rise", "delay_ns": 0.1264}, "kit_faster": {"edge": "rise", "delay_ns": 0.1983},
+                          "below_neighbour_pct": 36.2, "inside": False},
+                         {"load_pf": 0.0115, "faster": {"edge": "fall", "delay_ns": 0.2200}, "kit_faster": {"edge": "rise", "delay_ns": 0.2315},
+                          "below_neighbour_pct": 5.0, "inside": True}]}
+    return hold, statics, corners
+
+
+def test_hold_section_takes_the_faster_edge_at_each_corner_in_both_orders():
+    hold, statics, corners = hold_inputs()
+    text = " ".join(" ".join(datasheet.hold_fixing("dml_dlyhold", hold, statics, corners, "A", "X")).split())
+    assert "- tt - 220.0 (X fall) - 230.0 (X rise)" in text
+    assert "- ss - 340.0 (X rise) - 350.0 (X fall)" in text
+    assert "- sg13g2_dlygate4sd2_1 (nearest) - 231.5 - 255.1 - 231.5 (rise) - 15.00 - 14.52" in text
+    assert "- dml_dlyhold - 230.0 - 220.0 - 220.0 (fall) - 2.10 - 6.80" in text
+    assert "lies 5.0 % below it, within the 0 to 10 %" in text
+    assert "- 1.0 - 126.4 (rise) - 198.3 (rise) - 36.2 - no" in text and "- 11.5 - 220.0 (fall) - 231.5 (rise) - 5.0 - yes" in text
+
+
+def test_hold_section_says_outside_on_a_failed_verdict():
+    hold, statics, corners = hold_inputs()
+    hold["verdict"] = "fail"
+    assert "outside the 0 to 10 %" in " ".join(datasheet.hold_fixing("dml_dlyhold", hold, statics, corners, "A", "X"))
+
+
+@pytest.mark.parametrize("change, says", [(lambda hold: hold.update(cell="dml_dly4"), "hold report is for"),
+                                          (lambda hold: hold.pop("verdict"), "no verdict"),
+                                          (lambda hold: hold["cells"].pop("sg13g2_dlygate4sd1_1"), "lacks"),
+                                          (lambda hold: hold.pop("nearest"), "lacks"),
+                                          (lambda hold: hold.pop("load_row"), "load row lacks"),
+                                          (lambda hold: hold.update(load_row=[]), "load row is empty")])
+def test_hold_section_refuses_a_wrong_or_short_report(change, says):
+    hold, statics, corners = hold_inputs()
+    change(hold)
+    with pytest.raises(datasheet.DatasheetError, match=says):
+        datasheet.hold_fixing("dml_dlyhold", hold, statics, corners, "A", "X")
+
+
+def test_datasheet_of_a_hold_cell_needs_its_report_and_another_cell_refuses_one(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert datasheet.main(datasheet_args(tmp_path, cell="dml_dlyhold")) == 1
+    assert "needs cotter/hold's report" in capsys.readouterr().err
+    (tmp_path / "hold.json").write_text("{not json")
+    assert datasheet.main(datasheet_args(tmp_path, cell="dml_dlyhold") + ["--hold", str(tmp_path / "hold.json")]) == 1
+    assert "cannot parse the hold report" in capsys.readouterr().err
+    assert datasheet.main(datasheet_args(tmp_path) + ["--hold", str(tmp_path / "hold.json")]) == 1
+    assert "no hold-fix cell" in capsys.readouterr().err

@@ -79,6 +79,45 @@ def test_each_stage_gets_its_wire_and_the_last_its_whole_net():
         setup.stage_loads(capacitances, stages)
 
 
+@pytest.mark.parametrize("total, fails", [(0.0200, False), (0.02001, True)])
+def test_a_net_just_past_its_cell_s_max_capacitance_fails(total, fails):
+    stages = setup.find_stages(CASES / "line3.v", "dml_line16", read_line(CASES / "line3.toml"), OUTPUTS)
+    capacitances = {"y1": {"pin": 0.005, "wire": 0.001, "total": 0.006}, "y2": {"pin": 0.004, "wire": 0.002, "total": total},
+                    "net2": {"pin": 0.003, "wire": 0.0005, "total": 0.0035}}
+    limits = {stage.cell: 0.02 for stage in stages}
+    if fails:
+        with pytest.raises(CharError, match=r"stage 2 \(second, \w+\) drives 20.01 fF on net y2, past its max_capacitance of 20.00 fF"):
+            setup.check_drive(capacitances, stages, limits)
+    else:
+        setup.check_drive(capacitances, stages, limits)
+
+
+@pytest.mark.parametrize("totals, closest", [((0.010, 0.004), "second"), ((0.004, 0.010), "third")])
+def test_the_closest_drive_is_the_largest_share_in_both_orders(totals, closest):
+    stages = setup.find_stages(CASES / "line3.v", "dml_line16", read_line(CASES / "line3.toml"), OUTPUTS)
+    capacitances = {"y1": {"pin": 0.001, "wire": 0.001, "total": 0.002},
+                    "y2": {"pin": 0.001, "wire": 0.001, "total": totals[0]},
+                    "net2": {"pin": 0.001, "wire": 0.001, "total": totals[1]}}
+    found = setup.check_drive(capacitances, stages, {stage.cell: 0.05 for stage in stages})
+    assert found["instance"] == closest and found["total_pf"] == 0.010 and found["max_capacitance_pf"] == 0.05
+
+
+def test_the_closest_drive_is_a_share_of_each_cell_s_own_limit():
+    stages = setup.find_stages(CASES / "line3.v", "dml_line16", read_line(CASES / "line3.toml"), OUTPUTS)
+    capacitances = {"y1": {"pin": 0.001, "wire": 0.001, "total": 0.002},
+                    "y2": {"pin": 0.001, "wire": 0.001, "total": 0.010},
+                    "net2": {"pin": 0.001, "wire": 0.001, "total": 0.008}}
+    limits = {"dml_nand2b": 0.05, "dml_nor2a": 0.05, "dml_dly4": 0.02}
+    assert setup.check_drive(capacitances, stages, limits)["instance"] == "third"
+
+
+def test_a_cell_without_max_capacitance_fails():
+    stages = setup.find_stages(CASES / "line3.v", "dml_line16", read_line(CASES / "line3.toml"), OUTPUTS)
+    capacitances = {net: {"pin": 0.001, "wire": 0.001, "total": 0.002} for net in ("y1", "y2", "net2")}
+    with pytest.raises(CharError, match="no max_capacitance of"):
+        setup.check_drive(capacitances, stages, {})
+
+
 def test_a_missing_netlist_fails():
     with pytest.raises(CharError, match="cannot read netlist"):
         setup.find_stages(CASES / "absent.v", "dml_line16", read_line(CASES / "line3.toml"), OUTPUTS)
@@ -329,7 +368,8 @@ def corner_figures(widths):
               for width, peak, kind, out in widths]
     edges = {edge: {"port_to_port": 2.0, "line": 1.9, "stage_arrivals": [1.0, 1.9], "input_slew": 0.03} for edge in ("rise", "fall")}
     return {"vdd": VDD, "loads_pf": [0.0003, 0.0027],
-            "sta": {"edges": edges, "ratios": [1.0, 1.0], "run": "build/line/run/tt/sta", "nets": {}, "libraries": []},
+            "sta": {"edges": edges, "ratios": [1.0, 1.0], "run": "build/line/run/tt/sta", "nets": {}, "libraries": [],
+                    "drive": {"stage": 2, "instance": "second", "cell": "dml_nor2a", "total_pf": 0.0027, "max_capacitance_pf": 0.0643}},
             "transistor": {"rise": {"delay": 1.9e-9, "run": "r"}, "fall": {"delay": 0.2e-9, "run": "f"}},
             "precharge": {"evaluate": 2e-10, "precharge": 3e-10, "precharge_node": "v(x2.n3)", "run": "p"},
             "pulses": pulses, "band": measure.pulse_band(pulses)}
@@ -350,7 +390,15 @@ def test_the_sheet_says_what_a_pulse_without_a_width_is(tmp_path):
     assert rows.count("does not pass 50 %") == 2 and "0.100" in rows
     assert "at least 1.800 ns wide" in text and "1.600 to 1.800" in text
     assert "inner node n3 of second (dml_nor2a)" in text
+    assert "The closest is at tt stage 2 (second, dml_nor2a) with 2.70 fF of its 64.3 fF" in " ".join(text.split())
     assert "entry, dml_nand2b (first), is footless or headless" in " ".join(text.split())
+
+
+def test_the_sheet_refuses_figures_without_the_closest_drive(tmp_path):
+    data = copy.deepcopy(FIGURES)
+    data["corners"]["ss"]["sta"].pop("drive")
+    with pytest.raises(sheet.SheetError, match="at ss do not say which stage comes closest"):
+        sheet.write(data, "figures.json")
 
 
 def test_the_sheet_tells_a_headed_entry_from_a_headless_one(tmp_path):

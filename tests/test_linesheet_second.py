@@ -23,10 +23,10 @@ BUILT = ROOT / "build" / "line" / "dml_line16.json"
 PLAN = read_plan(ROOT / "rules" / "line_runs.toml")
 CORNER = "tt"
 # the decks' stages, entry first
-STAGES = ["dml_invb_hd", "dml_inva_ft", "dml_nand2b", "dml_nor2a"] + ["dml_dly4"] * 16
+STAGES = ["dml_invb_hd", "dml_inva_ft", "dml_nand2b", "dml_nor2a", "dml_dlyhold"] + ["dml_dly4"] * 16
 
-# The product's 5 ps step gave, on this release, a precharge of 1524.6 ps and an evaluate delay of
-# 1319.1 ps at tt. A factor of 2, or the precharge taken from CLK's rising edge (6 ns earlier), is far
+# The product's 5 ps step gave, on this release, a precharge of 1531.4 ps and an evaluate delay of
+# 1488.9 ps at tt. A factor of 2, or the precharge taken from CLK's rising edge (6 ns earlier), is far
 # outside 2 %.
 SHARE = 0.02
 
@@ -54,7 +54,7 @@ def runs(tmp_path_factory, built):
     rise = corner["transistor"]["rise"]["delay"] * 1e9
     band = corner["band"]
     folder = tmp_path_factory.mktemp("line")
-    jobs = {"precharge": ("line_precharge.sp", values, ["evaluate", "clock_fall", "back_n19", "back_n20"])}
+    jobs = {"precharge": ("line_precharge.sp", values, ["evaluate", "clock_fall", "back_n20", "back_n21"])}
     for name in ("min_width", "vanish_width"):
         width = band[name]
         jobs[name] = ("line_pulse.sp", values | {"width": f"{width:.6g}", "stop": f"{1 + rise + 3:.6g}"}, ["peak", "last"])
@@ -67,9 +67,9 @@ def runs(tmp_path_factory, built):
 def test_precharge_phase_matches_the_deck(built, runs):
     found = built["corners"][CORNER]["precharge"]
     deck = runs["precharge"]
-    assert found["precharge_node"] == "v(n20)"
-    assert deck["back_n19"] < deck["back_n20"]
-    assert found["precharge"] == pytest.approx(deck["back_n20"] - deck["clock_fall"], rel=SHARE, abs=0)
+    assert found["precharge_node"] == "v(n21)"
+    assert deck["back_n20"] < deck["back_n21"]
+    assert found["precharge"] == pytest.approx(deck["back_n21"] - deck["clock_fall"], rel=SHARE, abs=0)
 
 
 def test_dynamic_evaluate_delay_matches_the_deck(built, runs):

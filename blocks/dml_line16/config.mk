@@ -28,7 +28,7 @@ export ADDITIONAL_GDS = $(foreach cell,$(DML_CELLS),$(DML_BUILD)/gds/$(cell).gds
 export ADDITIONAL_TYP_LIBS = $(DML_BUILD)/lib/dml_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(DML_BUILD)/lib/dml_slow_1p08V_125C.lib
 
-# About 695 um2 of cells on a core of 60.48 x 60.48 um (126 sites, 16 rows), on the track grid.
+# About 708 um2 of cells on a core of 60.48 x 60.48 um (126 sites, 16 rows), on the track grid.
 # The platform's TopMetal1 straps need a core wider than 53.6 um (PDN-0185), and its
 # power ring takes the margin of about 18 um. The core starts on the row grid (5 rows up).
 export DIE_AREA = 0 0 96.0 98.28

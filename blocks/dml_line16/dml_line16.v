@@ -1,9 +1,9 @@
 // dml_line16: a 16-stage DML delay line
 //
-// An entry of four gates (dml_invb_hd, dml_inva_ft, dml_nand2b, dml_nor2a) is followed by sixteen
-// dml_dly4 in series. Type-B and Type-A outputs alternate along the whole line. CLK is the mode
-// port: it drives the cells' CLK pins, and the kit inverter clkb_inv makes CLKB for the Type-B
-// gates. Static mode is CLK = 1. X follows A, and a rising edge takes the slow path through every
+// An entry of four gates (dml_invb_hd, dml_inva_ft, dml_nand2b, dml_nor2a) and the hold-fix cell
+// dml_dlyhold are followed by sixteen dml_dly4 in series. Type-B and Type-A outputs alternate along
+// the whole line. CLK is the mode port: it drives the cells' CLK pins, and the kit inverter clkb_inv
+// makes CLKB for the Type-B gates. Static mode is CLK = 1. X follows A, and a rising edge takes the slow path through every
 // self-restore network (doc/datasheets/dml_line16.rst).
 //
 // The first gate is headed because A is a port: in dynamic mode it may sit at either level while
@@ -15,7 +15,7 @@ module dml_line16 (X, A, CLK);
 	input A, CLK;
 
 	wire clkb;
-	wire entry_hd, entry_ft, entry_b, entry_a;
+	wire entry_hd, entry_ft, entry_b, entry_a, entry_hold;
 	wire n01, n02, n03, n04, n05, n06, n07, n08;
 	wire n09, n10, n11, n12, n13, n14, n15;
 
@@ -25,8 +25,9 @@ module dml_line16 (X, A, CLK);
 	dml_inva_ft entry_footed (.Y(entry_ft), .A(entry_hd), .CLK(CLK));
 	dml_nand2b entry_nand (.Y(entry_b), .A(entry_ft), .B(entry_ft), .CLKB(clkb));
 	dml_nor2a entry_nor (.Y(entry_a), .A(entry_b), .B(entry_b), .CLK(CLK));
+	dml_dlyhold entry_delay (.X(entry_hold), .A(entry_a), .CLK(CLK));
 
-	dml_dly4 stage01 (.X(n01), .A(entry_a), .CLK(CLK));
+	dml_dly4 stage01 (.X(n01), .A(entry_hold), .CLK(CLK));
 	dml_dly4 stage02 (.X(n02), .A(n01), .CLK(CLK));
 	dml_dly4 stage03 (.X(n03), .A(n02), .CLK(CLK));
 	dml_dly4 stage04 (.X(n04), .A(n03), .CLK(CLK));

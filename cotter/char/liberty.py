@@ -85,6 +85,9 @@ def cell_text(cell, index, result, setup):
     leakage = result.leakage
     if not leakage:
         raise CharError(f"{cell.name}: no leakage state was run")
+    if max(index.loads) > index.max_capacitance:
+        raise CharError(f"{cell.name}: the load index reaches {max(index.loads):g} pF, past max_capacitance "
+                        f"{index.max_capacitance:g} pF")
     lines = [f"cell ({cell.name}) {{", f"  area : {number(cell.area)};",
              f"  cell_leakage_power : {number(sum(leakage.values()) / len(leakage) * 1e12)};"]
     for state, watts in leakage.items():

@@ -278,6 +278,9 @@ def reference_load(setup, inverter_capacitance):
 
 def load_index(setup, reference, max_capacitance):
     """first load, half the reference, the reference, then four steps even in log up to max_capacitance (pF)."""
+    if not max_capacitance > reference:
+        raise CharError(f"max_capacitance {max_capacitance} pF lies at or below the reference load {reference} pF, "
+                        "so the cell cannot drive the reference point")
     loads = [setup.first_load, round_load(reference / 2), reference]
     loads += [round_load(reference * (max_capacitance / reference) ** (step / 4)) for step in range(1, 5)]
     if any(later <= earlier for earlier, later in zip(loads, loads[1:])):

@@ -14,6 +14,7 @@ import sys
 import time
 from pathlib import Path
 
+from cotter import files
 from cotter.char import spice
 from cotter.char.errors import CharError
 from cotter.char.runs import run_all
@@ -24,7 +25,7 @@ from cotter.line import LineError, read_line
 
 from . import measure, sta
 from .runs import EdgeRun, Line, PrechargeRun, PulseRun
-from .setup import find_stages, read_plan, stage_loads
+from .setup import check_drive, find_stages, read_plan, stage_loads
 
 EDGES = ("rise", "fall")
 
@@ -79,6 +80,9 @@ def build(args):
         timing[corner.name] = {"edges": sta.stage_figures(found, stages, outputs, {name: cell.inputs for name, cell in cells.items()}, where),
                                "nets": found["nets"], "libraries": [relative(path) for path in libraries],
                                "run": relative(work / corner.name / "sta")}
+        library = files.read_liberty(libraries[1], CharError)
+        limits = {name: files.max_capacitance(library, name, cell.output, CharError) for name, cell in cells.items()}
+        timing[corner.name]["drive"] = check_drive(found["nets"], stages, limits)
         loads = stage_loads(found["nets"], stages)
         lines[corner.name] = Line(corner, setup, plan, tuple(stages), cells, precharge, tuple(loads))
     print(f"STA: {len(corners)} corners ({time.monotonic() - started:.0f} s)")

@@ -108,3 +108,22 @@ def stage_loads(capacitances, stages):
             raise CharError(f"STA gives no capacitance of net {stage.output}, the output of {stage.instance}")
         loads.append(capacitances[stage.output]["total" if number == len(stages) else "wire"])
     return loads
+
+
+def check_drive(capacitances, stages, limits):
+    """Each stage's whole output net, wire and pins, must lie within its cell's max_capacitance (pF), which
+    limits gives by cell. Gives the stage that comes closest, as the largest share of its limit."""
+    closest = None
+    for number, stage in enumerate(stages, 1):
+        if stage.output not in capacitances:
+            raise CharError(f"STA gives no capacitance of net {stage.output}, the output of {stage.instance}")
+        if stage.cell not in limits:
+            raise CharError(f"no max_capacitance of {stage.cell}, the cell of {stage.instance}")
+        total, limit = capacitances[stage.output]["total"], limits[stage.cell]
+        if total > limit:
+            raise CharError(f"stage {number} ({stage.instance}, {stage.cell}) drives {total * 1000:.2f} fF on net "
+                            f"{stage.output}, past its max_capacitance of {limit * 1000:.2f} fF")
+        if closest is None or total / limit > closest["total_pf"] / closest["max_capacitance_pf"]:
+            closest = {"stage": number, "instance": stage.instance, "cell": stage.cell, "total_pf": total,
+                       "max_capacitance_pf": limit}
+    return closest

@@ -140,6 +140,20 @@ def entry_text(entry):
             "whenever the line precharges.")
 
 
+def drive_text(data):
+    """Which stage comes closest to its cell's max_capacitance, at each corner."""
+    parts = []
+    for name in ("tt", "ss"):
+        try:
+            drive = data["corners"][name]["sta"]["drive"]
+            parts.append(f"at {name} stage {drive['stage']} ({drive['instance']}, {drive['cell']}) with "
+                         f"{drive['total_pf'] * 1000:.2f} fF of its {drive['max_capacitance_pf'] * 1000:.1f} fF")
+        except (KeyError, TypeError):
+            raise SheetError(f"the figures at {name} do not say which stage comes closest to its max_capacitance") from None
+    return ("Every stage drives its whole output net, wire and pins, within its cell's max_capacitance in the Liberty "
+            "of each corner, or the line's runs stop. The closest is " + ", and ".join(parts) + ".")
+
+
 def write(data, figures_path):
     line, ss, tt = data["line"], data["corners"]["ss"], data["corners"]["tt"]
     cells = sorted({stage["cell"] for stage in data["stages"]})
@@ -159,6 +173,7 @@ def write(data, figures_path):
            "stage the whole output net, wire and the output buffer's pin, at tt.", "",
            *table(["stage", "instance", "cell", "output net", "load (fF)"], stage_rows(data)),
            "Loads stage by stage (fF): " + ", ".join(f"{load * 1000:.2f}" for load in tt["loads_pf"]) + ".", "",
+           drive_text(data), "",
            "Static-mode delays", "------------------", "",
            f"STA is OpenSTA on the routed netlist with the flow's SDC and SPEF ({data['block']}.v, .sdc, .spef; the SPEF is "
            "extracted at the typical corner only), the kit's sg13g2_stdcell Liberty and the library's Liberty of each corner. "

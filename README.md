@@ -20,7 +20,9 @@ netlist-only mode, and runs the QA deck dml_topology on each. It also runs the Q
 GDS and LEF of each cell and of the kit's library (doc/decks.rst). tests/test_decks.py and
 tests/test_row_qa.py judge the verdicts.
 `make datasheets` runs each cell in dynamic mode (cotter/dynamic, set up by rules/dynamic.toml) and writes
-its datasheet and layout picture into build/datasheets/.
+its datasheet and layout picture into build/datasheets/. For the hold-fix cell dml_dlyhold it first runs
+cotter/hold, which measures the cell and the kit's delay cells at the reference point and fails unless the
+cell's faster edge lies at or below that of the nearest kit cell, and at most 10 % below it (rules/hold.toml).
 `make update` copies the LEF, Liberty, Verilog, datasheets, rules file and kit deck table just built over the committed ones.
 `make benches` runs the ngspice testbenches in benches/design and benches/review on the extracted cells, each in its own folder
 under build/benches/, with the model and OSDI lines taken from $PDK_ROOT. benches/signoff holds the benches that signoff runs itself.
