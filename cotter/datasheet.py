@@ -147,28 +147,28 @@ def clocked_devices(gates):
     return "footed and headed", "footers and headers"
 
 
-def read_json(path, cell):
+def read_report(path, cell, what):
+    """The JSON report at path, which must be a table for cell."""
     try:
-        data = json.loads(Path(path).read_text())
+        found = json.loads(Path(path).read_text())
     except OSError as error:
-        fail(f"cannot read the dynamic-mode figures {path} of {cell}: {error.strerror}")
+        fail(f"cannot read the {what} {path} of {cell}: {error.strerror}")
     except json.JSONDecodeError as error:
-        fail(f"{path}: cannot parse the dynamic-mode figures of {cell}: {error}")
-    if data.get("cell") != cell or not isinstance(data.get("corners"), dict):
+        fail(f"{path}: cannot parse the {what} of {cell}: {error}")
+    if not isinstance(found, dict) or found.get("cell") != cell:
+        fail(f"{path}: holds no {what} of {cell}")
+    return found
+
+
+def read_json(path, cell):
+    data = read_report(path, cell, "dynamic-mode figures")
+    if not isinstance(data.get("corners"), dict):
         fail(f"{path}: holds no dynamic-mode figures of {cell}")
     return data
 
 
 def read_hold(path, cell):
-    try:
-        hold = json.loads(Path(path).read_text())
-    except OSError as error:
-        fail(f"cannot read the hold report {path} of {cell}: {error.strerror}")
-    except json.JSONDecodeError as error:
-        fail(f"{path}: cannot parse the hold report of {cell}: {error}")
-    if not isinstance(hold, dict) or hold.get("cell") != cell:
-        fail(f"{path}: holds no hold report of {cell}")
-    return hold
+    return read_report(path, cell, "hold report")
 
 
 def lef_size(path, cell):
