@@ -75,3 +75,11 @@ def max_capacitance(library, cell, output, error):
     if not value > 0:
         raise error(f"{cell}: max_capacitance of pin {output} is not positive")
     return value
+
+
+def check_load(library, cell, output, load, error):
+    """The max_capacitance (pF) of cell's output pin, which load (pF) must not pass."""
+    largest = max_capacitance(library, cell, output, error)
+    if load > largest:
+        raise error(f"{cell}: the load of {load:g} pF lies past its max_capacitance of {largest:g} pF")
+    return largest

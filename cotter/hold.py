@@ -213,12 +213,10 @@ def check_drive(cells, load, liberties):
         path = liberties[cell.name]
         if path not in parsed:
             parsed[path] = files.read_liberty(path, HoldError)
-        library = parsed[path]
-        largest = files.max_capacitance(library, cell.name, cell.output, HoldError)
-        if load > largest:
-            raise HoldError(f"{cell.name}: the load of {load:g} pF lies past its max_capacitance of {largest:g} pF "
-                            f"in {liberties[cell.name]}")
-        found[cell.name] = largest
+        try:
+            found[cell.name] = files.check_load(parsed[path], cell.name, cell.output, load, HoldError)
+        except HoldError as error:
+            raise HoldError(f"{error}, in {path}") from None
     return found
 
 

@@ -427,7 +427,7 @@ def test_a_reference_load_just_past_the_cell_s_max_capacitance_is_refused(larges
     arguments = (NOR2A, CORNER, liberty_with_drive(largest), "drive.lib", RULES, PLAN, setup.Precharge(0, (), 1), LOAD,
                  Path("build/dynamic/run"), False)
     if fails:
-        with pytest.raises(CharError, match=r"dml_nor2a at tt.*load of 0.0115 pF lies past dml_nor2a's max_capacitance of 0.01149 pF"):
+        with pytest.raises(CharError, match=r"dml_nor2a at tt.*dml_nor2a: the load of 0.0115 pF lies past its max_capacitance of 0.01149 pF"):
             bench_for(*arguments)
     else:
         assert bench_for(*arguments).load == LOAD

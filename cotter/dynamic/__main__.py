@@ -53,11 +53,9 @@ def bench_for(cell, corner, library, path, setup, plan, precharge, load, work, f
     where = f"{cell.name} at {corner.name}, run folder {relative(work / cell.name / corner.name)}, Liberty {path}"
     limit = leakage_limit(library, cell.name, corner.vdd, plan.leakage_factor, where)
     try:
-        largest = files.max_capacitance(library, cell.name, cell.output, CharError)
+        files.check_load(library, cell.name, cell.output, load, CharError)
     except CharError as error:
         raise CharError(f"{where}: {error}") from None
-    if load > largest:
-        raise CharError(f"{where}: the load of {load:g} pF lies past {cell.name}'s max_capacitance of {largest:g} pF")
     return Bench(cell, precharge, corner, setup, plan, load, cell.netlist, limit, footed)
 
 
