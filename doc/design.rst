@@ -239,8 +239,8 @@ reference point (tt, ``make datasheets`` on this release):
 In a chain of Type-B and Type-A inverters a falling A passes the evaluation
 devices and a rising A the self-restore devices. Every self-restore device
 has the minimum width of 0.15 um, as the specification asks. The falling edge
-can be made slower in two ways: more stages, or a longer evaluation device. We compared them in
-schematic chains tuned to about the same falling edge
+can be made slower in two ways: more stages, or a longer evaluation device.
+We compared them in schematic chains tuned to about the same falling edge
 (benches/design/dlyhold_sizing.sp, tt, reference slew and load, ``make
 benches`` on this release):
 
