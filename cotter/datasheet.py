@@ -428,8 +428,9 @@ def hold_fixing(cell, hold, statics, corners, pin, output):
     rows = []
     for corner in corners:
         arc = statics[corner.name]["arcs"][pin, output]
-        faster, slower = sorted(((arc["cell_rise"], "rise"), (arc["cell_fall"], "fall")))
-        rows.append([corner.name, f"{faster[0] * 1000:.1f} ({output} {faster[1]})", f"{slower[0] * 1000:.1f} ({output} {slower[1]})"])
+        slower, edge = slower_static_edge(arc)
+        other = "fall" if edge == "rise" else "rise"
+        rows.append([corner.name, f"{arc[f'cell_{other}'] * 1000:.1f} ({output} {other})", f"{slower * 1000:.1f} ({output} {edge})"])
     lines += table(["corner", "hold delay, faster edge (ps)", "setup cost, slower edge (ps)"], rows)
     try:
         found, nearest, limit = hold["cells"], hold["nearest"], hold["limit"]["below_pct"]
