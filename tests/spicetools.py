@@ -1,4 +1,5 @@
-"""What the simulator tests share: the kit's files, plain ngspice decks from templates, and synthetic waves."""
+"""What the simulator tests share: the kit's files, plain ngspice decks from templates, synthetic waves, and
+Liberty table entries to hold them against."""
 
 import os
 import re
@@ -57,3 +58,13 @@ def sampled(pieces, end, step=1e-12):
         times, values = zip(*corners)
         columns[name] = [measure.value_at(list(times), list(values), min(max(at, times[0]), times[-1])) for at in time]
     return measure.Wave(time, columns)
+
+
+def table_entry(table, slew, load, what):
+    """The value of a parsed Liberty table at the index point (slew ns, load pF), which must be an entry."""
+    slews = [value for row in table.get_array("index_1") for value in row]
+    loads = [value for row in table.get_array("index_2") for value in row]
+    rows = [at for at, value in enumerate(slews) if value == pytest.approx(slew, abs=1e-9)]
+    columns = [at for at, value in enumerate(loads) if value == pytest.approx(load, abs=1e-9)]
+    assert len(rows) == 1 and len(columns) == 1, f"{what}: no single entry at {slew} ns, {load} pF"
+    return table.get_array("values")[rows[0]][columns[0]]

@@ -148,12 +148,7 @@ def arc_power(cell, related, slew, load):
     for edge in ("rise_power", "fall_power"):
         tables = groups[0].get_groups(edge)
         assert len(tables) == 1, f"{len(tables)} {edge} tables for {related}"
-        slews = [value for row in tables[0].get_array("index_1") for value in row]
-        loads = [value for row in tables[0].get_array("index_2") for value in row]
-        rows = [at for at, value in enumerate(slews) if value == pytest.approx(slew, abs=1e-9)]
-        columns = [at for at, value in enumerate(loads) if value == pytest.approx(load, abs=1e-9)]
-        assert len(rows) == 1 and len(columns) == 1, f"{edge} of {related}: no single entry at {slew} ns, {load} pF"
-        found.append(tables[0].get_array("values")[rows[0]][columns[0]])
+        found.append(spicetools.table_entry(tables[0], slew, load, f"{edge} of {related}"))
     return tuple(found)
 
 

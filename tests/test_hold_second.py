@@ -156,12 +156,7 @@ def liberty_entry(cell, kind, slew, load):
     assert len(arcs) == 1, f"{len(arcs)} {group} groups for A"
     tables = arcs[0].get_groups(kind)
     assert len(tables) == 1, f"{len(tables)} {kind} tables"
-    slews = [value for row in tables[0].get_array("index_1") for value in row]
-    loads = [value for row in tables[0].get_array("index_2") for value in row]
-    rows = [at for at, value in enumerate(slews) if value == pytest.approx(slew, abs=1e-9)]
-    columns = [at for at, value in enumerate(loads) if value == pytest.approx(load, abs=1e-9)]
-    assert len(rows) == 1 and len(columns) == 1, f"{kind}: no single entry at {slew} ns, {load} pF"
-    return tables[0].get_array("values")[rows[0]][columns[0]]
+    return spicetools.table_entry(tables[0], slew, load, kind)
 
 
 def test_our_cell_matches_the_built_liberty(tmp_path):
