@@ -66,7 +66,16 @@ STAGES := rules cells lef extract char verilog datasheets block line decks
 # keep the layout and netlists, which make would take for intermediate files
 .SECONDARY:
 
-all: $(STAGES)
+# Stages that do not read each other's files run side by side (datasheets beside the block, the decks
+# beside the line), and each prints its output in one piece when it ends.
+all:
+	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=recurse $(STAGES)
+
+cells: rules
+lef extract: cells
+char: lef extract
+verilog datasheets block: char
+line decks: block
 
 # Each stage prints its wall time, so that CI logs show the budget.
 define timed
@@ -83,7 +92,7 @@ verilog: ; $(call timed,$(VERILOG),verilog)
 datasheets: ; $(call timed,$(DATASHEETS),datasheets)
 block: ; $(call timed,$(BLOCK_FINAL),block place and route)
 line: ; $(call timed,$(LINE_SHEET),line datasheet)
-decks: ; $(call timed,-j$(JOBS) $(DECK_RUNS) $(KIT_TOPOLOGY) $(ROW_QA_RUNS),decks)
+decks: ; $(call timed,$(DECK_RUNS) $(KIT_TOPOLOGY) $(ROW_QA_RUNS),decks)
 
 $(INSTALLED): requirements.txt
 	python3 -m venv $(VENV)
@@ -142,7 +151,7 @@ build/datasheets/%.png: build/gds/%.gds cotter/layout_png.py | $(INSTALLED)
 
 # The flow runs in its own folder, and only its final database, GDS, netlist, SDC and SPEF are kept beside it.
 # Its log is build/block/flow.log; its own `make lvs` is not used. Its Makefile breaks under -j,
-# which the decks stage passes on, so it runs with -j1 and takes its threads from NUM_CORES.
+# which `make` passes on, so it runs with -j1 and takes its threads from NUM_CORES.
 $(BLOCK_FINAL) &: $(GDS) $(LEF) $(LIBS) $(BLOCK_SOURCES)
 	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME is not set, it must name OpenROAD-flow-scripts' flow folder" >&2; exit 1; }
 	rm -rf $(BLOCK)
@@ -219,17 +228,26 @@ update: all
 	mkdir -p doc/datasheets
 	cp -p $(DATASHEETS) $(LINE_SHEET) doc/datasheets/
 
-check: test benches signoff
+# The tests and the benches run side by side, then the sign-off
+check:
+	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=recurse test benches
+	@$(MAKE) --no-print-directory signoff
 
+# pytest-xdist keeps each module on one worker, so that a module's fixtures run once
 test: | $(INSTALLED)
-	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
+	@start=$$(date +%s); $(PYTHON) -m pytest -q -n $(JOBS) --dist loadscope tests; status=$$?; \
 	echo "stage tests: $$(( $$(date +%s) - start )) s on $(JOBS) cores"; exit $$status
 
-benches: $(EXTRACTED) $(BENCH_KIT)
+# one bench per core, each in its own folder
+BENCH_RESULTS := $(BENCHES:%.sp=build/%/results)
+
+benches:
 	@test -n "$(BENCHES)" || { echo "benches: no decks in benches/*/" >&2; exit 1; }
-	@start=$$(date +%s); status=0; \
-	for deck in $(BENCHES); do bash benches/run.sh $$deck build/$${deck%.sp} || status=1; done; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory $(BENCH_RESULTS); status=$$?; \
 	echo "stage benches: $$(( $$(date +%s) - start )) s on $(JOBS) cores"; exit $$status
+
+build/benches/%/results: benches/%.sp benches/run.sh $(EXTRACTED) $(BENCH_KIT)
+	@bash benches/run.sh $< $(@D)
 
 signoff:
 	@start=$$(date +%s); signoff run signoff/dml.toml; status=$$?; \

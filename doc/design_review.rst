@@ -217,9 +217,11 @@ against the specification and the figures of the first three cells.
      - A fixed count of line runs, pulse widths placed from the delay run, one
        parallel batch for each corner.
      - cotter/linesheet runs a fixed count at each corner: a rise, a fall and
-       a precharge run, then nine pulse widths placed from the delay runs
-       (rules/line_runs.toml), each batch in parallel. CI prints the line
-       datasheet stage's time; see the closing note of its landing.
+       a precharge run, then a search for the runt band with a fixed count of
+       steps from a bracket placed from the delay runs, at most seven pulse
+       runs (rules/line_runs.toml). Both corners share one pool, and each
+       steps on as soon as its own runs are back. tests/test_linesheet.py
+       holds the search; CI prints the line datasheet stage's time.
    * - R11
      - medium
      - Energy from an ideal input source reads low, because the source gets

@@ -32,12 +32,18 @@ FULL, RUNT, VANISHED = measure.FULL, measure.RUNT, measure.VANISHED
 # The set-up
 
 def test_the_repository_plan_reads():
-    assert PLAN.offsets == tuple(sorted(PLAN.offsets)) and PLAN.offsets[0] < 0 < PLAN.offsets[-1]
+    assert PLAN.bracket[0] < 0 < PLAN.bracket[1] and PLAN.steps >= 1
 
 
 @pytest.mark.parametrize("change, says", [
-    (("offsets_pct = [-2, -1, -0.5, 0, 0.5, 1, 1.5, 2, 3]", "offsets_pct = [0, -1, 2]"), "must rise"),
-    (("offsets_pct = [-2, -1, -0.5, 0, 0.5, 1, 1.5, 2, 3]", "offsets_pct = [1]"), "two or more"),
+    (("bracket_pct = [-1.5, 1.5]", "bracket_pct = [1.5, -1.5]"), "must rise"),
+    (("bracket_pct = [-1.5, 1.5]", "bracket_pct = [-100, 1.5]"), "each above -100"),
+    (("bracket_pct = [-1.5, 1.5]", "bracket_pct = [-1.5, 0, 1.5]"), "two numbers"),
+    (("bracket_pct = [-1.5, 1.5]", "bracket_pct = [-1.5, \"1.5\"]"), "two numbers"),
+    (("bracket_pct = [-1.5, 1.5]", "bracket = [-1.5, 1.5]"), "two numbers"),
+    (("steps = 3", "steps = 0"), "1 or more"),
+    (("steps = 3", "steps = 2.5"), "whole number"),
+    (("steps = 3", "steps = true"), "whole number"),
     (("rail_pct = 10", "rail_pct = 50"), "between 0 and 50"),
     (("sta_pct = 10", "sta_pct = \"ten\""), "must be a float"),
     (("length_factor = 1.3", "length_factor = 0.9"), "1 or more"),
@@ -262,6 +268,122 @@ def test_a_band_the_widths_do_not_bracket_fails(pairs, says):
         measure.pulse_band(kinds(pairs))
 
 
+# The band search
+
+def kind_of(width, vanish_below, full_from):
+    if width < vanish_below:
+        return VANISHED
+    return FULL if width >= full_from else RUNT
+
+
+def searched(low, high, steps, vanish_below, full_from, order=1):
+    """Drives measure.band_search with a line whose pulses vanish below vanish_below and reach VDD from full_from,
+    sending each step's results in the given order; gives (the widths of each step, every result)."""
+    search, steps_run = measure.band_search(low, high, steps), []
+    widths = next(search)
+    try:
+        while True:
+            steps_run.append(widths)
+            widths = search.send(kinds([(width, kind_of(width, vanish_below, full_from)) for width in widths])[::order])
+    except StopIteration as stop:
+        return steps_run, stop.value
+
+
+def test_the_search_halves_both_gaps_at_every_step():
+    steps, results = searched(8.0, 10.0, 3, 8.7, 9.3)
+    assert steps == [[8.0, 10.0], [9.0], [8.5, 9.5], pytest.approx([8.75, 9.25])]
+    assert measure.pulse_band(results) == {"min_width": 9.5, "vanish_width": 8.5, "widest_runt": 9.25}
+
+
+def test_the_search_runs_one_width_until_it_finds_a_runt():
+    steps, results = searched(8.0, 10.0, 3, 9.6, 9.7)
+    assert steps == [[8.0, 10.0], [9.0], [9.5], [9.75]]
+    assert measure.pulse_band(results) == {"min_width": 9.75, "vanish_width": 9.5, "widest_runt": None}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_search_takes_its_results_in_either_order(order):
+    steps, results = searched(8.0, 10.0, 3, 8.7, 9.3, order)
+    assert steps == [[8.0, 10.0], [9.0], [8.5, 9.5], pytest.approx([8.75, 9.25])]
+    assert measure.pulse_band(results)["min_width"] == 9.5
+
+
+def test_a_band_just_inside_each_end_of_the_bracket():
+    # 2 / 2^4 = 0.125 ns is the gap after four steps
+    _, results = searched(8.0, 10.0, 4, 8.01, 9.99)
+    band = measure.pulse_band(results)
+    assert band["vanish_width"] == 8.0 and band["min_width"] == 10.0
+    assert band["widest_runt"] == pytest.approx(9.875)
+    _, results = searched(8.0, 10.0, 4, 8.01, 8.02)
+    band = measure.pulse_band(results)
+    assert band["vanish_width"] == 8.0 and band["min_width"] == pytest.approx(8.125)
+
+
+@pytest.mark.parametrize("vanish_below, full_from, says", [
+    (7.99, 9.0, "narrowest pulse, 8.0000 ns, gives a runt"),
+    (7.0, 7.5, "narrowest pulse, 8.0000 ns, gives a full"),
+    (9.0, 10.01, "widest pulse, 10.0000 ns, gives a runt"),
+    (10.5, 11.0, "widest pulse, 10.0000 ns, gives a vanished"),
+])
+def test_a_bracket_that_misses_the_band_fails(vanish_below, full_from, says):
+    with pytest.raises(CharError, match=says):
+        searched(8.0, 10.0, 3, vanish_below, full_from)
+
+
+@pytest.mark.parametrize("low, high", [(10.0, 8.0), (9.0, 9.0), (0.0, 9.0)])
+def test_a_search_without_a_bracket_fails(low, high):
+    with pytest.raises(CharError, match="0 < low < high"):
+        next(measure.band_search(low, high, 3))
+
+
+def test_a_search_sent_no_results_fails():
+    search = measure.band_search(8.0, 10.0, 3)
+    next(search)
+    with pytest.raises(CharError, match="no pulse runs"):
+        search.send([])
+
+
+# Steps of parallel runs
+
+@dataclasses.dataclass(frozen=True)
+class Doubling:
+    """A stand-in for a run: gives twice its value, or fails on a negative one."""
+
+    value: float
+
+    def run(self):
+        if self.value < 0:
+            raise CharError(f"run of {self.value} failed")
+        return 2 * self.value
+
+
+def doubler(values, rounds):
+    total = 0.0
+    for _ in range(rounds):
+        answers = yield [Doubling(value) for value in values]
+        total += sum(answers)
+        values = answers
+    return total
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_each_task_steps_on_its_own_answers(workers):
+    tasks = {"short": doubler([1.0], 1), "long": doubler([1.0, 2.0], 3), "alone": doubler([5.0], 2)}
+    assert runs.run_steps(tasks, workers) == {"short": 2.0, "long": 6.0 + 12.0 + 24.0, "alone": 10.0 + 20.0}
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_a_failed_run_stops_the_tasks(workers):
+    tasks = {"good": doubler([1.0], 2), "bad": doubler([1.0, -1.0], 1)}
+    with pytest.raises(CharError, match="run of -1.0 failed"):
+        runs.run_steps(tasks, workers)
+
+
+def test_a_task_that_asks_for_nothing_fails():
+    with pytest.raises(CharError, match="asked for no runs"):
+        runs.run_steps({"empty": doubler([], 1)}, 1)
+
+
 def test_widths_are_placed_from_rise_less_fall():
     assert measure.placed_widths(10.0, 1.0, (-10, 0, 10)) == pytest.approx([8.1, 9.0, 9.9])
     with pytest.raises(CharError, match="not longer than its fall delay"):
@@ -376,7 +498,7 @@ def corner_figures(widths):
 
 
 FIGURES = {"line": "dml_pair", "simulator": "ngspice-45", "block": "build/block/6_final", "slew_ns": 0.0966, "rail_pct": 10,
-           "sta_pct": 10, "offsets_pct": [-1, 0, 1], "launch_ns": 0.5, "precharge_phase_ns": 10,
+           "sta_pct": 10, "bracket_pct": [-1, 1], "search_steps": 1, "launch_ns": 0.5, "precharge_phase_ns": 10,
            "stages": [{"instance": "first", "cell": "dml_nand2b", "output": "y1"},
                       {"instance": "second", "cell": "dml_nor2a", "output": "y2"}],
            "corners": {name: corner_figures([(1.6, 0.01, VANISHED, None), (1.7, 0.5, RUNT, None), (1.8, 1.2, FULL, 1e-10)])

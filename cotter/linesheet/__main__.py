@@ -3,8 +3,8 @@ its extracted cells in series, loaded with the routed wires.
 
     python -m cotter.linesheet --out build/line/dml_line16.json --work build/line/run --jobs 6
 
-The runs come in two parallel batches: the delay runs and the dynamic-mode precharge run of each corner,
-then the pulse runs, whose widths are placed from the delay runs (rules/line_runs.toml).
+Each corner has a rise and a fall run, then a search for its pulse band placed from their delays, and a
+dynamic-mode precharge run (rules/line_runs.toml). All of them share one pool of --jobs workers.
 """
 
 import argparse
@@ -17,14 +17,13 @@ from pathlib import Path
 from cotter import files
 from cotter.char import spice
 from cotter.char.errors import CharError
-from cotter.char.runs import run_all
 from cotter.char.setup import kit_liberty, read_cells, read_corners, read_setup
 from cotter.dynamic.__main__ import relative
 from cotter.dynamic.setup import read_precharge
 from cotter.line import LineError, read_line
 
 from . import measure, sta
-from .runs import EdgeRun, Line, PrechargeRun, PulseRun
+from .runs import EdgeRun, Line, PrechargeRun, PulseRun, run_steps
 from .setup import check_drive, find_stages, read_plan, stage_loads
 
 EDGES = ("rise", "fall")
@@ -47,6 +46,34 @@ def arguments(argv):
     parser.add_argument("--netlist", default="build/extracted/{cell}.spice")
     parser.add_argument("--lef", default="build/lef/{cell}.lef")
     return parser.parse_args(argv)
+
+
+def corner_runs(line, timing, plan, folder, what):
+    """A task of run_steps: the rise and fall runs of one corner, STA set against them, then the band search placed
+    from their rise less fall. Returns {"transistor": {edge: figures}, "pulses": [results in the order run]}."""
+    edges = timing["edges"]
+    answers = yield [EdgeRun(line, edge, edges[edge]["line"], folder / edge) for edge in EDGES]
+    transistor = {edge: answer | {"run": relative(folder / edge)} for edge, answer in zip(EDGES, answers)}
+    delays = [transistor[edge]["delay"] / 1e-9 for edge in EDGES]
+    timing["ratios"] = measure.agree([edges[edge]["line"] for edge in EDGES], delays, plan.sta_share, what)
+
+    search = measure.band_search(*measure.placed_widths(*delays, plan.bracket), plan.steps)
+    pulses, widths = [], next(search)
+    while True:
+        jobs = [PulseRun(line, width, *delays, folder / f"pulse_{width:.4f}ns") for width in widths]
+        answers = yield jobs
+        results = [answer | {"run": relative(job.folder)} for job, answer in zip(jobs, answers)]
+        pulses += results
+        try:
+            widths = search.send(results)
+        except StopIteration:
+            return {"transistor": transistor, "pulses": pulses}
+
+
+def one_run(job):
+    """A task of run_steps that runs job alone and returns its figures."""
+    (answer,) = yield [job]
+    return answer
 
 
 def build(args):
@@ -87,46 +114,34 @@ def build(args):
         lines[corner.name] = Line(corner, setup, plan, tuple(stages), cells, precharge, tuple(loads))
     print(f"STA: {len(corners)} corners ({time.monotonic() - started:.0f} s)")
 
-    # delay and precharge runs, one batch
-    first = {}
-    for corner in corners:
-        line_at, edges = lines[corner.name], timing[corner.name]["edges"]
-        folder = work / corner.name
-        for edge in EDGES:
-            first[corner.name, edge] = EdgeRun(line_at, edge, edges[edge]["line"], folder / edge)
-        first[corner.name, "precharge"] = PrechargeRun(line_at, edges["fall"]["line"], folder / "precharge")
-    done = dict(zip(first, run_all(list(first.values()), args.jobs)))
-    print(f"delay and precharge runs: {len(first)} ({time.monotonic() - started:.0f} s)")
-
-    # STA against the transistors, then the pulse runs placed from the delay runs, one batch
-    pulses = []
-    for corner in corners:
-        name = corner.name
-        transistor = [done[name, edge]["delay"] / 1e-9 for edge in EDGES]
-        sta_delays = [timing[name]["edges"][edge]["line"] for edge in EDGES]
-        timing[name]["ratios"] = measure.agree(sta_delays, transistor, plan.sta_share, f"{args.module} at {name}")
-        for width in measure.placed_widths(*transistor, plan.offsets):
-            pulses.append(PulseRun(lines[name], width, *transistor, work / name / f"pulse_{width:.4f}ns"))
-    answers = run_all(pulses, args.jobs)
-    print(f"pulse runs: {len(pulses)} ({time.monotonic() - started:.0f} s)")
+    # Each corner's delay runs, then its pulse search; the precharge runs fill the pool beside them. The corner
+    # with the slowest line starts first, since its chain of steps is the longest.
+    slowest = sorted(corners, key=lambda corner: -timing[corner.name]["edges"]["rise"]["line"])
+    tasks = {(corner.name, "pulses"): corner_runs(lines[corner.name], timing[corner.name], plan, work / corner.name,
+                                                  f"{args.module} at {corner.name}") for corner in slowest}
+    for corner in slowest:
+        tasks[corner.name, "precharge"] = one_run(PrechargeRun(lines[corner.name], timing[corner.name]["edges"]["fall"]["line"],
+                                                               work / corner.name / "precharge"))
+    done = run_steps(tasks, args.jobs)
+    count = sum(len(done[corner.name, "pulses"]["pulses"]) + len(EDGES) + 1 for corner in corners)
+    print(f"line runs: {count} ({time.monotonic() - started:.0f} s)")
 
     data = {"line": args.module, "simulator": spice.version(), "plan": relative(args.plan), "block": relative(args.block),
             "slew_ns": setup.slews[setup.reference_slew], "rail_pct": plan.rail_share * 100, "sta_pct": plan.sta_share * 100,
-            "offsets_pct": list(plan.offsets), "launch_ns": plan.launch, "precharge_phase_ns": plan.precharge_phase,
+            "bracket_pct": list(plan.bracket), "search_steps": plan.steps, "launch_ns": plan.launch, "precharge_phase_ns": plan.precharge_phase,
             "stages": [{"instance": stage.instance, "cell": stage.cell, "output": stage.output} for stage in stages],
             "corners": {}}
     for corner in corners:
         name = corner.name
-        runs = [(job, answer) for job, answer in zip(pulses, answers) if job.line.corner.name == name]
-        results = [answer | {"run": relative(job.folder)} for job, answer in runs]
+        found = done[name, "pulses"]
         data["corners"][name] = {
             "vdd": corner.vdd,
             "loads_pf": list(lines[name].loads),
             "sta": timing[name],
-            "transistor": {edge: done[name, edge] | {"run": relative(work / name / edge)} for edge in EDGES},
+            "transistor": found["transistor"],
             "precharge": done[name, "precharge"] | {"run": relative(work / name / "precharge")},
-            "pulses": results,
-            "band": measure.pulse_band(results),
+            "pulses": found["pulses"],
+            "band": measure.pulse_band(found["pulses"]),
         }
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")

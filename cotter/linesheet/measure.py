@@ -35,11 +35,10 @@ def pulse(wave, cause, effect, vdd, share, end, what):
     return {"peak": peak, "kind": classify(peak, vdd, share), "width_out": width}
 
 
-def pulse_band(results):
-    """From pulse runs [{"width": ns, "kind": ...}] in any order: {"min_width": the narrowest placed width from
-    which every wider one reaches the rail, "vanish_width": the widest placed width that vanishes below every
-    width that does not, "widest_runt": the widest width that gave a runt, or None}. Widths between
-    vanish_width and min_width are the forbidden band. The placed widths must bracket the band."""
+def bracketed(results):
+    """Pulse runs [{"width": ns, "kind": ...}] in any order, sorted by width, with the index of the narrowest width
+    that does not vanish and the index from which every wider width reaches the rail. The narrowest must vanish and
+    the widest must reach the rail."""
     if not results:
         raise CharError("no pulse runs to read")
     ordered = sorted(results, key=lambda result: result["width"])
@@ -49,17 +48,47 @@ def pulse_band(results):
     if ordered[-1]["kind"] != FULL:
         raise CharError(f"the widest pulse, {widths[-1]:.4f} ns, gives a {ordered[-1]['kind']} output, so no placed "
                         f"width is known to pass")
-    at = len(ordered)
-    while at > 0 and ordered[at - 1]["kind"] == FULL:
-        at -= 1
-    min_width = ordered[at]["width"]
+    full = len(ordered)
+    while full > 0 and ordered[full - 1]["kind"] == FULL:
+        full -= 1
     if ordered[0]["kind"] != VANISHED:
         raise CharError(f"the narrowest pulse, {widths[0]:.4f} ns, gives a {ordered[0]['kind']} output, so the band "
                         f"of runts may reach below the placed widths")
-    first_kept = next(number for number, result in enumerate(ordered) if result["kind"] != VANISHED)
+    kept = next(number for number, result in enumerate(ordered) if result["kind"] != VANISHED)
+    return ordered, kept, full
+
+
+def pulse_band(results):
+    """From pulse runs [{"width": ns, "kind": ...}] in any order: {"min_width": the narrowest placed width from
+    which every wider one reaches the rail, "vanish_width": the widest placed width that vanishes below every
+    width that does not, "widest_runt": the widest width that gave a runt, or None}. Widths between
+    vanish_width and min_width are the forbidden band. The placed widths must bracket the band."""
+    ordered, kept, full = bracketed(results)
     runts = [result["width"] for result in ordered if result["kind"] == RUNT]
-    return {"min_width": min_width, "vanish_width": ordered[first_kept - 1]["width"],
+    return {"min_width": ordered[full]["width"], "vanish_width": ordered[kept - 1]["width"],
             "widest_runt": max(runts) if runts else None}
+
+
+def next_widths(results):
+    """The widths that the band search runs next: the middle of the gap above vanish_width and the middle of the
+    gap below min_width, rising. While no runt has been found the two gaps are one, and so is the width."""
+    ordered, kept, full = bracketed(results)
+    gaps = {(ordered[kept - 1]["width"], ordered[kept]["width"]), (ordered[full - 1]["width"], ordered[full]["width"])}
+    return sorted((low + high) / 2 for low, high in gaps)
+
+
+def band_search(low, high, steps):
+    """The search for the band, with a fixed count of steps. It yields the widths (ns) of each step and is sent
+    the results of their runs [{"width": ns, "kind": ...}, ...]; it returns every result. The first step runs
+    low and high, which must vanish and reach the rail, and each of the steps after it runs next_widths, so
+    each gap halves at every step."""
+    if not 0 < low < high:
+        raise CharError(f"the band search needs 0 < low < high, got {low} and {high} ns")
+    results = list((yield [low, high]))
+    for _ in range(steps):
+        results += (yield next_widths(results))
+    bracketed(results)
+    return results
 
 
 def placed_widths(rise, fall, offsets):

@@ -5,12 +5,14 @@ capacitance, and the last one the whole load of the block's output net (wire and
 mode pin is high in static mode takes CLK, and one whose mode pin is low takes CLKB, both ideal sources.
 """
 
+import concurrent.futures
 import dataclasses
+import multiprocessing
 from pathlib import Path
 
 from cotter.char import spice
 from cotter.char.errors import CharError
-from cotter.char.runs import ramp
+from cotter.char.runs import execute, ramp
 from cotter.dynamic import measure as dynamic_measure
 from cotter.dynamic.runs import simulate
 
@@ -222,3 +224,54 @@ class PrechargeRun:
         clock50 = (fall + line.ramp / 2) * NS
         node, precharge = dynamic_measure.precharge_time(wave, nodes, vdd, share, clock50, end * NS, what)
         return {"evaluate": evaluate, "precharge": precharge, "precharge_node": node}
+
+
+def run_steps(tasks, workers):
+    """Runs tasks {key: generator}, each of which yields a list of jobs, is sent the list of their results and
+    returns its figures. A task's next jobs go into the one pool as soon as its own jobs are back, so no task waits
+    for another. Gives {key: figures}; the first failure stops every task and raises."""
+    found, asked, answers, waiting = {}, {}, {}, object()
+
+    def step(key, sent):
+        try:
+            jobs = tasks[key].send(sent)
+        except StopIteration as stop:
+            found[key] = stop.value
+            return []
+        if not jobs:
+            raise CharError(f"task {key} asked for no runs")
+        asked[key], answers[key] = jobs, [waiting] * len(jobs)
+        return [(key, number, job) for number, job in enumerate(jobs)]
+
+    if workers <= 1:
+        queue = [item for key in tasks for item in step(key, None)]
+        while queue:
+            key, number, job = queue.pop(0)
+            answers[key][number] = job.run()
+            if waiting not in answers[key]:
+                queue += step(key, answers[key])
+        return found
+
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+        running = {}
+
+        def submit(items):
+            for key, number, job in items:
+                running[pool.submit(execute, job)] = key, number
+
+        try:
+            for key in tasks:
+                submit(step(key, None))
+            while running:
+                done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+                for future in done:
+                    key, number = running.pop(future)
+                    answers[key][number] = future.result()
+                    if waiting not in answers[key]:
+                        submit(step(key, answers[key]))
+        except BaseException:
+            for future in running:
+                future.cancel()
+            raise
+    return found

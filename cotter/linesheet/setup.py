@@ -13,7 +13,8 @@ class Plan:
     start: float
     length_factor: float
     margin: float
-    offsets: tuple
+    bracket: tuple
+    steps: int
     rail_share: float
     launch: float
     precharge_phase: float
@@ -23,17 +24,21 @@ class Plan:
 
 def read_plan(path):
     table = files.load_toml(path, "line run set-up", CharError)
-    offsets = table.get("pulse", {}).get("offsets_pct") if isinstance(table.get("pulse"), dict) else None
-    if (not isinstance(offsets, list) or len(offsets) < 2
-            or any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in offsets)):
-        raise CharError(f"{path}: [pulse] offsets_pct must list two or more numbers, found {offsets!r}")
-    if sorted(set(offsets)) != offsets or min(offsets) <= -100:
-        raise CharError(f"{path}: [pulse] offsets_pct must rise, each above -100")
+    pulse = table.get("pulse") if isinstance(table.get("pulse"), dict) else {}
+    bracket, steps = pulse.get("bracket_pct"), pulse.get("steps")
+    if (not isinstance(bracket, list) or len(bracket) != 2
+            or any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in bracket)):
+        raise CharError(f"{path}: [pulse] bracket_pct must list two numbers, found {bracket!r}")
+    if not -100 < bracket[0] < bracket[1]:
+        raise CharError(f"{path}: [pulse] bracket_pct must rise, each above -100")
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 1:
+        raise CharError(f"{path}: [pulse] steps must be a whole number of 1 or more, found {steps!r}")
     plan = Plan(
         start=read_number(table, path, "runs", "start_ns"),
         length_factor=read_number(table, path, "runs", "length_factor"),
         margin=read_number(table, path, "runs", "margin_ns"),
-        offsets=tuple(float(value) for value in offsets),
+        bracket=tuple(float(value) for value in bracket),
+        steps=steps,
         rail_share=read_number(table, path, "levels", "rail_pct") / 100,
         launch=read_number(table, path, "precharge", "launch_ns"),
         precharge_phase=read_number(table, path, "precharge", "phase_ns"),
