@@ -66,8 +66,9 @@ STAGES := rules cells lef extract char verilog datasheets block line decks
 # keep the layout and netlists, which make would take for intermediate files
 .SECONDARY:
 
-# Stages that do not read each other's files run side by side (datasheets beside the block, the decks
-# beside the line), and each prints its output in one piece when it ends.
+# Stages that do not read each other's files run side by side, and each prints its output in one piece
+# when it ends. The line's runs start last and alone: a 21-stage ngspice run slows by about half when
+# it shares its core.
 all:
 	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=recurse $(STAGES)
 
@@ -75,7 +76,8 @@ cells: rules
 lef extract: cells
 char: lef extract
 verilog datasheets block: char
-line decks: block
+decks: block
+line: datasheets decks
 
 # Each stage prints its wall time, so that CI logs show the budget.
 define timed
@@ -94,9 +96,11 @@ block: ; $(call timed,$(BLOCK_FINAL),block place and route)
 line: ; $(call timed,$(LINE_SHEET),line datasheet)
 decks: ; $(call timed,$(DECK_RUNS) $(KIT_TOPOLOGY) $(ROW_QA_RUNS),decks)
 
+# Without --no-compile pip compiles every module of every package (sympy alone takes seconds); the
+# first import compiles only the modules in use.
 $(INSTALLED): requirements.txt
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-compile -r requirements.txt
 	touch $@
 
 venv: $(INSTALLED)
@@ -228,9 +232,10 @@ update: all
 	mkdir -p doc/datasheets
 	cp -p $(DATASHEETS) $(LINE_SHEET) doc/datasheets/
 
-# The tests and the benches run side by side, then the sign-off
+# tests, then the benches one per core, then the sign-off
 check:
-	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=recurse test benches
+	@$(MAKE) --no-print-directory test
+	@$(MAKE) --no-print-directory -j$(JOBS) benches
 	@$(MAKE) --no-print-directory signoff
 
 # pytest-xdist keeps each module on one worker, so that a module's fixtures run once
@@ -243,7 +248,7 @@ BENCH_RESULTS := $(BENCHES:%.sp=build/%/results)
 
 benches:
 	@test -n "$(BENCHES)" || { echo "benches: no decks in benches/*/" >&2; exit 1; }
-	@start=$$(date +%s); $(MAKE) --no-print-directory $(BENCH_RESULTS); status=$$?; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory --output-sync=target $(BENCH_RESULTS); status=$$?; \
 	echo "stage benches: $$(( $$(date +%s) - start )) s on $(JOBS) cores"; exit $$status
 
 build/benches/%/results: benches/%.sp benches/run.sh $(EXTRACTED) $(BENCH_KIT)

@@ -20,6 +20,12 @@ OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
 FAILED = re.compile(r"(?im)^.*(\berror\b|\bfailed\b|timestep too small|singular matrix|aborted).*$")
 
 
+def workers():
+    """How many runs a test starts at once: one inside a pytest-xdist worker, whose siblings hold the other
+    cores, else two."""
+    return 1 if os.environ.get("PYTEST_XDIST_WORKER") else 2
+
+
 def kit():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -105,7 +105,7 @@ def assert_interpreter_untouched(folder, interpreter):
 def test_venv_target_leaves_interpreter_alone(project):
     folder, _, interpreter, log, environment = project
     make_venv(folder, environment)
-    assert calls(log) == ["venv .venv", "python -m pip install --quiet --disable-pip-version-check -r requirements.txt"]
+    assert calls(log) == ["venv .venv", "python -m pip install --quiet --disable-pip-version-check --no-compile -r requirements.txt"]
     assert_interpreter_untouched(folder, interpreter)
 
 

@@ -26,7 +26,7 @@ LEF = ROOT / "build" / "lef" / "{cell}.lef"
 BUILT = ROOT / "build" / "lib"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss"}
-WORKERS = 2
+WORKERS = spicetools.workers()
 
 # Internal energy, pJ. At the reference point the deck gives 5.769 fJ rise and 0.031 fJ fall,
 # and cotter/char 5.661 and 0.032 (its 20 ps time step costs the rise about 0.11 fJ). Swapped

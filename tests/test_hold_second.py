@@ -29,7 +29,7 @@ LEF = ROOT / "build" / "lef" / f"{CELL}.lef"
 LIBERTY = ROOT / "build" / "lib" / "dml_typ_1p20V_25C.lib"
 CORNER = "tt"
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss"}
-WORKERS = 2
+WORKERS = spicetools.workers()
 
 # Delays against the 1 ps deck. cotter/char's 20 ps step gave 231.6 and 255.0 ps on sd2_1,
 # the deck 231.5 and 255.2 ps. The two edges lie 23 ps apart, so swapped edges are far outside

@@ -36,11 +36,11 @@ def test_the_repository_plan_reads():
 
 
 @pytest.mark.parametrize("change, says", [
-    (("bracket_pct = [-1.5, 1.5]", "bracket_pct = [1.5, -1.5]"), "must rise"),
-    (("bracket_pct = [-1.5, 1.5]", "bracket_pct = [-100, 1.5]"), "each above -100"),
-    (("bracket_pct = [-1.5, 1.5]", "bracket_pct = [-1.5, 0, 1.5]"), "two numbers"),
-    (("bracket_pct = [-1.5, 1.5]", "bracket_pct = [-1.5, \"1.5\"]"), "two numbers"),
-    (("bracket_pct = [-1.5, 1.5]", "bracket = [-1.5, 1.5]"), "two numbers"),
+    (("bracket_pct = [-2, 2]", "bracket_pct = [2, -2]"), "must rise"),
+    (("bracket_pct = [-2, 2]", "bracket_pct = [-100, 2]"), "each above -100"),
+    (("bracket_pct = [-2, 2]", "bracket_pct = [-2, 0, 2]"), "two numbers"),
+    (("bracket_pct = [-2, 2]", "bracket_pct = [-2, \"2\"]"), "two numbers"),
+    (("bracket_pct = [-2, 2]", "bracket = [-2, 2]"), "two numbers"),
     (("steps = 3", "steps = 0"), "1 or more"),
     (("steps = 3", "steps = 2.5"), "whole number"),
     (("steps = 3", "steps = true"), "whole number"),

@@ -41,7 +41,7 @@ def built():
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory, built):
-    """The precharge deck and the pulse deck at the minimum width and at the widest vanishing width, two at once."""
+    """The precharge deck and the pulse deck at the minimum width and at the widest vanishing width."""
     corner = built["corners"][CORNER]
     with open(ROOT / "signoff" / "dml.limits.toml", "rb") as file:
         entry = [found for found in tomllib.load(file)["corner"] if found["name"] == CORNER][0]
@@ -58,7 +58,7 @@ def runs(tmp_path_factory, built):
     for name in ("min_width", "vanish_width"):
         width = band[name]
         jobs[name] = ("line_pulse.sp", values | {"width": f"{width:.6g}", "stop": f"{1 + rise + 3:.6g}"}, ["peak", "last"])
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=spicetools.workers()) as pool:
         futures = {name: pool.submit(spicetools.simulate, folder / name, DECKS / deck, found, measures)
                    for name, (deck, found, measures) in jobs.items()}
         return {name: future.result() for name, future in futures.items()}

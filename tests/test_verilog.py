@@ -1,6 +1,8 @@
 """Tests of cotter/verilog.py on a small Liberty of ours."""
 
+import contextlib
 import importlib.util
+import io
 import re
 import shutil
 import subprocess
@@ -13,6 +15,9 @@ import pytest
 from liberty.parser import parse_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from cotter import verilog  # noqa: E402
+
 CASES = ROOT / "tests" / "cases" / "verilog"
 CELLS = CASES / "cells.toml"
 TESTBENCH = CASES / "testbench.v"
@@ -35,14 +40,23 @@ PATH = re.compile(r"^\s*\((\w+) => (\w+)\) = \($")
 DELAY = re.compile(r"^\s*([0-9.]+),?\s+// (cell_rise|cell_fall)\[(\d+)\]\[(\d+)\], (\S+) (ns|pF), (\S+) (ns|pF)$")
 
 
+def verilog_arguments(liberty, out, cdl=ROOT / "cdl", cells=CELLS, char=CHAR, only=()):
+    return (["--lib", str(liberty), "--out", str(out), "--cells", str(cells), "--char", str(char), "--cdl", str(cdl)]
+            + [word for cell in only for word in ("--cell", cell)])
+
+
 def run_verilog(tmp_path, liberty, cdl=ROOT / "cdl", cells=CELLS, char=CHAR, only=()):
+    """cotter.verilog's main() in this process, with the arguments of its command line; a new interpreter for
+    each call would spend most of the test in imports. test_command_line runs the command itself."""
     out = tmp_path / "verilog"
-    result = subprocess.run(
-        [sys.executable, "-m", "cotter.verilog", "--lib", str(liberty), "--out", str(out),
-         "--cells", str(cells), "--char", str(char), "--cdl", str(cdl)]
-        + [word for cell in only for word in ("--cell", cell)],
-        cwd=ROOT, capture_output=True, text=True)
-    return result, out
+    arguments = verilog_arguments(liberty, out, cdl, cells, char, only)
+    stdout, stderr = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+        try:
+            status = verilog.main(arguments)
+        except SystemExit as stop:
+            status = stop.code
+    return subprocess.CompletedProcess(arguments, status, stdout.getvalue(), stderr.getvalue()), out
 
 
 def write_liberty(tmp_path, **options):
@@ -192,6 +206,19 @@ def test_one_cell_only(tmp_path):
     result, _ = run_verilog(tmp_path, liberty, only=["dml_inv"])
     assert result.returncode != 0
     assert "dml_inv not described" in result.stderr
+
+
+def test_command_line(tmp_path):
+    """python -m cotter.verilog writes what main() writes, and exits non-zero on a failure."""
+    liberty, out = models(tmp_path)
+    command = [sys.executable, "-m", "cotter.verilog", *verilog_arguments(liberty, tmp_path / "command")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    for name in BENCH:
+        assert (tmp_path / "command" / f"{name}.v").read_text() == (out / f"{name}.v").read_text()
+    command = [sys.executable, "-m", "cotter.verilog", *verilog_arguments(tmp_path / "absent.lib", tmp_path / "failed")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and "cotter.verilog: error:" in done.stderr
 
 
 def test_function_comes_from_liberty(tmp_path):
