@@ -61,23 +61,25 @@ KIT_STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 STAGES := rules cells lef extract char verilog datasheets block line decks
 
-.PHONY: all check update clean venv $(STAGES) test benches signoff
+.PHONY: all check update clean venv $(STAGES) block-and-decks test benches signoff FORCE
 .DELETE_ON_ERROR:
 # keep the layout and netlists, which make would take for intermediate files
 .SECONDARY:
 
-# Stages that do not read each other's files run side by side, and each prints its output in one piece
-# when it ends. The line's runs start last and alone: a 21-stage ngspice run slows by about half when
-# it shares its core.
+# The stages in order. verilog, datasheets and the block with its decks read only what the stages
+# before them wrote, so they run side by side, and each prints its output in one piece when it ends.
+# The line's runs start last and alone: a 21-stage ngspice run slows by about half when it shares a core.
 all:
-	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=recurse $(STAGES)
+	@$(MAKE) --no-print-directory rules cells lef extract char
+	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=recurse verilog datasheets block-and-decks
+	@$(MAKE) --no-print-directory line
 
-cells: rules
-lef extract: cells
-char: lef extract
-verilog datasheets block: char
-decks: block
-line: datasheets decks
+block-and-decks:
+	@$(MAKE) --no-print-directory block
+	@$(MAKE) --no-print-directory decks
+
+# A stage with many small jobs runs them on every core, or on the cores that the calling make shares out
+PARALLEL = $(if $(findstring --jobserver,$(MAKEFLAGS)),,-j$(JOBS))
 
 # Each stage prints its wall time, so that CI logs show the budget.
 define timed
@@ -94,7 +96,7 @@ verilog: ; $(call timed,$(VERILOG),verilog)
 datasheets: ; $(call timed,$(DATASHEETS),datasheets)
 block: ; $(call timed,$(BLOCK_FINAL),block place and route)
 line: ; $(call timed,$(LINE_SHEET),line datasheet)
-decks: ; $(call timed,$(DECK_RUNS) $(KIT_TOPOLOGY) $(ROW_QA_RUNS),decks)
+decks: ; $(call timed,$(PARALLEL) $(DECK_RUNS) $(KIT_TOPOLOGY) $(ROW_QA_RUNS),decks)
 
 # Without --no-compile pip compiles every module of every package (sympy alone takes seconds); the
 # first import compiles only the modules in use.
@@ -235,7 +237,7 @@ update: all
 # tests, then the benches one per core, then the sign-off
 check:
 	@$(MAKE) --no-print-directory test
-	@$(MAKE) --no-print-directory -j$(JOBS) benches
+	@$(MAKE) --no-print-directory benches
 	@$(MAKE) --no-print-directory signoff
 
 # pytest-xdist keeps each module on one worker, so that a module's fixtures run once
@@ -243,16 +245,19 @@ test: | $(INSTALLED)
 	@start=$$(date +%s); $(PYTHON) -m pytest -q -n $(JOBS) --dist loadscope tests; status=$$?; \
 	echo "stage tests: $$(( $$(date +%s) - start )) s on $(JOBS) cores"; exit $$status
 
-# one bench per core, each in its own folder
+# One bench per core, each in its own folder. Every bench runs on every call, and a failing one
+# does not stop the others (-k).
 BENCH_RESULTS := $(BENCHES:%.sp=build/%/results)
 
 benches:
 	@test -n "$(BENCHES)" || { echo "benches: no decks in benches/*/" >&2; exit 1; }
-	@start=$$(date +%s); $(MAKE) --no-print-directory --output-sync=target $(BENCH_RESULTS); status=$$?; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory -k $(PARALLEL) --output-sync=target $(BENCH_RESULTS); status=$$?; \
 	echo "stage benches: $$(( $$(date +%s) - start )) s on $(JOBS) cores"; exit $$status
 
-build/benches/%/results: benches/%.sp benches/run.sh $(EXTRACTED) $(BENCH_KIT)
+build/benches/%/results: benches/%.sp benches/run.sh $(EXTRACTED) $(BENCH_KIT) FORCE
 	@bash benches/run.sh $< $(@D)
+
+FORCE:
 
 signoff:
 	@start=$$(date +%s); signoff run signoff/dml.toml; status=$$?; \

@@ -739,6 +739,16 @@ cotter/linesheet makes them (``make line``) and sets them up in
 rules/line_runs.toml. The slow corner binds the pulse width (design review
 R12).
 
+The band is found by a search with a fixed count of steps. At each corner we
+first run a rising and a falling edge, and the difference D of their delays
+places two pulses at D less 2 % and D plus 2 %. The narrower must vanish and
+the wider must reach VDD, or the run stops. Each of three further steps runs
+the middle of the gap where X stops vanishing and the middle of the gap where
+it starts to reach VDD, one width while the two gaps are still the same. That
+makes seven pulse runs a corner and leaves gaps of 0.5 % of D at both ends of
+the band. The runs of both corners share one pool, and a corner takes its next
+step as soon as its own runs are back.
+
 Worked example: the Liberty sum
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

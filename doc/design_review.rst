@@ -419,3 +419,92 @@ to 4.83 fJ against the cell's 4.12 fJ.
        plan, which this project does not edit.
      - tests/test_dynamic.py, test_datasheet_of_a_footed_cell_states_its_set_up_time
        and test_datasheet_without_max_capacitance_fails.
+
+Sixth review: CI on two cores
+-----------------------------
+
+To bring CI on two cores down, make runs independent stages side by side,
+pytest-xdist runs the tests on every core, the benches run one per core, and
+the line's pulse band comes from a search with a fixed count of steps whose
+runs share one pool over both corners. One reviewer who had no part in the
+change read the requirements and the plan, then the change, and ran unit
+cases, make dry runs and the fault patches on a scratch copy. The band search
+places the same widths as the old fixed offsets at the band (D less 2, 1 and
+0.5 %, D, and D plus 0.5, 1 and 2 %), so the committed band did not move, and
+no file is built by two stages that can run at once. Fifteen faults, every one
+whose patch touches a changed file, failed with their own message.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - id
+     - severity
+     - failing case
+     - what we did
+     - covered by
+   * - G1
+     - medium
+     - The tests of run_steps only summed the answers. A copy that stored
+       the answers in the order they came back, or that swapped the rise and
+       fall answers in the corner's task, passed every test.
+     - One test checks the order of the answers against runs that come back
+       in another order, and one drives a corner's task with stand-in
+       answers through to its band.
+     - tests/test_linesheet.py, test_answers_keep_the_order_of_their_runs
+       and test_a_corner_keeps_each_edge_and_places_the_band_from_them.
+   * - G2
+     - medium
+     - Stage prerequisites made ``make line`` run the datasheets and decks
+       stages too, and ``make decks`` lost its parallel jobs.
+     - The order of the stages lives in ``all`` only. The decks and the
+       benches take -j on their own unless the calling make shares its cores.
+     - ``make -n line`` and ``make -n decks``.
+   * - G3
+     - low
+     - A failing bench stopped the benches that had not started.
+     - The benches run with -k, so every one runs and reports.
+     - ``make benches`` with PDK_ROOT unset.
+   * - G4
+     - low
+     - A bench whose results file was newer than its deck did not run again.
+     - Every call of ``make benches`` runs every bench.
+     - ``make -n benches``.
+   * - G5
+     - low
+     - After a failed run, run_steps waited for the runs in flight, up to a
+       minute of line runs on two cores.
+     - run_steps ends its pool at the first failure, as the characterisation
+       pool does.
+     - tests/test_linesheet.py,
+       test_a_failed_run_does_not_wait_for_the_runs_in_flight.
+   * - G6
+     - low
+     - With pytest-xdist not loaded, tests/conftest.py stopped pytest on an
+       unknown hook.
+     - The scheduler hook is optional.
+     - ``pytest -p no:xdist tests/test_linesheet.py``.
+   * - G7
+     - low
+     - rules/line_runs.toml set no bound on the steps. After about ten, two
+       widths print alike in the datasheet and share a run folder name.
+     - The search stops with a message when a step would place a width
+       within 1 ps of one already run.
+     - tests/test_linesheet.py,
+       test_a_search_whose_gaps_fall_below_a_picosecond_fails.
+   * - G8
+     - low
+     - test_char_kit.py started one run per core of the machine inside an
+       xdist worker, and a hold test passed ``--jobs 2``, so under taskset on
+       two cores up to ten runs shared them.
+     - Both take their worker count from tests/spicetools.py, one run inside
+       an xdist worker.
+     - The tests stage time in CI.
+   * - G9
+     - low
+     - The old fixed offsets also placed full pulses at D plus 1.5 and 3 %.
+       The search's widest pulse is D plus 2 %, 1 % above the band's top at
+       both corners, so a runt that came back above 2 % would not be seen.
+     - Stated here and in the closing note. Every placed pulse from D plus
+       1 % upwards has reached VDD at both corners.
+     - doc/datasheets/dml_line16.rst, the pulse run tables.

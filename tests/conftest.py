@@ -4,11 +4,14 @@ workers beside them."""
 
 from pathlib import Path
 
+import pytest
+
 # the modules with long simulations, longest first
 FIRST = ["test_linesheet_second.py", "test_char_second.py", "test_dynamic_second.py", "test_hold_second.py",
          "test_line_entry.py"]
 
 
+@pytest.hookimpl(optionalhook=True)
 def pytest_xdist_make_scheduler(config, log):
     from xdist.scheduler import LoadScopeScheduling
 

@@ -13,6 +13,7 @@ from liberty.parser import parse_liberty
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from cotter.char import flow, liberty, runs, setup, spice  # noqa: E402
+import spicetools  # noqa: E402
 
 CELL = "sg13g2_nand2_1"
 DESCRIBE = ROOT / "tests" / "cases" / "char" / "kit_cells.toml"
@@ -40,7 +41,7 @@ def characterised(extracted, tmp_path_factory):
     cells = setup.read_cells(DESCRIBE, [CELL], extracted / "{cell}.spice", lef)
     reference = setup.reference_load(rules, setup.kit_pin_capacitance(setup.kit_liberty()))
     indices = {CELL: flow.Index(SLEWS, LOADS, LOADS[-1])}
-    results = flow.characterise(cells, corner, rules, indices, reference, work, os.cpu_count())
+    results = flow.characterise(cells, corner, rules, indices, reference, work, spicetools.workers())
     text = liberty.library_text("check_typ_1p20V_25C", corner[0], cells, indices, results, rules, spice.version(), "extracted/*.spice")
     path = work / "check_typ_1p20V_25C.lib"
     path.write_text(text)
@@ -101,7 +102,7 @@ def test_failed_run_names_cell_corner_point_and_folder(extracted, tmp_path):
     broken.write_text((extracted / f"{CELL}.spice").read_text().replace("sg13_lv_nmos", "sg13_lv_nmos_none"))
     lef = Path(os.environ["PDK_ROOT"]) / KIT_LEF
     done = subprocess.run([sys.executable, "-m", "cotter.char", "--cells", CELL, "--out", str(tmp_path / "lib"), "--work", str(tmp_path / "work"),
-                           "--describe", str(DESCRIBE), "--netlist", str(tmp_path / "{cell}.spice"), "--lef", str(lef), "--jobs", "2"],
+                           "--describe", str(DESCRIBE), "--netlist", str(tmp_path / "{cell}.spice"), "--lef", str(lef), "--jobs", str(spicetools.workers())],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
     message = done.stderr

@@ -73,7 +73,7 @@ def run_hold(folder, extracted, netlists=None):
     # sd1_1 stands for our cell, so its max_capacitance comes from the kit's typical Liberty
     command = [sys.executable, "-m", "cotter.hold", "--cell", KITS[0], "--out", str(out), "--work", str(folder / "run"),
                "--lib", str(setup.kit_liberty()),
-               "--jobs", "2", "--describe", str(CASES / "kit_as_cell.toml"), "--netlist", str(extracted / "{cell}.spice"),
+               "--jobs", str(WORKERS), "--describe", str(CASES / "kit_as_cell.toml"), "--netlist", str(extracted / "{cell}.spice"),
                "--kit-netlist", str((netlists or extracted) / "{cell}.spice"), "--lef", str(lef)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     return done, json.loads(out.read_text()) if out.exists() else None

@@ -4,6 +4,7 @@ import copy
 import dataclasses
 import json
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -16,6 +17,7 @@ from cotter.char.logic import Function  # noqa: E402
 from cotter.dynamic.setup import Precharge  # noqa: E402
 from cotter.line import read_line  # noqa: E402
 from cotter.linesheet import measure, runs, setup, sheet, sta  # noqa: E402
+from cotter.linesheet.__main__ import corner_runs  # noqa: E402
 from spicetools import sampled  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "linesheet"
@@ -343,6 +345,14 @@ def test_a_search_sent_no_results_fails():
         search.send([])
 
 
+def test_a_search_whose_gaps_fall_below_a_picosecond_fails():
+    # 4 ns / 2^12 is below 1 ps, so the twelfth step after the bracket (the search's step 13) cannot be placed
+    with pytest.raises(CharError, match="step 13 of the band search would place a width 0.98 ps from one"):
+        searched(8.0, 12.0, 12, 9.0, 11.0)
+    steps, _ = searched(8.0, 12.0, 11, 9.0, 11.0)
+    assert len(steps) == 12
+
+
 # Steps of parallel runs
 
 @dataclasses.dataclass(frozen=True)
@@ -379,9 +389,76 @@ def test_a_failed_run_stops_the_tasks(workers):
         runs.run_steps(tasks, workers)
 
 
+@dataclasses.dataclass(frozen=True)
+class Slow:
+    """A stand-in for a run that takes value / 20 s and gives value, so that later runs come back first."""
+
+    value: float
+
+    def run(self):
+        time.sleep(self.value / 20)
+        return self.value
+
+
+def echo(values):
+    answers = yield [Slow(value) for value in values]
+    return answers
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_answers_keep_the_order_of_their_runs(workers):
+    assert runs.run_steps({"echo": echo([3, 1, 2])}, workers) == {"echo": [3, 1, 2]}
+
+
+@dataclasses.dataclass(frozen=True)
+class Marking:
+    """A stand-in for a long run: writes its file after a while, or fails at once without one."""
+
+    path: Path
+
+    def run(self):
+        if self.path is None:
+            raise CharError("run failed at once")
+        time.sleep(5)
+        self.path.write_text("done")
+
+
+def marking(path):
+    yield [Marking(path)]
+
+
+def test_a_failed_run_does_not_wait_for_the_runs_in_flight(tmp_path):
+    tasks = {"long": marking(tmp_path / "long"), "bad": marking(None)}
+    with pytest.raises(CharError, match="run failed at once"):
+        runs.run_steps(tasks, 2)
+    assert not (tmp_path / "long").exists()
+
+
 def test_a_task_that_asks_for_nothing_fails():
     with pytest.raises(CharError, match="asked for no runs"):
         runs.run_steps({"empty": doubler([], 1)}, 1)
+
+
+def test_a_corner_keeps_each_edge_and_places_the_band_from_them(tmp_path):
+    line = runs.Line(CORNER, RULES, PLAN, PAIR, CELLS, PRECHARGE, (0.0003, 0.0027))
+    timing = {"edges": {"rise": {"line": 10.1}, "fall": {"line": 0.99}}}
+    task = corner_runs(line, timing, PLAN, tmp_path, "case")
+    jobs = next(task)
+    assert [job.edge for job in jobs] == ["rise", "fall"]
+    jobs = task.send([{"delay": 10e-9}, {"delay": 1e-9}])
+    # D = 9 ns, and the bracket lies 2 % either side
+    assert [job.width for job in jobs] == pytest.approx([8.82, 9.18])
+    assert {(job.rise, job.fall) for job in jobs} == {(10.0, 1.0)}
+    try:
+        while True:
+            jobs = task.send([{"width": job.width, "kind": kind_of(job.width, 8.95, 9.05)} for job in jobs])
+    except StopIteration as stop:
+        found = stop.value
+    assert found["transistor"]["rise"]["delay"] == 10e-9 and found["transistor"]["fall"]["delay"] == 1e-9
+    assert timing["ratios"] == pytest.approx((1.01, 0.99))
+    assert len(found["pulses"]) == 7
+    assert measure.pulse_band(found["pulses"]) == {"min_width": pytest.approx(9.09), "vanish_width": pytest.approx(8.91),
+                                                   "widest_runt": pytest.approx(9.045)}
 
 
 def test_widths_are_placed_from_rise_less_fall():

@@ -6,6 +6,8 @@ from cotter.char.measure import crossings, value_at
 from cotter.dynamic.measure import require_near
 
 FULL, RUNT, VANISHED = "full", "runt", "vanished"
+# the datasheet gives pulse widths to the picosecond
+CLOSEST_NS = 0.001
 
 
 def classify(peak, vdd, share):
@@ -85,8 +87,14 @@ def band_search(low, high, steps):
     if not 0 < low < high:
         raise CharError(f"the band search needs 0 < low < high, got {low} and {high} ns")
     results = list((yield [low, high]))
-    for _ in range(steps):
-        results += (yield next_widths(results))
+    for step in range(steps):
+        widths = next_widths(results)
+        closest = min(abs(width - result["width"]) for width in widths for result in results)
+        if closest < CLOSEST_NS:
+            raise CharError(f"step {step + 2} of the band search would place a width {closest * 1000:.2f} ps from one "
+                            f"already run, below the {CLOSEST_NS * 1000:g} ps that the datasheet tells apart; "
+                            f"use fewer steps")
+        results += (yield widths)
     bracketed(results)
     return results
 

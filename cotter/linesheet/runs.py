@@ -5,9 +5,9 @@ capacitance, and the last one the whole load of the block's output net (wire and
 mode pin is high in static mode takes CLK, and one whose mode pin is low takes CLKB, both ideal sources.
 """
 
-import concurrent.futures
 import dataclasses
 import multiprocessing
+import queue
 from pathlib import Path
 
 from cotter.char import spice
@@ -229,8 +229,8 @@ class PrechargeRun:
 def run_steps(tasks, workers):
     """Runs tasks {key: generator}, each of which yields a list of jobs, is sent the list of their results and
     returns its figures. A task's next jobs go into the one pool as soon as its own jobs are back, so no task waits
-    for another. Gives {key: figures}; the first failure stops every task and raises."""
-    found, asked, answers, waiting = {}, {}, {}, object()
+    for another. Gives {key: figures}; the first failure stops the pool and raises."""
+    found, answers, waiting = {}, {}, object()
 
     def step(key, sent):
         try:
@@ -240,38 +240,34 @@ def run_steps(tasks, workers):
             return []
         if not jobs:
             raise CharError(f"task {key} asked for no runs")
-        asked[key], answers[key] = jobs, [waiting] * len(jobs)
+        answers[key] = [waiting] * len(jobs)
         return [(key, number, job) for number, job in enumerate(jobs)]
 
     if workers <= 1:
-        queue = [item for key in tasks for item in step(key, None)]
-        while queue:
-            key, number, job = queue.pop(0)
+        pending = [item for key in tasks for item in step(key, None)]
+        while pending:
+            key, number, job = pending.pop(0)
             answers[key][number] = job.run()
             if waiting not in answers[key]:
-                queue += step(key, answers[key])
+                pending += step(key, answers[key])
         return found
 
-    context = multiprocessing.get_context("fork")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
-        running = {}
-
+    # Leaving the pool's block terminates its workers, so a failure does not wait for the runs in flight.
+    done = queue.SimpleQueue()
+    with multiprocessing.get_context("fork").Pool(workers) as pool:
         def submit(items):
             for key, number, job in items:
-                running[pool.submit(execute, job)] = key, number
+                pool.apply_async(execute, (job,), callback=lambda answer, key=key, number=number: done.put((key, number, answer)),
+                                 error_callback=lambda error: done.put((None, None, error)))
+            return len(items)
 
-        try:
-            for key in tasks:
-                submit(step(key, None))
-            while running:
-                done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
-                for future in done:
-                    key, number = running.pop(future)
-                    answers[key][number] = future.result()
-                    if waiting not in answers[key]:
-                        submit(step(key, answers[key]))
-        except BaseException:
-            for future in running:
-                future.cancel()
-            raise
+        running = sum(submit(step(key, None)) for key in tasks)
+        while running:
+            key, number, answer = done.get()
+            running -= 1
+            if key is None:
+                raise answer
+            answers[key][number] = answer
+            if waiting not in answers[key]:
+                running += submit(step(key, answers[key]))
     return found

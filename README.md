@@ -10,6 +10,9 @@ holds one datasheet for each cell and one for the routed delay line dml_line16.
     make          # rules file, layout, LEF, extraction, Liberty, Verilog, datasheets, the routed block, its datasheet and the deck runs, under build/
     make check    # tests (with the deck verdicts), testbenches, then the sign-off
 
+Both use every core that `nproc` gives, or JOBS=N cores: the runs of each stage share them, stages that do not
+read each other's files run side by side, and pytest-xdist spreads the tests over them.
+
 `make block` places and routes blocks/dml_line16, a 16-stage delay line of the library's cells, with
 OpenROAD-flow-scripts from $FLOW_HOME into build/block/.
 `make line` writes dml_line16's datasheet: OpenSTA on the routed block at tt and ss with the flow's SPEF, then
