@@ -9,7 +9,7 @@
 #   make benches  runs the ngspice testbenches in benches/, each in its own folder under build/benches
 #   make update   copies the views just built over the committed ones
 
-CELLS := dml_nor2a dml_nand2b dml_dly4 dml_inva_ft dml_invb_hd dml_dlyhold
+CELLS := dml_nor2a dml_nand2b dml_dly4 dml_inva_ft dml_invb_hd dml_dlyhold dml_pdly2
 CORNER_LIBS := dml_typ_1p20V_25C dml_slow_1p08V_125C
 
 VENV := .venv
@@ -68,7 +68,7 @@ STAGES := rules cells lef extract char verilog datasheets block line decks
 
 # The stages in order. verilog, datasheets and the block with its decks read only what the stages
 # before them wrote, so they run side by side, and each prints its output in one piece when it ends.
-# The line's runs start last and alone: a 21-stage ngspice run slows by about half when it shares a core.
+# The line's runs start last and alone: a run of the whole line slowed by about half when it shared a core.
 all:
 	@$(MAKE) --no-print-directory rules cells lef extract char
 	@$(MAKE) --no-print-directory -j$(JOBS) --output-sync=recurse verilog datasheets block-and-decks
@@ -151,6 +151,9 @@ $(HOLD): build/hold/%.json: build/extracted/%.spice $(KIT_DELAY_CELLS:%=build/ex
 $(HOLD_CELLS:%=build/datasheets/%.rst): build/datasheets/%.rst: build/dynamic/%.json build/hold/%.json $(LIBS) build/lef/%.lef \
 		cotter/datasheet.py cotter/files.py rules/dml_cells.toml rules/char.toml | $(INSTALLED)
 	$(PYTHON) -m cotter.datasheet --cell $* --dynamic $< --hold build/hold/$*.json --out $@
+
+# dml_pdly2's datasheet sets its width beside two dml_dly4 and the kit's sg13g2_mux4_1
+build/datasheets/dml_pdly2.rst: lef/dml_dly4.lef $(KIT_STDCELL)/lef/sg13g2_stdcell.lef
 
 build/datasheets/%.png: build/gds/%.gds cotter/layout_png.py | $(INSTALLED)
 	$(PYTHON) -m cotter.layout_png $< -o $@

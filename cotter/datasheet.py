@@ -5,11 +5,13 @@
 
 import argparse
 import json
+import os
 import sys
 from pathlib import Path
 
 from cotter import files
 from cotter.char.errors import CharError
+from cotter.char.logic import Function
 from cotter.char.setup import read_corners
 from cotter.dynamic.setup import footed as is_footed
 from cotter.files import text
@@ -17,6 +19,9 @@ from cotter.files import text
 SIZES = {"type_a_footless": "Type-A footless", "type_a_footed": "Type-A footed",
          "type_b_headless": "Type-B headless", "type_b_headed": "Type-B headed"}
 WORDS = {1: "one", 2: "two", 3: "three", 4: "four"}
+# cells set beside another cell's width: our own from lef/, the kit's from its LEF
+BESIDE = {"dml_pdly2": (("dml_dly4", 2), ("sg13g2_mux4_1", 1))}
+KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 
 class DatasheetError(Exception):
@@ -63,7 +68,7 @@ def entry(timing, table, point, where):
 
 def static_figures(library, cell, point, path):
     """{"pins": {pin: (direction, capacitance pF)}, "arcs": {(related, output): {table: ns}}, "leakage": pW,
-    "max_capacitance": pF} of cell at the reference point."""
+    "max_capacitance": pF} of cell at the reference point. An arc with a `when` is keyed (related, output, when)."""
     group = liberty_cell(library, cell, path)
     found = {"pins": {}, "arcs": {}}
     for name, pin in pins(group).items():
@@ -76,9 +81,13 @@ def static_figures(library, cell, point, path):
         found["max_capacitance"] = number(pin, "max_capacitance", where)
         for timing in pin.get_groups("timing"):
             related = text(timing["related_pin"]).strip('"')
-            arc = f"{where} from {related}"
-            found["arcs"][related, name] = {table: entry(timing, table, point, arc)
-                                            for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+            when = timing["when"]
+            key = (related, name) if when is None else (related, name, text(when).strip('"'))
+            arc = f"{where} from {related}" + ("" if when is None else f" when {key[2]}")
+            if key in found["arcs"]:
+                fail(f"{arc}: more than one timing group")
+            found["arcs"][key] = {table: entry(timing, table, point, arc)
+                                  for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     if not found["arcs"]:
         fail(f"{path}: {cell} has no timing arcs")
     found["leakage"] = number(group, "cell_leakage_power", f"{path}: {cell}")
@@ -129,12 +138,14 @@ def node_name(probe):
 
 def describe(cell, entry):
     """"is a Type-A footless DML gate" or "holds two Type-A footless and two Type-B headless DML gates"."""
-    gates = {kind: count for kind, count in entry.get("gates", {}).items() if kind in SIZES}
+    gates = {kind: count for kind, count in entry.get("gates", {}).items() if kind in SIZES and count}
     if not gates:
         fail(f"{cell}: its description gives no DML gates")
     if sum(gates.values()) == 1:
         return f"is a {SIZES[next(iter(gates))]} DML gate"
-    return "holds " + " and ".join(f"{WORDS.get(count, count)} {SIZES[kind]}" for kind, count in gates.items()) + " DML gates"
+    kinds = [f"{WORDS.get(count, count)} {SIZES[kind]}" for kind, count in gates.items()]
+    listed = kinds[0] if len(kinds) == 1 else ", ".join(kinds[:-1]) + " and " + kinds[-1]
+    return f"holds {listed} DML gates"
 
 
 def clocked_devices(gates):
@@ -181,6 +192,8 @@ def lef_size(path, cell):
         words = line.split()
         if words[:2] == ["MACRO", cell]:
             inside = True
+        elif inside and words[:2] == ["END", cell]:
+            break
         elif inside and words[:1] == ["SIZE"] and len(words) >= 4:
             return float(words[1]), float(words[3].rstrip(";"))
     fail(f"{path}: no SIZE of MACRO {cell}")
@@ -188,7 +201,7 @@ def lef_size(path, cell):
 
 # the page
 
-def page(cell, description, data, statics, corners, size, libs, hold=None):
+def page(cell, description, data, statics, corners, size, libs, hold=None, beside=None):
     dynamic = data["corners"]
     for corner in corners:
         if corner.name not in dynamic:
@@ -197,7 +210,9 @@ def page(cell, description, data, statics, corners, size, libs, hold=None):
     mode, level = description["mode_pin"], description["level"]
     static_word, precharge_word = ("high", "low") if level else ("low", "high")
     rest_word = "high" if data["input_level"] else "low"
-    footed = is_footed(description.get("gates"), f"{cell}: its description's gates")
+    select = select_pins(cell, description, data)
+    data_pins = [pin for pin in inputs if pin not in select]
+    footed = is_footed(description.get("gates"), f"{cell}: its description's gates", data.get("input_gate"))
     if data.get("footed", False) != footed:
         fail(f"{cell}: its description makes it {'footed or headed' if footed else 'footless or headless'}, "
              f"but the dynamic-mode runs did not treat it so")
@@ -205,7 +220,11 @@ def page(cell, description, data, statics, corners, size, libs, hold=None):
     sources = f"cotter/dynamic ({data['simulator']}, build/dynamic/{cell}.json)"
     if hold is not None:
         sources = f"cotter/dynamic and cotter/hold ({data['simulator']}, build/dynamic/{cell}.json, build/hold/{cell}.json)"
-    lines = [f".. Generated by cotter/datasheet.py from the Liberty files in lib/, lef/{cell}.lef and the runs of",
+    views = f"lef/{cell}.lef"
+    if beside:
+        ours = [f"lef/{name}.lef" for name, _, _ in beside if not name.startswith("sg13g2_")]
+        views = ", ".join([views, *ours]) + ", the kit's sg13g2_stdcell.lef"
+    lines = [f".. Generated by cotter/datasheet.py from the Liberty files in lib/, {views} and the runs of",
              f"   {sources}. Do not edit.", "",
              cell, "=" * len(cell), ""]
 
@@ -213,7 +232,8 @@ def page(cell, description, data, statics, corners, size, libs, hold=None):
     lines += [f"{cell} {describe(cell, description)}, with {output} = {description['function']} in static mode, where "
               f"{mode} is held {static_word}. With {mode} clocked it is dynamic logic. While {mode} is {precharge_word} "
               f"the cell precharges and {output} goes {static_word}, and when {mode} turns {static_word} it evaluates. "
-              f"The cell is {size[0]:.2f} um wide and {size[1]:.2f} um tall.", "",
+              f"The cell is {size[0]:.2f} um wide and {size[1]:.2f} um tall."
+              + (f" {select_sentence(select, data_pins[0], output)}" if select else ""), "",
               f".. figure:: {cell}.png", "", f"   Layout of {cell}, rendered by cotter/layout_png.py from build/gds/{cell}.gds", ""]
 
     # pins
@@ -223,6 +243,8 @@ def page(cell, description, data, statics, corners, size, libs, hold=None):
         roles = {pin: f"data input, set before {mode} turns {static_word}" for pin in inputs}
     else:
         roles = {pin: f"data input, {rest_word} while precharging" for pin in inputs}
+    roles |= {pin: f"select input, bit {len(select) - 1 - place} of the state, held through evaluation"
+              for place, pin in enumerate(select)}
     roles |= {output: "output", mode: f"mode pin, {level} for static mode"}
     for pin in [*inputs, mode, output]:
         caps = []
@@ -248,9 +270,11 @@ def page(cell, description, data, statics, corners, size, libs, hold=None):
               + f", which cotter/char made from build/extracted/{cell}.spice.", ""]
     rows = []
     for corner in corners:
-        for (related, out), arc in statics[corner.name]["arcs"].items():
-            rows.append([corner.name, f"{related} to {out}", *(f"{arc[key] * 1000:.1f}" for key in
-                                                                 ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))])
+        for name, arc in arcs_by_state(cell, statics[corner.name]["arcs"], select, f"lib/{libs.get(corner.name)}"):
+            related, out = name[:2]
+            label = f"{related} to {out}" + (f", {' '.join(select)} = {state_bits(name[2])}" if select else "")
+            rows.append([corner.name, label, *(f"{arc[key] * 1000:.1f}" for key in
+                                               ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))])
     rows = [[*row, f"{statics[row[0]]['leakage']:.1f}"] for row in rows]
     lines += table(["corner", "arc", "rise delay (ps)", "fall delay (ps)", "rise slew (ps)", "fall slew (ps)",
                     "leakage (pW)"], rows)
@@ -275,9 +299,14 @@ def page(cell, description, data, statics, corners, size, libs, hold=None):
                     f"This is no fight, and the held precharge shows it settling.")
     else:
         current_where, recovery = "each precharge phase", ""
+    if select:
+        recovery = " " + settled_text(cell, data, corners, description, mode)
+    held_inputs = f"every input {rest_word}, which is the level an opposite-type stage gives while it precharges"
+    if select:
+        held_inputs = (f"{' and '.join(data_pins)} {rest_word}, which is the level an opposite-type stage gives while it "
+                       f"precharges, and {' and '.join(select)} held at the run's select state throughout")
     lines += ["Dynamic mode", "------------", "",
-              f"Each run of cotter/dynamic starts in precharge, with every input {rest_word}, which is the level an "
-              f"opposite-type stage gives while it precharges. Clock and inputs ramp at the reference slew, and "
+              f"Each run of cotter/dynamic starts in precharge, with {held_inputs}. Clock and inputs ramp at the reference slew, and "
               f"{output} drives the reference load. The clock period is {data['period_ns']:g} ns, half of it precharge.", "",
               f"{evaluate_text} The precharge time runs from {mode}'s "
               f"50 % point until the slowest node is within {data['rail_pct']:g} % of VDD of its precharge rail. The held "
@@ -287,11 +316,9 @@ def page(cell, description, data, statics, corners, size, libs, hold=None):
               f"{data['leakage_factor']:g} times the cell's largest static leakage.{recovery}", ""]
     rows = []
     for corner in corners:
-        for pin in inputs:
-            found = dynamic[corner.name]["inputs"].get(pin)
-            if found is None:
-                fail(f"{cell}: no dynamic-mode figures of input {pin} at {corner.name}")
-            row = [corner.name, pin, ps(found["evaluate"]), f"{ps(found['precharge'])} ({node_name(found['precharge_node'])})",
+        for bits, pin, found in figures_of(cell, dynamic, corner.name, data_pins, select):
+            row = [corner.name, *([bits] if select else []), pin, ps(found["evaluate"]),
+                   f"{ps(found['precharge'])} ({node_name(found['precharge_node'])})",
                    f"{found['held']:.3f}", f"{found['current'] * 1e12:.1f}"]
             if footed:
                 row += [f"{found['phase_end_current'] * 1e12:.1f}", f"{found['run']}, {found['hold_run']}"]
@@ -300,7 +327,8 @@ def page(cell, description, data, statics, corners, size, libs, hold=None):
             rows.append(row)
     evaluate_header = f"evaluate delay from {mode} (ps)" if footed else "evaluate delay (ps)"
     currents = ["precharge current (pA)", "at the phase's end (pA)"] if footed else ["precharge current (pA)"]
-    lines += table(["corner", "input", evaluate_header, "precharge time (ps), slowest node", f"held {output} (V)",
+    state_header = [" ".join(select)] if select else []
+    lines += table(["corner", *state_header, "input", evaluate_header, "precharge time (ps), slowest node", f"held {output} (V)",
                     *currents, "runs" if footed else "run"], rows)
 
     # energy
@@ -318,21 +346,28 @@ def page(cell, description, data, statics, corners, size, libs, hold=None):
               f"they take back on their falling edges is not credited.", ""]
     rows = []
     for corner in corners:
-        for pin in inputs:
-            found = dynamic[corner.name]["inputs"][pin]["energy"]
+        for bits, pin, figures in figures_of(cell, dynamic, corner.name, data_pins, select):
+            found = figures["energy"]
             for name in ("switched", "held"):
                 shares = found[name]
                 total = shares["supply"] + shares["mode"] + shares["input"]
-                rows.append([corner.name, pin, "switching" if name == "switched" else "held",
+                rows.append([corner.name, *([bits] if select else []), pin, "switching" if name == "switched" else "held",
                              fj(shares["supply"]), fj(shares["mode"]), fj(shares["input"]), fj(total)])
-    lines += table(["corner", "input", "input in the cycle", "VDD (fJ)", f"{mode} (fJ)", "input (fJ)", "total (fJ)"], rows)
+    lines += table(["corner", *state_header, "input", "input in the cycle", "VDD (fJ)", f"{mode} (fJ)", "input (fJ)",
+                    "total (fJ)"], rows)
 
     # requirements
     lines += ["Input requirements in dynamic mode", "----------------------------------", ""]
     if footed:
         lines += footed_inputs(cell, description, data, static_word, precharge_word, corners, inputs)
+    elif select:
+        lines += searched_inputs(select_requirements(cell, data, corners, data_pins), corners, data_pins, mode,
+                                 precharge_word, rest_word, select)
+        lines += select_window(cell, data, corners, select, data_pins[0], output, mode, precharge_word)
     else:
         lines += searched_inputs(data, corners, inputs, mode, precharge_word, rest_word)
+    if beside:
+        lines += width_beside(cell, size, beside)
 
     # against static mode and the kit
     if any("kit_chain" in dynamic[corner.name] for corner in corners):
@@ -340,6 +375,224 @@ def page(cell, description, data, statics, corners, size, libs, hold=None):
     if hold is not None:
         lines += hold_fixing(cell, hold, statics, corners, inputs[0], output)
     return "\n".join(lines)
+
+
+# cells with select pins
+
+def select_pins(cell, description, data):
+    """The select pins of the description's `when`, most significant first, which the runs must have held."""
+    pins = description.get("when", [])
+    if not isinstance(pins, list) or not all(isinstance(pin, str) for pin in pins):
+        fail(f"{cell}: its description's when must be a list of pin names, found {pins!r}")
+    ran = data.get("select", {}).get("pins", []) if isinstance(data.get("select"), dict) else []
+    if ran != pins:
+        fail(f"{cell}: its description selects with {pins!r}, but the dynamic-mode runs held {ran!r}")
+    return pins
+
+
+def bits(levels, select):
+    """A select state as its levels in the order of select, such as 01."""
+    try:
+        return "".join(str(levels[pin]) for pin in select)
+    except (KeyError, TypeError):
+        fail(f"the state {levels!r} does not give every select pin of {' '.join(select)}")
+
+
+def state_bits(state):
+    return "".join(str(level) for _, level in state)
+
+
+def select_sentence(select, pin, output):
+    names = " and ".join(select)
+    return (f"{names} select the delay from {pin} to {output}, which has its own arc for each of their "
+            f"{2 ** len(select)} states, and they hold their state through evaluation (see Select window).")
+
+
+def arcs_by_state(cell, arcs, select, where):
+    """[(key, arc)] of the static arcs, in the Liberty's order or, with select pins, as (related, output, state) in the
+    order of the states, where each arc's `when` must name exactly one state and every state must have one arc."""
+    if not select:
+        return list(arcs.items())
+    states = [tuple(zip(select, (int(bit) for bit in format(number, f"0{len(select)}b"))))
+              for number in range(2 ** len(select))]
+    found = {}
+    for key, arc in arcs.items():
+        if len(key) != 3:
+            fail(f"{where}: {cell} arc {key[0]} to {key[1]} has no when, though {' '.join(select)} select its delay")
+        related, output, when = key
+        try:
+            condition = Function(when, select)
+        except CharError as error:
+            fail(f"{where}: {cell} arc {related} to {output}: when {when!r}: {error}")
+        matching = [state for state in states if condition.value(dict(state))]
+        if len(matching) != 1:
+            fail(f"{where}: {cell} arc {related} to {output} when {when!r} holds in {len(matching)} select states, one expected")
+        if (related, output, matching[0]) in found:
+            fail(f"{where}: {cell} has two arcs {related} to {output} in state {state_bits(matching[0])}")
+        found[related, output, matching[0]] = arc
+    for related, output in dict.fromkeys(key[:2] for key in found):
+        missing = [state_bits(state) for state in states if (related, output, state) not in found]
+        if missing:
+            fail(f"{where}: {cell} has no arc {related} to {output} in state {', '.join(missing)} of {' '.join(select)}")
+    return sorted(found.items(), key=lambda item: (item[0][:2], states.index(item[0][2])))
+
+
+def figures_of(cell, dynamic, corner, pins, select):
+    """[(state bits or None, pin, figures)] of each input at corner, for every select state when there are select pins."""
+    entry = dynamic[corner]
+    if not select:
+        found = []
+        for pin in pins:
+            figures = entry.get("inputs", {}).get(pin)
+            if figures is None:
+                fail(f"{cell}: no dynamic-mode figures of input {pin} at {corner}")
+            found.append((None, pin, figures))
+        return found
+    states = entry.get("states")
+    if not isinstance(states, dict) or len(states) != 2 ** len(select):
+        fail(f"{cell}: the dynamic-mode figures at {corner} do not hold all {2 ** len(select)} states of {' '.join(select)}")
+    found = []
+    for state in states.values():
+        for pin in pins:
+            figures = state.get("inputs", {}).get(pin)
+            if figures is None:
+                fail(f"{cell}: no dynamic-mode figures of input {pin} at {corner} in state {bits(state.get('levels'), select)}")
+            found.append((bits(state.get("levels"), select), pin, figures))
+    if len({state for state, _, _ in found}) != 2 ** len(select):
+        fail(f"{cell}: the dynamic-mode figures at {corner} repeat a select state")
+    return sorted(found, key=lambda item: item[0])
+
+
+def settled_text(cell, data, corners, description, mode):
+    """How the settled precharge current of a footless cell with a footed stage was judged at each corner."""
+    kind, device = clocked_devices({kind: count for kind, count in description["gates"].items()
+                                    if kind in ("type_a_footed", "type_b_headed")})
+    inner = device.removesuffix("er")
+    parts = []
+    for corner in corners:
+        found = data["corners"][corner.name].get("settled")
+        if not isinstance(found, dict):
+            fail(f"{cell}: no settled precharge current at {corner.name}")
+        if found.get("held"):
+            parts.append(f"At {corner.name} the largest, {found['phase_end_current'] * 1e9:.2f} nA, lies above the limit of "
+                         f"{found['limit'] * 1e9:.2f} nA, so a precharge held {data['hold_ns']:g} ns after an evaluation, "
+                         f"with the input at rest, in state {bits(found['hold_levels'], data['select']['pins'])}, decides: "
+                         f"{found['hold_current'] * 1e9:.2f} nA at its end (run {found['hold_run']}).")
+        else:
+            parts.append(f"At {corner.name} the largest, {found['phase_end_current'] * 1e9:.2f} nA, lies within the limit of "
+                         f"{found['limit'] * 1e9:.2f} nA.")
+    return (f"The output stage is {kind}. Its {inner} node floats while the cell precharges and settles over tens of "
+            f"nanoseconds after each edge of {mode}, so VDD may still deliver more than leakage at the end of a "
+            f"{data['period_ns'] / 2:g} ns precharge phase. " + " ".join(parts))
+
+
+def select_requirements(cell, data, corners, pins):
+    """data with each corner's requirement of a cell with select pins, as searched_inputs reads it."""
+    copied = dict(data, corners={})
+    for corner in corners:
+        found = data["corners"][corner.name].get("requirement")
+        if not isinstance(found, dict) or found.get("pin") not in pins:
+            fail(f"{cell}: no input requirement at {corner.name}")
+        copied["corners"][corner.name] = {"inputs": {found["pin"]: found}}
+    return copied
+
+
+def change_label(entry, select):
+    return f"{entry['pin']}, {bits(entry['from_levels'], select)} to {bits(entry['to_levels'], select)}"
+
+
+def select_window(cell, data, corners, select, pin, output, mode, precharge_word):
+    """The select window: the searches, the runs that confirm them and the late change."""
+    search = data["select"]
+    names = " and ".join(select)
+    lines = ["Select window", "-------------", "",
+             f"The chain evaluates through every stage pair whatever the select state, so with {pin} high every tap "
+             f"stays high and a select change has no level to pass on to {output}. For each change of one select pin, "
+             f"from each state, cotter/dynamic bisects the time of the change's 50 % point, counted from {mode}'s 50 % "
+             f"point, with {pin} held high through the evaluation. A run passes while {output} stays within "
+             f"{data['rail_pct']:g} % of VDD of its precharge rail. The search starts from a change at "
+             f"{search['from_ns'] * 1000:+.0f} ps, which must pass, and one at {search['to_ns'] * 1000:+.0f} ps, which "
+             f"must fail, or else the change does not disturb {output} anywhere in that bracket and the search stops. "
+             f"Otherwise it bisects {search['steps']} times, to within {search['resolution_ns'] * 1000:.1f} ps.", "",
+             f"At the latest passing time of each change, one more run launches {pin} at its input requirement, the "
+             f"earliest edge allowed above, and {output} must then follow with the new state's evaluate delay within "
+             f"{search['confirm_pct']:g} %, or the figure fails. The new state's delay is taken from the table above "
+             f"and moved by what the early launch adds, which the requirement search gives in its own state (its run "
+             f"at the requirement against the one at {data['launch_ns'] * 1000:.0f} ps).", ""]
+    rows, latest = [], {}
+    for corner in corners:
+        window = data["corners"][corner.name].get("select_window")
+        if not isinstance(window, dict) or not window.get("transitions"):
+            fail(f"{cell}: no select window at {corner.name}")
+        entries = window["transitions"]
+        if len(entries) != len(select) * 2 ** len(select):
+            fail(f"{cell}: {len(entries)} select changes at {corner.name}, {len(select) * 2 ** len(select)} expected")
+        for entry in entries:
+            rows.append([corner.name, change_label(entry, select), f"{entry['latest'] * 1000:+.1f}",
+                         "no" if entry["undisturbed"] else "yes", f"{entry['worst']:.3f}", ps(entry["confirm_evaluate"]),
+                         ps(entry["expected_evaluate"]), f"{entry['run']}, {entry['confirm_run']}"])
+        binding = entries[window["binding"]]
+        latest[corner.name] = (binding, all(entry["undisturbed"] for entry in entries))
+    lines += table(["corner", "change", "latest passing change (ps)", f"{output} disturbed in the bracket",
+                    f"lowest {output} (V)", f"evaluate delay at that change (ps)", "new state's, moved (ps)", "runs"], rows)
+
+    # the window in words
+    worst_corner = min(latest, key=lambda name: latest[name][0]["latest"])
+    binding, undisturbed = latest[worst_corner]
+    at = binding["latest"] * 1000
+    if all(flag for _, flag in latest.values()):
+        lines += [f"No change disturbed {output} at any corner, so the window given here ends at the search's bracket "
+                  f"and not at a measured limit."]
+    else:
+        lines += [f"The binding change is {change_label(binding, select)} at {worst_corner}."]
+    if at >= 0:
+        when = f"may change at any time while {mode} is {precharge_word} and until {at:.0f} ps after {mode}'s 50 % point"
+    else:
+        when = f"must be stable from {-at:.0f} ps before {mode}'s 50 % point"
+    lines[-1] += (f" {names} {when}, and must then hold until {mode} falls, because {pin} may leave its precharge "
+                  f"level at any time during the evaluation.")
+    lines.append("")
+
+    # the late change
+    found = [(corner, data["corners"][corner.name]["select_window"].get("late")) for corner in corners]
+    found = [(corner, late) for corner, late in found if late]
+    if len(found) != 1:
+        fail(f"{cell}: {len(found)} runs of a late select change, one expected")
+    corner, late = found[0]
+    band = f"{data['rail_pct']:g} % of VDD"
+    if late["passed"]:
+        outcome = (f"{output}'s lowest level is {late['worst']:.3f} V, so it never leaves the band of {band}, and it is "
+                   f"at {late['end_level']:.3f} V when {mode} falls")
+    elif late["recovered"]:
+        outcome = (f"{output} falls to {late['worst']:.3f} V and is back within {band} by the time {mode} falls, at "
+                   f"{late['end_level']:.3f} V")
+    else:
+        outcome = (f"{output} falls to {late['worst']:.3f} V and is still at {late['end_level']:.3f} V when {mode} "
+                   f"falls, outside {band}, so that evaluation is lost")
+    lines += [f"One more run shows a change during evaluation: {change_label(late, select)} with its 50 % point "
+              f"{late['at_ns'] * 1000:.0f} ps after {mode}'s at {corner.name}, with {pin} held high and the run followed "
+              f"to the end of the evaluation. {outcome} (run {late['run']}). No run here moves a select pin after "
+              f"{pin} has left its precharge level; once the taps fall, a change can move {output} past either "
+              f"state's delay.", "",
+              f"In static mode the select pins are quasi-static. The Liberty has no arc from them, and a change while "
+              f"an edge of {pin} is in the chain can glitch {output}, so they must not change within the longest "
+              f"delay of an edge of {pin}.", ""]
+    return lines
+
+
+def width_beside(cell, size, beside):
+    """The cell's width against the cells it stands for, [(name, count, width um)], placed side by side."""
+    total = sum(count * width for _, count, width in beside)
+    rows = [[name, str(count), f"{width:.2f}", f"{count * width:.2f}"] for name, count, width in beside]
+    rows.append([cell, "1", f"{size[0]:.2f}", f"{size[0]:.2f}"])
+    words = " and ".join(f"{WORDS.get(count, count)} {name}" for name, count, _ in beside)
+    lines = ["Size", "----", "",
+             f"{cell} takes the place of {words} side by side. The widths come from the LEF files, and every cell is "
+             f"one row tall.", ""]
+    lines += table(["cell", "count", "width (um)", "side by side (um)"], rows)
+    smaller = "narrower" if size[0] < total else "not narrower"
+    return lines + [f"{cell} is {size[0] / total * 100:.0f} % of their width, so it is {smaller} than the cells it "
+                    f"replaces.", ""]
 
 
 def footed_inputs(cell, description, data, static_word, precharge_word, corners, inputs):
@@ -360,13 +613,15 @@ def footed_inputs(cell, description, data, static_word, precharge_word, corners,
     return lines + table(["corner", "input", f"input to {description['output']} (ps)", "run"], rows)
 
 
-def searched_inputs(data, corners, inputs, mode, precharge_word, rest_word):
+def searched_inputs(data, corners, inputs, mode, precharge_word, rest_word, select=()):
     dynamic = data["corners"]
+    inputs = [pin for pin in inputs if pin in dynamic[corners[0].name]["inputs"]] if select else inputs
     requirements = {(corner.name, pin): dynamic[corner.name]["inputs"][pin]["requirement"] for corner in corners for pin in inputs}
     (binding_corner, binding_pin), binding = latest(requirements)
     search = data["search"]
-    lines = [f"While {mode} is {precharge_word}, every input must be {rest_word}, so it must come from an opposite-type "
-             f"stage or from logic that holds it there. An input may leave that level once in each evaluation, and "
+    subject, moving = ("every input", "An input") if not select else (" and ".join(inputs),) * 2
+    lines = [f"While {mode} is {precharge_word}, {subject} must be {rest_word}, so it must come from an opposite-type "
+             f"stage or from logic that holds it there. {moving} may leave that level once in each evaluation, and "
              f"its 50 % point must come no earlier than the time below, counted from {mode}'s 50 % point (negative "
              f"means before it). An earlier edge makes the evaluation network fight the clocked device. The search "
              f"counts a fight when VDD delivers more than {data['fight_pct']:g} % of the load's C x VDD beyond a launch "
@@ -377,6 +632,10 @@ def searched_inputs(data, corners, inputs, mode, precharge_word, rest_word):
     rows = [[name, pin, f"{value * 1000:+.1f}", dynamic[name]["inputs"][pin]["requirement_run"]]
             for (name, pin), value in requirements.items()]
     lines += table(["corner", "input", "earliest input edge (ps)", "run"], rows)
+    if select:
+        states = {bits(dynamic[corner.name]["inputs"][pin]["levels"], select) for corner in corners for pin in inputs}
+        lines += [f"The requirement is a matter of the first stage, which every select state shares, so the search runs "
+                  f"in the state of the longest evaluate delay only, {' '.join(select)} = {', '.join(sorted(states))}.", ""]
     return lines + [f"The binding figure is {binding * 1000:+.1f} ps, for {binding_pin} at {binding_corner}.", ""]
 
 
@@ -467,6 +726,18 @@ def hold_fixing(cell, hold, statics, corners, pin, output):
     return lines
 
 
+def lef_of(cell, args):
+    """The LEF that holds cell: the kit's for an sg13g2 cell, else the library's own."""
+    if not cell.startswith("sg13g2_"):
+        return args.beside_lef.format(cell=cell)
+    if args.kit_lef:
+        return args.kit_lef
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        fail(f"PDK_ROOT is not set, so the kit's LEF with {cell} cannot be found")
+    return str(Path(root) / KIT_LEF)
+
+
 def write(args):
     corners = read_corners(args.limits)
     description = files.load_toml(args.describe, "cell descriptions", DatasheetError).get(args.cell)
@@ -488,8 +759,9 @@ def write(args):
         statics[corner.name] = static_figures(files.read_liberty(path, DatasheetError), args.cell,
                                               (point["slew"], point["load"]), path)
     size = lef_size(args.lef.format(cell=args.cell), args.cell)
+    beside = [(name, count, lef_size(lef_of(name, args), name)[0]) for name, count in BESIDE.get(args.cell, ())]
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(page(args.cell, description, data, statics, corners, size, libs, hold))
+    args.out.write_text(page(args.cell, description, data, statics, corners, size, libs, hold, beside))
     return f"wrote {args.out}"
 
 
@@ -504,6 +776,8 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/dml.limits.toml")
     parser.add_argument("--rules", default="rules/char.toml")
     parser.add_argument("--hold", type=Path, help="a hold-fix cell's report (JSON from cotter.hold)")
+    parser.add_argument("--beside-lef", default="lef/{cell}.lef", help="LEF of the library's cells that a cell is set beside")
+    parser.add_argument("--kit-lef", help="the kit's sg13g2_stdcell LEF (default: from PDK_ROOT)")
     args = parser.parse_args(argv)
     try:
         print(write(args))

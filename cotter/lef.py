@@ -14,6 +14,8 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
 
 GRID_UM = Decimal("0.005")
 SUPPLIES = [("VDD", "POWER"), ("VSS", "GROUND")]
@@ -183,25 +185,53 @@ def pin_labels(extraction, layout, top, label_layer, ports, path):
     return by_name
 
 
-def rectangles(region, grid, what):
+def rectangles(region, grid, what, layer="Metal1"):
     """Merged Manhattan region as boxes, sorted."""
     merged = region.merged()
     if not merged.grid_check(grid, grid).is_empty():
-        raise LefError(f"{what}: Metal1 off the {GRID_UM} um grid")
+        raise LefError(f"{what}: {layer} off the {GRID_UM} um grid")
 
     boxes = []
     for polygon in merged.each():
         if not polygon.is_rectilinear():
-            raise LefError(f"{what}: non-Manhattan Metal1 at {polygon.bbox()}")
+            raise LefError(f"{what}: non-Manhattan {layer} at {polygon.bbox()}")
         # take the cut direction that gives fewer rectangles, horizontal on a tie
         horizontal = polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids)
         vertical = polygon.decompose_trapezoids(db.Polygon.TD_vtrapezoids)
         pieces = vertical if len(vertical) < len(horizontal) else horizontal
         for piece in pieces:
             if not piece.is_box():
-                raise LefError(f"{what}: Metal1 piece {piece} is not a rectangle")
+                raise LefError(f"{what}: {layer} piece {piece} is not a rectangle")
             boxes.append(piece.bbox())
     return sorted((box.left, box.bottom, box.right, box.top) for box in boxes)
+
+
+def metal2_obstruction(layout, top, pin_layer, labels, grid, path):
+    """Every Metal2 shape as OBS rectangles.
+
+    A PORT here holds Metal1 only, so Metal2 that Via1 joins to a pin's Metal1 would belong
+    in that PORT and be hidden by an OBS; such a cell fails instead.
+    """
+    metal2 = db.Region(top.begin_shapes_rec(layout.layer(*METAL2))).merged()
+    if metal2.is_empty():
+        return []
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    metal1 = (l2n.make_polygon_layer(layout.layer(*METAL1), "metal1_drawing")
+              + l2n.make_polygon_layer(layout.layer(*pin_layer), "metal1_pin"))
+    via1 = l2n.make_polygon_layer(layout.layer(*VIA1), "via1")
+    upper = l2n.make_polygon_layer(layout.layer(*METAL2), "metal2")
+    l2n.register(metal1, "metal1")
+    for conductor in (metal1, via1, upper):
+        l2n.connect(conductor)
+    l2n.connect(metal1, via1)
+    l2n.connect(via1, upper)
+    l2n.extract_netlist()
+    for name, (_, point) in sorted(labels.items()):
+        net = l2n.probe_net(metal1, point)
+        if net is not None and not l2n.shapes_of_net(net, upper, True).is_empty():
+            raise LefError(f"{path}: Metal2 joined to pin {name} through Via1; a PORT holds Metal1 only")
+    return rectangles(metal2, grid, f"{path} obstruction", "Metal2")
 
 
 class Formatter:
@@ -273,6 +303,7 @@ def build_macro(layout, top, gds_path, row, ports):
         "size": (box.width(), box.height()),
         "pins": pins,
         "obstruction": rectangles(obstruction, grid, f"{gds_path} obstruction"),
+        "obstruction_metal2": metal2_obstruction(layout, top, row["pin"], labels, grid, gds_path),
     }
 
 
@@ -314,9 +345,13 @@ def format_lef(macro, site, source):
         lines += [f"        {number.rect(box)}" for box in pin["rects"]]
         lines += ["    END", f"  END {pin['name']}"]
 
-    if macro["obstruction"]:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      {number.rect(box)}" for box in macro["obstruction"]]
+    layers = [(layer, macro[key]) for layer, key in (("Metal1", "obstruction"), ("Metal2", "obstruction_metal2"))
+              if macro.get(key)]
+    if layers:
+        lines.append("  OBS")
+        for layer, boxes in layers:
+            lines.append(f"    LAYER {layer} ;")
+            lines += [f"      {number.rect(box)}" for box in boxes]
         lines.append("  END")
 
     lines += [f"END {name}", "", "END LIBRARY", ""]

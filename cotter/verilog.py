@@ -1,6 +1,8 @@
 """Gate-level Verilog models of the library's cells, from the typical Liberty."""
 
 import argparse
+import itertools
+import re
 import sys
 from pathlib import Path
 
@@ -218,21 +220,61 @@ class Netlist:
         return wire
 
 
-def condition(expression, where):
-    """Verilog condition of a Liberty `when`, in the kit's style."""
+def condition(expression, where, source=""):
+    """Verilog condition of a Liberty `when`, in the kit's style, with the pins in the order source names them."""
     if isinstance(expression, sympy.Symbol):
         return f"{expression.name} == 1'b1"
     if isinstance(expression, boolalg.Not) and isinstance(expression.args[0], sympy.Symbol):
         return f"{expression.args[0].name} == 1'b0"
     if isinstance(expression, boolalg.Not):
-        return f"!({condition(expression.args[0], where)})"
+        return f"!({condition(expression.args[0], where, source)})"
     joins = {boolalg.And: " && ", boolalg.Or: " || ", boolalg.Xor: " ^ "}
     join = joins.get(type(expression))
     if join is None:
         raise VerilogError(f"{where}: cannot write condition {expression}")
-    return join.join(f"({condition(argument, where)})" if len(argument.args) > 1
-                     else condition(argument, where)
-                     for argument in expression.args)
+
+    # sympy sorts the operands, so they are put back in the Liberty's order
+    def named_at(argument):
+        places = [match.start() for symbol in argument.free_symbols
+                  for match in [re.search(rf"\b{re.escape(symbol.name)}\b", source)] if match]
+        return min(places, default=len(source))
+
+    return join.join(f"({condition(argument, where, source)})" if len(argument.args) > 1
+                     else condition(argument, where, source)
+                     for argument in sorted(expression.args, key=named_at))
+
+
+def levels_text(levels):
+    return " ".join(f"{symbol.name}={int(bool(value))}" for symbol, value in sorted(levels.items(), key=lambda item: item[0].name))
+
+
+def moves_output(function, pin, state, others):
+    """True when pin changes the function at state for some levels of the other symbols."""
+    for values in itertools.product((False, True), repeat=len(others)):
+        levels = state | dict(zip(others, values))
+        if bool(function.subs(levels | {pin: False})) != bool(function.subs(levels | {pin: True})):
+            return True
+    return False
+
+
+def check_conditions(function, paths, inputs, where):
+    """The state-dependent arcs of each input must not overlap, and together they must hold in every state of
+    their pins in which that input moves the output; an input may not have both kinds."""
+    for pin in dict.fromkeys(path["from"] for path in paths):
+        mine = [path for path in paths if path["from"] == pin]
+        if all(path["when"] is None for path in mine):
+            continue
+        if any(path["when"] is None for path in mine):
+            raise VerilogError(f"{where} arc {pin}: an arc with a when and one without")
+        pins = sorted({symbol for path in mine for symbol in path["when"].free_symbols}, key=lambda symbol: symbol.name)
+        others = [sympy.Symbol(name) for name in inputs if name != pin and sympy.Symbol(name) not in pins]
+        for bits in itertools.product((False, True), repeat=len(pins)):
+            state = dict(zip(pins, bits))
+            holding = [path for path in mine if bool(path["when"].subs(state))]
+            if len(holding) > 1:
+                raise VerilogError(f"{where} arc {pin}: {len(holding)} arcs hold at {levels_text(state)}")
+            if not holding and moves_output(function, sympy.Symbol(pin), state, others):
+                raise VerilogError(f"{where} arc {pin}: no arc holds at {levels_text(state)}, where {pin} moves the output")
 
 
 def parse_function(source, where):
@@ -294,9 +336,15 @@ def cell_model(liberty, name, rules, reference, ports):
         if timing_type != "combinational":
             raise VerilogError(f"{where}: timing_type {timing_type} is not modelled")
         when = timing.get("when")
-        state = None
+        state = expression = None
         if when is not None:
-            state = condition(parse_function(text(when), f"{where} when"), f"{where} when")
+            expression = parse_function(text(when), f"{where} when")
+            state = condition(expression, f"{where} when", text(when))
+            for symbol in sorted(expression.free_symbols, key=lambda symbol: symbol.name):
+                if symbol.name not in rules["inputs"]:
+                    raise VerilogError(f"{where} when {text(when)!r}: {symbol.name} is not a data input of the cell")
+                if symbol.name in related:
+                    raise VerilogError(f"{where} when {text(when)!r}: {symbol.name} is the arc's own related pin")
 
         for pin in related:
             arc = f"{where} arc {pin} -> {output}" + (f" when {text(when)}" if when is not None else "")
@@ -308,12 +356,15 @@ def cell_model(liberty, name, rules, reference, ports):
             delays = [reference_entry(read_table(liberty, timing, kind, arc), reference,
                                       liberty["units"], arc)
                       for kind in ("cell_rise", "cell_fall")]
-            paths.append({"from": pin, "state": state, "delays": delays})
+            paths.append({"from": pin, "state": state, "when": expression, "delays": delays})
 
+    # Pins that only select among arcs, named in their when, need no arc of their own.
     timed = {path["from"] for path in paths}
-    untimed = [pin for pin in rules["inputs"] if pin not in timed]
+    selecting = {symbol.name for path in paths if path["when"] is not None for symbol in path["when"].free_symbols}
+    untimed = [pin for pin in rules["inputs"] if pin not in timed and pin not in selecting]
     if untimed:
         raise VerilogError(f"{where}: no arc from {', '.join(untimed)} to {output}")
+    check_conditions(function, paths, rules["inputs"], where)
 
     netlist = Netlist()
     value = netlist.signal(function)

@@ -253,17 +253,34 @@ and from single runs on one core of this machine.
      - none
      - 7.6 s
      - 4.0 s
-   * - dml_line16
-     - 34 footless Type-A, 1 footed Type-A, 34 headless Type-B, 1 headed Type-B
+   * - dml_pdly2
+     - 4 footless Type-A, 1 footed Type-A, 4 headless Type-B
      - none
-     - 7.9 s
-     - 3.0 s
+     - 8.6 s
+     - 3.6 s
+   * - dml_line16
+     - 38 footless Type-A, 2 footed Type-A, 38 headless Type-B, 1 headed Type-B
+     - none
+     - 9.9 s
+     - 4.0 s
 
-KLayout itself takes 3.6 s to start, so the deck's own work is under 0.5 s
-even on the block. The block's entry is the headed dml_invb_hd on the port A,
-which DML.3 allows, and dml_inva_ft after it takes a Type-B output. Before the
-second ring the entry was the headless dml_nand2b on A, and DML.3 fired on it
-(design review R8). The case headless_from_port keeps that finding.
+KLayout itself takes 3.6 s to start, so the deck's own work is under 0.5 s even
+on the block. The deck lists three groups of dml_pdly2 as not classified: the
+tri-state pairs of its mux, whose two branches are not complementary when S0
+and S0B (or S1 and S1B) sit at one level. The deck carries no precharge level
+through them, so the footed output stage's input m has none, and a footed gate
+with an input of unknown level raises nothing. Yet a footed gate evaluates from
+whatever its input holds at the clock edge. m is low during precharge by
+construction, because every tap is high then and the mux passes one of them
+through two inversions and an inverter, and no rule of the deck checks that.
+The dynamic runs do: in every select state X holds its precharge level through
+an evaluation with A held (the datasheet's held X). dml_pdly2's requirement is
+that of its first stage, a headless Type-B inverter on A, as in dml_dly4.
+
+The block's entry is the headed dml_invb_hd on the port A, which DML.3 allows,
+and dml_inva_ft after it takes a Type-B output. Before the second ring the
+entry was the headless dml_nand2b on A, and DML.3 fired on it (design review
+R8). The case headless_from_port keeps that finding.
 
 Hand check of the fraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

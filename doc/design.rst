@@ -9,9 +9,10 @@ toggling (dynamic mode) every output precharges, or predischarges, and then
 evaluates through the full-size evaluation network only, which is fast.
 
 This release holds the three central cells, the two gates and a delay cell
-built from them, and three cells of the second ring: a footed Type-A and a
-headed Type-B inverter, and dml_dlyhold, a delay cell for hold fixing. All six
-are drawn, extracted and characterised for static mode, and pass the
+built from them, and the four cells of the second ring: a footed Type-A and a
+headed Type-B inverter, dml_dlyhold, a delay cell for hold fixing, and
+dml_pdly2, a delay of one to four stage pairs chosen by two select pins. All
+seven are drawn, extracted and characterised for static mode, and pass the
 sign-off's DRC, abutment, LVS, LEF, Liberty and arc checks. dml_line16, a
 delay line that uses every one of them, is placed and routed with
 OpenROAD-flow-scripts and passes the sign-off's routed check.
@@ -64,6 +65,12 @@ Cells
      - A CLK X VDD VSS
      - CLK, 1
      - 7 sites, 3.36 x 3.78 um
+   * - dml_pdly2
+     - four Type-B, Type-A inverter pairs, a static mux, a Type-A footed output
+     - X = A, delay of S + 1 pairs, S = 2 S1 + S0
+     - A S0 S1 CLK X VDD VSS
+     - CLK, 1
+     - 46 sites, 22.08 x 3.78 um
 
 In dml_nor2a the clocked device is a PMOS from VDD to Y with its gate on CLK.
 While CLK is low it precharges Y, and when CLK rises Y evaluates through the
@@ -130,6 +137,18 @@ generators read W and L from them.
      - NMOS, two fingers of 0.15 um
      - PMOS, 0.15 um
      - precharge PMOS, 0.15 um
+   * - dml_pdly2, Type-B stages
+     - PMOS, 1.12 um, two fingers
+     - NMOS, 0.56 um
+     - predischarge NMOS, 0.56 um
+   * - dml_pdly2, Type-A stages
+     - NMOS, 0.74 um
+     - PMOS, 0.37 um
+     - precharge PMOS, 0.37 um
+   * - dml_pdly2, output stage (Type-A footed)
+     - as dml_inva_ft
+     - as dml_inva_ft
+     - as dml_inva_ft
 
 All lengths are 0.13 um but that of dml_dlyhold's Type-B evaluation PMOS. The evaluation network keeps the kit's sizes
 (sg13g2_nor2_1 and sg13g2_nand2_1). The self-restore network sums to exactly
@@ -330,9 +349,10 @@ output, against the kit cell's 0.74 um output stage. cotter/hold runs both
 cells along dml_dlyhold's load index at the reference slew, and the datasheet
 prints that row. The cell stays within the band from 11.5 to 18.2 fF. At
 5.8 fF it lies 10.3 % below the kit cell, at 28.9 fF it is 4.6 % slower, and
-at 1 fF its rising edge becomes the faster one. In dml_line16 it drives
-6.10 fF, where the fifth design review measured 157 ps against 205 ps for
-sg13g2_dlygate4sd2_1 in the same place. This stands as miss:hold:load_band in
+at 1 fF its rising edge becomes the faster one. In dml_line16 it drove
+6.10 fF before dml_pdly2 joined the line, where the fifth design review
+measured 157 ps against 205 ps for sg13g2_dlygate4sd2_1 in the same place. It
+now drives dml_pdly2's A, 3.81 fF with the wire at tt, further below the band. This stands as miss:hold:load_band in
 signoff/pending. A wider output NMOS would flatten the slope at the cost of
 n1's load and energy (the two-stage chain with a 0.74 um output NMOS in the
 table above).
@@ -344,6 +364,119 @@ price of a slow falling edge in two stages, and it costs nothing in static
 mode. In dynamic mode the cell evaluates no faster than its static falling
 edge, which a hold-fix cell does not need. The Type-A stage keeps an
 evaluation NMOS twice as wide as its self-restore PMOS.
+
+Programmable delay
+~~~~~~~~~~~~~~~~~~
+
+dml_pdly2 gives a delay of one to four stage pairs, set by two static select
+pins. A runs through a chain of four pairs, each a Type-B headless inverter
+followed by a Type-A footless inverter, and the output of pair k is tap tk.
+S1 S0 pick tap S + 1 (binary), so S = 0 passes one pair and S = 3 all four.
+Every tap is a Type-A output, high while the cell precharges, so whichever tap
+is chosen the mux sees a high input during precharge and a falling one during
+evaluation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - S1 S0
+     - tap
+     - stage pairs from A to the tap
+   * - 0 0
+     - t1
+     - 1
+   * - 0 1
+     - t2
+     - 2
+   * - 1 0
+     - t3
+     - 3
+   * - 1 1
+     - t4
+     - 4
+
+The stages are DML inverters at dml_dly4's sizes: the evaluation devices keep
+the kit's inverter widths (1.12 um PMOS in the Type-B stage, 0.74 um NMOS in
+the Type-A stage) and each self-restore device is half as wide, the limit of
+the sizing rule. A static inverter makes CLKB from CLK for the four Type-B
+stages, so the cell has one mode pin.
+
+The mux is static CMOS of our own: two levels of paired tri-state inverters at
+sg13g2_mux4_1's sizes (NMOS 0.64 um, PMOS 1.0 um), u01 from t1 and t2 under
+S0, u23 from t3 and t4 under S0, v from u01 and u23 under S1, then an
+inverter m. Each branch stacks its data device next to the output and its
+select device next to the rail, so the node that a tap switches is the output
+alone. We first tried each level as an AOI22, whose pull-up puts one tap's PMOS
+next to the rail whatever the select state. That tap then has to charge the
+series node as well, and the tap step nearly vanished at the output. In
+schematic copies with two pairs (benches/design/pdly2_mux.sp, tt, reference
+slew and load, ``make benches`` on this release), going from tap 1 to tap 2
+added 4.2 ps to the falling delay through the AOI22 levels and
+27.3 ps through the tri-state levels, against 47.9 ps between
+the two taps themselves (53.7 ps, 64.5 ps and 113.3 ps
+on the rising edge).
+
+In static mode S1 and S0 are quasi-static. The Liberty has no arc from them,
+so STA does not time a change, and a change while an edge of A is in the chain
+can glitch X: at tt with S0 = 0, S1 rising 400 ps after A's rising edge made X
+rise, fall and rise again (design review P4). They must therefore not change
+within the longest tap delay of an edge of A.
+
+The select path is static logic, so the stage after it must be footed. X
+comes from a Type-A footed inverter, drawn as dml_inva_ft, whose input m is
+low during precharge (every tap is high then, and the mux passes one of them
+with two inversions and an inverter). So X is a Type-A output in every select
+state, high during precharge, and dml_pdly2 can feed a headless Type-B gate
+as dml_dly4 does. The restoring stage also means that X's slew and
+max_capacitance belong to one output stage, whatever the tap: the Liberty's
+four arcs share that stage.
+
+dml_pdly2 is 46 sites, 22.08 um, wide, against 31.20 um for two dml_dly4 and a
+sg13g2_mux4_1 side by side (71 %). The typical Liberty of this release
+(``make``) gives at the reference point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - S1 S0
+     - X rising, tt
+     - X falling, tt
+     - X rising, ss
+     - X falling, ss
+   * - 0 0
+     - 477.7 ps
+     - 327.5 ps
+     - 748.5 ps
+     - 512.6 ps
+   * - 0 1
+     - 614.4 ps
+     - 372.4 ps
+     - 970.9 ps
+     - 588.4 ps
+   * - 1 0
+     - 778.7 ps
+     - 436.2 ps
+     - 1237.0 ps
+     - 693.2 ps
+   * - 1 1
+     - 825.6 ps
+     - 458.9 ps
+     - 1315.5 ps
+     - 730.5 ps
+
+The steps are uneven. At tt the last pair adds 46.9 ps to the rising edge,
+against 136.7 and 164.3 ps for the two before it, and 22.7 ps to the falling
+edge, against 44.9 and 63.8 ps. At the taps themselves the steps are nearly
+even but for the last one (benches/design/pdly2_taps.sp, extracted, tt, state
+11, ``make benches`` on this release): 140.8, 142.7 and 105.3 ps on the rising
+edge and 56.8, 56.5 and 47.6 ps on the falling edge. t1 to t3 each drive the
+next pair as well as the mux, and t4 drives the mux alone, so the last pair
+switches faster. The mux then adds to the step between taps 2 and 3, which
+come through different branches of the S1 level, and takes from the one
+between taps 3 and 4, which share a branch. A dummy load on t4 as large as a
+pair's input would even the last tap step out at the price of two devices and
+the last pair's energy. It is not drawn in this release, and signoff/pending
+lists the uneven steps as miss:pdly2:uneven_last_step.
 
 Row template
 ------------
@@ -449,9 +582,48 @@ from the PMOS drain to the NMOS drain. A six-site cell would need the long
 PMOS in a second row above the others, and the channel left below it cannot
 hold the crossings of n1, X and A with three Via1 landings.
 
+dml_pdly2 is 46 sites wide (22.08 x 3.78 um). The CLKB inverter and the A and
+CLK pins sit at the left end, the four stage pairs follow at a pitch of
+2.04 um, and the mux and the output stage fill the right end, with the S0, S1
+and X pins. In a single row the channel of dml_dly4 holds two poly lines, and
+with the mux after the chain the taps t1, t2 and t3 and both clocks would all
+have to pass over the last pair. So the clocks leave the channel and the taps
+leave Metal1:
+
+- CLK runs on a 0.13 um GatPoly line above the PMOS row (y = 3.43 to 3.56 um),
+  from the inverter to the output stage, and CLKB on one below the NMOS row
+  (y = 0.22 to 0.35 um) under the chain. Every NMOS starts at y = 0.71 um or
+  higher and every PMOS ends at 3.07 um, and each clocked gate reaches its line
+  directly. With no clock in the channel, the input and b gates of each pair
+  run through both rows, and each stage output is a Metal1 link from drain to
+  drain.
+- t1, t2 and t3 rise on Via1 from their links to horizontal Metal2 wires at
+  y = 2.10, 1.26 and 1.68 um (11.4, 10.0 and 3.2 um long) and drop onto the
+  mux inputs. t4 reaches the mux on Metal1 along the PMOS drain row. The kit
+  carries internal wiring on Metal2 in the same way in sg13g2_sdfbbp_1. No
+  pin lies under the Metal2, and each pin's Via1 landing keeps the Metal2
+  space to it, so the router reaches every pin from Metal2.
+
+A pair's NMOS share one diffusion, with the Type-A pull-down folded into two
+fingers (the CDL gives ng=2), and the PMOS of all four pairs form one strip.
+The mux is three tri-state pairs drawn alike (u23, u01, then v). Each pair has
+its select columns at its two ends, running through both rows, and crosses its
+data inputs in the middle. S0B and S1B run on poly lines below the NMOS, and
+each select inverter shares the supply diffusion of the pair beside it. Every
+mux diffusion keeps one contact row, so Metal1 can run over both rows: u23's
+output crosses u01 above the PMOS at y = 2.49 to 2.65 um, and v's output
+reaches the m inverter the same way. The output stage is drawn as
+dml_inva_ft.
+
+The clock lines are long: CLK about 22 um and CLKB about 8 um of poly. At
+roughly 7 ohm a square that is of the order of 1.2 kOhm into about 5 fF of
+gates on CLK, a few picoseconds, and in static mode the lines hold still. The
+C-only extraction leaves the resistance out, as it does for dml_dly4's lines.
+
 cotter/lef.py writes lef/CELL.lef from the GDS. A pin's PORT is all Metal1 of
-its net, found through contacts, poly and diffusion. Only the series node,
-which has no pin, becomes OBS.
+its net, found through contacts, poly and diffusion. Metal1 of nets without a
+pin becomes OBS, and so does all Metal2. Metal2 joined to a pin's net through
+Via1 is refused, because a PORT holds Metal1 only.
 
 Flow
 ----
@@ -528,6 +700,20 @@ bisection of 12 steps between the reference load and 1 pF, and its result is
 rounded down to 0.0001 pF. The weak series PMOS of dml_nor2a sets its limit
 at 0.0643 pF, and the same devices in the last stage of dml_dly4 set its limit
 at 0.0653 pF. dml_nand2b reaches 0.1997 pF.
+
+dml_pdly2's select pins take no part in its function but set its delay, so
+rules/dml_cells.toml lists them as ``when = ["S1", "S0"]``. Each state of
+those pins gets its own arc from A, with its own delay, slew and power tables,
+a Liberty ``when`` such as ``!S1&S0`` and the matching ``sdf_cond`` (in the
+timing group only, as in the kit's Liberty). S0 and S1 get their pin
+capacitance from pin runs, as the mode pin does. The four arcs share one
+output stage, so the max_capacitance search runs in the state with both select
+pins high, then runs the other three states at the load it found. If one of
+them went past 2.5074 ns there, the search would start again below that load
+over every state. That keeps the search to one chain of runs: dml_pdly2's
+runs are the longest of the library, with 60 devices and windows that grow
+with its max_capacitance of 0.134 pF, and a search over all four states in step
+ran three times as many of them for the same 0.134 pF.
 
 Internal energy
 ~~~~~~~~~~~~~~~
@@ -652,15 +838,16 @@ Routed block: dml_line16
 
 dml_line16 (blocks/dml_line16/dml_line16.v) is a delay line that uses every
 cell of the library. An entry of four gates, dml_invb_hd, dml_inva_ft,
-dml_nand2b and dml_nor2a, is followed by dml_dlyhold and sixteen dml_dly4 in
-series. The inputs of dml_nand2b and dml_nor2a are tied, so the four entry
+dml_nand2b and dml_nor2a, is followed by dml_dlyhold, dml_pdly2 and sixteen
+dml_dly4 in series. The inputs of dml_nand2b and dml_nor2a are tied, so the four entry
 gates pass A unchanged, and so does each delay cell. Type-B and Type-A outputs
 alternate along the whole line. dml_dlyhold takes the place a hold fix would
-have, after a Type-A output and before a Type-B input, and drives 6.10 fF of
-wire and pin against its max_capacitance of 72.5 fF. The
-block has three ports: the input A, the output X and the mode port CLK, which
-drives every cell's CLK. A kit inverter (sg13g2_inv_1) makes CLKB for the two
-Type-B entry gates. Static mode is CLK = 1. blocks/dml_line16/line.toml lists
+have, after a Type-A output and before a Type-B input, and drives 3.81 fF of
+wire and pin against its max_capacitance of 72.5 fF. dml_pdly2 follows it and
+feeds the first dml_dly4, whose headless Type-B stage its Type-A output suits.
+The block has five ports: the input A, the output X, dml_pdly2's select ports
+S0 and S1, and the mode port CLK, which drives every cell's CLK. A kit
+inverter (sg13g2_inv_1) makes CLKB for the two Type-B entry gates. Static mode is CLK = 1. blocks/dml_line16/line.toml lists
 the stages in order, and tests/test_block.py holds the netlist to that list.
 
 The first gate is headed because A is a port, which gives no level during
@@ -706,7 +893,7 @@ The core is 60.48 x 60.48 um, which is 126 sites by 16 rows, and the die is
 starts five rows up, on the row grid. The constraints
 (blocks/dml_line16/constraint.sdc) hold CLK at 1 and time A to X against a
 virtual clock of 40 ns, so the flow has nothing to repair. The flow inserts a
-sg13g2_buf_1 on A and one on X, and resizes nothing. The flow's own ``make
+sg13g2_buf_1 on each of A, S0, S1 and X, and resizes nothing. The flow's own ``make
 lvs`` is not used, because it fails as installed. signoff's routed check runs
 the kit's KLayout DRC and an LVS of the final GDS instead.
 
@@ -718,13 +905,13 @@ the kit's KLayout DRC and an LVS of the final GDS instead.
    * - figure
      - value
    * - cells
-     - 21 DML cells, 1 sg13g2_inv_1, 2 sg13g2_buf_1, and fill
+     - 22 DML cells, 1 sg13g2_inv_1, 4 sg13g2_buf_1, and fill
    * - cell area
-     - 708 um2, 19 % of the core
+     - 806 um2, 22 % of the core
    * - wire length
-     - 335 um: 133 um on Metal2, 201 um on Metal3
+     - 444 um: 188 um on Metal2, 256 um on Metal3
    * - vias
-     - 115
+     - 126
    * - detailed routing
      - 0 violations
    * - signoff's routed check
@@ -753,8 +940,9 @@ Worked example: the Liberty sum
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In static mode a falling A passes through the evaluation networks of the
-four entry gates, dml_dlyhold and the sixteen dml_dly4, and a rising A through
-their self-restore networks. A high pulse on A therefore leaves X narrower by the rising delay
+four entry gates, dml_dlyhold, dml_pdly2 and the sixteen dml_dly4, and a rising
+A through their self-restore networks. The sums below take dml_pdly2 in the
+line's datasheet state, S1 S0 = 11. A high pulse on A therefore leaves X narrower by the rising delay
 less the falling delay, and a low pulse widens by as much.
 
 Summing each stage's Liberty delay at the reference point (input slew
@@ -764,8 +952,8 @@ block's delay: inside the block each dml_dly4 drives the next one's A, about
 5.6 fF with its wire, and STA gives rising slews of 0.19 to 0.24 ns at its
 pins at tt (the line's datasheet lists the loads and the runs).
 ``python -m cotter.line --line blocks/dml_line16/line.toml --lib
-lib/dml_typ_1p20V_25C.lib --lib lib/dml_slow_1p08V_125C.lib`` prints the sums
-from the committed Liberty of this release:
+lib/dml_typ_1p20V_25C.lib --lib lib/dml_slow_1p08V_125C.lib --state S1=1
+--state S0=1`` prints the sums from the committed Liberty of this release:
 
 .. list-table::
    :header-rows: 1
@@ -775,27 +963,29 @@ from the committed Liberty of this release:
      - A fall to X fall
      - rise less fall
    * - tt
-     - 11.932 ns
-     - 2.301 ns
-     - 9.632 ns
+     - 12.758 ns
+     - 2.760 ns
+     - 9.999 ns
    * - ss
-     - 18.855 ns
-     - 3.357 ns
-     - 15.498 ns
+     - 20.171 ns
+     - 4.088 ns
+     - 16.083 ns
 
 The tt row, worked by hand from the Liberty entries:
 
 - A rises: dml_invb_hd falls in 0.0891879 ns, dml_inva_ft rises in
   0.160522 ns, dml_nand2b falls in 0.125828 ns, dml_nor2a rises in
-  0.287309 ns, dml_dlyhold rises in 0.271901 ns, and each dml_dly4 rises in
-  0.687359 ns. The sum is 0.0891879 + 0.160522 + 0.125828 + 0.287309 +
-  0.271901 + 16 x 0.687359 = 11.932492 ns.
+  0.287309 ns, dml_dlyhold rises in 0.271901 ns, dml_pdly2 rises in
+  0.825576 ns, and each dml_dly4 rises in 0.687359 ns. The sum is 0.0891879 +
+  0.160522 + 0.125828 + 0.287309 + 0.271901 + 0.825576 + 16 x 0.687359 =
+  12.758068 ns.
 - A falls: dml_invb_hd rises in 0.101831 ns, dml_inva_ft falls in
   0.0854108 ns, dml_nand2b rises in 0.0858957 ns, dml_nor2a falls in
-  0.0769121 ns, dml_dlyhold falls in 0.220725 ns, and each dml_dly4 falls in
-  0.108118 ns. The sum is 0.101831 + 0.0854108 + 0.0858957 + 0.0769121 +
-  0.220725 + 16 x 0.108118 = 2.300663 ns.
-- Rise less fall is 11.932492 - 2.300663 = 9.631829 ns.
+  0.0769121 ns, dml_dlyhold falls in 0.220725 ns, dml_pdly2 falls in
+  0.458865 ns, and each dml_dly4 falls in 0.108118 ns. The sum is 0.101831 +
+  0.0854108 + 0.0858957 + 0.0769121 + 0.220725 + 0.458865 + 16 x 0.108118 =
+  2.759528 ns.
+- Rise less fall is 12.758068 - 2.759528 = 9.998540 ns.
 
 In dml_nand2b and dml_nor2a both tied inputs switch at once, and the sum takes the
 shorter of the two arcs, as the Verilog simulator does. The two arcs differ
@@ -805,13 +995,15 @@ tests/test_block.py runs the line at gate level in Icarus with -gspecify
 (blocks/dml_line16/tb_dml_line16.v, the committed verilog/ models and the
 kit's models of the kit cells used), once on the source netlist and once on
 the flow's final netlist, whose port buffers the kit's models give no delay.
-In both, X follows A and the edges reach X at the tt sums above within
-20 fs. A high pulse 1.2 times the datasheet's minimum width at ss passes, and
+Each run goes through all four select states of dml_pdly2. In every one, X
+follows A and the edges reach X at that state's tt sums within 20 fs (the sums
+above are those of state 11). A high pulse 1.2 times the datasheet's minimum width at ss passes, and
 one 0.8 times the models' own rise less fall does not reach X. With CLK at 0,
 X is unknown. In the models a pulse just over rise less fall still vanishes,
 because each cell's specify path rejects an output pulse shorter than its
-delay: the bench run on its own with +pulse set to 9.55 and 9.65 ns gave no
-pulse at X, with 9.75 ns a pulse of 0.12 ns and with 10.05 ns one of 0.42 ns.
+delay: the bench run on its own in state 11 with +pulse set to 9.92 and
+10.02 ns gave no pulse at X, with 10.12 ns a pulse of 0.12 ns and with
+10.42 ns one of 0.42 ns.
 The models never give a
 runt, while at transistor level a band of input widths does (the line's
 datasheet).
@@ -827,6 +1019,13 @@ this because a mode pin tied to the wrong rail makes the cell fight itself
 benches/review/mode_pin_wrong_level.sp), and a model that ignored the pin would
 pass a gate-level test of such a netlist. Each specify delay is the Liberty
 entry at the reference point, and its comment names that entry.
+
+dml_pdly2's model holds one state-dependent path for each `when` arc, such as
+``if (S1 == 1'b0 && S0 == 1'b1) (A => X) = (...)``, with that arc's entries.
+Icarus honours such paths only with -gspecify. tests/test_models.py runs the
+model in each select state and holds each edge to its arc's entry, and
+tests/test_block.py runs dml_line16 in all four states, so a model that
+swapped S0 and S1 fails both.
 
 Using the cells in dynamic mode
 -------------------------------
@@ -932,3 +1131,38 @@ evaluate path uses the devices of the fast static edge, so the evaluate delay
 equals the static fall delay within 0.1 ps, and the speed-up is the ratio of the
 cell's two static edges. dml_dly4's datasheet also sets it against the same four
 stages drawn in the kit's static CMOS.
+
+dml_pdly2 mixes a headless first stage on A with a footed output stage on the
+mux, so rules/dynamic.toml names the gate that A drives (``input_gate``) and
+the cell runs as a headless one: A is high through precharge and switched
+after the clock edge. Every figure is taken in each of the four select states,
+with S1 and S0 held on the rails through the run. The evaluate delay is within
+1 ps of the Liberty's fall delay of the same state, because the evaluation path
+uses the devices of the fast static edge. A's requirement is a matter of the
+first stage, which every state shares, so it is searched once a corner, in the
+state with the longest chain. The output stage's foot node recovers slowly, as
+in dml_inva_ft, and at tt each state draws 8.9 to 13.1 nA at the end of a
+5 ns precharge against a limit of 8.80 nA. A precharge held 200 ns in state 11
+ends at 1.07 nA and decides. It is run in that one state only, because the
+foot belongs to the output stage, which the states share.
+
+The select window asks how long S1 and S0 must stay still around the
+evaluating clock edge. For each change of one select pin from each state,
+eight changes at each corner, cotter/dynamic bisects the time of the change
+between -500 ps and +50 ps from the clock's 50 % point, with A held high, and a
+run passes while X stays within 10 % of VDD of its rail. Then one run at the
+latest passing time launches A at its requirement, and X must follow with the
+new state's evaluate delay within 3 %. No change disturbed X anywhere in that
+bracket. With A high every tap is high, and a tri-state pair whose two data
+inputs are equal leaves its output still while its selects cross, because the
+PMOS and NMOS on the data inputs keep one network off. So the window that the
+datasheet gives, from the bracket's end at +50 ps until CLK falls, is the
+bracket and not a measured limit. A select change later in the evaluation, with
+A still high, left X at 1.200 V (the datasheet's late run at +1 ns). Once A has
+switched, the taps fall one after another, and by the same reasoning a change
+then moves X to the new tap's time, or at once where that tap has already
+fallen. No run covers that case, and it is why the selects must hold until CLK
+falls. An AOI22 mux, which was not run here, would glitch even with A high:
+its pull-up conducts through both select devices while S0 and S0B cross.
+tests/test_dynamic_second.py repeats the evaluate delay in state 10 and the
+select-change runs in plain ngspice decks with a 1 ps step.

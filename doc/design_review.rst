@@ -508,3 +508,121 @@ whose patch touches a changed file, failed with their own message.
      - Stated here and in the closing note. Every placed pulse from D plus
        1 % upwards has reached VDD at both corners.
      - doc/datasheets/dml_line16.rst, the pulse run tables.
+
+Seventh review: dml_pdly2 and a block with every cell
+-----------------------------------------------------
+
+dml_pdly2 adds a cell with select pins: one Liberty arc per select state, a
+state-dependent Verilog model, per-state dynamic runs and a select window, and
+a routed line that holds every cell. It also departs from the plan in three
+places: its taps t1 to t3 run on Metal2 (the plan keeps wiring on Metal1), the
+max_capacitance search of a cell with ``when`` pins runs in one state and
+checks the others at the load found, and the line's datasheet is taken in one
+select state. One reviewer who had no part in the change read the issue and
+the plan, then the change, and ran ngspice sweeps of select changes, OpenSTA on
+the routed block in each select state, a dump of the routed DEF and timed runs
+of the characterisation decks, all on scratch copies. The reviewer found the
+one-state search sound: X's slowest transition at the largest slew and load is
+the same in all four states in the built Liberty (2.5044 ns at ss). OpenSTA
+honours the ``when`` arcs under case analysis (11.3137, 11.4505, 11.6147 and
+11.6615 ns for states 00 to 11).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - id
+     - severity
+     - failing case
+     - what we did
+     - covered by
+   * - P1
+     - high
+     - signoff/dml.toml named tests/faults/pdly2_select_swap_gates.patch,
+       and no such file existed, while the pending row of the fault was
+       already gone.
+     - The patch swaps S0 and S1 in the model's four state-dependent
+       paths.
+     - The fault pdly2_select_swap_gates in signoff's faults check.
+   * - P2
+     - high
+     - The select window is no measured limit. Its search holds A high, so
+       no tap moves and no change disturbs X, and +50 ps is the search's
+       bracket. With A launched at its requirement, S1 00 to 10 at tt gave X
+       at +473 ps (state 10's own) for changes up to +150 ps, +468 ps at
+       +190, +442 ps at +220 and +378 ps at +250, so the limit lies near
+       +190 ps.
+     - Not mended in this release. The datasheet says that its window ends at
+       the bracket and not at a measured limit. The search is to launch A at
+       its requirement and pass a run on the new state's evaluate delay.
+     - signoff/pending, miss:dynamic:select_window_unmeasured.
+   * - P3
+     - high
+     - The run that shows a select change during evaluation also holds A
+       high, so X stays at 1.200 V. With A evaluating, S1 10 to 00 at
+       +300 ps put X at +508 ps, later than either state's arc (+473 ps for
+       state 10).
+     - Not mended; doc/design.rst says that no run covers a change after A
+       has switched.
+     - signoff/pending, miss:dynamic:select_window_unmeasured.
+   * - P4
+     - medium
+     - In static mode, S1 0 to 1 at +400 ps after A's rising edge (tt, S0 =
+       0) made X rise at +477 ps, fall at +539 ps and rise again at +721 ps.
+       The Liberty has no arc from S0 or S1, so STA cannot time it.
+     - doc/design.rst states that S0 and S1 are quasi-static in static mode:
+       they must not change while an edge of A is in the chain.
+     - doc/design.rst, "Programmable delay".
+   * - P5
+     - high
+     - dml_pdly2's characterisation costs about 2,600 CPU-seconds, most of
+       them in table runs whose settle room grows with the load (117 ns a
+       half at its max_capacitance of 0.134 pF).
+     - The max_capacitance search runs in one state and checks the others.
+       The rules' windows stay as they are; the closing note of the release
+       gives the stage times on two cores.
+     - tests/test_char.py, test_search_runs_one_when_state_and_checks_the_others_at_its_load
+       and test_a_slower_other_state_moves_max_capacitance_down.
+   * - P6
+     - medium
+     - The routed block reaches S0, which lies between the Metal2 OBS of t1
+       and t2, by a 3.36 um Metal2 jog against the preferred direction.
+     - Not mended; signoff's routed check passes.
+     - signoff/pending, miss:pdly2:s0_pin_access.
+   * - P7
+     - medium
+     - The gates fault's ``says`` matched any failure of the block test,
+       which then failed for a missing Liberty cell.
+     - ``says`` matches the per-state delay assertion, "the Liberty sum
+       gives".
+     - The fault pdly2_select_swap_gates.
+   * - P8
+     - low
+     - The committed views of dml_pdly2 and some figures of the documents
+       were missing.
+     - ``make update`` and the figures of this release.
+     - signoff's rebuilt check.
+   * - P9
+     - low
+     - The 200 ns held precharge runs in the state with the longest chain
+       (11), not in the one with the largest phase-end current (10 at tt,
+       13.14 nA against 11.19 nA). State 10 held 200 ns ends at 1.184 nA,
+       within the limit.
+     - Not mended; the verdict is the same in both states.
+     - This review's run.
+   * - P10
+     - low
+     - The line's datasheet state, 11, is the same under an S0/S1 swap and is
+       OpenSTA's slowest arc without case analysis, so the STA check of the
+       line cannot see a swapped select mapping.
+     - Not mended; the gate-level test of the line runs all four states.
+     - signoff/pending, miss:block:sheet_state_symmetric.
+   * - P11
+     - low, reasoning
+     - The deck carries no precharge level through the mux's tri-state pairs,
+       so no rule checks that the footed output stage's input is low during
+       precharge, and doc/decks.rst said that stage takes its input at any
+       level.
+     - doc/decks.rst now says so, and names the dynamic runs' held X as the
+       check.
+     - doc/decks.rst, "Runs on the library"; the datasheet's held X.

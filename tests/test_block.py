@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from cotter.line import (LineError, line_figures, main, netlist_instances, read_liberty,  # noqa: E402
-                         read_line, reference_point)
+                         read_line, read_state, reference_point)
 
 BLOCK = ROOT / "blocks" / "dml_line16"
 NETLIST = BLOCK / "dml_line16.v"
@@ -30,8 +30,11 @@ KIT_VERILOG = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog", "sg13g
 # the line's datasheet figures, from transistor-level runs of the routed block (make line)
 FIGURES = ROOT / "build" / "line" / "dml_line16.json"
 
-# each delay is rounded to the simulator's 1 fs, and the line has 21 stages
+# each delay is rounded to the simulator's 1 fs, and the line has 22 stages
 SUM_TOLERANCE_NS = 2e-5
+# dml_pdly2's select states, S1 S0 binary; the line's datasheet gives its transistor-level figures at the last
+SELECTS = {0: {"S1": 0, "S0": 0}, 1: {"S1": 0, "S0": 1}, 2: {"S1": 1, "S0": 0}, 3: {"S1": 1, "S0": 1}}
+SHEET_SELECT = 3
 # The passing pulse is 1.2 times the minimum high pulse width at ss, transistor level, which binds
 # (finding R12); the vanishing one is 0.8 times the models' own width, the typical Liberty's rise less fall.
 PULSE = 1.2
@@ -55,8 +58,8 @@ def kit_modules(cells):
     return "\n".join([timescale.group(0), "`celldefine", *modules, "`endcelldefine", ""])
 
 
-def simulate(tmp_path, netlist, pulse, short):
-    """Events of X, [(time in ns, value)], from the bench on netlist."""
+def simulate(tmp_path, netlist, pulse, short, select):
+    """Events of X, [(time in ns, value)], from the bench on netlist in select state select."""
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing; run make first")
     kit = {cell for cell, _ in netlist_instances(netlist, "dml_line16").values() if cell.startswith("sg13g2_")}
@@ -67,7 +70,7 @@ def simulate(tmp_path, netlist, pulse, short):
     built = subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(BENCH), str(netlist),
                             *map(str, models), str(kit_file)], capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
-    run = subprocess.run(["vvp", "-n", str(binary), f"+pulse={pulse:.6f}", f"+short={short:.6f}"],
+    run = subprocess.run(["vvp", "-n", str(binary), f"+pulse={pulse:.6f}", f"+short={short:.6f}", f"+select={select}"],
                          capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
     events, end = [], None
@@ -82,8 +85,15 @@ def simulate(tmp_path, netlist, pulse, short):
 
 
 @pytest.fixture(scope="module")
-def typical():
-    return line_figures(read_liberty(TYPICAL), read_line(LINE), reference_point())
+def typical_states():
+    """The typical Liberty's line figures in each select state."""
+    library, line, point = read_liberty(TYPICAL), read_line(LINE), reference_point()
+    return {select: line_figures(library, line, point, state) for select, state in SELECTS.items()}
+
+
+@pytest.fixture(scope="module")
+def typical(typical_states):
+    return typical_states[SHEET_SELECT]
 
 
 @pytest.fixture(scope="module")
@@ -115,11 +125,14 @@ def test_netlist_holds_the_line_in_order():
     assert net == "X"
 
 
+@pytest.mark.parametrize("select", sorted(SELECTS))
 @pytest.mark.parametrize("netlist", sorted(NETLISTS))
-def test_static_function_delays_and_pulses(tmp_path, typical, slow_width, netlist):
-    rise, fall, width = typical["rise"], typical["fall"], typical["min_high_pulse"]
+def test_static_function_delays_and_pulses(tmp_path, typical_states, slow_width, netlist, select):
+    """Each select state's delays are that state's Liberty sum, so a model that mixes up the select pins fails."""
+    figures = typical_states[select]
+    rise, fall, width = figures["rise"], figures["fall"], figures["min_high_pulse"]
     assert slow_width > width, "the ss width no longer binds over the models' own"
-    events = simulate(tmp_path, NETLISTS[netlist], PULSE * slow_width, SHORT * width)
+    events = simulate(tmp_path, NETLISTS[netlist], PULSE * slow_width, SHORT * width, select)
     settled = [value for time, value in events if time < 100]
     assert settled[-1:] == ["0"], f"X before A rises: {events}"
     expected = [(100 + rise, "1"), (200 + fall, "0"),
@@ -132,9 +145,16 @@ def test_static_function_delays_and_pulses(tmp_path, typical, slow_width, netlis
     assert [value for time, value in events if time >= 550] == ["0"]
 
 
+def test_select_states_differ_in_each_delay(typical_states):
+    """Every select state has its own rising and falling line delay, so the gate-level test tells them apart."""
+    for edge in ("rise", "fall"):
+        delays = [typical_states[select][edge] for select in sorted(SELECTS)]
+        assert delays == sorted(delays) and len(set(delays)) == len(delays), f"{edge}: {delays}"
+
+
 def test_worked_example_states_the_liberty_sums(typical):
     """doc/design.rst's worked example gives the same figures as cotter/line.py for the typical and slow Liberty."""
-    slow = line_figures(read_liberty(SLOW), read_line(LINE), reference_point())
+    slow = line_figures(read_liberty(SLOW), read_line(LINE), reference_point(), SELECTS[SHEET_SELECT])
     text = (ROOT / "doc" / "design.rst").read_text()
     section = text[text.index("Worked example: the Liberty sum"):]
     for figures in (typical, slow):
@@ -178,6 +198,37 @@ def test_a_missing_or_odd_arc_fails(cells, inputs, says):
         figures(cells, inputs)
 
 
+# a cell with one arc for each state of its select pin S
+
+def selected(cell, state):
+    return line_figures(read_liberty(CASES / "selected.lib"), [(cell, ("A",))], (1, 2), state)
+
+
+@pytest.mark.parametrize("cell, slow", [("sel_up", 1), ("sel_down", 0)])
+def test_the_state_picks_its_own_arc_in_both_orders(cell, slow):
+    assert selected(cell, {"S": slow}) == pytest.approx({"rise": 0.9, "fall": 0.09, "min_high_pulse": 0.81})
+    assert selected(cell, {"S": 1 - slow}) == pytest.approx({"rise": 0.5, "fall": 0.05, "min_high_pulse": 0.45})
+
+
+@pytest.mark.parametrize("cell, state, says", [
+    ("sel_up", None, "gives it no level"),
+    ("sel_up", {"T": 1}, "gives it no level"),
+    ("half_when", {"S": 1}, "some timing groups from A have a when"),
+    ("bad_when", {"S": 1, "T": 0}, "cannot read the condition 'S|T'"),
+    ("both_when", {"S": 1}, "2 timing groups from A hold"),
+    ("both_when", {"S": 0}, "0 timing groups from A hold"),
+])
+def test_a_state_that_picks_no_single_arc_fails(cell, state, says):
+    with pytest.raises(LineError, match=says):
+        selected(cell, state)
+
+
+@pytest.mark.parametrize("words", [["S1"], ["S1=2"], ["S1=1", "S1=0"], ["1S=0"]])
+def test_a_garbled_state_fails(words):
+    with pytest.raises(LineError, match="cannot read the state"):
+        read_state(words)
+
+
 def test_a_reference_point_off_the_table_fails():
     with pytest.raises(LineError, match=r"no entry \[1\]\[3\]"):
         line_figures(read_liberty(CASES / "tied.lib"), [("buf_p", ("A",))], (1, 3))
@@ -204,10 +255,13 @@ def test_a_bad_netlist_fails(name, says):
 
 
 def test_the_command_prints_each_library_and_fails_on_a_bad_one(capsys):
-    assert main(["--line", str(LINE), "--lib", str(TYPICAL)]) == 0
+    state = ["--state", "S1=1", "--state", "S0=1"]
+    assert main(["--line", str(LINE), "--lib", str(TYPICAL), *state]) == 0
     assert "dml_typ_1p20V_25C" in capsys.readouterr().out
-    assert main(["--line", str(LINE), "--lib", str(TYPICAL), "--lib", str(CASES / "garbled.lib")]) == 1
+    assert main(["--line", str(LINE), "--lib", str(TYPICAL), "--lib", str(CASES / "garbled.lib"), *state]) == 1
     assert "cannot parse Liberty" in capsys.readouterr().err
+    assert main(["--line", str(LINE), "--lib", str(TYPICAL)]) == 1
+    assert "the line gives it no level" in capsys.readouterr().err
 
 
 def test_a_reference_point_missing_from_the_set_up_fails(tmp_path):

@@ -1,6 +1,7 @@
 """Tests of cotter/char on synthetic waveforms and made-up inputs; no simulator is needed."""
 
 import dataclasses
+import json
 import math
 import re
 import subprocess
@@ -15,6 +16,9 @@ from cotter.char import flow, liberty, measure, runs, setup, spice  # noqa: E402
 from cotter.char.errors import CharError  # noqa: E402
 from cotter.char.logic import Function, when  # noqa: E402
 from spicetools import sampled  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "tests" / "cases" / "char"))
+import made_up  # noqa: E402
 
 VDD = 1.2
 NS = 1e-9
@@ -628,6 +632,206 @@ def test_liberty_numbers():
     assert liberty.number(2.5074) == "2.5074"
 
 
+# Arcs split by the state of the when pins
+
+PDLY2 = setup.Cell("dml_pdly2", "X", ("A", "S0", "S1"), Function("A", ["A", "S0", "S1"]), "CLK", 1,
+                   ("X", "A", "S0", "S1", "CLK", "VDD", "VSS"), Path("p.spice"), 83.4624, ("S1", "S0"))
+# the when of each arc, and the side state label of its table runs
+SELECT_STATES = {"!S1&!S0": "!S0&!S1", "!S1&S0": "S0&!S1", "S1&!S0": "!S0&S1", "S1&S0": "S0&S1"}
+SELECT_LEVELS = {"!S1&!S0": {"S1": 0, "S0": 0}, "!S1&S0": {"S1": 0, "S0": 1}, "S1&!S0": {"S1": 1, "S0": 0}, "S1&S0": {"S1": 1, "S0": 1}}
+
+
+def follow_pair(rise_delay, fall_delay, energy=(20e-15, 2e-15), charge=2e-15):
+    """The two halves of a toggle of A from 0 whose output follows it: rise first, then fall."""
+    return [runs.Half(True, True, rise_delay, 0.05, energy[0], charge),
+            runs.Half(False, False, fall_delay, 0.04, energy[1], -charge)]
+
+
+def pdly2_results(delays, charges=None):
+    """Made-up runs of dml_pdly2: delays maps each side state label to (rise, fall) delays."""
+    results = {("table", ("A", state, 0, 0)): follow_pair(*delay, charge=(charges or {}).get(state, 2e-15))
+               for state, delay in delays.items()}
+    for state in PDLY2.function.states():
+        results["leakage", runs.state_label(state)] = 1e-11
+    for pin in ("S0", "S1", "CLK"):
+        results["pin", pin] = [half(True, 1.2e-15), half(False, -1.2e-15)]
+    return results
+
+
+TAPS = {"!S0&!S1": (0.30, 0.10), "S0&!S1": (0.50, 0.20), "!S0&S1": (0.70, 0.30), "S0&S1": (0.90, 0.40)}
+
+
+def test_when_arcs_one_for_each_state_in_binary_order():
+    result = flow.assemble(PDLY2, CORNER, ONE_POINT, pdly2_results(TAPS))
+    assert list(result.tables) == [f"A when {state}" for state in SELECT_STATES]
+    for condition, side in SELECT_STATES.items():
+        name = f"A when {condition}"
+        assert result.arc(name) == ("A", SELECT_LEVELS[condition])
+        assert result.tables[name]["rise"]["delay"] == [[TAPS[side][0]]]
+        assert result.tables[name]["fall"]["delay"] == [[TAPS[side][1]]]
+        assert result.tables[name]["rise"]["state"] == [[side]]
+        assert result.senses[name] == "positive_unate"
+
+
+def test_when_arcs_keep_their_own_delays_in_both_orders():
+    # S0 = 1 slower than S0 = 0, then the other way round: no arc takes another state's figure
+    for delays in (TAPS, dict(zip(TAPS, reversed(list(TAPS.values()))))):
+        result = flow.assemble(PDLY2, CORNER, ONE_POINT, pdly2_results(delays))
+        for condition, side in SELECT_STATES.items():
+            assert result.tables[f"A when {condition}"]["rise"]["delay"] == [[delays[side][0]]]
+            assert result.tables[f"A when {condition}"]["fall"]["delay"] == [[delays[side][1]]]
+
+
+def test_when_pins_take_the_largest_capacitance_over_every_state():
+    charges = {"!S0&!S1": 1.2e-15, "S0&!S1": 1.2e-15, "!S0&S1": 3.6e-15, "S0&S1": 1.2e-15}
+    result = flow.assemble(PDLY2, CORNER, ONE_POINT, pdly2_results(TAPS, charges))
+    assert result.capacitance["A"] == pytest.approx((3e-3, 3e-3))
+
+
+XOR_SELECT = setup.Cell("xs", "Y", ("A", "B", "S"), Function("A ^ B", ["A", "B", "S"]), None, None,
+                        ("Y", "A", "B", "S", "VDD", "VSS"), Path("xs.spice"), 1.0, ("S",))
+
+
+def xor_select_results(delays):
+    """Made-up runs of an XOR2 with a select pin: delays maps (B, S) to the delays of the arc from A."""
+    results = {}
+    for (b, s), (rise, fall) in delays.items():
+        label = runs.state_label({"B": b, "S": s})
+        pair = run_pair(rise, fall, 20e-15, 2e-15, 2e-15) if b else follow_pair(rise, fall)
+        results["table", ("A", label, 0, 0)] = pair
+        results["table", ("B", runs.state_label({"A": b, "S": s}), 0, 0)] = pair
+    for state in XOR_SELECT.function.states():
+        results["leakage", runs.state_label(state)] = 1e-11
+    return results
+
+
+def test_slowest_side_state_inside_one_when_state_in_both_orders():
+    for slow, fast in ((1, 0), (0, 1)):
+        delays = {(slow, 0): (0.5, 0.4), (fast, 0): (0.2, 0.1), (slow, 1): (0.3, 0.2), (fast, 1): (0.6, 0.5)}
+        result = flow.assemble(XOR_SELECT, CORNER, ONE_POINT, xor_select_results(delays))
+        assert list(result.tables) == ["A when !S", "A when S", "B when !S", "B when S"]
+        low, high = result.tables["A when !S"], result.tables["A when S"]
+        assert low["rise"]["delay"] == [[0.5]] and low["fall"]["delay"] == [[0.4]]
+        assert low["rise"]["state"] == [[runs.state_label({"B": slow, "S": 0})]]
+        assert high["rise"]["delay"] == [[0.6]] and high["rise"]["state"] == [[runs.state_label({"B": fast, "S": 1})]]
+        assert result.senses["A when S"] == "non_unate"
+
+
+def test_when_state_without_a_side_state_fails():
+    # only describe() keeps a when pin out of the function; a cell made otherwise is still refused here
+    gated = dataclasses.replace(XOR_SELECT, function=Function("A & S", ["A", "B", "S"]))
+    with pytest.raises(CharError, match="xs: no side state of A to Y holds !S"):
+        flow.arc_states(gated, "A")
+
+
+def pdly2_liberty(delays=TAPS):
+    result = flow.assemble(PDLY2, CORNER, ONE_POINT, pdly2_results(delays))
+    return liberty.library_text("check_typ_1p20V_25C", CORNER, [PDLY2], {"dml_pdly2": ONE_POINT}, {"dml_pdly2": {"tt": result}},
+                                RULES, "ngspice-45", "p.spice")
+
+
+def liberty_groups(text, kind):
+    """The bodies of every group kind () { ... } of text, in order."""
+    bodies = []
+    for match in re.finditer(rf"\b{kind} \(\) \{{", text):
+        depth, at = 1, match.end()
+        while depth:
+            depth += {"{": 1, "}": -1}.get(text[at], 0)
+            at += 1
+        bodies.append(text[match.end():at - 1])
+    return bodies
+
+
+def test_liberty_text_of_a_when_arc():
+    text = pdly2_liberty()
+    timings, powers = liberty_groups(text, "timing"), liberty_groups(text, "internal_power")
+    assert len(timings) == len(powers) == 4
+    for timing, power, (condition, side) in zip(timings, powers, SELECT_STATES.items()):
+        attributes = [line.strip() for line in timing.splitlines() if line.strip().endswith(";") and ":" in line][:5]
+        sdf = " && ".join(f"{pin} == 1'b{level}" for pin, level in SELECT_LEVELS[condition].items())
+        assert attributes == ['related_pin : "A";', "timing_sense : positive_unate;", "timing_type : combinational;",
+                              f'when : "{condition}";', f'sdf_cond : "{sdf}";']
+        assert table_values(timing, "cell_rise") == [TAPS[side][0]] and table_values(timing, "cell_fall") == [TAPS[side][1]]
+        assert [line.strip() for line in power.splitlines() if line.strip()][:2] == ['related_pin : "A";', f'when : "{condition}";']
+        assert "sdf_cond" not in power
+    assert "An arc with a when holds those pins in that state" in text
+    for pin in ("A", "S0", "S1", "CLK"):
+        assert f"pin ({pin}) {{\n      direction : \"input\";" in text
+
+
+def test_liberty_of_plain_cells_is_unchanged():
+    # made with the code before when arcs existed; no run is needed to tell a byte that moved
+    text, summary = made_up.outputs(made_up.HERE / "plain_cells.toml", made_up.PLAIN)
+    assert text == (made_up.HERE / "plain_cells.lib").read_text()
+    assert summary == (made_up.HERE / "plain_cells.json").read_text()
+    assert "sdf_cond" not in text and "An arc with a when" not in text and '"when"' not in summary
+
+
+def test_summary_keys_of_when_arcs():
+    result = flow.assemble(PDLY2, CORNER, ONE_POINT, pdly2_results(TAPS))
+    text = liberty.summary([PDLY2], [CORNER], {"dml_pdly2": ONE_POINT}, {"dml_pdly2": {"tt": result}},
+                           dataclasses.replace(RULES, reference_slew=0, reference_load=0), "ngspice-45", {"tt": "check"})
+    arcs = json.loads(text)["cells"]["dml_pdly2"]["corners"]["tt"]["arcs"]
+    assert list(arcs) == [f"A when {condition}" for condition in SELECT_STATES]
+    for condition, side in SELECT_STATES.items():
+        arc = arcs[f"A when {condition}"]
+        assert arc["related"] == "A" and arc["when"] == condition and arc["sense"] == "positive_unate"
+        assert (arc["rise"]["delay_ns"], arc["fall"]["delay_ns"]) == TAPS[side]
+        assert arc["rise"]["side_state"] == side
+
+
+def test_when_pins_get_pin_runs_and_no_table_runs(tmp_path):
+    points = {runs.state_key(levels): {"VDD": -1e-11, "A": 0.0, "S0": 0.0, "S1": 0.0, "CLK": 0.0}
+              for levels in flow.operating_states(PDLY2)}
+    index = flow.Index((0.1,), (0.01,), 0.06)
+    toggles = flow.pin_toggles(PDLY2, CORNER, RULES, index, 0.0115, tmp_path, points)
+    assert sorted(toggles) == ["CLK", "S0", "S1"]
+    assert dict(toggles["S0"].held) == {"A": 0, "S1": 0, "CLK": 1}
+    assert dict(toggles["S1"].held) == {"A": 0, "S0": 0, "CLK": 1}
+    # S0 and S1 at every level: the table runs of A, which max_capacitance also searches over
+    tables = flow.arc_toggles(PDLY2, CORNER, RULES, (0.1,), (0.01,), 0.0115, tmp_path, "search")
+    assert sorted(state for _, state, _, _ in tables) == sorted(SELECT_STATES.values())
+    assert {pin for pin, _, _, _ in tables} == {"A"}
+
+
+SELECT_DESCRIPTION = """[dml_pdly2]
+output = "X"
+inputs = ["A", "S0", "S1"]
+function = "A"
+mode_pin = "CLK"
+level = 1
+when = ["S1", "S0"]
+"""
+
+
+def read_pdly2(tmp_path, description=SELECT_DESCRIPTION):
+    write(tmp_path / "cells.toml", description)
+    write(tmp_path / "dml_pdly2.spice", ".subckt dml_pdly2 X A S0 S1 CLK VDD VSS\n.ends\n")
+    write(tmp_path / "dml_pdly2.lef", "MACRO dml_pdly2\n  SIZE 22.08 BY 3.78 ;\nEND dml_pdly2\n")
+    return setup.read_cells(tmp_path / "cells.toml", ["dml_pdly2"], tmp_path / "{cell}.spice", tmp_path / "{cell}.lef")[0]
+
+
+def test_when_pins_read_in_their_order(tmp_path):
+    assert read_pdly2(tmp_path).when == ("S1", "S0")
+    assert read_pdly2(tmp_path, SELECT_DESCRIPTION.replace('["S1", "S0"]', '["S0", "S1"]')).when == ("S0", "S1")
+    assert read_pdly2(tmp_path, SELECT_DESCRIPTION.replace('when = ["S1", "S0"]\n', "")).when == ()
+
+
+@pytest.mark.parametrize("when, message", [
+    ('["S1", "S2"]', "when names S2, which is not one of the inputs"),
+    ('["S1", "S0", "S1"]', "when names S1 more than once"),
+    ('["S1", "CLK"]', "when names the mode pin CLK"),
+    ('["X"]', "when names the output X"),
+    ('"S1 S0"', "when must be a list of input pin names, not 'S1 S0'"),
+    ("[]", "when must be a list of input pin names, not \\[\\]"),
+    ('["S1", 0]', "when must be a list of input pin names"),
+    ('["A"]', "when names A, which the function 'A' reads"),
+], ids=["unknown", "repeated", "mode_pin", "output", "not_a_list", "empty", "not_a_name", "in_function"])
+def test_broken_when_fails(tmp_path, when, message):
+    with pytest.raises(CharError, match=re.escape(str(tmp_path / "cells.toml")) + r" \[dml_pdly2\]: " + message):
+        read_pdly2(tmp_path, SELECT_DESCRIPTION.replace('["S1", "S0"]', when))
+
+
 # Command line
 
 def test_command_fails_on_a_missing_netlist(tmp_path):
@@ -637,3 +841,55 @@ def test_command_fails_on_a_missing_netlist(tmp_path):
     assert done.returncode != 0
     assert "no such netlist" in done.stderr
     assert not (tmp_path / "lib").exists()
+
+
+# max_capacitance of a cell with when pins: searched in one state, the others run at the load found
+
+def fake_search_runs(slopes):
+    """A run_all stand-in whose output slew grows with the load, slopes[(S1, S0)] ns per pF, and the loads it ran."""
+    seen = []
+
+    def run_all(toggles, workers):
+        halves = []
+        for toggle in toggles:
+            held = dict(toggle.held)
+            seen.append(((held["S1"], held["S0"]), toggle.load))
+            slew = slopes[held["S1"], held["S0"]] * toggle.load
+            halves.append([runs.Half(True, True, 0.1, slew, None, None), runs.Half(False, False, 0.1, slew / 2, None, None)])
+        return halves
+    return run_all, seen
+
+
+def search_pdly2(monkeypatch, tmp_path, slopes):
+    run_all, seen = fake_search_runs(slopes)
+    monkeypatch.setattr(flow, "run_all", run_all)
+    found = flow.search_max_capacitance([PDLY2], CORNER, RULES, 0.0115, tmp_path, 1)["dml_pdly2"]
+    return found, seen
+
+
+def test_search_runs_one_when_state_and_checks_the_others_at_its_load(monkeypatch, tmp_path):
+    slopes = {(0, 0): 10.0, (0, 1): 10.0, (1, 0): 10.0, (1, 1): 20.0}
+    found, seen = search_pdly2(monkeypatch, tmp_path, slopes)
+    # 2.5074 ns at 20 ns/pF is 0.12537 pF; the search steps down to it from 1 pF
+    assert 0.1235 <= found <= 0.12537
+    searched = [load for state, load in seen if state == (1, 1)]
+    others = [load for state, load in seen if state != (1, 1)]
+    assert len(searched) == 2 + RULES.search_steps + 1
+    assert len(others) == 3 and len(set(others)) == 1 and abs(others[0] - found) < 1e-4
+
+
+@pytest.mark.parametrize("binding", [(0, 0), (1, 0)])
+def test_a_slower_other_state_moves_max_capacitance_down(monkeypatch, tmp_path, binding):
+    slopes = {(0, 0): 20.0, (0, 1): 20.0, (1, 0): 20.0, (1, 1): 20.0}
+    slopes[binding] = 25.0
+    found, seen = search_pdly2(monkeypatch, tmp_path, slopes)
+    # the binding state reaches 2.5074 ns at 0.100296 pF
+    assert 0.0985 <= found <= 0.100296
+    # the second search runs every state
+    assert {state for state, load in seen if load < 0.1003} == set(slopes)
+
+
+def test_a_cell_without_when_pins_is_searched_over_every_side_state():
+    assert flow.search_states(dataclasses.replace(PDLY2, when=())) is None
+    keep = flow.search_states(PDLY2)
+    assert keep({"S1": 1, "S0": 1}) and not keep({"S1": 1, "S0": 0}) and not keep({"S1": 0, "S0": 1})

@@ -172,9 +172,9 @@ def test_block_verdict(tmp_path):
 
 
 def test_block_gate_count(tmp_path):
-    """Four entry gates, two in dml_dlyhold and four in each of the sixteen dml_dly4."""
+    """Four entry gates, two in dml_dlyhold, nine in dml_pdly2 and four in each of the sixteen dml_dly4."""
     text = block_findings(tmp_path)[1]
-    assert "70 DML gates, 34 type_a_footless, 1 type_a_footed, 34 type_b_headless, 1 type_b_headed" in text
+    assert "79 DML gates, 38 type_a_footless, 2 type_a_footed, 38 type_b_headless, 1 type_b_headed" in text
 
 
 def test_hand_check_of_the_fraction(tmp_path):

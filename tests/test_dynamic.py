@@ -608,3 +608,328 @@ def test_datasheet_of_a_hold_cell_needs_its_report_and_another_cell_refuses_one(
     assert "cannot parse the hold report" in capsys.readouterr().err
     assert datasheet.main(datasheet_args(tmp_path) + ["--hold", str(tmp_path / "hold.json")]) == 1
     assert "no hold-fix cell" in capsys.readouterr().err
+
+
+# dml_pdly2: select pins held through each run, and the select window
+
+PDLY2 = char_setup.Cell("dml_pdly2", "X", ("A", "S0", "S1"), Function("A", ["A", "S0", "S1"]), "CLK", 1,
+                        ("X", "A", "S0", "S1", "CLK", "VDD", "VSS"), Path("nowhere/dml_pdly2.spice"), 1.0)
+STAGES = (("b1", 0), ("t1", 1), ("b2", 0), ("t2", 1), ("b3", 0), ("t3", 1), ("b4", 0), ("t4", 1))
+SELECT = PLAN.select
+
+
+def pdly2_bench(state=(("S1", 1), ("S0", 0)), limit=LIMIT):
+    precharge = setup.Precharge(1, STAGES, 1, ("S1", "S0"), "type_b_headless")
+    return runs.Bench(PDLY2, precharge, CORNER, RULES, PLAN, LOAD, PDLY2.netlist, limit, False, state, True)
+
+
+def test_select_pins_hold_their_state_and_only_a_switches():
+    test_bench = pdly2_bench()
+    assert test_bench.data_inputs == ("A",)
+    sources = test_bench.sources("A", PLAN.launch, runs.LAST + 1)
+    assert sources["S1"] == [(0, 1)] and sources["S0"] == [(0, 0)]
+    assert sources["A"][0] == (0, 1) and sources["A"][2][1] == 0
+
+
+def test_select_states_count_up_with_the_first_pin_most_significant():
+    assert setup.select_states(("S1", "S0")) == [(("S1", 0), ("S0", 0)), (("S1", 0), ("S0", 1)),
+                                                 (("S1", 1), ("S0", 0)), (("S1", 1), ("S0", 1))]
+    assert setup.state_label((("S1", 1), ("S0", 0))) == "S1S0_10"
+
+
+def change(at, launch=None, whole=False, state=(("S1", 1), ("S0", 0)), pin="S0"):
+    return runs.SelectChange(pdly2_bench(state), pin, at, "A", Path("build/dynamic/run/dml_pdly2/tt/select"), launch, whole)
+
+
+def test_select_change_sources_put_the_change_at_its_time_from_the_clock():
+    found = change(-0.2)
+    sources = found.sources()
+    ramp = found.bench.ramp
+    clock = sources["CLK"][1][0] + ramp / 2
+    flip = sources["S0"][1][0] + ramp / 2
+    assert flip - clock == pytest.approx(-0.2, abs=1e-12)
+    assert sources["S0"][0][1] == 0 and sources["S0"][-1][1] == 1
+    assert sources["S1"] == [(0, 1)] and sources["A"] == [(0, 1)]
+    assert found.end == pytest.approx(found.clock50 + SELECT.observe)
+    assert change(SELECT.late, whole=True).end == pytest.approx(SELECT.lead + PLAN.period / 2)
+
+
+def test_select_change_with_a_launch_moves_a_after_the_clock():
+    found = change(SELECT.search_to, launch=0.03)
+    sources, ramp = found.sources(), found.bench.ramp
+    clock = sources["CLK"][1][0] + ramp / 2
+    assert sources["A"][1][0] + ramp / 2 - clock == pytest.approx(0.03, abs=1e-12)
+
+
+def test_select_change_starting_before_the_run_fails():
+    with pytest.raises(CharError, match="before the run starts"):
+        change(-SELECT.lead - 0.01).sources()
+
+
+def held_wave(found, droop, back=True):
+    """X of a held run: at VDD, dipping by droop 200 ps after the clock's 50 % point, back at VDD or not."""
+    clock, end = found.clock50 * NS, found.end * NS
+    bottom = VDD - droop
+    points = [(0, VDD), (clock + 200 * PS, VDD), (clock + 300 * PS, bottom), (clock + 500 * PS, VDD if back else bottom),
+              (end + 10 * PS, VDD if back else bottom)]
+    return sampled({"v(x)": points, "v(a)": [(0, VDD), (end + 10 * PS, VDD)]}, end + 10 * PS, step=0.5 * PS)
+
+
+@pytest.mark.parametrize("droop, passed", [(0.0999 * VDD, True), (0.1001 * VDD, False)])
+def test_held_select_change_passes_just_inside_ten_percent_and_fails_just_past(droop, passed):
+    found = change(0.0)
+    result = found.measure(held_wave(found, droop), "case")
+    assert result["passed"] is passed
+    assert result["worst"] == pytest.approx(VDD - droop, abs=1e-6)
+
+
+@pytest.mark.parametrize("back", [True, False])
+def test_late_select_change_tells_whether_x_recovers(back):
+    found = change(SELECT.late, whole=True)
+    result = found.measure(held_wave(found, 0.3, back), "case")
+    assert result["recovered"] is back and result["passed"] is False
+
+
+def test_launched_select_change_gives_the_evaluate_delay():
+    found = change(SELECT.search_to, launch=0.03)
+    clock, end = found.clock50 * NS, found.end * NS
+    a50 = clock + 30 * PS
+    wave = sampled({"v(a)": [(0, VDD), (a50 - 10 * PS, VDD), (a50 + 10 * PS, 0), (end + 10 * PS, 0)],
+                    "v(x)": [(0, VDD), (a50 + 370 * PS, VDD), (a50 + 390 * PS, 0), (end + 10 * PS, 0)]}, end + 10 * PS)
+    assert found.measure(wave, "case")["evaluate"] == pytest.approx(380 * PS, abs=0.01 * PS)
+
+
+def run_select_search(true, low=-0.5, high=0.05, steps=4):
+    """The search against a change that passes up to true (ns)."""
+    search = measure.search_select(low, high, steps)
+    times = next(search)
+    try:
+        while True:
+            times = search.send([at <= true for at in times])
+    except StopIteration as stop:
+        return stop.value
+
+
+@pytest.mark.parametrize("true", [-0.49, 0.049, -0.1234])
+def test_select_search_finds_the_latest_passing_change_inside_its_bracket(true):
+    latest, undisturbed = run_select_search(true)
+    assert not undisturbed
+    assert true - 0.55 / 16 <= latest <= true
+
+
+def test_select_search_just_past_its_late_end_reports_no_disturbance():
+    assert run_select_search(0.051) == (0.05, True)
+
+
+def test_select_search_just_past_its_early_end_fails():
+    with pytest.raises(CharError, match="already disturbs"):
+        run_select_search(-0.51)
+
+
+def entry(latest, worst, level=1):
+    return {"latest": latest, "worst": worst, "level": level}
+
+
+@pytest.mark.parametrize("found, binding", [
+    ([entry(0.05, 1.2), entry(-0.1, 1.2)], 1), ([entry(-0.1, 1.2), entry(0.05, 1.2)], 0),
+    ([entry(0.05, 1.19), entry(0.05, 1.15)], 1), ([entry(0.05, 1.15), entry(0.05, 1.19)], 0),
+    ([entry(0.05, 0.01, 0), entry(0.05, 0.05, 0)], 1), ([entry(0.05, 0.05, 0), entry(0.05, 0.01, 0)], 0),
+    ([entry(0.05, 1.2), entry(0.05, 1.2)], 0)])
+def test_binding_select_change_in_both_orders(found, binding):
+    assert measure.worst_transition(found) == binding
+
+
+def test_binding_select_change_of_nothing_fails():
+    with pytest.raises(CharError, match="no select change"):
+        measure.worst_transition([])
+
+
+def fake_cycle(bench, evaluate, current=LIMIT * 0.5):
+    return runs.Cycle(bench, "A", Path("run")), {"evaluate": evaluate, "current": current}
+
+
+@pytest.mark.parametrize("delays, longest", [((300, 400), "S1S0_11"), ((400, 300), "S1S0_10")])
+def test_longest_state_in_both_orders(delays, longest):
+    from cotter.dynamic.__main__ import longest_states
+
+    found = {}
+    for state, delay in zip(((("S1", 1), ("S0", 0)), (("S1", 1), ("S0", 1))), delays):
+        found[pdly2_bench(state), "A"] = {"evaluate": delay * PS}
+    chosen = longest_states(found)[("dml_pdly2", "tt")]
+    assert setup.state_label(chosen.state) == longest
+
+
+@pytest.mark.parametrize("current, held", [(LIMIT * 0.999, False), (LIMIT * 1.001, True)])
+def test_footed_output_stage_is_held_only_past_the_leakage_limit(current, held):
+    from cotter.dynamic.__main__ import settled_currents
+
+    bench = pdly2_bench()
+    cycle, result = fake_cycle(bench, 400 * PS, current)
+    settled, holds = settled_currents([bench], [cycle], [result], {("dml_pdly2", "tt"): bench}, Path("work"))
+    assert settled["dml_pdly2", "tt"]["held"] is held
+    assert bool(holds) is held
+    if held:
+        assert holds["dml_pdly2", "tt"].rest_only and holds["dml_pdly2", "tt"].folder == Path("work/dml_pdly2/tt/hold_A_S1S0_10")
+
+
+def test_held_precharge_of_a_footless_input_stays_at_rest():
+    found = runs.Hold(pdly2_bench(), "A", Path("hold"), rest_only=True)
+    assert [name for name, _ in found.ends()] == ["rest"]
+    assert found.sources()["A"][-1][1] == 1
+    assert found.phases() * found.bench.phase == pytest.approx(2 * found.bench.phase + PLAN.hold)
+
+
+@pytest.mark.parametrize("found, passed", [(103.0, True), (103.01, False), (97.0, True), (96.99, False)])
+def test_confirm_just_inside_and_past_its_tolerance(found, passed):
+    from cotter.dynamic.__main__ import confirmed
+
+    assert confirmed(found, 100.0, 0.03) is passed
+
+
+# the set-up of select cells
+
+def plan_with(tmp_path, old, new):
+    path = tmp_path / "dynamic.toml"
+    text = (ROOT / "rules" / "dynamic.toml").read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("search_steps = 4", "steps = 4", r"\[select\] search_steps must be a int"),
+    ("search_to_ns = 0.05", "search_to_ns = -0.05", r"\[select\] search_from_ns must lie before"),
+    ('late_corner = "tt"', "late_corner = 3", r"\[select\] late_corner must be a corner name"),
+    ("confirm_pct = 3", 'confirm_pct = "3"', r"\[select\] confirm_pct must be a float"),
+    ("observe_ns = 1.5", "observe_ns = 0.01", r"\[select\] observe_ns must lie after"),
+    ("lead_ns = 0.7", "lead_ns = 0.4", r"\[select\] lead_ns must leave room")])
+def test_missing_or_garbled_select_entry_names_file_and_key(tmp_path, old, new, says):
+    path = plan_with(tmp_path, old, new)
+    with pytest.raises(CharError, match=rf"{path}: {says}"):
+        setup.read_plan(path)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('select = ["S1", "S0"]', 'select = ["S0", "S1"]', r"\[cell.dml_pdly2\] select must be \['S1', 'S0'\]"),
+    ('select = ["S1", "S0"]\n', "", r"\[cell.dml_pdly2\] select must be \['S1', 'S0'\].*found \[\]"),
+    ('input_gate = "type_b_headless"', 'input_gate = "type_b_headles"', r"\[cell.dml_pdly2\] input_gate must be one of"),
+    ("inputs = 1\nselect", 'inputs = "high"\nselect', r"\[cell.dml_pdly2\] inputs must be 0 or 1"),
+    ("[cell.dml_pdly2]", "[cell.dml_pdly3]", r"no \[cell.dml_pdly2\]")])
+def test_missing_or_garbled_pdly2_entry_names_file_and_key(tmp_path, old, new, says):
+    path = plan_with(tmp_path, old, new)
+    with pytest.raises(CharError, match=rf"{path}: {says}"):
+        setup.read_precharge(path, PDLY2, ("S1", "S0"))
+
+
+def test_pdly2_entry_of_the_plan():
+    precharge = setup.read_precharge(ROOT / "rules" / "dynamic.toml", PDLY2, ("S1", "S0"))
+    assert precharge.inputs == 1 and precharge.select == ("S1", "S0") and precharge.input_gate == "type_b_headless"
+    assert dict(precharge.stages) == dict(STAGES)
+
+
+def test_a_cell_without_select_pins_must_not_name_any(tmp_path):
+    path = plan_with(tmp_path, "[cell.dml_dly4]\ninputs = 1\n", '[cell.dml_dly4]\ninputs = 1\nselect = ["A"]\n')
+    dly4 = char_setup.Cell("dml_dly4", "X", ("A",), Function("A", ["A"]), "CLK", 1, ("X", "A", "CLK", "VDD", "VSS"), Path("x"), 1.0)
+    with pytest.raises(CharError, match=r"\[cell.dml_dly4\] select must be \[\]"):
+        setup.read_precharge(path, dly4)
+
+
+MIXED = {"type_a_footless": 4, "type_b_headless": 4, "type_a_footed": 1}
+
+
+def test_a_mixed_cell_runs_as_the_gate_its_inputs_drive():
+    assert setup.footed(MIXED, "case", "type_b_headless") is False
+    assert setup.footed(MIXED, "case", "type_a_footed") is True
+    with pytest.raises(CharError, match="mixed"):
+        setup.footed(MIXED, "case")
+    with pytest.raises(CharError, match="does not hold"):
+        setup.footed(MIXED, "case", "type_b_headed")
+
+
+def describe_file(tmp_path, when):
+    path = tmp_path / "cells.toml"
+    path.write_text(f'[dml_pdly2]\ninputs = ["A", "S0", "S1"]\nwhen = {when}\n')
+    return path
+
+
+@pytest.mark.parametrize("when, says", [('["S1", "S1"]', "distinct pin names"), ('"S1"', "distinct pin names"),
+                                        ('["S2", "S0"]', "names S2, which are not inputs"),
+                                        ('["S1", "S0", "A"]', "when holds every input")])
+def test_garbled_when_names_file_and_cell(tmp_path, when, says):
+    path = describe_file(tmp_path, when)
+    with pytest.raises(CharError, match=rf"{path}: \[dml_pdly2\] .*{says}"):
+        setup.read_when(path, "dml_pdly2")
+
+
+def test_when_of_the_description(tmp_path):
+    assert setup.read_when(describe_file(tmp_path, '["S1", "S0"]'), "dml_pdly2") == ("S1", "S0")
+
+
+# the select-window searches of cotter/dynamic, on made-up run results
+
+DELAYS = {(("S1", 0), ("S0", 0)): 275e-12, (("S1", 0), ("S0", 1)): 308e-12, (("S1", 1), ("S0", 0)): 354e-12,
+          (("S1", 1), ("S0", 1)): 377e-12}
+SHIFT = 9e-12
+
+
+def fake_runs(disturbs=None, off=1.0):
+    """run_all for select changes: a held change passes unless disturbs (pin, state before) gives the latest time that
+    passes; a launched one gives the new state's delay plus the shift, times off."""
+    from cotter.dynamic.__main__ import flipped
+
+    def respond(job):
+        if isinstance(job, runs.Hold):
+            return {"rest": 1e-9}
+        limit = (disturbs or {}).get((job.pin, job.bench.state), float("inf"))
+        passed = job.at <= limit
+        if job.launch is not None:
+            return {"evaluate": (DELAYS[flipped(job.bench.state, job.pin)] + SHIFT) * off}
+        found = {"passed": passed, "worst": VDD if passed else 0.5}
+        if job.whole:
+            found |= {"recovered": passed, "end_level": VDD if passed else 0.5}
+        return found
+
+    return lambda jobs, workers: [respond(job) for job in jobs]
+
+
+def select_windows(monkeypatch, tmp_path, **fake):
+    from cotter.dynamic import __main__ as main
+
+    monkeypatch.setattr(main, "run_all", fake_runs(**fake))
+    benches = {("dml_pdly2", "tt", state): pdly2_bench(state) for state in DELAYS}
+    evaluates = {("dml_pdly2", "tt", state): delay for state, delay in DELAYS.items()}
+    hold = runs.Hold(pdly2_bench(), "A", tmp_path / "hold", rest_only=True)
+    return main.select_windows(benches, evaluates, {("dml_pdly2", "tt", "A"): (0.02, SHIFT)}, tmp_path, 1, [hold])
+
+
+def test_select_windows_without_a_disturbance_end_at_the_bracket(monkeypatch, tmp_path):
+    windows, more = select_windows(monkeypatch, tmp_path)
+    window = windows["dml_pdly2", "tt"]
+    assert len(window["transitions"]) == 8 and more == [{"rest": 1e-9}]
+    assert all(entry["latest"] == SELECT.search_to and entry["undisturbed"] and entry["runs"] == 2
+               for entry in window["transitions"])
+    first = window["transitions"][0]
+    assert (first["pin"], first["from"], first["to"]) == ("S1", "S1S0_00", "S1S0_10")
+    assert first["expected_evaluate"] == pytest.approx(DELAYS[("S1", 1), ("S0", 0)] + SHIFT)
+    assert window["late"]["pin"] == "S1" and window["late"]["from"] == "S1S0_00" and window["late"]["at_ns"] == SELECT.late
+
+
+def test_select_windows_bind_on_the_change_that_disturbs_earliest(monkeypatch, tmp_path):
+    disturbs = {("S0", (("S1", 1), ("S0", 1))): -0.1, ("S1", (("S1", 0), ("S0", 1))): 0.0}
+    window = select_windows(monkeypatch, tmp_path, disturbs=disturbs)[0]["dml_pdly2", "tt"]
+    binding = window["transitions"][window["binding"]]
+    assert (binding["pin"], binding["from"]) == ("S0", "S1S0_11") and not binding["undisturbed"]
+    assert -0.1 - SELECT.resolution <= window["latest_ns"] <= -0.1
+    assert binding["runs"] == 2 + SELECT.steps
+    assert window["late"]["pin"] == "S0" and window["late"]["from"] == "S1S0_11" and not window["late"]["recovered"]
+
+
+@pytest.mark.parametrize("off", [1.031, 0.969])
+def test_select_window_whose_confirm_misses_the_new_state_fails(monkeypatch, tmp_path, off):
+    with pytest.raises(CharError, match=r"dml_pdly2 at tt, S1 flipping from 0 \+50.0 ps .*does not hold"):
+        select_windows(monkeypatch, tmp_path, off=off)
+
+
+def test_select_window_whose_change_disturbs_at_the_bracket_start_fails(monkeypatch, tmp_path):
+    with pytest.raises(CharError, match=r"dml_pdly2 at tt, S0 flipping in state S1S0_10: the change at -0.5 ns already"):
+        select_windows(monkeypatch, tmp_path, disturbs={("S0", (("S1", 1), ("S0", 0))): -0.6})

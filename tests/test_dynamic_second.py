@@ -1,7 +1,7 @@
 """Second simulations of the dynamic-mode figures, by plain ngspice decks under tests/cases/dynamic/second.
 
-They run on the built netlists of dml_dly4 and dml_inva_ft at tt with a 1 ps step, and are held to the
-figures that cotter/dynamic wrote into build/dynamic with its own 5 ps step.
+They run on the built netlists of dml_dly4, dml_inva_ft and dml_pdly2 at tt with a 1 ps step, and are held to
+the figures that cotter/dynamic wrote into build/dynamic with its own 5 ps step.
 """
 
 import json
@@ -191,3 +191,86 @@ def test_footed_held_precharge_currents_match_the_bench(footed_built):
     assert footed_built["hold_ns"] == 200
     assert found["rest"] == pytest.approx(-results["rest_200ns"], rel=HOLD_SHARE, abs=0)
     assert found["set"] == pytest.approx(-results["set_200ns"], rel=HOLD_SHARE, abs=0)
+
+
+# dml_pdly2: one select state's evaluate delay and one select change, against plain decks at tt with a 1 ps step
+
+SELECT_BUILT = ROOT / "build" / "dynamic" / "dml_pdly2.json"
+SELECT_NETLIST = ROOT / "build" / "extracted" / "dml_pdly2.spice"
+# S1 = 1, S0 = 0 picks the third tap. The neighbouring states lie one stage pair (about 12 %) away, so a
+# state read with S1 and S0 swapped (S1 = 0, S0 = 1), a doubled or halved delay, and a delay from the clock
+# (500 ps longer) are all far outside 2 ps or 2 %, whichever is larger. The decks start their evaluation
+# from the DC point after a shorter precharge than cotter/dynamic's 5 ns, which gives the same state.
+STATE = {"S1": 1, "S0": 0}
+SELECT_EVALUATE_PS = 2.0
+SELECT_EVALUATE_SHARE = 0.02
+
+
+@pytest.fixture(scope="module")
+def select_built():
+    assert SELECT_BUILT.is_file(), f"{SELECT_BUILT} is missing; run make datasheets"
+    assert SELECT_NETLIST.is_file(), f"{SELECT_NETLIST} is missing; run make extract"
+    return json.loads(SELECT_BUILT.read_text())
+
+
+def select_values(select_built):
+    return deck_values(select_built, SELECT_NETLIST)
+
+
+def state_figures(select_built, levels):
+    found = [state for state in select_built["corners"][CORNER]["states"].values() if state["levels"] == levels]
+    assert len(found) == 1, f"{SELECT_BUILT}: {len(found)} states with {levels}"
+    return found[0]["inputs"]["A"]
+
+
+def test_select_state_evaluate_delay_matches_the_deck(tmp_path, select_built):
+    values = select_values(select_built) | {"launch": f"{select_built['launch_ns']:g}", "s1": STATE["S1"], "s0": STATE["S0"]}
+    deck = simulate(tmp_path / "run", "evaluate_pdly2.sp", values, ["evaluate"])
+    found = state_figures(select_built, STATE)["evaluate"]
+    assert found * 1e12 == pytest.approx(deck["evaluate"] * 1e12, rel=SELECT_EVALUATE_SHARE, abs=SELECT_EVALUATE_PS)
+
+
+def select_change(select_built):
+    """The change of S1 from S1 S0 = 00 to 10, as cotter/dynamic reported it at tt."""
+    window = select_built["corners"][CORNER]["select_window"]
+    found = [entry for entry in window["transitions"] if entry["pin"] == "S1" and entry["from_levels"] == {"S1": 0, "S0": 0}]
+    assert len(found) == 1, f"{SELECT_BUILT}: {len(found)} changes of S1 from 00"
+    assert found[0]["to_levels"] == STATE
+    return found[0]
+
+
+def change_values(select_built, at):
+    return select_values(select_built) | {"at": f"{at:.6g}", "s1a": 0, "s1b": 1, "s0a": 0, "s0b": 0}
+
+
+def test_select_window_at_one_change_against_the_deck(tmp_path, select_built):
+    """With A held high, X must stay within the rail band for the change one search step before the reported latest
+    passing time, and one step after it X must leave the band, unless the search found no disturbance at all, in
+    which case the reported time is the search's bracket end and X stays in the band past it too."""
+    change = select_change(select_built)
+    step = select_built["select"]["resolution_ns"]
+    vdd = select_built["corners"][CORNER]["vdd"]
+    band = (1 - select_built["rail_pct"] / 100) * vdd
+    lowest = {}
+    for name, at in (("before", change["latest"] - step), ("after", change["latest"] + step)):
+        lowest[name] = simulate(tmp_path / name, "select_held_pdly2.sp", change_values(select_built, at), ["lowest"])["lowest"]
+    assert lowest["before"] >= band
+    if change["undisturbed"]:
+        assert change["latest"] == pytest.approx(PLAN.select.search_to, abs=1e-12)
+        assert lowest["after"] >= band
+    else:
+        assert lowest["after"] < band
+
+
+def test_select_change_gives_the_new_state_delay_in_the_deck(tmp_path, select_built):
+    """At the reported latest change, with A launched at its requirement, X follows with S1 S0 = 10's delay."""
+    change = select_change(select_built)
+    requirement = select_built["corners"][CORNER]["requirement"]
+    values = change_values(select_built, change["latest"]) | {"launch": f"{change['confirm_launch_ns']:.6g}"}
+    assert change["confirm_launch_ns"] == pytest.approx(requirement["requirement"], abs=1e-12)
+    deck = simulate(tmp_path / "run", "select_launch_pdly2.sp", values, ["evaluate"])
+    shift = requirement["requirement_evaluate"] - requirement["launch_evaluate"]
+    expected = state_figures(select_built, STATE)["evaluate"] + shift
+    assert deck["evaluate"] * 1e12 == pytest.approx(expected * 1e12, rel=SELECT_EVALUATE_SHARE, abs=SELECT_EVALUATE_PS)
+    assert change["confirm_evaluate"] * 1e12 == pytest.approx(deck["evaluate"] * 1e12, rel=SELECT_EVALUATE_SHARE,
+                                                              abs=SELECT_EVALUATE_PS)

@@ -380,3 +380,101 @@ def test_missing_row_file_fails(build, tmp_path):
     result = run_lef(build("nand2"), tmp_path / "out.lef", row=tmp_path / "absent.toml")
     assert result.returncode != 0
     assert "cannot read row file" in result.stderr
+
+
+# Metal2: written as OBS, never as part of a pin
+
+METAL2 = (10, 0)
+VIA1 = (19, 0)
+
+
+def with_metal2(gds, *shapes, via=None):
+    """Add Metal2 shapes (boxes or polygons, dbu) and one Via1 box to a case's GDS."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    for shape in shapes:
+        top.shapes(layout.layer(*METAL2)).insert(shape)
+    if via is not None:
+        top.shapes(layout.layer(*VIA1)).insert(db.Box(*via))
+    layout.write(str(gds))
+    return gds
+
+
+def obs_layers(text):
+    """{layer: Region} of the OBS block, lengths in dbu of 1 nm."""
+    layers, layer, inside = {}, None, False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["OBS"]:
+            inside = True
+        elif inside and words[:1] == ["END"]:
+            break
+        elif inside and words[:1] == ["LAYER"]:
+            layer = words[1]
+            layers[layer] = db.Region()
+        elif inside and words[:1] == ["RECT"]:
+            layers[layer].insert(db.Box(*(round(float(word) * 1000) for word in words[1:5])))
+    return layers
+
+
+def test_metal2_wire_becomes_obstruction(build, tmp_path):
+    _, plain = made_lef(build, tmp_path, "pinless")
+    wire = db.Box(800, 700, 1900, 920)
+    gds = with_metal2(build("pinless"), wire, via=(865, 725, 1055, 915))
+    result = run_lef(gds, tmp_path / "metal2.lef")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "metal2.lef").read_text()
+
+    layers = obs_layers(text)
+    assert list(layers) == ["Metal1", "Metal2"]
+    assert same(layers["Metal2"], db.Region(wire))
+    assert same(layers["Metal1"], obs_layers(plain)["Metal1"])
+    # the pins keep their Metal1 alone
+    assert parse_lef(text)["pins"].keys() == parse_lef(plain)["pins"].keys()
+    for name, pin in parse_lef(text)["pins"].items():
+        assert same(pin["region"], parse_lef(plain)["pins"][name]["region"]), name
+
+
+def test_metal2_alone_opens_its_own_obstruction(build, tmp_path):
+    wire = db.Box(200, 2400, 1700, 2600)
+    gds = with_metal2(build("nand2"), wire)
+    assert run_lef(gds, tmp_path / "metal2.lef").returncode == 0
+    text = (tmp_path / "metal2.lef").read_text()
+    assert list(obs_layers(text)) == ["Metal2"]
+    assert same(obs_layers(text)["Metal2"], db.Region(wire))
+    assert "    LAYER Metal2 ;" in text.splitlines()
+
+
+def test_metal2_over_another_pin_is_written(build, tmp_path):
+    # Metal2 of a pinless net may pass over pin A; row_qa, not the writer, judges the pin's access
+    wire = db.Box(800, 1500, 1700, 1700)
+    gds = with_metal2(build("pinless"), wire, via=(865, 725, 1055, 915))
+    gds = with_metal2(gds, db.Box(800, 700, 1000, 1700))
+    assert run_lef(gds, tmp_path / "over.lef").returncode == 0
+    text = (tmp_path / "over.lef").read_text()
+    assert not (obs_layers(text)["Metal2"] & parse_lef(text)["pins"]["A"]["region"]).is_empty()
+
+
+def test_metal2_on_a_pin_net_fails(build, tmp_path):
+    # Via1 on pin A's Metal1, and Metal2 over it
+    gds = with_metal2(build("nand2"), db.Box(1300, 1560, 1800, 1810), via=(1340, 1590, 1530, 1780))
+    output = tmp_path / "out.lef"
+    result = run_lef(gds, output)
+    assert result.returncode != 0
+    assert "Metal2 joined to pin A through Via1" in result.stderr
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("shape, message", [
+    (db.Polygon([db.Point(200, 2400), db.Point(1700, 2400), db.Point(1500, 2600), db.Point(200, 2600)]),
+     "non-Manhattan Metal2"),
+    (db.Box(200, 2400, 1701, 2600), "Metal2 off the 0.005 um grid"),
+])
+def test_broken_metal2_fails(build, tmp_path, shape, message):
+    gds = with_metal2(build("nand2"), shape)
+    output = tmp_path / "out.lef"
+    result = run_lef(gds, output)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()

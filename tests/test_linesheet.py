@@ -49,6 +49,10 @@ def test_the_repository_plan_reads():
     (("rail_pct = 10", "rail_pct = 50"), "between 0 and 50"),
     (("sta_pct = 10", "sta_pct = \"ten\""), "must be a float"),
     (("length_factor = 1.3", "length_factor = 0.9"), "1 or more"),
+    (("S1 = 1", "S1 = 2"), r"\[select\] S1 must be 0 or 1"),
+    (("S1 = 1", "S1 = true"), r"\[select\] S1 must be 0 or 1"),
+    (("S0 = 1", "S0 = 0.5"), r"\[select\] S0 must be 0 or 1"),
+    (("[select]", "[chosen]"), r"\[select\] must give the level"),
 ])
 def test_a_bad_plan_fails(tmp_path, change, says):
     text = (ROOT / "rules" / "line_runs.toml").read_text()
@@ -510,6 +514,39 @@ def test_the_deck_wires_each_mode_pin_by_its_static_level(tmp_path):
     assert any(row.startswith("VCLKB CLKB 0 PWL(0 0)") for row in deck)
 
 
+def test_select_pins_sit_on_the_rails_the_plan_gives(tmp_path):
+    """A stage with select pins ties only its other inputs to the net before it."""
+    select = char_setup.Cell("case_sel", "X", ("A", "S0", "S1"), Function("A", ["A", "S0", "S1"]), "CLK", 1,
+                             ("X", "A", "S0", "S1", "CLK", "VDD", "VSS"), tmp_path / "case_sel.spice", 1.0)
+    select.netlist.write_text(f".subckt case_sel {' '.join(select.ports)}\n.ends\n")
+    stages = (setup.Stage("only", "case_sel", "A", "y1"),)
+    for levels, rails in (((("S1", 1), ("S0", 0)), "VDD VSS"), ((("S1", 0), ("S0", 1)), "VSS VDD")):
+        plan = dataclasses.replace(PLAN, select=levels)
+        line = runs.Line(CORNER, RULES, plan, stages, {"case_sel": select}, {"case_sel": Precharge(1, (), 1)}, (0.001,))
+        deck = line.deck("case", [(0, 0)], [(0, 1)], 10, ["v(n1)"]).splitlines()
+        s1, s0 = rails.split()
+        assert f"X1 n1 n0 {s0} {s1} CLK VDD VSS case_sel" in deck
+
+
+def test_each_stage_ties_its_inputs_but_the_select_pins():
+    select = char_setup.Cell("case_sel", "X", ("A", "S0", "S1"), Function("A", ["A", "S0", "S1"]), "CLK", 1,
+                             ("X", "A", "S0", "S1", "CLK", "VDD", "VSS"), Path("nowhere/case_sel.spice"), 1.0)
+    cells = {"case_sel": select, "dml_nand2b": NAND2B}
+    held = (("S1", 1), ("S0", 1))
+    setup.check_ties([("dml_nand2b", ("A", "B")), ("case_sel", ("A",))], cells, held, "case")
+    for line, levels in (([("case_sel", ("A",))], (("S1", 1),)), ([("case_sel", ("A", "S0"))], held),
+                         ([("dml_nand2b", ("A",))], held)):
+        with pytest.raises(CharError, match="but its inputs less the select pins are"):
+            setup.check_ties(line, cells, levels, "case")
+
+
+def test_sta_holds_the_select_ports_by_case_analysis():
+    text = sta.script("line.v", "dml_line16", "line.sdc", "line.spef", ["a.lib"], [], "A", "X", (("S1", 1), ("S0", 0)))
+    rows = text.splitlines()
+    assert "set_case_analysis 1 [get_ports S1]" in rows and "set_case_analysis 0 [get_ports S0]" in rows
+    assert rows.index("set_case_analysis 1 [get_ports S1]") > rows.index("read_sdc {line.sdc}")
+
+
 def test_a_same_type_cascade_has_no_precharge_level():
     stages = (PAIR[1], setup.Stage("third", "dml_nor2a", "y2", "y3"))
     with pytest.raises(CharError, match="stage 2 \\(third, dml_nor2a\\) needs its input at 0"):
@@ -576,6 +613,7 @@ def corner_figures(widths):
 
 FIGURES = {"line": "dml_pair", "simulator": "ngspice-45", "block": "build/block/6_final", "slew_ns": 0.0966, "rail_pct": 10,
            "sta_pct": 10, "bracket_pct": [-1, 1], "search_steps": 1, "launch_ns": 0.5, "precharge_phase_ns": 10,
+           "select": {"S1": 1, "S0": 0},
            "stages": [{"instance": "first", "cell": "dml_nand2b", "output": "y1"},
                       {"instance": "second", "cell": "dml_nor2a", "output": "y2"}],
            "corners": {name: corner_figures([(1.6, 0.01, VANISHED, None), (1.7, 0.5, RUNT, None), (1.8, 1.2, FULL, 1e-10)])
@@ -591,6 +629,14 @@ def test_the_sheet_says_what_a_pulse_without_a_width_is(tmp_path):
     assert "inner node n3 of second (dml_nor2a)" in text
     assert "The closest is at tt stage 2 (second, dml_nor2a) with 2.70 fF of its 64.3 fF" in " ".join(text.split())
     assert "entry, dml_nand2b (first), is footless or headless" in " ".join(text.split())
+    assert "with the select ports at S1 = 1, S0 = 0" in " ".join(text.split())
+
+
+def test_the_sheet_refuses_figures_without_a_select_state():
+    data = copy.deepcopy(FIGURES)
+    data["select"] = {}
+    with pytest.raises(sheet.SheetError, match="at which select state"):
+        sheet.write(data, "figures.json")
 
 
 def test_the_sheet_refuses_figures_without_the_closest_drive(tmp_path):
@@ -614,6 +660,7 @@ def test_the_sheet_tells_a_headed_entry_from_a_headless_one(tmp_path):
     (lambda data: data["corners"].pop("ss"), "needs tt and ss"),
     (lambda data: data["corners"]["tt"].pop("band"), "corner tt has no band"),
     (lambda data: data.pop("stages"), "no stages"),
+    (lambda data: data.pop("select"), "no select"),
 ])
 def test_the_sheet_refuses_short_figures(tmp_path, change, says):
     data = copy.deepcopy(FIGURES)

@@ -23,10 +23,12 @@ BUILT = ROOT / "build" / "line" / "dml_line16.json"
 PLAN = read_plan(ROOT / "rules" / "line_runs.toml")
 CORNER = "tt"
 # the decks' stages, entry first
-STAGES = ["dml_invb_hd", "dml_inva_ft", "dml_nand2b", "dml_nor2a", "dml_dlyhold"] + ["dml_dly4"] * 16
+STAGES = ["dml_invb_hd", "dml_inva_ft", "dml_nand2b", "dml_nor2a", "dml_dlyhold", "dml_pdly2"] + ["dml_dly4"] * 16
+# dml_pdly2's select pins in the decks, which tie both to VDD
+SELECT = {"S1": 1, "S0": 1}
 
-# The product's 5 ps step gave, on this release, a precharge of 1531.4 ps and an evaluate delay of
-# 1488.9 ps at tt. A factor of 2, or the precharge taken from CLK's rising edge (6 ns earlier), is far
+# The product's 5 ps step gave, on this release, a precharge of 1501.5 ps and an evaluate delay of
+# 1894.2 ps at tt. A factor of 2, or the precharge taken from CLK's rising edge (6 ns earlier), is far
 # outside 2 %.
 SHARE = 0.02
 
@@ -36,6 +38,7 @@ def built():
     assert BUILT.is_file(), f"{BUILT} is missing; run make line"
     data = json.loads(BUILT.read_text())
     assert [stage["cell"] for stage in data["stages"]] == STAGES, "the decks no longer write the line's stages"
+    assert data["select"] == SELECT, "the decks no longer hold the line's select state"
     return data
 
 
@@ -54,7 +57,7 @@ def runs(tmp_path_factory, built):
     rise = corner["transistor"]["rise"]["delay"] * 1e9
     band = corner["band"]
     folder = tmp_path_factory.mktemp("line")
-    jobs = {"precharge": ("line_precharge.sp", values, ["evaluate", "clock_fall", "back_n20", "back_n21"])}
+    jobs = {"precharge": ("line_precharge.sp", values, ["evaluate", "clock_fall", "back_n21", "back_n22"])}
     for name in ("min_width", "vanish_width"):
         width = band[name]
         jobs[name] = ("line_pulse.sp", values | {"width": f"{width:.6g}", "stop": f"{1 + rise + 3:.6g}"}, ["peak", "last"])
@@ -67,9 +70,9 @@ def runs(tmp_path_factory, built):
 def test_precharge_phase_matches_the_deck(built, runs):
     found = built["corners"][CORNER]["precharge"]
     deck = runs["precharge"]
-    assert found["precharge_node"] == "v(n21)"
-    assert deck["back_n20"] < deck["back_n21"]
-    assert found["precharge"] == pytest.approx(deck["back_n21"] - deck["clock_fall"], rel=SHARE, abs=0)
+    assert found["precharge_node"] == "v(n22)"
+    assert deck["back_n21"] < deck["back_n22"]
+    assert found["precharge"] == pytest.approx(deck["back_n22"] - deck["clock_fall"], rel=SHARE, abs=0)
 
 
 def test_dynamic_evaluate_delay_matches_the_deck(built, runs):

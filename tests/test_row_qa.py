@@ -187,6 +187,22 @@ def test_obs_path_is_not_read(tmp_path):
     assert status == 2 and "PATH in OBS is not read" in text
 
 
+def test_metal2_obs_is_read_against_the_pins(tmp_path):
+    """An OBS on Metal2 is read with the cell's pins: clear of them it stays silent, over one it is a finding."""
+    files = built("dml_nor2a")
+    lef = Path(files["lef"]).read_text()
+    obs = "      RECT 0.725 2.88 0.985 3.38 ;\n"
+    assert obs in lef
+    for name, rect, verdict in (("clear", "0.65 2.95 1.05 3.3", 0), ("over", "0.2 2.3 1.2 2.5", 1)):
+        copy = tmp_path / name / "dml_nor2a.lef"
+        copy.parent.mkdir()
+        copy.write_text(lef.replace(obs, obs + f"    LAYER Metal2 ;\n      RECT {rect} ;\n"))
+        status, text = run_deck({"gds": files["gds"], "lef": str(copy)}, tmp_path / name)
+        assert status == verdict, text
+    assert fired(text) == {"ROW.5": 2}, text
+    assert "OBS on Metal2 lies over" in text and "PIN A" in text and "PIN B" in text, text
+
+
 def test_klayout_command_line(tmp_path):
     files = built("dml_nor2a")
     command = ["klayout", "-b", "-r", str(ROOT / "decks/row_qa.py"), "-rd", f"gds={files['gds']}",

@@ -167,6 +167,98 @@ def test_state_dependent_arc(tmp_path):
     assert sorted(paths) == [("A", "Y", "B == 1'b0"), ("B", "Y", None)]
 
 
+# a cell with one arc for each select state
+
+SELECT_CELLS = CASES / "select_cells.toml"
+SELECT_PATHS = {"!S1&!S0": "S1 == 1'b0 && S0 == 1'b0", "!S1&S0": "S1 == 1'b0 && S0 == 1'b1",
+                "S1&!S0": "S1 == 1'b1 && S0 == 1'b0", "S1&S0": "S1 == 1'b1 && S0 == 1'b1"}
+
+
+def select_models(tmp_path, select=tuple(make_liberty.SELECT)):
+    """cotter.verilog on dml_pdly2 of make_liberty.py, with the when of each arc from select."""
+    cdl = tmp_path / "cdl"
+    cdl.mkdir()
+    (cdl / "dml_pdly2.cdl").write_text(".SUBCKT dml_pdly2 X A S0 S1 CLK VDD VSS\n.ENDS\n")
+    liberty = write_liberty(tmp_path, cells=[], select=list(select))
+    result, out = run_verilog(tmp_path, liberty, cdl=cdl, cells=SELECT_CELLS)
+    return liberty, result, out
+
+
+def when_tables(liberty):
+    """when -> table -> values of the arcs from A of dml_pdly2."""
+    cell = next(cell for cell in parse_liberty(Path(liberty).read_text()).get_groups("cell") if cell.args[0] == "dml_pdly2")
+    output = next(pin for pin in cell.get_groups("pin") if pin.args[0] == "X")
+    return {str(timing["when"].value): {kind: timing.get_groups(kind)[0].get_array("values") for kind in ("cell_rise", "cell_fall")}
+            for timing in output.get_groups("timing")}
+
+
+def test_select_cell_has_one_path_for_each_state(tmp_path):
+    liberty, result, out = select_models(tmp_path)
+    assert result.returncode == 0, result.stderr
+    paths = specify_paths((out / "dml_pdly2.v").read_text())
+    assert sorted(paths) == sorted(("A", "X", state) for state in SELECT_PATHS.values())
+    tables = when_tables(liberty)
+    for when, state in SELECT_PATHS.items():
+        for kind, (delay, first, second, _, _) in paths["A", "X", state].items():
+            assert (first, second) == (REFERENCE["slew_index"], REFERENCE["load_index"])
+            assert float(delay) == tables[when][kind][first][second]
+
+
+def test_select_pins_are_inputs_outside_the_function(tmp_path):
+    _, result, out = select_models(tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = (out / "dml_pdly2.v").read_text()
+    assert "module dml_pdly2 (X, A, S0, S1, CLK);" in text and "\tinput A, S0, S1, CLK;" in text
+    assert "\tdml_pdly2_static mode_gate (X, A, CLK);" in text
+
+
+def select_events(tmp_path, out):
+    """Output changes of the model with A raised and lowered in each select state, S = 0 to 3, 30 ns apart."""
+    lines = ["`timescale 1ns/1fs", "module bench;", "\treg a, s0, s1, clk;", "\twire x;",
+             "\tdml_pdly2 dut (.X(x), .A(a), .S0(s0), .S1(s1), .CLK(clk));",
+             '\talways @(x) $display("x %0.6f %b", $realtime, x);', "\tinitial begin", "\t\tclk = 1; a = 0; s0 = 0; s1 = 0;"]
+    for select in range(4):
+        lines += [f"\t\t#10 s0 = {select % 2}; s1 = {select // 2};", "\t\t#10 a = 1;", "\t\t#10 a = 0;"]
+    lines += ["\t\t#10 $finish;", "\tend", "endmodule"]
+    bench = tmp_path / "bench.v"
+    bench.write_text("\n".join(lines) + "\n")
+    binary = tmp_path / "bench.vvp"
+    built = subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(bench), str(out / "dml_pdly2.v")],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return [(Decimal(words[1]), words[2]) for words in (line.split() for line in run.stdout.splitlines()) if words[:1] == ["x"]]
+
+
+def test_gate_level_delay_follows_the_select_state(tmp_path):
+    liberty, result, out = select_models(tmp_path)
+    assert result.returncode == 0, result.stderr
+    tables = when_tables(liberty)
+    row, column = REFERENCE["slew_index"], REFERENCE["load_index"]
+    expected = []
+    for select, when in enumerate(make_liberty.SELECT):
+        start = 30 * select + 20
+        expected += [(start + Decimal(f"{tables[when]['cell_rise'][row][column]:.6f}"), "1"),
+                     (start + 10 + Decimal(f"{tables[when]['cell_fall'][row][column]:.6f}"), "0")]
+    assert [event for event in select_events(tmp_path, out) if event[0] >= 5] == expected
+
+
+@pytest.mark.parametrize("select, message", [
+    (make_liberty.SELECT[:3], "arc A: no arc holds at S0=1 S1=1, where A moves the output"),
+    (["!S1", *make_liberty.SELECT[1:]], "arc A: 2 arcs hold at S0=1 S1=0"),
+    ([None, *make_liberty.SELECT], "arc A: an arc with a when and one without"),
+    (["!S1&!CLK", *make_liberty.SELECT[1:]], "when '!S1&!CLK': CLK is not a data input of the cell"),
+    (["!S1&!S2", *make_liberty.SELECT[1:]], "when '!S1&!S2': S2 is not a data input of the cell"),
+    (["!S1&!S0&A", *make_liberty.SELECT[1:]], "when '!S1&!S0&A': A is the arc's own related pin"),
+    (["!S1", "S1"], "no arc from S0 to X"),
+], ids=["state_missing", "states_overlap", "unconditional_beside", "mode_pin", "unknown_pin", "related_pin", "pin_unused"])
+def test_broken_select_arcs_fail(tmp_path, select, message):
+    liberty, result, out = select_models(tmp_path, select)
+    assert_error(result, out, f"{liberty}: cell dml_pdly2")
+    assert message in result.stderr, result.stderr
+
+
 # model text
 
 def test_header_and_ports(tmp_path):

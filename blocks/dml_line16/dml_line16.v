@@ -1,21 +1,22 @@
 // dml_line16: a 16-stage DML delay line
 //
-// An entry of four gates (dml_invb_hd, dml_inva_ft, dml_nand2b, dml_nor2a) and the hold-fix cell
-// dml_dlyhold are followed by sixteen dml_dly4 in series. Type-B and Type-A outputs alternate along
-// the whole line. CLK is the mode port: it drives the cells' CLK pins, and the kit inverter clkb_inv
-// makes CLKB for the Type-B gates. Static mode is CLK = 1. X follows A, and a rising edge takes the slow path through every
-// self-restore network (doc/datasheets/dml_line16.rst).
+// An entry of four gates (dml_invb_hd, dml_inva_ft, dml_nand2b, dml_nor2a), the hold-fix cell
+// dml_dlyhold and the programmable delay dml_pdly2 are followed by sixteen dml_dly4 in series. Type-B
+// and Type-A outputs alternate along the whole line. The ports S1 S0 choose dml_pdly2's tap. CLK is
+// the mode port: it drives the cells' CLK pins, and the kit inverter clkb_inv makes CLKB for the
+// Type-B gates. Static mode is CLK = 1. X follows A, and a rising edge takes the slow path through
+// every self-restore network (doc/datasheets/dml_line16.rst).
 //
 // The first gate is headed because A is a port: in dynamic mode it may sit at either level while
 // the line precharges, and must be at its level before CLK rises.
 
-module dml_line16 (X, A, CLK);
+module dml_line16 (X, A, S0, S1, CLK);
 
 	output X;
-	input A, CLK;
+	input A, S0, S1, CLK;
 
 	wire clkb;
-	wire entry_hd, entry_ft, entry_b, entry_a, entry_hold;
+	wire entry_hd, entry_ft, entry_b, entry_a, entry_hold, entry_tap;
 	wire n01, n02, n03, n04, n05, n06, n07, n08;
 	wire n09, n10, n11, n12, n13, n14, n15;
 
@@ -26,8 +27,9 @@ module dml_line16 (X, A, CLK);
 	dml_nand2b entry_nand (.Y(entry_b), .A(entry_ft), .B(entry_ft), .CLKB(clkb));
 	dml_nor2a entry_nor (.Y(entry_a), .A(entry_b), .B(entry_b), .CLK(CLK));
 	dml_dlyhold entry_delay (.X(entry_hold), .A(entry_a), .CLK(CLK));
+	dml_pdly2 entry_select (.X(entry_tap), .A(entry_hold), .S0(S0), .S1(S1), .CLK(CLK));
 
-	dml_dly4 stage01 (.X(n01), .A(entry_hold), .CLK(CLK));
+	dml_dly4 stage01 (.X(n01), .A(entry_tap), .CLK(CLK));
 	dml_dly4 stage02 (.X(n02), .A(n01), .CLK(CLK));
 	dml_dly4 stage03 (.X(n03), .A(n02), .CLK(CLK));
 	dml_dly4 stage04 (.X(n04), .A(n03), .CLK(CLK));

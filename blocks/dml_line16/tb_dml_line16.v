@@ -2,7 +2,8 @@
 //
 // Compiled with the block's netlist, the library's verilog/*.v and the kit's sg13g2_stdcell.v.
 // It prints every change of X as "x TIME VALUE" (ns), and the test (tests/test_block.py)
-// judges them. Plusargs, in ns:
+// judges them. Plusargs, times in ns:
+//   +select=S  dml_pdly2's select state, 0 to 3, on the ports S1 S0 (binary) for the whole run
 //   +pulse=W   a high pulse that must pass the line (1.2 times the line's minimum high pulse
 //              width at ss, from its datasheet's transistor-level runs)
 //   +short=W   a high pulse that must vanish in the models (0.8 times their own width, the
@@ -19,19 +20,22 @@
 
 module tb_dml_line16;
 
-	reg a, clk;
+	reg a, clk, s0, s1;
 	wire x;
 	real pulse, short;
+	integer select;
 
-	dml_line16 dut (.X(x), .A(a), .CLK(clk));
+	dml_line16 dut (.X(x), .A(a), .S0(s0), .S1(s1), .CLK(clk));
 
 	always @(x) $display("x %0.6f %b", $realtime, x);
 
 	initial begin
-		if (!$value$plusargs("pulse=%f", pulse) || !$value$plusargs("short=%f", short)) begin
-			$display("error: +pulse and +short are needed");
+		if (!$value$plusargs("pulse=%f", pulse) || !$value$plusargs("short=%f", short)
+				|| !$value$plusargs("select=%d", select) || select < 0 || select > 3) begin
+			$display("error: +pulse, +short and +select from 0 to 3 are needed");
 			$finish;
 		end
+		{s1, s0} = select;
 		clk = 1'b1;
 		a = 1'b0;
 		#100 a = 1'b1;

@@ -4,6 +4,7 @@ import dataclasses
 
 from . import measure
 from .errors import CharError
+from .logic import when
 from .runs import OperatingPoint, Toggle, half_window, mode_state, point_folder, power, run_all, state_key, state_label, toggle_folder
 from .setup import floor_load
 
@@ -19,12 +20,40 @@ class Index:
 
 @dataclasses.dataclass
 class Result:
-    """One cell at one corner. tables[related][edge][kind] is a list of rows (slew) of columns (load)."""
+    """One cell at one corner. tables[arc][edge][kind] is a list of rows (slew) of columns (load). An arc is
+    named by its related pin, or by arc_name() where it holds for one state of the cell's when pins only;
+    conditions gives (related pin, that state) of each such arc."""
 
     tables: dict
     senses: dict
     capacitance: dict
     leakage: dict
+    conditions: dict = dataclasses.field(default_factory=dict)
+
+    def arc(self, name):
+        """(related pin, state of the when pins or None) of an arc."""
+        return self.conditions.get(name, (name, None))
+
+
+def arc_name(related, state):
+    return f"{related} when {when(state)}"
+
+
+def arc_states(cell, related):
+    """[(state of the when pins or None, side state labels)] of the arcs from related: one arc for each state of
+    the cell's when pins, in binary order with the first pin most significant, or one arc over every side state."""
+    sides = cell.function.side_states(related)
+    if not sides:
+        return []
+    if not cell.when:
+        return [(None, [state_label(state) for state, _ in sides])]
+    arcs = []
+    for state in cell.function.states(list(cell.when)):
+        labels = [state_label(side) for side, _ in sides if all(side[pin] == level for pin, level in state.items())]
+        if not labels:
+            raise CharError(f"{cell.name}: no side state of {related} to {cell.output} holds {when(state)}")
+        arcs.append((state, labels))
+    return arcs
 
 
 # max_capacitance
@@ -70,12 +99,14 @@ def settled_currents(toggle, points):
     return tuple(found)
 
 
-def arc_toggles(cell, corner, setup, slews, loads, reference, work, kind, points=None):
-    """{(related, side state, slew at, load at): Toggle} for every arc and every side state that sensitises it.
-    With points, each toggle also measures energy and charge."""
+def arc_toggles(cell, corner, setup, slews, loads, reference, work, kind, points=None, where=None):
+    """{(related, side state, slew at, load at): Toggle} for every arc and every side state that sensitises it,
+    or only for the side states that where(state) accepts. With points, each toggle also measures energy and charge."""
     toggles = {}
     for related in cell.inputs:
         for state, _ in cell.function.side_states(related):
+            if where is not None and not where(state):
+                continue
             held = held_levels(cell, state)
             for row, slew in enumerate(slews):
                 for column, load in enumerate(loads):
@@ -96,29 +127,66 @@ def slowest_transition(halves):
     return max(slews)
 
 
+def search_states(cell):
+    """Which side states the max_capacitance search runs: all of them, or for a cell with when pins only those
+    with every when pin high. The arcs of such a cell share one output stage, and the others are run at the load
+    found."""
+    if not cell.when:
+        return None
+    return lambda state: all(state.get(pin) == 1 for pin in cell.when)
+
+
 def search_max_capacitance(cells, corner, setup, reference, work, workers):
-    """{cell: max_capacitance (pF)} at corner, with the largest slew of the index, all cells searched in step."""
+    """{cell: max_capacitance (pF)} at corner, with the largest slew of the index, all cells searched in step.
+    A cell with when pins is searched in one when state, then every side state runs at the load found. Where one
+    goes past max_transition there, the search starts again below that load over every side state."""
     slew = max(setup.slews)
     for cell in cells:
         if not any(cell.function.side_states(pin) for pin in cell.inputs):
             raise CharError(f"{cell.name}: no input has an arc, so max_capacitance cannot be searched")
-    searches = {cell: bisect_load(reference, setup.search_ceiling, setup.max_transition, setup.search_steps) for cell in cells}
-    asked = {cell: next(search) for cell, search in searches.items()}
+    # each cell's phase: (bisect_load search, side states it runs) or ("check", load)
+    phases = {cell: (bisect_load(reference, setup.search_ceiling, setup.max_transition, setup.search_steps), search_states(cell))
+              for cell in cells}
+    asked = {cell: next(search) for cell, (search, _) in phases.items()}
     found = {}
     while asked:
-        toggles = {(cell.name, load, key): toggle for cell, loads in asked.items() for load in loads
-                   for key, toggle in arc_toggles(cell, corner, setup, [slew], [load], reference, work, "search").items()}
+        toggles = {}
+        for cell, loads in asked.items():
+            where = None if phases[cell][0] == "check" else phases[cell][1]
+            toggles |= {(cell.name, load, key): toggle for load in loads
+                        for key, toggle in arc_toggles(cell, corner, setup, [slew], [load], reference, work, "search",
+                                                       where=where).items()}
         runs = {}
         for (name, load, _), halves in zip(toggles, run_all(list(toggles.values()), workers)):
             runs.setdefault((name, load), []).extend(halves)
         for cell in list(asked):
+            where = f"{cell.name} at {corner.name}, max_capacitance search at slew {slew:g} ns"
             try:
-                asked[cell] = searches[cell].send([slowest_transition(runs[cell.name, load]) for load in asked[cell]])
-            except StopIteration as stop:
-                found[cell.name] = floor_load(stop.value)
-                del asked[cell]
+                transitions = [slowest_transition(runs[cell.name, load]) for load in asked[cell]]
             except CharError as error:
-                raise CharError(f"{cell.name} at {corner.name}, max_capacitance search at slew {slew:g} ns: {error}") from None
+                raise CharError(f"{where}: {error}") from None
+            if phases[cell][0] == "check":
+                load = phases[cell][1]
+                if transitions[0] <= setup.max_transition:
+                    found[cell.name] = floor_load(load)
+                    del asked[cell]
+                    continue
+                # another when state binds: search again below the load over every side state
+                phases[cell] = (bisect_load(reference, load, setup.max_transition, setup.search_steps), None)
+                asked[cell] = next(phases[cell][0])
+                continue
+            search, states = phases[cell]
+            try:
+                asked[cell] = search.send(transitions)
+            except StopIteration as stop:
+                if states is None:
+                    found[cell.name] = floor_load(stop.value)
+                    del asked[cell]
+                else:
+                    phases[cell] = ("check", stop.value)
+                    asked[cell] = (stop.value,)
+            except CharError as error:
+                raise CharError(f"{where}: {error}") from None
     return found
 
 
@@ -197,34 +265,47 @@ def capacitance(halves, vdd, what):
     return rise[0] * 1e12, fall[0] * 1e12
 
 
+def arc_tables(cell, corner, index, results, related, states, what):
+    """{edge: {kind: rows}} of one arc, each entry from the slowest of its side states."""
+    vdd = corner.vdd
+    tables = {}
+    for edge in EDGES:
+        rows = {kind: [] for kind in ("delay", "slew", "power", "state")}
+        for row in range(len(index.slews)):
+            for kind in rows:
+                rows[kind].append([])
+            for column, load in enumerate(index.loads):
+                candidates = []
+                for state in states:
+                    halves = results["table", (related, state, row, column)]
+                    half = next(half for half in halves if half.output_rising == (edge == "rise"))
+                    candidates.append((state, measure.Edge(half.delay, half.slew, half.energy)))
+                state, chosen = measure.slowest(candidates)
+                if chosen.energy is None:
+                    raise CharError(f"{cell.name} at {corner.name}, {what} {edge}: no energy measured")
+                # The load's own C * VDD^2 is drawn on the rising edge and taken out there.
+                power = chosen.energy * 1e12 - (load * vdd ** 2 if edge == "rise" else 0)
+                for kind, value in zip(rows, (chosen.delay, chosen.slew, power, state)):
+                    rows[kind][-1].append(value)
+        tables[edge] = rows
+    return tables
+
+
 def assemble(cell, corner, index, results):
     vdd = corner.vdd
-    tables, senses, capacitances = {}, {}, {}
+    tables, senses, capacitances, conditions = {}, {}, {}, {}
     for related in cell.inputs:
-        states = [state_label(state) for state, _ in cell.function.side_states(related)]
-        if not states:
+        arcs = arc_states(cell, related)
+        if not arcs:
             continue
-        senses[related] = cell.function.sense(related)
-        tables[related] = {}
-        for edge in EDGES:
-            rows = {kind: [] for kind in ("delay", "slew", "power", "state")}
-            for row in range(len(index.slews)):
-                for kind in rows:
-                    rows[kind].append([])
-                for column, load in enumerate(index.loads):
-                    candidates = []
-                    for state in states:
-                        halves = results["table", (related, state, row, column)]
-                        half = next(half for half in halves if half.output_rising == (edge == "rise"))
-                        candidates.append((state, measure.Edge(half.delay, half.slew, half.energy)))
-                    state, chosen = measure.slowest(candidates)
-                    if chosen.energy is None:
-                        raise CharError(f"{cell.name} at {corner.name}, {related} to {cell.output} {edge}: no energy measured")
-                    # The load's own C * VDD^2 is drawn on the rising edge and taken out there.
-                    power = chosen.energy * 1e12 - (load * vdd ** 2 if edge == "rise" else 0)
-                    for kind, value in zip(rows, (chosen.delay, chosen.slew, power, state)):
-                        rows[kind][-1].append(value)
-            tables[related][edge] = rows
+        for condition, states in arcs:
+            name, what = related, f"{related} to {cell.output}"
+            if condition is not None:
+                name, what = arc_name(related, condition), f"{what} when {when(condition)}"
+                conditions[name] = (related, condition)
+            senses[name] = cell.function.sense(related)
+            tables[name] = arc_tables(cell, corner, index, results, related, states, what)
+        states = [state for _, labels in arcs for state in labels]
         pairs = [capacitance(results["table", (related, state, 0, 0)], vdd, f"{cell.name} at {corner.name}, pin {related}")
                  for state in states]
         # A driver must be sized for the side state that loads it most.
@@ -236,4 +317,4 @@ def assemble(cell, corner, index, results):
     for state, watts in leakage.items():
         if not watts > 0:
             raise CharError(f"{cell.name} at {corner.name}: leakage {watts} W in state {state} is not positive")
-    return Result(tables, senses, capacitances, leakage)
+    return Result(tables, senses, capacitances, leakage, conditions)

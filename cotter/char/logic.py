@@ -132,3 +132,8 @@ class Function:
 def when(state):
     """Liberty's condition for a state, such as !A&B."""
     return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
+
+
+def sdf_condition(state):
+    """The same condition as SDF writes it, such as A == 1'b0 && B == 1'b1."""
+    return " && ".join(f"{pin} == 1'b{level}" for pin, level in state.items())

@@ -65,6 +65,7 @@ class Cell:
     ports: tuple
     netlist: Path
     area: float
+    when: tuple = ()
 
     def static_levels(self):
         """Levels of the pins that no run toggles: the mode pin."""
@@ -145,7 +146,7 @@ def read_corners(path):
 
 
 def describe(name, entry, where):
-    """Checks one cell's table of the form of rules/dml_cells.toml and gives (output, inputs, function, mode_pin, level)."""
+    """Checks one cell's table of the form of rules/dml_cells.toml and gives (output, inputs, function, mode_pin, level, when)."""
     where = f"{where} [{name}]"
     output = _get(entry, where, "output", str)
     inputs = _get(entry, where, "inputs", list)
@@ -169,7 +170,30 @@ def describe(name, entry, where):
     pins = [output, *inputs] + ([mode_pin] if mode_pin else [])
     if len(set(pins)) != len(pins) or any(pin.upper() in SUPPLIES for pin in pins):
         raise CharError(f"{where}: pins {pins} repeat a name or use a supply's name")
-    return output, tuple(inputs), function, mode_pin, level
+    return output, tuple(inputs), function, mode_pin, level, split_pins(entry, where, output, inputs, function, mode_pin)
+
+
+def split_pins(entry, where, output, inputs, function, mode_pin):
+    """The pins of `when`, whose every state gets its own arc. Each must be an input that the function
+    does not read, so that every state sensitises the same arcs and none has an arc of its own."""
+    if "when" not in entry:
+        return ()
+    pins = entry["when"]
+    if not isinstance(pins, list) or not pins or not all(isinstance(pin, str) for pin in pins):
+        raise CharError(f"{where}: when must be a list of input pin names, not {pins!r}")
+    repeated = sorted({pin for pin in pins if pins.count(pin) > 1})
+    if repeated:
+        raise CharError(f"{where}: when names {', '.join(repeated)} more than once")
+    for pin in pins:
+        if pin == output:
+            raise CharError(f"{where}: when names the output {pin}")
+        if pin == mode_pin:
+            raise CharError(f"{where}: when names the mode pin {pin}, which stays at its static level")
+        if pin not in inputs:
+            raise CharError(f"{where}: when names {pin}, which is not one of the inputs {inputs}")
+        if pin in function.pins():
+            raise CharError(f"{where}: when names {pin}, which the function {function.text!r} reads")
+    return tuple(pins)
 
 
 def subckt_ports(path, name):
@@ -213,7 +237,7 @@ def read_cells(describe_path, names, netlist_pattern, lef_pattern):
     for name in names:
         if name not in table or not isinstance(table[name], dict):
             raise CharError(f"{describe_path}: no table [{name}]")
-        output, inputs, function, mode_pin, level = describe(name, table[name], describe_path)
+        output, inputs, function, mode_pin, level, when = describe(name, table[name], describe_path)
         netlist = Path(str(netlist_pattern).format(cell=name))
         ports = subckt_ports(netlist, name)
         wanted = {output, *inputs, *SUPPLIES} | ({mode_pin} if mode_pin else set())
@@ -222,7 +246,7 @@ def read_cells(describe_path, names, netlist_pattern, lef_pattern):
         spelt = {pin.upper(): pin for pin in wanted}
         ports = tuple(spelt[port.upper()] for port in ports)
         area = lef_area(str(lef_pattern).format(cell=name), name)
-        cells.append(Cell(name, output, inputs, function, mode_pin, level, ports, netlist.resolve(), area))
+        cells.append(Cell(name, output, inputs, function, mode_pin, level, ports, netlist.resolve(), area, when))
     return cells
 
 

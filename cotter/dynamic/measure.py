@@ -108,3 +108,41 @@ def search_launch(low, high, steps):
         else:
             low = middle
     return high
+
+
+def search_select(low, high, steps):
+    """Yields select-change times to try and is sent whether each passed; returns (the latest time found to
+    pass, True when the change at high passes too, so that none in the bracket disturbs the output).
+
+    low must pass; each step halves the interval between the latest pass and the earliest failure."""
+    passed_low, passed_high = yield (low, high)
+    if not passed_low:
+        raise CharError(f"the change at {low:g} ns already disturbs the output, so the window does not start "
+                        f"inside the bracket")
+    if passed_high:
+        return high, True
+    for _ in range(steps):
+        middle = (low + high) / 2
+        (passed,) = yield (middle,)
+        if passed:
+            low = middle
+        else:
+            high = middle
+    return low, False
+
+
+def worst_transition(found):
+    """Index of the binding select change in found, a list of {"latest": ns, "worst": V, "level": 0 or 1}: the
+    one with the earliest latest passing time, then the one whose output strayed farthest from its rail; on a
+    tie, the first."""
+    if not found:
+        raise CharError("no select change to choose from")
+
+    def badness(entry):
+        return (-entry["latest"], entry["worst"] if not entry["level"] else -entry["worst"])
+
+    best = 0
+    for index, entry in enumerate(found):
+        if badness(entry) > badness(found[best]):
+            best = index
+    return best

@@ -43,6 +43,15 @@ class Bench:
     netlist: Path
     leakage_limit: float
     footed: bool
+    # ((pin, level), ...) of the select pins, held through every run
+    state: tuple = ()
+    # a footless cell that also holds a footed or headed gate, whose foot or head floats while it precharges
+    floating: bool = False
+
+    @property
+    def data_inputs(self):
+        """The inputs that a run may switch: all but the select pins."""
+        return tuple(pin for pin in self.cell.inputs if pin not in self.precharge.select)
 
     @property
     def phase(self):
@@ -79,7 +88,8 @@ class Bench:
     def nodes(self):
         return self.precharge.nodes(self.cell.output)
 
-    def deck(self, title, sources, phases, probes):
+    def deck(self, title, sources, phases, probes, end=None):
+        """A deck of phases clock phases, or of end ns when given."""
         cell, vdd = self.cell, self.corner.vdd
         if not self.netlist.is_file():
             raise CharError(f"extracted netlist {self.netlist} not found")
@@ -88,13 +98,16 @@ class Bench:
         for pin, points in sources.items():
             lines.append(f"V{pin} {pin} 0 " + spice.pwl([(time * NS, level * vdd) for time, level in points]))
         lines += [f"CLOAD {cell.output} 0 {self.load:.9g}p", f"XDUT {' '.join(cell.ports)} {cell.name}"]
-        lines += spice.transient(self.plan.time_step_ps * 1e-12, phases * self.phase * NS, probes)
+        length = phases * self.phase if end is None else end
+        lines += spice.transient(self.plan.time_step_ps * 1e-12, length * NS, probes)
         return "\n".join(lines)
 
     def input_points(self, pin, switched, launch, phases):
         """(ns, level) of an input: at its precharge level, and when switched, leaving it launch ns after the
         clock's 50 % point in phase 1 (negative: before it) and coming back as phase 2 starts."""
         rest = self.precharge.inputs
+        if pin in dict(self.state):
+            return [(0, dict(self.state)[pin])]
         if pin != switched:
             return [(0, rest)]
         start = self.phase + launch
@@ -159,8 +172,9 @@ class Cycle:
         output = f"v({cell.output})"
         level = bench.precharge.output
 
-        # settled precharge; a footed cell's phase ends are still settling and are judged by its Hold run
-        limit = float("inf") if bench.footed else bench.leakage_limit
+        # settled precharge; a footed cell's phase ends are still settling and are judged by its Hold run, and
+        # those of a footless cell with a footed stage are judged by the caller
+        limit = float("inf") if bench.footed or bench.floating else bench.leakage_limit
         currents = []
         for end in (SWITCHED, HELD, LAST + 1):
             for node, at in nodes.items():
@@ -203,32 +217,38 @@ class Cycle:
 class Hold:
     """A footed or headed cell: one evaluation with the input set, then a precharge held for the plan's hold_ns with
     the input at rest and as long again with it at its evaluating level. Gives VDD's mean current over the last
-    settle_ns of each, which must be at leakage level."""
+    settle_ns of each, which must be at leakage level. A footless input may not move during precharge, so a
+    footless cell with a footed stage holds the first precharge only (rest_only)."""
 
     bench: Bench
     pin: str
     folder: Path
+    rest_only: bool = False
 
     def describe(self):
         bench = self.bench
-        return (f"{bench.cell.name} at {bench.corner.name}, precharge held {bench.plan.hold:g} ns with {self.pin} at rest "
-                f"and set, run folder {self.folder}")
+        held = "at rest" if self.rest_only else "at rest and set"
+        state = f" in state {' '.join(f'{pin}={level}' for pin, level in bench.state)}" if bench.state else ""
+        return (f"{bench.cell.name} at {bench.corner.name}{state}, precharge held {bench.plan.hold:g} ns with {self.pin} "
+                f"{held}, run folder {self.folder}")
 
     def ends(self):
         """(name, ns) of the end of each held precharge: with the input at rest, then set."""
         start = RETURN * self.bench.phase
-        return (("rest", start + self.bench.plan.hold), ("set", start + 2 * self.bench.plan.hold))
+        ends = (("rest", start + self.bench.plan.hold), ("set", start + 2 * self.bench.plan.hold))
+        return ends[:1] if self.rest_only else ends
 
     def sources(self):
         """A cycle run's first three phases, the third held on and the input set again halfway."""
         bench, rest = self.bench, self.bench.precharge.inputs
         sources = bench.sources(self.pin, bench.launch, RETURN + 1)
-        again = self.ends()[0][1]
-        sources[self.pin] += [(again, rest), (again + bench.ramp, 1 - rest)]
+        if not self.rest_only:
+            again = self.ends()[0][1]
+            sources[self.pin] += [(again, rest), (again + bench.ramp, 1 - rest)]
         return sources
 
     def phases(self):
-        return RETURN + 2 * round(self.bench.plan.hold / self.bench.phase)
+        return RETURN + len(self.ends()) * round(self.bench.plan.hold / self.bench.phase)
 
     def run(self):
         what = self.describe()
@@ -287,6 +307,92 @@ class Launch:
         evaluate = measure.delay(wave, f"v({self.pin})", output, not bench.precharge.inputs, not bench.precharge.output,
                                  vdd / 2, phase + min(0, self.launch * NS), RETURN * phase, what)
         return {"charge": charge, "quiet": quiet, "evaluate": evaluate}
+
+
+@dataclasses.dataclass(frozen=True)
+class SelectChange:
+    """A precharge from the DC point in the bench's select state, then an evaluation during which select pin
+    flips with its 50 % point at ns from the clock's. The clock's edge begins the plan's lead_ns into the run.
+
+    With launch None every data input stays at its precharge level, and the run gives the output's worst level
+    and whether it stayed within rail_pct of VDD of its precharge rail. With launch, data leaves its precharge
+    level launch ns after the clock's 50 % point and the run gives the evaluate delay. The run ends observe_ns
+    after the clock's 50 % point, or with whole at the end of the evaluation phase."""
+
+    bench: Bench
+    pin: str
+    at: float
+    data: str
+    folder: Path
+    launch: float | None = None
+    whole: bool = False
+
+    def describe(self):
+        bench, levels = self.bench, dict(self.bench.state)
+        moved = f"{self.data} launched {self.launch * 1000:+.1f} ps" if self.launch is not None else f"{self.data} held"
+        return (f"{bench.cell.name} at {bench.corner.name}, {self.pin} flipping from {levels[self.pin]} "
+                f"{self.at * 1000:+.1f} ps from {bench.cell.mode_pin} in state {' '.join(f'{pin}={level}' for pin, level in bench.state)}, "
+                f"{moved}, run folder {self.folder}")
+
+    @property
+    def clock50(self):
+        """ns from the run's start to the clock's 50 % point."""
+        return self.bench.plan.select.lead + self.bench.ramp / 2
+
+    @property
+    def end(self):
+        """ns from the run's start to its end."""
+        select = self.bench.plan.select
+        return select.lead + self.bench.phase if self.whole else self.clock50 + select.observe
+
+    def sources(self):
+        bench, lead, ramp = self.bench, self.bench.plan.select.lead, self.bench.ramp
+        levels = dict(bench.state)
+        if self.pin not in levels:
+            raise CharError(f"{self.pin} is no select pin of {bench.cell.name}")
+        static, rest = bench.cell.level, bench.precharge.inputs
+        sources = {bench.cell.mode_pin: [(0, 1 - static), (lead, 1 - static), (lead + ramp, static)]}
+        for pin in bench.cell.inputs:
+            if pin == self.pin:
+                old = levels[pin]
+                sources[pin] = [(0, old), (lead + self.at, old), (lead + self.at + ramp, 1 - old)]
+            elif pin in levels:
+                sources[pin] = [(0, levels[pin])]
+            elif pin == self.data and self.launch is not None:
+                sources[pin] = [(0, rest), (lead + self.launch, rest), (lead + self.launch + ramp, 1 - rest)]
+            else:
+                sources[pin] = [(0, rest)]
+        if lead + self.at < 0 or (self.launch is not None and lead + self.launch < 0):
+            raise CharError(f"a source would move before the run starts, {lead:g} ns ahead of the clock's edge")
+        return sources
+
+    def probes(self):
+        return [f"v({self.bench.cell.output})", f"v({self.data})"]
+
+    def run(self):
+        what = self.describe()
+        bench = self.bench
+        try:
+            wave = simulate(self.folder, bench.deck(what, self.sources(), 0, self.probes(), self.end), self.probes(),
+                            self.end * NS)
+            return self.measure(wave, what)
+        except CharError as error:
+            raise CharError(f"{what}: {error}") from None
+
+    def measure(self, wave, what):
+        bench, vdd, share = self.bench, self.bench.corner.vdd, self.bench.plan.rail_share
+        output, level = f"v({bench.cell.output})", bench.precharge.output
+        if self.launch is not None:
+            start = (self.clock50 + min(0, self.launch)) * NS
+            return {"evaluate": measure.delay(wave, f"v({self.data})", output, not bench.precharge.inputs, not level,
+                                              vdd / 2, start, self.end * NS, what)}
+        worst = measure.worst_level(wave, output, level, 0, self.end * NS, what)
+        low, high = measure.band(level, vdd, share)
+        found = {"worst": worst, "passed": low <= worst <= high}
+        if self.whole:
+            found["end_level"] = measure.value_at(wave.time, wave[output], self.end * NS)
+            found["recovered"] = low <= found["end_level"] <= high
+        return found
 
 
 def fight_free(bench, found, nominal):

@@ -24,7 +24,7 @@ from cotter.line import LineError, read_line
 
 from . import measure, sta
 from .runs import EdgeRun, Line, PrechargeRun, PulseRun, run_steps
-from .setup import check_drive, find_stages, read_plan, stage_loads
+from .setup import check_drive, check_ties, find_stages, read_plan, stage_loads
 
 EDGES = ("rise", "fall")
 
@@ -87,10 +87,8 @@ def build(args):
         raise CharError(str(error)) from None
     names = list(dict.fromkeys(cell for cell, _ in line))
     cells = {cell.name: cell for cell in read_cells(args.describe, names, args.netlist, args.lef)}
-    for cell, inputs in line:
-        if set(inputs) != set(cells[cell].inputs):
-            raise CharError(f"{args.line}: {cell} ties {', '.join(inputs)}, but its inputs are {', '.join(cells[cell].inputs)}")
-    precharge = {name: read_precharge(args.dynamic, cell) for name, cell in cells.items()}
+    check_ties(line, cells, plan.select, f"{args.line} with the select pins of {args.plan}")
+    precharge = {name: read_precharge(args.dynamic, cell, cell.when) for name, cell in cells.items()}
     outputs = {name: cell.output for name, cell in cells.items()}
     netlist, sdc, spef = (Path(f"{args.block}.{suffix}") for suffix in ("v", "sdc", "spef"))
     stages = find_stages(netlist, args.module, line, outputs)
@@ -102,7 +100,7 @@ def build(args):
     for corner in corners:
         where = f"STA of {args.module} at {corner.name}, run folder {relative(work / corner.name / 'sta')}"
         libraries = [kit_liberty(corner.library("sg13g2_stdcell")), Path(args.lib.format(library=corner.library("dml")))]
-        log = sta.run(work / corner.name / "sta", netlist, args.module, sdc, spef, libraries, nets)
+        log = sta.run(work / corner.name / "sta", netlist, args.module, sdc, spef, libraries, nets, held=plan.select)
         found = sta.read(log, nets, "A", "X", where)
         timing[corner.name] = {"edges": sta.stage_figures(found, stages, outputs, {name: cell.inputs for name, cell in cells.items()}, where),
                                "nets": found["nets"], "libraries": [relative(path) for path in libraries],
@@ -128,7 +126,7 @@ def build(args):
 
     data = {"line": args.module, "simulator": spice.version(), "plan": relative(args.plan), "block": relative(args.block),
             "slew_ns": setup.slews[setup.reference_slew], "rail_pct": plan.rail_share * 100, "sta_pct": plan.sta_share * 100,
-            "bracket_pct": list(plan.bracket), "search_steps": plan.steps, "launch_ns": plan.launch, "precharge_phase_ns": plan.precharge_phase,
+            "bracket_pct": list(plan.bracket), "search_steps": plan.steps, "select": dict(plan.select), "launch_ns": plan.launch, "precharge_phase_ns": plan.precharge_phase,
             "stages": [{"instance": stage.instance, "cell": stage.cell, "output": stage.output} for stage in stages],
             "corners": {}}
     for corner in corners:

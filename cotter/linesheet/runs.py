@@ -3,6 +3,7 @@
 Stage k drives net n<k> and stage k + 1; the line's input is n0. Each net carries its routed wire's
 capacitance, and the last one the whole load of the block's output net (wire and pins). A cell whose
 mode pin is high in static mode takes CLK, and one whose mode pin is low takes CLKB, both ideal sources.
+Select pins (dml_pdly2's S0 and S1) sit on the rail that the plan's [select] gives them.
 """
 
 import dataclasses
@@ -66,7 +67,9 @@ class Line:
                   "VCLKB CLKB 0 " + spice.pwl([(time * NS, (1 - level) * vdd) for time, level in clock_points])]
         for number, (stage, load) in enumerate(zip(self.stages, self.loads), 1):
             cell = self.cells[stage.cell]
-            pins = {cell.output: self.net(number), "VDD": "VDD", "VSS": "VSS"} | {pin: self.net(number - 1) for pin in cell.inputs}
+            held = {pin: "VDD" if level else "VSS" for pin, level in self.plan.select if pin in cell.inputs}
+            pins = {cell.output: self.net(number), "VDD": "VDD", "VSS": "VSS"}
+            pins |= {pin: held.get(pin, self.net(number - 1)) for pin in cell.inputs}
             if cell.mode_pin:
                 pins[cell.mode_pin] = self.mode_net(cell)
             if set(pins) != set(cell.ports):

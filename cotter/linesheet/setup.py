@@ -20,6 +20,7 @@ class Plan:
     precharge_phase: float
     sta_share: float
     time_step_ps: float
+    select: tuple
 
 
 def read_plan(path):
@@ -33,6 +34,12 @@ def read_plan(path):
         raise CharError(f"{path}: [pulse] bracket_pct must rise, each above -100")
     if isinstance(steps, bool) or not isinstance(steps, int) or steps < 1:
         raise CharError(f"{path}: [pulse] steps must be a whole number of 1 or more, found {steps!r}")
+    select = table.get("select")
+    if not isinstance(select, dict):
+        raise CharError(f"{path}: [select] must give the level of each select pin of the line's cells")
+    for pin, level in select.items():
+        if isinstance(level, bool) or level not in (0, 1):
+            raise CharError(f"{path}: [select] {pin} must be 0 or 1, found {level!r}")
     plan = Plan(
         start=read_number(table, path, "runs", "start_ns"),
         length_factor=read_number(table, path, "runs", "length_factor"),
@@ -44,6 +51,7 @@ def read_plan(path):
         precharge_phase=read_number(table, path, "precharge", "phase_ns"),
         sta_share=read_number(table, path, "check", "sta_pct") / 100,
         time_step_ps=read_number(table, path, "simulator", "time_step_ps"),
+        select=tuple(select.items()),
     )
     if min(plan.start, plan.margin, plan.launch, plan.precharge_phase, plan.time_step_ps) <= 0:
         raise CharError(f"{path}: start_ns, margin_ns, launch_ns, phase_ns and time_step_ps must be positive")
@@ -101,6 +109,16 @@ def find_stages(netlist, module, line, outputs):
     if len(chains) != 1:
         raise CharError(f"{netlist}: {len(chains)} chains of the line's {len(line)} stages in {module}, one expected")
     return chains[0]
+
+
+def check_ties(line, cells, select, where):
+    """Each stage of line [(cell, inputs)] must tie exactly its cell's inputs that no select pin (pin, level) holds."""
+    held = {pin for pin, _ in select}
+    for cell, inputs in line:
+        tied = set(cells[cell].inputs) - held
+        if set(inputs) != tied:
+            raise CharError(f"{where}: {cell} ties {', '.join(inputs)}, but its inputs less the select pins are "
+                            f"{', '.join(sorted(tied)) or 'none'}")
 
 
 def stage_loads(capacitances, stages):

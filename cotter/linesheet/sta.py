@@ -1,7 +1,7 @@
 """OpenSTA on the routed line: its netlist, the flow's SDC and SPEF, and the Liberty of one corner.
 
 The run reports the path from a rising and from a falling input port to the output port, and each
-stage output net's capacitance. Times are in ns and capacitances in pF (set_cmd_units).
+stage output net's capacitance. Select ports are held at the levels given, by case analysis. Times are in ns and capacitances in pF (set_cmd_units).
 """
 
 import dataclasses
@@ -41,11 +41,12 @@ class TimingPath:
         return found[0]
 
 
-def script(netlist, module, sdc, spef, libraries, nets, port_in, port_out):
+def script(netlist, module, sdc, spef, libraries, nets, port_in, port_out, held=()):
     lines = ["set_cmd_units -time ns -capacitance pF"]
     lines += [f"read_liberty {{{library}}}" for library in libraries]
-    lines += [f"read_verilog {{{netlist}}}", f"link_design {module}", f"read_sdc {{{sdc}}}", f"read_spef {{{spef}}}",
-              "report_parasitic_annotation"]
+    lines += [f"read_verilog {{{netlist}}}", f"link_design {module}", f"read_sdc {{{sdc}}}", f"read_spef {{{spef}}}"]
+    lines += [f"set_case_analysis {level} [get_ports {port}]" for port, level in held]
+    lines.append("report_parasitic_annotation")
     for edge in EDGES:
         lines.append(f"puts \"== path {edge}\"")
         lines.append(f"report_checks -{edge}_from [get_ports {port_in}] -to [get_ports {port_out}] -path_delay max "
@@ -56,8 +57,9 @@ def script(netlist, module, sdc, spef, libraries, nets, port_in, port_out):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, netlist, module, sdc, spef, libraries, nets, port_in="A", port_out="X"):
-    """Runs OpenSTA in folder and gives its printout; a missing input or any error fails."""
+def run(folder, netlist, module, sdc, spef, libraries, nets, port_in="A", port_out="X", held=()):
+    """Runs OpenSTA in folder and gives its printout; a missing input or any error fails. held lists
+    (port, level) pairs."""
     for what, path in [("netlist", netlist), ("SDC", sdc), ("SPEF", spef)] + [("Liberty", path) for path in libraries]:
         if not Path(path).is_file():
             raise CharError(f"STA: {what} {path} not found")
@@ -65,7 +67,7 @@ def run(folder, netlist, module, sdc, spef, libraries, nets, port_in="A", port_o
     libraries = [Path(path).resolve() for path in libraries]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sta.tcl").write_text(script(netlist, module, sdc, spef, libraries, nets, port_in, port_out))
+    (folder / "sta.tcl").write_text(script(netlist, module, sdc, spef, libraries, nets, port_in, port_out, held))
     try:
         done = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", "sta.tcl"], cwd=folder, capture_output=True,
                               text=True, timeout=LIMIT_SECONDS)

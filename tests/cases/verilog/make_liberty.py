@@ -11,6 +11,8 @@ CELLS = {
     "dml_nand2b": ("!(A & B)", "CLKB"),
 }
 TABLES = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+# dml_pdly2's arcs from A, one for each state of S1 S0
+SELECT = ["!S1&!S0", "!S1&S0", "S1&!S0", "S1&S0"]
 
 
 def value(serial, slew, load):
@@ -18,7 +20,28 @@ def value(serial, slew, load):
     return f"{0.010000 + serial * 0.25 + slew * 0.031 + load * 0.0042 + 0.000001 * (7 * slew + load):.6f}"
 
 
-def liberty_text(cells=None, drop=None, short=None, functions=None, when=None, swapped=False):
+def select_cell(conditions, serial):
+    """dml_pdly2 with one arc from A for each condition (None: an arc without a when), its tables numbered on
+    from serial."""
+    lines = ["  cell (dml_pdly2) {", "    area : 83.4624;"]
+    for number, pin in enumerate(["A", "S0", "S1", "CLK"]):
+        lines += [f"    pin ({pin}) {{", '      direction : "input";', f"      capacitance : {0.0031 + 0.0001 * number:.4f};", "    }"]
+    lines += ["    pin (X) {", '      direction : "output";', '      function : "A";', "      max_capacitance : 0.0615;"]
+    for condition in conditions:
+        lines += ["      timing () {", '        related_pin : "A";', "        timing_sense : positive_unate;",
+                  "        timing_type : combinational;"] + ([f'        when : "{condition}";'] if condition is not None else [])
+        for table in TABLES:
+            serial += 1
+            rows = [[value(serial, slew, load) for load in range(len(LOAD))] for slew in range(len(SLEW))]
+            lines += [f"        {table} (delay_7x7) {{", f'          index_1 ("{", ".join(SLEW)}");',
+                      f'          index_2 ("{", ".join(LOAD)}");', "          values ( \\"]
+            lines += [f'            "{", ".join(row)}"' + (", \\" if k < len(rows) - 1 else " \\") for k, row in enumerate(rows)]
+            lines += ["          );", "        }"]
+        lines.append("      }")
+    return lines + ["    }", "  }"]
+
+
+def liberty_text(cells=None, drop=None, short=None, functions=None, when=None, swapped=False, select=None):
     """Liberty text with optional breaks and variants.
 
     cells: names to write (all by default)
@@ -27,6 +50,7 @@ def liberty_text(cells=None, drop=None, short=None, functions=None, when=None, s
     functions: {cell: function} in place of the usual ones
     when: {(cell, pin): condition} for state-dependent arcs
     swapped: index the tables by load first, then slew
+    select: the when of each arc of dml_pdly2, which is written only then (SELECT gives the usual four)
     """
     variables = ["input_net_transition", "total_output_net_capacitance"]
     if swapped:
@@ -101,6 +125,8 @@ def liberty_text(cells=None, drop=None, short=None, functions=None, when=None, s
             lines.append("      }")
         lines += ["    }", "  }"]
 
+    if select is not None:
+        lines += select_cell(select, serial)
     lines += ["}", ""]
     return "\n".join(lines)
 

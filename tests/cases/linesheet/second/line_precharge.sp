@@ -8,6 +8,7 @@
 .include ${nand2b}
 .include ${nor2a}
 .include ${dlyhold}
+.include ${pdly2}
 .include ${dly4}
 
 .param vdd=${vdd} ramp=${ramp}n launch=${launch}n t1=1n t2=7n stop=12n
@@ -16,13 +17,14 @@ VVSS VSS 0 0
 VCLK CLK 0 PWL(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
 VCLKB CLKB 0 PWL(0 {vdd} {t1} {vdd} {t1+ramp} 0 {t2} 0 {t2+ramp} {vdd})
 VA n0 0 PWL(0 {vdd} {t1+launch} {vdd} {t1+launch+ramp} 0 {t2} 0 {t2+ramp} {vdd})
-* the line: dml_invb_hd, dml_inva_ft, dml_nand2b, dml_nor2a, dml_dlyhold, then sixteen dml_dly4, each loaded as the routed block loads it
+* the line: dml_invb_hd, dml_inva_ft, dml_nand2b, dml_nor2a, dml_dlyhold, dml_pdly2 with S1 = S0 = 1, then sixteen
+* dml_dly4, each loaded as the routed block loads it
 X1 n1 n0 CLKB VDD VSS dml_invb_hd
 X2 n2 n1 CLK VDD VSS dml_inva_ft
 X3 n3 n2 n2 CLKB VDD VSS dml_nand2b
 X4 n4 n3 n3 CLK VDD VSS dml_nor2a
 X5 n5 n4 CLK VDD VSS dml_dlyhold
-X6 n6 n5 CLK VDD VSS dml_dly4
+X6 n6 n5 VDD VDD CLK VDD VSS dml_pdly2
 X7 n7 n6 CLK VDD VSS dml_dly4
 X8 n8 n7 CLK VDD VSS dml_dly4
 X9 n9 n8 CLK VDD VSS dml_dly4
@@ -38,6 +40,7 @@ X18 n18 n17 CLK VDD VSS dml_dly4
 X19 n19 n18 CLK VDD VSS dml_dly4
 X20 n20 n19 CLK VDD VSS dml_dly4
 X21 n21 n20 CLK VDD VSS dml_dly4
+X22 n22 n21 CLK VDD VSS dml_dly4
 C1 n1 0 ${c1}p
 C2 n2 0 ${c2}p
 C3 n3 0 ${c3}p
@@ -59,11 +62,12 @@ C18 n18 0 ${c18}p
 C19 n19 0 ${c19}p
 C20 n20 0 ${c20}p
 C21 n21 0 ${c21}p
+C22 n22 0 ${c22}p
 
 .tran 2p {stop} 0 2p
-.meas tran evaluate TRIG v(n0) VAL={vdd/2} FALL=1 TARG v(n21) VAL={vdd/2} FALL=1
+.meas tran evaluate TRIG v(n0) VAL={vdd/2} FALL=1 TARG v(n22) VAL={vdd/2} FALL=1
 .meas tran clock_fall WHEN v(CLK)={vdd/2} FALL=1
 * the last two stage outputs back within 10 % of VDD of their precharge level, high
-.meas tran back_n20 WHEN v(n20)={0.9*vdd} RISE=LAST
 .meas tran back_n21 WHEN v(n21)={0.9*vdd} RISE=LAST
+.meas tran back_n22 WHEN v(n22)={0.9*vdd} RISE=LAST
 .end
