@@ -921,10 +921,10 @@ The line's datasheet, doc/datasheets/dml_line16.rst, gives the routed
 block's figures: its delays at tt and ss from OpenSTA on the routed netlist
 with the flow's SPEF, checked against transistor-level runs of its extracted
 cells in series, the minimum high pulse width with the band of input widths
-that gives a runt, and the minimum precharge phase in dynamic mode.
+that gives a runt, and the precharge time in dynamic mode.
 cotter/linesheet makes them (``make line``) and sets them up in
-rules/line_runs.toml. The slow corner binds the pulse width (design review
-R12).
+rules/line_runs.toml. Of the two corners, ss binds the pulse width (design
+review R12).
 
 The band is found by a search with a fixed count of steps. At each corner we
 first run a rising and a falling edge, and the difference D of their delays
@@ -1067,7 +1067,7 @@ first output reaches its precharge level 46 ps after the clock edge and the
 fourth 183 ps after it (benches/review/precharge_ripple.sp, tt). Inside
 dml_dly4 the same ripple sets the precharge time, and X is the last node back
 (see its datasheet). Precharge times of footless and headless cells in series
-add up in the same way. The line's datasheet gives the precharge phase of
+add up in the same way. The line's datasheet gives the precharge time of
 dml_line16 from a transistor-level run of its cells after a full evaluation.
 
 Input timing. A footless or headless input may leave its precharge level only

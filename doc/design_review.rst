@@ -167,7 +167,7 @@ drawn yet.
        time of the whole line from its fully evaluated state.
      - The cells' datasheets give each cell's precharge time from its fully
        evaluated state, dml_dly4's with its inner stages.
-       doc/datasheets/dml_line16.rst gives the line's minimum precharge phase
+       doc/datasheets/dml_line16.rst gives the line's precharge time
        from a transistor-level run of its cells after a full evaluation;
        tests/test_linesheet_second.py, test_precharge_phase_matches_the_deck.
    * - 3
@@ -626,3 +626,22 @@ honours the ``when`` arcs under case analysis (11.3137, 11.4505, 11.6147 and
      - doc/decks.rst now says so, and names the dynamic runs' held X as the
        check.
      - doc/decks.rst, "Runs on the library"; the datasheet's held X.
+
+dml_line16's datasheet claims
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - D1
+     - medium
+     - A CLK low phase of the sheet's precharge time leaves X at 0 V in the
+       block; a 15.785 ns pulse vanishes at 1.08 V, -40 C.
+     - Both claims narrowed.
+     - doc/datasheets/dml_line16.rst.

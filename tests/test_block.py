@@ -35,8 +35,9 @@ SUM_TOLERANCE_NS = 2e-5
 # dml_pdly2's select states, S1 S0 binary; the line's datasheet gives its transistor-level figures at the last
 SELECTS = {0: {"S1": 0, "S0": 0}, 1: {"S1": 0, "S0": 1}, 2: {"S1": 1, "S0": 0}, 3: {"S1": 1, "S0": 1}}
 SHEET_SELECT = 3
-# The passing pulse is 1.2 times the minimum high pulse width at ss, transistor level, which binds
-# (finding R12); the vanishing one is 0.8 times the models' own width, the typical Liberty's rise less fall.
+# The passing pulse is 1.2 times the minimum high pulse width at ss, transistor level, the wider of the two
+# corners' widths (finding R12); the vanishing one is 0.8 times the models' own width, the typical Liberty's
+# rise less fall.
 PULSE = 1.2
 SHORT = 0.8
 

@@ -210,8 +210,10 @@ def write(data, figures_path):
            "runt, which stops short of the rail.", "",
            *table(["corner", "rise less fall (ns)", "minimum high pulse width (ns)", "forbidden input widths (ns)",
                    "widest runt placed (ns)"], band_rows(data)), "",
-           f"**The slow corner binds: a high pulse on A must be at least {ns(ss['band']['min_width'])} ns wide** "
-           f"({ns(tt['band']['min_width'])} ns at tt). Widths inside the forbidden band give a runt at X, or lie between "
+           f"**Of the two corners, ss binds: a high pulse on A must be at least {ns(ss['band']['min_width'])} ns wide** "
+           f"({ns(tt['band']['min_width'])} ns at tt). These widths hold at tt and ss only. On slow silicon at 1.08 V "
+           f"and -40 C a {ns(ss['band']['min_width'])} ns pulse vanishes at X, and the minimum width there is not "
+           "measured. Widths inside the forbidden band give a runt at X, or lie between "
            "two placed widths of which the narrower vanished and the wider reached VDD. The narrowest placed width "
            "vanished at each corner; narrower pulses were not run. A low pulse widens by the same difference.", ""]
     for name in ORDER:
@@ -229,10 +231,13 @@ def write(data, figures_path):
             "precharges the line, lets it evaluate with A falling "
             f"{data['launch_ns'] * 1000:.0f} ps after CLK rises, and then precharges it with A back high as CLK falls. "
             "The precharge time runs from CLK's 50 % point until the last stage output or inner node of a dml_dly4 is "
-            f"within {rail} of VDD of its precharge level, and it is the line's minimum precharge phase. CLK and CLKB "
-            "are ideal sources here; in the block the kit inverter makes CLKB.", "",
-            *table(["corner", "evaluate delay, A falling to X falling (ps)", "minimum precharge phase (ps)", "slowest node",
-                    "run"], precharge_rows(data)), "",
+            f"within {rail} of VDD of its precharge level with CLK held low. It is no minimum low phase, and a CLK low "
+            "phase of this length fails: CLK's rising ramp ends the precharge before its 50 % point, and in the block, "
+            "where CLK comes through a port buffer and clkb_inv makes CLKB, X then starts an evaluation with A held "
+            "high at 0 V. The block's minimum low phase is not measured. CLK and CLKB are ideal sources in this run.",
+            "",
+            *table(["corner", "evaluate delay, A falling to X falling (ps)", "precharge time, CLK held low (ps)",
+                    "slowest node", "run"], precharge_rows(data)), "",
             f"The slowest node at tt is {stage_node(data, node_name(tt['precharge']['precharge_node']))}, and at ss "
             f"{stage_node(data, node_name(ss['precharge']['precharge_node']))}.", "",
             entry_text(data["stages"][0]), ""]

@@ -17,7 +17,7 @@ read each other's files run side by side, and pytest-xdist spreads the tests ove
 OpenROAD-flow-scripts from $FLOW_HOME into build/block/.
 `make line` writes dml_line16's datasheet: OpenSTA on the routed block at tt and ss with the flow's SPEF, then
 transistor-level runs of the line's extracted cells in series for its delays, its minimum high pulse width and its
-precharge phase (cotter/linesheet, set up by rules/line_runs.toml), and a picture of the routed layout.
+precharge time (cotter/linesheet, set up by rules/line_runs.toml), and a picture of the routed layout.
 `make decks` extracts each cell, the block and the kit's core cells with the kit's KLayout LVS in
 netlist-only mode, and runs the QA deck dml_topology on each. It also runs the QA deck row_qa on the
 GDS and LEF of each cell and of the kit's library (doc/decks.rst). tests/test_decks.py and
